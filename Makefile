@@ -21,9 +21,17 @@ build/netlist/%.spice: cells/%.sch
 main: netlists
 	signoff sim signoff/lentune.toml main --corner tt
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# signoff's last line must be PASS or OPEN
 test: netlists
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/lentune.toml
+	@mkdir -p build
+	@for config in $(CONFIGS); do \
+	  signoff run $$config 2>&1 | tee build/signoff-$$(basename $$config .toml).log; \
+	  verdict=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
+	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$config: $$verdict"; exit 1;; esac; \
+	done
 
 clean:
 	rm -rf build

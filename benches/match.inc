@@ -2,7 +2,7 @@
 * pin_dbm is set by the including deck
 
 .param freq = 900meg
-.param lmatch = 56n
+.param lmatch = 50n
 .param qmatch = 8
 .param vamp = {sqrt(8 * 50 * 1m * pwr(10, pin_dbm / 10))}
 .param pavail = {1m * pwr(10, pin_dbm / 10)}

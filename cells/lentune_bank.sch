@@ -12,11 +12,11 @@ C {devices/iopin.sym} -200 160 0 0 {name=p5 lab=TRIM2}
 C {devices/iopin.sym} -200 200 0 0 {name=p6 lab=TRIM1}
 C {devices/iopin.sym} -200 240 0 0 {name=p7 lab=TRIM0}
 C {devices/iopin.sym} -200 280 0 0 {name=p8 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 500 0 0 {name=Cfix model=cap_mim_m3_1 W=11.77 L=11.77 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 500 0 0 {name=Cfix model=cap_mim_m3_1 W=13.1 L=13.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 470 2 0 {name=l15 sig_type=std_logic lab=RF}
 C {devices/lab_pin.sym} 0 530 2 0 {name=l16 sig_type=std_logic lab=VSS}
 T {fixed part: centre code 7 at typical} 20 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C0_0 model=cap_mim_m3_1 W=2.8 L=2.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C0_0 model=cap_mim_m3_1 W=2.82 L=2.82 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -30 2 0 {name=l19 sig_type=std_logic lab=p0_0}
 C {devices/lab_pin.sym} 300 30 2 0 {name=l20 sig_type=std_logic lab=RF}
 T {unit: LSB near 2.3% of match C} 320 -60 0 0 0.2 0.2 {}
@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 320 270 2 0 {name=l28 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l29 sig_type=std_logic lab=TRIM0}
 C {devices/lab_pin.sym} 320 330 2 0 {name=l30 sig_type=std_logic lab=p0_0}
 T {weak: holds a floating plate} 340 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 550 0 0 0 {name=C1_0 model=cap_mim_m3_1 W=2.8 L=2.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 550 0 0 0 {name=C1_0 model=cap_mim_m3_1 W=2.82 L=2.82 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 550 -30 2 0 {name=l33 sig_type=std_logic lab=p1_0}
 C {devices/lab_pin.sym} 550 30 2 0 {name=l34 sig_type=std_logic lab=RF}
 T {unit: LSB near 2.3% of match C} 570 -60 0 0 0.2 0.2 {}
@@ -44,7 +44,7 @@ C {devices/lab_pin.sym} 570 270 2 0 {name=l42 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} 530 300 0 0 {name=l43 sig_type=std_logic lab=TRIM1}
 C {devices/lab_pin.sym} 570 330 2 0 {name=l44 sig_type=std_logic lab=p1_0}
 T {weak: holds a floating plate} 590 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=C1_1 model=cap_mim_m3_1 W=2.8 L=2.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=C1_1 model=cap_mim_m3_1 W=2.82 L=2.82 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -30 2 0 {name=l47 sig_type=std_logic lab=p1_1}
 C {devices/lab_pin.sym} 800 30 2 0 {name=l48 sig_type=std_logic lab=RF}
 T {unit: LSB near 2.3% of match C} 820 -60 0 0 0.2 0.2 {}
@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} 820 270 2 0 {name=l56 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l57 sig_type=std_logic lab=TRIM1}
 C {devices/lab_pin.sym} 820 330 2 0 {name=l58 sig_type=std_logic lab=p1_1}
 T {weak: holds a floating plate} 840 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 0 0 0 {name=C2_0 model=cap_mim_m3_1 W=2.8 L=2.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 0 0 0 {name=C2_0 model=cap_mim_m3_1 W=2.82 L=2.82 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1050 -30 2 0 {name=l61 sig_type=std_logic lab=p2_0}
 C {devices/lab_pin.sym} 1050 30 2 0 {name=l62 sig_type=std_logic lab=RF}
 T {unit: LSB near 2.3% of match C} 1070 -60 0 0 0.2 0.2 {}
@@ -72,7 +72,7 @@ C {devices/lab_pin.sym} 1070 270 2 0 {name=l70 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} 1030 300 0 0 {name=l71 sig_type=std_logic lab=TRIM2}
 C {devices/lab_pin.sym} 1070 330 2 0 {name=l72 sig_type=std_logic lab=p2_0}
 T {weak: holds a floating plate} 1090 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=C2_1 model=cap_mim_m3_1 W=2.8 L=2.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=C2_1 model=cap_mim_m3_1 W=2.82 L=2.82 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -30 2 0 {name=l75 sig_type=std_logic lab=p2_1}
 C {devices/lab_pin.sym} 1300 30 2 0 {name=l76 sig_type=std_logic lab=RF}
 T {unit: LSB near 2.3% of match C} 1320 -60 0 0 0.2 0.2 {}
@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 1320 270 2 0 {name=l84 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} 1280 300 0 0 {name=l85 sig_type=std_logic lab=TRIM2}
 C {devices/lab_pin.sym} 1320 330 2 0 {name=l86 sig_type=std_logic lab=p2_1}
 T {weak: holds a floating plate} 1340 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1550 0 0 0 {name=C2_2 model=cap_mim_m3_1 W=2.8 L=2.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1550 0 0 0 {name=C2_2 model=cap_mim_m3_1 W=2.82 L=2.82 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1550 -30 2 0 {name=l89 sig_type=std_logic lab=p2_2}
 C {devices/lab_pin.sym} 1550 30 2 0 {name=l90 sig_type=std_logic lab=RF}
 T {unit: LSB near 2.3% of match C} 1570 -60 0 0 0.2 0.2 {}
@@ -100,7 +100,7 @@ C {devices/lab_pin.sym} 1570 270 2 0 {name=l98 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} 1530 300 0 0 {name=l99 sig_type=std_logic lab=TRIM2}
 C {devices/lab_pin.sym} 1570 330 2 0 {name=l100 sig_type=std_logic lab=p2_2}
 T {weak: holds a floating plate} 1590 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=C2_3 model=cap_mim_m3_1 W=2.8 L=2.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=C2_3 model=cap_mim_m3_1 W=2.82 L=2.82 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 -30 2 0 {name=l103 sig_type=std_logic lab=p2_3}
 C {devices/lab_pin.sym} 1800 30 2 0 {name=l104 sig_type=std_logic lab=RF}
 T {unit: LSB near 2.3% of match C} 1820 -60 0 0 0.2 0.2 {}
@@ -114,7 +114,7 @@ C {devices/lab_pin.sym} 1820 270 2 0 {name=l112 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} 1780 300 0 0 {name=l113 sig_type=std_logic lab=TRIM2}
 C {devices/lab_pin.sym} 1820 330 2 0 {name=l114 sig_type=std_logic lab=p2_3}
 T {weak: holds a floating plate} 1840 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2050 0 0 0 {name=C3_0 model=cap_mim_m3_1 W=2.8 L=2.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2050 0 0 0 {name=C3_0 model=cap_mim_m3_1 W=2.82 L=2.82 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2050 -30 2 0 {name=l117 sig_type=std_logic lab=p3_0}
 C {devices/lab_pin.sym} 2050 30 2 0 {name=l118 sig_type=std_logic lab=RF}
 T {unit: LSB near 2.3% of match C} 2070 -60 0 0 0.2 0.2 {}
@@ -128,7 +128,7 @@ C {devices/lab_pin.sym} 2070 270 2 0 {name=l126 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} 2030 300 0 0 {name=l127 sig_type=std_logic lab=TRIM3}
 C {devices/lab_pin.sym} 2070 330 2 0 {name=l128 sig_type=std_logic lab=p3_0}
 T {weak: holds a floating plate} 2090 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 0 0 0 {name=C3_1 model=cap_mim_m3_1 W=2.8 L=2.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 0 0 0 {name=C3_1 model=cap_mim_m3_1 W=2.82 L=2.82 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2300 -30 2 0 {name=l131 sig_type=std_logic lab=p3_1}
 C {devices/lab_pin.sym} 2300 30 2 0 {name=l132 sig_type=std_logic lab=RF}
 T {unit: LSB near 2.3% of match C} 2320 -60 0 0 0.2 0.2 {}
@@ -142,7 +142,7 @@ C {devices/lab_pin.sym} 2320 270 2 0 {name=l140 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} 2280 300 0 0 {name=l141 sig_type=std_logic lab=TRIM3}
 C {devices/lab_pin.sym} 2320 330 2 0 {name=l142 sig_type=std_logic lab=p3_1}
 T {weak: holds a floating plate} 2340 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2550 0 0 0 {name=C3_2 model=cap_mim_m3_1 W=2.8 L=2.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2550 0 0 0 {name=C3_2 model=cap_mim_m3_1 W=2.82 L=2.82 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2550 -30 2 0 {name=l145 sig_type=std_logic lab=p3_2}
 C {devices/lab_pin.sym} 2550 30 2 0 {name=l146 sig_type=std_logic lab=RF}
 T {unit: LSB near 2.3% of match C} 2570 -60 0 0 0.2 0.2 {}
@@ -156,7 +156,7 @@ C {devices/lab_pin.sym} 2570 270 2 0 {name=l154 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} 2530 300 0 0 {name=l155 sig_type=std_logic lab=TRIM3}
 C {devices/lab_pin.sym} 2570 330 2 0 {name=l156 sig_type=std_logic lab=p3_2}
 T {weak: holds a floating plate} 2590 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 0 0 0 {name=C3_3 model=cap_mim_m3_1 W=2.8 L=2.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 0 0 0 {name=C3_3 model=cap_mim_m3_1 W=2.82 L=2.82 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2800 -30 2 0 {name=l159 sig_type=std_logic lab=p3_3}
 C {devices/lab_pin.sym} 2800 30 2 0 {name=l160 sig_type=std_logic lab=RF}
 T {unit: LSB near 2.3% of match C} 2820 -60 0 0 0.2 0.2 {}
@@ -170,7 +170,7 @@ C {devices/lab_pin.sym} 2820 270 2 0 {name=l168 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} 2780 300 0 0 {name=l169 sig_type=std_logic lab=TRIM3}
 C {devices/lab_pin.sym} 2820 330 2 0 {name=l170 sig_type=std_logic lab=p3_3}
 T {weak: holds a floating plate} 2840 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3050 0 0 0 {name=C3_4 model=cap_mim_m3_1 W=2.8 L=2.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3050 0 0 0 {name=C3_4 model=cap_mim_m3_1 W=2.82 L=2.82 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3050 -30 2 0 {name=l173 sig_type=std_logic lab=p3_4}
 C {devices/lab_pin.sym} 3050 30 2 0 {name=l174 sig_type=std_logic lab=RF}
 T {unit: LSB near 2.3% of match C} 3070 -60 0 0 0.2 0.2 {}
@@ -184,7 +184,7 @@ C {devices/lab_pin.sym} 3070 270 2 0 {name=l182 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} 3030 300 0 0 {name=l183 sig_type=std_logic lab=TRIM3}
 C {devices/lab_pin.sym} 3070 330 2 0 {name=l184 sig_type=std_logic lab=p3_4}
 T {weak: holds a floating plate} 3090 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 0 0 0 {name=C3_5 model=cap_mim_m3_1 W=2.8 L=2.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 0 0 0 {name=C3_5 model=cap_mim_m3_1 W=2.82 L=2.82 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3300 -30 2 0 {name=l187 sig_type=std_logic lab=p3_5}
 C {devices/lab_pin.sym} 3300 30 2 0 {name=l188 sig_type=std_logic lab=RF}
 T {unit: LSB near 2.3% of match C} 3320 -60 0 0 0.2 0.2 {}
@@ -198,7 +198,7 @@ C {devices/lab_pin.sym} 3320 270 2 0 {name=l196 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} 3280 300 0 0 {name=l197 sig_type=std_logic lab=TRIM3}
 C {devices/lab_pin.sym} 3320 330 2 0 {name=l198 sig_type=std_logic lab=p3_5}
 T {weak: holds a floating plate} 3340 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3550 0 0 0 {name=C3_6 model=cap_mim_m3_1 W=2.8 L=2.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3550 0 0 0 {name=C3_6 model=cap_mim_m3_1 W=2.82 L=2.82 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3550 -30 2 0 {name=l201 sig_type=std_logic lab=p3_6}
 C {devices/lab_pin.sym} 3550 30 2 0 {name=l202 sig_type=std_logic lab=RF}
 T {unit: LSB near 2.3% of match C} 3570 -60 0 0 0.2 0.2 {}
@@ -212,7 +212,7 @@ C {devices/lab_pin.sym} 3570 270 2 0 {name=l210 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} 3530 300 0 0 {name=l211 sig_type=std_logic lab=TRIM3}
 C {devices/lab_pin.sym} 3570 330 2 0 {name=l212 sig_type=std_logic lab=p3_6}
 T {weak: holds a floating plate} 3590 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 0 0 0 {name=C3_7 model=cap_mim_m3_1 W=2.8 L=2.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 0 0 0 {name=C3_7 model=cap_mim_m3_1 W=2.82 L=2.82 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3800 -30 2 0 {name=l215 sig_type=std_logic lab=p3_7}
 C {devices/lab_pin.sym} 3800 30 2 0 {name=l216 sig_type=std_logic lab=RF}
 T {unit: LSB near 2.3% of match C} 3820 -60 0 0 0.2 0.2 {}
