@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := lentune_rect lentune_bank lentune_limiter lentune_pgood lentune_cout
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists test signoff main clean
+.PHONY: all netlists test signoff main sizing clean
 
 all: netlists
 
@@ -32,6 +32,10 @@ test: netlists
 	  verdict=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
 	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$config: $$verdict"; exit 1;; esac; \
 	done
+
+# diode fits and the minimum-available-power sizing at tt, ss and ff
+sizing:
+	$(PYTHON) -m model.sizing
 
 clean:
 	rm -rf build

@@ -1,0 +1,54 @@
+Design failure notes
+====================
+
+Each entry is a failure met while building the first transistor-level macro, with its cause and
+the fix. Figures come from raw ngspice runs at tt 27 C unless a run is named.
+
+Pump delivered negative current
+-------------------------------
+
+The first pump experiment (16 stages, W 0.42 um, ideal sine at the RF node, VOUT held at 1.0 V)
+delivered -0.84 uA at 0.3 V peak and the input looked like 140 kohm. The diodes had been
+instantiated with the drain on the higher ladder node, so each device conducted backwards.
+Every diode now has drain and gate on the lower node (the anode) and its source on the higher
+one, and the same pump delivers 1.7 uA at 0.3 V peak.
+
+Best inductor for the pump misses the reflection row
+----------------------------------------------------
+
+The method's ideal-diode inductor (about 104 nH, X = 588 ohm) and a first pick of 82 nH gave
+the pump the most power, but the reflection at 82 nH was -6.1 dB at the centre code. With a
+Q of 8 the inductor's series loss is X/8, and the port sees that loss plus the transformed pump
+resistance, G X^2 for a small G. At 82 nH that sum is about 134 ohm, far from 50 ohm. The match
+now uses 50 nH, where the port sits between 59 and 98 ohm over the corners, and the bank was
+rescaled for the larger capacitance (about 620 fF at resonance).
+
+Bank switch too lossy
+---------------------
+
+With a 1 um switch each on unit added 7.3 uS at 900 MHz (about 3.6 kohm on-resistance at a
+1.0 V gate), so the bank at code 15 loaded the RF node with 9 kohm, well under ten times the
+pump's 2.8 kohm. The switch slice is now 8 um in two fingers, with the drain on the shared
+inner strip to keep the off capacitance small.
+
+Trim window short of the last cycle
+-----------------------------------
+
+The trim bench wrote the transient stop time with six significant digits, so the record ended a
+fraction of a cycle before cycle 300 and the drift window was refused. Times in the generated
+decks are now written with ten digits.
+
+``pi`` in a parameter expression
+--------------------------------
+
+``.param`` expressions in this ngspice do not know ``pi``, and the inductor's series loss
+failed with "Cannot compute substitute". The constant is written out.
+
+Ideal ladder start misreads at ss and ff
+----------------------------------------
+
+The main bench starts the ladder at its ideal voltages and averages cycles 200 to 300, as the
+specification asks. At tt that reading is within 1.5 % of a settled one, but at ss it is 11 %
+low and at ff 31 % high (``trim`` bench, centre code, raw corner headers, before the limiter
+and comparator were in the macro). The finding R3 of the review predicted this. The corner
+rows therefore take the trim bench's settled readings, and main is only judged at tt.
