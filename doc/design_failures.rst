@@ -52,3 +52,25 @@ specification asks. At tt that reading is within 1.5 % of a settled one, but at 
 low and at ff 31 % high (``trim`` bench, centre code, raw corner headers, before the limiter
 and comparator were in the macro). The finding R3 of the review predicted this. The corner
 rows therefore take the trim bench's settled readings, and main is only judged at tt.
+
+Delivered current short at ff 70 C
+----------------------------------
+
+At ff 70 C the pump delivers about 0.58 uA at -14 dBm after trim, against the specification's
+1.0 uA (row vout_14dbm). The native diode's reverse leak at V_GS = 0 is 8.2 uA at -0.2 V for
+the narrowest device at ff, twice the tt figure, and the sizing method predicts that the
+best pump the kit allows needs -12.1 dBm there before switch loss and detuning. Three attempts
+are recorded:
+
+1. Width and stage count by the method (``make sizing``). The narrowest device (0.42 um) is
+   best at ff by 1 dB over 0.84 um, and the needed power falls with N up to 16, so N = 16 and
+   W = 0.42 um were built. First result (82 nH, centre code, ideal ladder start, raw run):
+   0.47 uA.
+2. Inductor moved from 82 to 56 and then 50 nH, with the bank rescaled, so that the port's
+   reflection improves at ff and the trim can reach the power peak there. Trimmed and settled
+   at 50 nH (``trim`` bench, code 9): 0.58 uA.
+3. Fewer stages at ff, from an ideal sine at the RF node with VOUT held at 1.0 V (raw runs,
+   0.35 V peak, 0.5 pF coupling): N = 16 gave 2.19 uA for 37 uW in, N = 12 gave 1.32 uA for
+   26 uW and N = 8 gave -0.27 uA, so no smaller N helps.
+
+The row stays unmet at ff and is listed in ``signoff/pending`` with its figure.
