@@ -13,7 +13,6 @@ from model import measure, trim  # noqa: E402
 
 FREQ = 900e6
 VOUT = 1.0
-VMID = VOUT / 2
 PIN_DBM = -14.0
 STAGES = 16
 CODES = 16
@@ -24,7 +23,9 @@ READING_CYCLES = 300
 DRIFT_LIMIT_PCT = 1.0
 EXTENSIONS = 3
 
-LADDER = ["xdut.xrect.n%d" % k if k != STAGES // 2 else "xdut.vmid" for k in range(1, STAGES)]
+# the bank's off plates are biased from ladder node 10
+TAP = 10
+LADDER = ["xdut.xrect.n%d" % k if k != TAP else "xdut.vplate" for k in range(1, STAGES)]
 
 
 class BenchError(Exception):
@@ -75,7 +76,7 @@ def straps(code):
     lines = []
     for bit in range(4):
         rail = "vout" if (code >> bit) & 1 else "0"
-        lines.append("rt%d t%d %s 100k" % (bit, bit, rail))
+        lines.append("rt%d t%d %s 1k" % (bit, bit, rail))
     return "\n".join(lines)
 
 
@@ -164,14 +165,14 @@ class Tester:
         return iout * VOUT
 
 
-def bank_deck(vmid):
+def bank_deck(vplate):
     lines = [f".include {ROOT}/spice/lentune.spice",
              ".param b3=0 b2=0 b1=0 b0=0",
              "vrf rf 0 dc 0 ac 1",
              f"vout vout 0 {VOUT}",
-             f"vmid vmid 0 {vmid:.10g}",
+             f"vplate vplate 0 {vplate:.10g}",
              "v3 t3 0 {b3}", "v2 t2 0 {b2}", "v1 t1 0 {b1}", "v0 t0 0 {b0}",
-             "xbank rf vout vmid t3 t2 t1 t0 0 lentune_bank",
+             "xbank rf vout vplate t3 t2 t1 t0 0 lentune_bank",
              ".control", "set num_threads=1"]
     for code in range(CODES):
         bits = [(code >> bit) & 1 for bit in range(4)]
@@ -221,7 +222,7 @@ def main():
     s11_db = measure.s11_db(time, wave["v_port"], wave["i_port"], FREQ, 100)
 
     # pump admittance: RF node admittance from the port, less the bank's
-    bank = parse_bank(corner.ngspice("bank", bank_deck(tester.state[STAGES // 2 - 1])))
+    bank = parse_bank(corner.ngspice("bank", bank_deck(tester.state[TAP - 1])))
     z_port = measure.impedance(time, wave["v_port"], wave["i_port"], FREQ, 100)
     y_node = 1 / (z_port - complex(series_loss, reactance))
     y_pump = y_node - bank[code]

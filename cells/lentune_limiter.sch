@@ -11,7 +11,7 @@ C {devices/lab_pin.sym} 20 -30 2 0 {name=l1 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 20 30 2 0 {name=l2 sig_type=std_logic lab=knee}
 C {devices/lab_pin.sym} 20 0 2 0 {name=l3 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l4 sig_type=std_logic lab=knee}
-T {mirror unit, 5 V oxide: the full rail across it} -60 -90 0 0 0.2 0.2 {}
+T {mirror unit, 5 V oxide for the full rail} -60 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=M2 W=1.5 L=2 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 130 2 0 {name=l5 sig_type=std_logic lab=knee}
 C {devices/lab_pin.sym} 20 190 2 0 {name=l6 sig_type=std_logic lab=VSS}
@@ -27,55 +27,66 @@ C {devices/lab_pin.sym} 320 -30 2 0 {name=l11 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 320 30 2 0 {name=l12 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 320 0 2 0 {name=l13 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l14 sig_type=std_logic lab=knee}
+T {copy of M1} 260 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 460 0 0 0 {name=M4 W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 480 -30 2 0 {name=l15 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 480 30 2 0 {name=l16 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 480 0 2 0 {name=l17 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 440 0 0 0 {name=l18 sig_type=std_logic lab=knee}
+T {copy of M1} 420 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 0 0 0 {name=M5 W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 640 -30 2 0 {name=l19 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 640 30 2 0 {name=l20 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 640 0 2 0 {name=l21 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 600 0 0 0 {name=l22 sig_type=std_logic lab=knee}
+T {copy of M1} 580 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 0 0 0 {name=M6 W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -30 2 0 {name=l23 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 800 30 2 0 {name=l24 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 800 0 2 0 {name=l25 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 760 0 0 0 {name=l26 sig_type=std_logic lab=knee}
+T {copy of M1} 740 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 940 0 0 0 {name=M7 W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 960 -30 2 0 {name=l27 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 960 30 2 0 {name=l28 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 960 0 2 0 {name=l29 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l30 sig_type=std_logic lab=knee}
+T {copy of M1} 900 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 0 0 0 {name=M8 W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -30 2 0 {name=l31 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 1120 30 2 0 {name=l32 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 1120 0 2 0 {name=l33 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 1080 0 0 0 {name=l34 sig_type=std_logic lab=knee}
+T {copy of M1} 1060 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 0 0 0 {name=M9 W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -30 2 0 {name=l35 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 1280 30 2 0 {name=l36 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 1280 0 2 0 {name=l37 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l38 sig_type=std_logic lab=knee}
+T {copy of M1} 1220 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1420 0 0 0 {name=M10 W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1440 -30 2 0 {name=l39 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 1440 30 2 0 {name=l40 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 1440 0 2 0 {name=l41 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 1400 0 0 0 {name=l42 sig_type=std_logic lab=knee}
-T {eight copies of M1: gain 8 into the gate resistor} 240 -90 0 0 0.2 0.2 {}
+T {copy of M1} 1380 50 0 0 0.2 0.2 {}
+T {mirror gain 8, repeated units so that the ratio holds} 240 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 200 0 0 {name=R1 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 170 2 0 {name=l43 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 300 230 2 0 {name=l44 sig_type=std_logic lab=r1}
 C {devices/lab_pin.sym} 280 200 0 0 {name=l45 sig_type=std_logic lab=VSS}
+T {100k segment} 310 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 460 200 0 0 {name=R2 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 460 170 2 0 {name=l46 sig_type=std_logic lab=r1}
 C {devices/lab_pin.sym} 460 230 2 0 {name=l47 sig_type=std_logic lab=r2}
 C {devices/lab_pin.sym} 440 200 0 0 {name=l48 sig_type=std_logic lab=VSS}
+T {100k segment} 470 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 620 200 0 0 {name=R3 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 620 170 2 0 {name=l49 sig_type=std_logic lab=r2}
 C {devices/lab_pin.sym} 620 230 2 0 {name=l50 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 600 200 0 0 {name=l51 sig_type=std_logic lab=VSS}
-T {3 x 100k: knee current 0.3 uA, draw 40 nA at ff} 240 260 0 0 0.2 0.2 {}
+T {100k segment} 630 210 0 0 0.2 0.2 {}
+T {300k sets the knee with the mirror gain, in straight segments} 240 260 0 0 0.2 0.2 {}
 C {devices/capa.sym} 780 200 0 0 {name=Cw2 m=1 value=5f}
 C {devices/lab_pin.sym} 780 170 2 0 {name=l52 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 780 230 2 0 {name=l53 sig_type=std_logic lab=VSS}

@@ -6,7 +6,7 @@ S {}
 E {}
 C {devices/iopin.sym} -200 0 0 0 {name=p1 lab=RF}
 C {devices/iopin.sym} -200 40 0 0 {name=p2 lab=VOUT}
-C {devices/iopin.sym} -200 80 0 0 {name=p3 lab=VMID}
+C {devices/iopin.sym} -200 80 0 0 {name=p3 lab=VPLATE}
 C {devices/iopin.sym} -200 120 0 0 {name=p4 lab=VSS}
 C {sky130_fd_pr/nfet3_03v3_nvt.sym} 300 0 0 0 {name=M1 W=0.42 L=0.5 body=VSS nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 2 0 {name=l11 sig_type=std_logic lab=VSS}
@@ -102,19 +102,19 @@ T {est. 15 um met4/met5} 2320 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_03v3_nvt.sym} 2400 0 0 0 {name=M8 W=0.42 L=0.5 body=VSS nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -30 2 0 {name=l102 sig_type=std_logic lab=n7}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l103 sig_type=std_logic lab=n7}
-C {devices/lab_pin.sym} 2420 30 2 0 {name=l104 sig_type=std_logic lab=VMID}
+C {devices/lab_pin.sym} 2420 30 2 0 {name=l104 sig_type=std_logic lab=n8}
 T {min W: leakage sets it at ff} 2340 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 100 0 0 {name=C8 model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2520 70 2 0 {name=l107 sig_type=std_logic lab=VMID}
+C {devices/lab_pin.sym} 2520 70 2 0 {name=l107 sig_type=std_logic lab=n8}
 C {devices/lab_pin.sym} 2520 130 2 0 {name=l108 sig_type=std_logic lab=VSS}
 T {0.5 pF: alpha_P vs settling} 2540 140 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2600 100 0 0 {name=Cw8 m=1 value=1.5f}
-C {devices/lab_pin.sym} 2600 70 2 0 {name=l111 sig_type=std_logic lab=VMID}
+C {devices/lab_pin.sym} 2600 70 2 0 {name=l111 sig_type=std_logic lab=n8}
 C {devices/lab_pin.sym} 2600 130 2 0 {name=l112 sig_type=std_logic lab=VSS}
 T {est. 15 um met4/met5} 2620 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_03v3_nvt.sym} 2700 0 0 0 {name=M9 W=0.42 L=0.5 body=VSS nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
-C {devices/lab_pin.sym} 2720 -30 2 0 {name=l115 sig_type=std_logic lab=VMID}
-C {devices/lab_pin.sym} 2680 0 0 0 {name=l116 sig_type=std_logic lab=VMID}
+C {devices/lab_pin.sym} 2720 -30 2 0 {name=l115 sig_type=std_logic lab=n8}
+C {devices/lab_pin.sym} 2680 0 0 0 {name=l116 sig_type=std_logic lab=n8}
 C {devices/lab_pin.sym} 2720 30 2 0 {name=l117 sig_type=std_logic lab=n9}
 T {min W: leakage sets it at ff} 2640 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2820 100 0 0 {name=C9 model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
@@ -128,19 +128,19 @@ T {est. 15 um met4/met5} 2920 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_03v3_nvt.sym} 3000 0 0 0 {name=M10 W=0.42 L=0.5 body=VSS nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 3020 -30 2 0 {name=l128 sig_type=std_logic lab=n9}
 C {devices/lab_pin.sym} 2980 0 0 0 {name=l129 sig_type=std_logic lab=n9}
-C {devices/lab_pin.sym} 3020 30 2 0 {name=l130 sig_type=std_logic lab=n10}
+C {devices/lab_pin.sym} 3020 30 2 0 {name=l130 sig_type=std_logic lab=VPLATE}
 T {min W: leakage sets it at ff} 2940 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3120 100 0 0 {name=C10 model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3120 70 2 0 {name=l133 sig_type=std_logic lab=n10}
+C {devices/lab_pin.sym} 3120 70 2 0 {name=l133 sig_type=std_logic lab=VPLATE}
 C {devices/lab_pin.sym} 3120 130 2 0 {name=l134 sig_type=std_logic lab=VSS}
 T {0.5 pF: alpha_P vs settling} 3140 140 0 0 0.2 0.2 {}
 C {devices/capa.sym} 3200 100 0 0 {name=Cw10 m=1 value=1.5f}
-C {devices/lab_pin.sym} 3200 70 2 0 {name=l137 sig_type=std_logic lab=n10}
+C {devices/lab_pin.sym} 3200 70 2 0 {name=l137 sig_type=std_logic lab=VPLATE}
 C {devices/lab_pin.sym} 3200 130 2 0 {name=l138 sig_type=std_logic lab=VSS}
 T {est. 15 um met4/met5} 3220 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_03v3_nvt.sym} 3300 0 0 0 {name=M11 W=0.42 L=0.5 body=VSS nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
-C {devices/lab_pin.sym} 3320 -30 2 0 {name=l141 sig_type=std_logic lab=n10}
-C {devices/lab_pin.sym} 3280 0 0 0 {name=l142 sig_type=std_logic lab=n10}
+C {devices/lab_pin.sym} 3320 -30 2 0 {name=l141 sig_type=std_logic lab=VPLATE}
+C {devices/lab_pin.sym} 3280 0 0 0 {name=l142 sig_type=std_logic lab=VPLATE}
 C {devices/lab_pin.sym} 3320 30 2 0 {name=l143 sig_type=std_logic lab=n11}
 T {min W: leakage sets it at ff} 3240 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3420 100 0 0 {name=C11 model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}

@@ -74,3 +74,26 @@ are recorded:
    26 uW and N = 8 gave -0.27 uA, so no smaller N helps.
 
 The row stays unmet at ff and is listed in ``signoff/pending`` with its figure.
+
+Off bank plates overstressed at 0 dBm
+-------------------------------------
+
+The first bank held each off plate at VOUT/2 (ladder node 8) through a weak pfet, as the
+review's fix R5 asked. At 0 dBm the off plates of bit 3 swung 2.19 V peak to peak at tt
+(-0.54 to 1.65 V), because the plate followed the RF node almost fully through its unit MIM.
+The negative peaks forward-biased the off switch's drain junction, which pulled the plate's
+mean down to 0.54 V, and the pfet's drain reached 2.17 V against its VOUT well (``stress.py``
+on a raw limit run with a stand-in comparator; 2.18 V at ss, 1.99 V at ff). No bias level fits a
+swing that is larger than the 1.95 V window. Two changes fixed it:
+
+1. Each unit now has a second MIM from its plate to VSS, so the off plate sees about 55 % of
+   the RF swing. The unit MIM and the switch were enlarged to keep the step near 2.2 % and the
+   bank's loss resistance above ten times the pump's (3.53 um unit, 2.87 um divider, 12 um
+   switch).
+2. The plates are biased from ladder node 10 (0.625 VOUT) rather than node 8, which centres
+   them in the window between VSS and 1.95 V at the clamp voltage.
+
+Raw limit runs with the same stand-in then gave a largest device voltage of 1.73, 1.86 and
+1.55 V and a lowest off-plate voltage of 0.14, 0.35 and 0.01 V at tt, ss and ff. The trim
+straps in the benches were also lowered from 100 kohm to 1 kohm, because the off gates'
+coupling pulled a 100 kohm strap below VSS.

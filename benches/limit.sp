@@ -1,0 +1,48 @@
+* lentune limit: 0 dBm at 900 MHz, load off, VOUT free from 1.8 V
+
+.include spice/lentune.spice
+
+.param pin_dbm = 0
+.include benches/match.inc
+.param period = {1 / freq}
+
+* VREF and trim straps at code 7, load off
+vref_src vref_in 0 0.475
+rref vref_in vref 10k
+rt3 t3 0 1k
+rt2 t2 vout 1k
+rt1 t1 vout 1k
+rt0 t0 vout 1k
+
+xdut rf vout vload pg vref t3 t2 t1 t0 0 lentune
+
+* ladder started at 1.8 V so that only its slow mode is left to settle
+.ic v(vout)=1.8 v(xdut.xrect.n1)=0.1125 v(xdut.xrect.n2)=0.225 v(xdut.xrect.n3)=0.3375
++ v(xdut.xrect.n4)=0.45 v(xdut.xrect.n5)=0.5625 v(xdut.xrect.n6)=0.675 v(xdut.xrect.n7)=0.7875
++ v(xdut.xrect.n8)=0.9 v(xdut.xrect.n9)=1.0125 v(xdut.vplate)=1.125 v(xdut.xrect.n11)=1.2375
++ v(xdut.xrect.n12)=1.35 v(xdut.xrect.n13)=1.4625 v(xdut.xrect.n14)=1.575 v(xdut.xrect.n15)=1.6875
+
+* 50 points a cycle over 3 us (2700 cycles), stored from 2 us on. At 25
+* points a cycle the pump's current comes out low and VOUT reads 7 mV low
+* at tt.
+.tran {period / 50} 3u 2u {period / 50}
+
+.control
+set num_threads=1
+save v(vout)
+run
+
+* settled window 2 to 3 us
+meas tran vout_top max v(vout) from=2u to=3u
+meas tran vout_early avg v(vout) from=2u to=2.5u
+meas tran vout_late avg v(vout) from=2.5u to=3u
+if vout_top = 0 or vout_early = 0 or vout_late = 0
+  echo limit: window not reached
+  quit 1
+end
+let vout_max_v = vout_top
+let vout_drift_mv = 1000 * (vout_late - vout_early)
+echo "vout_max_v = $&vout_max_v"
+echo "vout_drift_mv = $&vout_drift_mv"
+.endc
+.end
