@@ -3,6 +3,9 @@
 .include spice/lentune.spice
 
 .param pin_dbm = -14
+.param pin_level = {pin_dbm}
+.param pavail = {1m * pwr(10, pin_level / 10)}
+.param vamp = {sqrt(8 * 50 * pavail)}
 .include benches/match.inc
 .param period = {1 / freq}
 

@@ -1,11 +1,9 @@
 * antenna port and external inductor, shared by the RF benches
-* pin_dbm is set by the including deck
+* the including deck sets pavail and vamp from its pin_dbm
 
 .param freq = 900meg
 .param lmatch = 50n
 .param qmatch = 8
-.param vamp = {sqrt(8 * 50 * 1m * pwr(10, pin_dbm / 10))}
-.param pavail = {1m * pwr(10, pin_dbm / 10)}
 
 vant ant 0 dc 0 sin(0 {vamp} {freq})
 rant ant port 50

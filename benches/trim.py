@@ -89,6 +89,8 @@ def macro_deck(code, state, cycles, out):
                            for k, node in enumerate(LADDER))
     return f""".include {ROOT}/spice/lentune.spice
 .param pin_dbm = {PIN_DBM}
+.param pavail = {{1m * pwr(10, pin_dbm / 10)}}
+.param vamp = {{sqrt(8 * 50 * pavail)}}
 .include {ROOT}/benches/match.inc
 
 vhold hold 0 {VOUT}
