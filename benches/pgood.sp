@@ -1,0 +1,182 @@
+lentune pgood: VOUT ramped through 50 kohm, rising and falling trips, VREF 0.475 V
+
+.param vref_v = 0.475
+
+* One source drives every ramp, so that the fast and slow trips come from the
+* same sample:
+*   30 mV/us up to 1.2 V, down to 0.7 V and held until PG has fallen
+*   1 mV/us from 0.9 V to 1.0 V over the rising trip
+*   back to 1.2 V, then 1 mV/us from 1.02 V down over the falling trip
+*   up to 2.25 V for the device voltage check
+* Right after the slow rising trip the 1 uA load pulls VOUT down by about
+* 50 mV through rsrc, as far as the falling trip, so PG can chatter there. The
+* falling trip and the switch drop are taken on the way down from 1.2 V, where
+* the source carries the load. At the end the load and the cell's own current
+* drop about 0.2 V across rsrc, so the source goes to 2.25 V to bring VOUT to
+* about 2.0 V.
+vsrc src 0 pwl(0 0 40u 1.2 50u 1.2 66.67u 0.7 76.67u 0.7 83.33u 0.9 183.33u 1.0
++ 190u 1.2 205u 1.2 211u 1.02 371u 0.86 417u 2.25 450u 2.25)
+rsrc src vout 50k
+xcout vout 0 lentune_cout
+
+* reference through a source resistance
+vref_src vref_in 0 {vref_v}
+rref vref_in vref 10k
+
+* tag load, about 1 uA at 1 V
+xrload vload 0 0 sky130_fd_pr__res_high_po w=1 l=3077
+
+xdut vout vref pg vload 0 lentune_pgood
+
+.control
+set num_threads=1
+save v(vout) v(pg) v(vload) v(vref) v(vref_in)
+save v(xdut.clamp) v(xdut.fast) v(xdut.floor) v(xdut.mirror) v(xdut.pg_n) v(xdut.ramp)
+save v(xdut.sink) v(xdut.sink_fast) v(xdut.stage1) v(xdut.stage2) v(xdut.tail) v(xdut.tail_fast)
+save v(xdut.tap) v(xdut.tap_extra) v(xdut.vref_shift)
+tran 20n 450u
+
+* crossings of PG through VOUT / 2; the -1 stays if a measure fails. The
+* rising trip is sought from VOUT = 0.3 V on, because below that no device
+* conducts and PG against VOUT / 2 is set by leakage alone; pg_low_max_v covers
+* that range.
+let pg_rel = v(pg) - v(vout) / 2
+let t_fast = -1
+let t_slow = -1
+let t_fall = -1
+let t_090 = -1
+let t_030 = -1
+meas tran t_030 when v(vout)=0.3 rise=1
+if t_030 < 0
+  echo pgood: VOUT did not reach 0.3 V
+  quit 1
+end
+meas tran t_fast when pg_rel=0 rise=1 td=$&t_030
+meas tran t_slow when pg_rel=0 rise=1 td=77u
+meas tran t_fall when pg_rel=0 fall=1 td=211u
+meas tran t_090 when v(vout)=0.9 rise=1
+if t_fast < 0 | t_slow < 0 | t_fall < 0 | t_090 < 0
+  echo pgood: a crossing was not found
+  quit 1
+end
+if t_fast > 50u | t_slow > 183u | t_fall > 371u
+  echo pgood: a crossing fell outside its ramp
+  quit 1
+end
+meas tran pg_hold find v(pg) at=76u
+if pg_hold > 0.1
+  echo pgood: PG did not fall before the slow ramp
+  quit 1
+end
+
+* rising trip at 30 mV/us and at 1 mV/us, falling trip at 1 mV/us
+meas tran v_fast find v(vout) at=$&t_fast
+meas tran v_slow find v(vout) at=$&t_slow
+meas tran fall_trip_v find v(vout) at=$&t_fall
+meas tran vref_set find v(vref_in) at=1u
+let trip_error_mv = 1000 * (v_fast - 2 * vref_set)
+let trip_error_slow_mv = 1000 * (v_slow - 2 * vref_set)
+let ramp_lag_mv = trip_error_mv - trip_error_slow_mv
+echo "trip_error_mv = $&trip_error_mv"
+echo "trip_error_slow_mv = $&trip_error_slow_mv"
+echo "ramp_lag_mv = $&ramp_lag_mv"
+echo "fall_trip_v = $&fall_trip_v"
+
+* PG and the load stay low while VOUT rises from 0 V to 0.90 V
+meas tran pg_low_max_v max v(pg) from=0 to=$&t_090
+meas tran vload_low_max_v max v(vload) from=0 to=$&t_090
+echo "pg_low_max_v = $&pg_low_max_v"
+echo "vload_low_max_v = $&vload_low_max_v"
+
+* switch drop where VOUT passes 0.95 V on the way down, load about 0.95 uA
+let t_095 = -1
+meas tran t_095 when v(vout)=0.95 fall=1 td=211u
+if t_095 < 0 | t_095 > t_fall
+  echo pgood: VOUT did not pass 0.95 V with PG high
+  quit 1
+end
+meas tran vout_095 find v(vout) at=$&t_095
+meas tran vload_095 find v(vload) at=$&t_095
+let switch_drop_mv = 1000 * (vout_095 - vload_095)
+echo "switch_drop_mv = $&switch_drop_mv"
+
+* largest voltage across any two terminals of a 1.8 V device, VOUT up to 2.0 V
+meas tran vout_top max v(vout)
+define larger(a, b) a + pos(b - a) * (b - a)
+let vo = v(vout)
+let vr = v(vref)
+let pgv = v(pg)
+let vl = v(vload)
+let net_clamp = v(xdut.clamp)
+let net_fast = v(xdut.fast)
+let net_floor = v(xdut.floor)
+let net_mirror = v(xdut.mirror)
+let net_pg_n = v(xdut.pg_n)
+let net_ramp = v(xdut.ramp)
+let net_sink = v(xdut.sink)
+let net_sink_fast = v(xdut.sink_fast)
+let net_stage1 = v(xdut.stage1)
+let net_stage2 = v(xdut.stage2)
+let net_tail = v(xdut.tail)
+let net_tail_fast = v(xdut.tail_fast)
+let net_tap = v(xdut.tap)
+let net_tap_extra = v(xdut.tap_extra)
+let net_vref_shift = v(xdut.vref_shift)
+
+let worst = abs(pgv - vo)
+let worst = larger(worst, abs(pgv - net_fast))
+let worst = larger(worst, abs(pgv - net_floor))
+let worst = larger(worst, abs(pgv - net_pg_n))
+let worst = larger(worst, abs(vl - vo))
+let worst = larger(worst, abs(vl - net_pg_n))
+let worst = larger(worst, abs(vo - net_clamp))
+let worst = larger(worst, abs(vo - net_fast))
+let worst = larger(worst, abs(vo - net_mirror))
+let worst = larger(worst, abs(vo - net_pg_n))
+let worst = larger(worst, abs(vo - net_stage1))
+let worst = larger(worst, abs(vo - net_stage2))
+let worst = larger(worst, abs(vo - net_tap))
+let worst = larger(worst, abs(vr))
+let worst = larger(worst, abs(vr - net_floor))
+let worst = larger(worst, abs(vr - net_sink))
+let worst = larger(worst, abs(vr - net_sink_fast))
+let worst = larger(worst, abs(vr - net_tail))
+let worst = larger(worst, abs(vr - net_tail_fast))
+let worst = larger(worst, abs(net_fast))
+let worst = larger(worst, abs(net_floor))
+let worst = larger(worst, abs(net_mirror))
+let worst = larger(worst, abs(net_pg_n))
+let worst = larger(worst, abs(net_ramp))
+let worst = larger(worst, abs(net_sink))
+let worst = larger(worst, abs(net_sink_fast))
+let worst = larger(worst, abs(net_stage1))
+let worst = larger(worst, abs(net_tail))
+let worst = larger(worst, abs(net_tail_fast))
+let worst = larger(worst, abs(net_tap))
+let worst = larger(worst, abs(net_tap_extra))
+let worst = larger(worst, abs(net_vref_shift))
+let worst = larger(worst, abs(net_clamp - net_floor))
+let worst = larger(worst, abs(net_fast - net_floor))
+let worst = larger(worst, abs(net_fast - net_tail))
+let worst = larger(worst, abs(net_fast - net_tail_fast))
+let worst = larger(worst, abs(net_floor - net_pg_n))
+let worst = larger(worst, abs(net_floor - net_stage2))
+let worst = larger(worst, abs(net_mirror - net_stage1))
+let worst = larger(worst, abs(net_mirror - net_tail))
+let worst = larger(worst, abs(net_mirror - net_vref_shift))
+let worst = larger(worst, abs(net_pg_n - net_stage2))
+let worst = larger(worst, abs(net_pg_n - net_tap))
+let worst = larger(worst, abs(net_pg_n - net_tap_extra))
+let worst = larger(worst, abs(net_ramp - net_vref_shift))
+let worst = larger(worst, abs(net_stage1 - net_stage2))
+let worst = larger(worst, abs(net_stage1 - net_tail))
+let worst = larger(worst, abs(net_stage1 - net_tap))
+let worst = larger(worst, abs(net_tail - net_tail_fast))
+let worst = larger(worst, abs(net_tail - net_tap))
+let worst = larger(worst, abs(net_tail - net_vref_shift))
+let worst = larger(worst, abs(net_tap - net_tap_extra))
+let vmax_1v8_v = vecmax(worst)
+echo "vout_top_v = $&vout_top"
+echo "vmax_1v8_v = $&vmax_1v8_v"
+.endc
+.end

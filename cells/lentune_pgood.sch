@@ -1,0 +1,291 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=VOUT}
+C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=VREF}
+C {devices/opin.sym} -400 80 0 0 {name=p3 lab=PG}
+C {devices/opin.sym} -400 120 0 0 {name=p4 lab=VLOAD}
+C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=VSS}
+T {divider} -60 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MDT1 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 2 0 {name=l1 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 20 30 2 0 {name=l3 sig_type=std_logic lab=tap}
+C {devices/lab_pin.sym} 20 0 2 0 {name=l4 sig_type=std_logic lab=tap}
+T {top unit, own p-well at tap} -60 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 0 0 0 {name=MDT2 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 240 -30 2 0 {name=l5 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 200 0 0 0 {name=l6 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 240 30 2 0 {name=l7 sig_type=std_logic lab=tap}
+C {devices/lab_pin.sym} 240 0 2 0 {name=l8 sig_type=std_logic lab=tap}
+T {copy of MDT1} 160 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 0 0 0 {name=MDT3 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 460 -30 2 0 {name=l9 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 420 0 0 0 {name=l10 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 460 30 2 0 {name=l11 sig_type=std_logic lab=tap}
+C {devices/lab_pin.sym} 460 0 2 0 {name=l12 sig_type=std_logic lab=tap}
+T {copy of MDT1} 380 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 0 0 0 {name=MDT4 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 680 -30 2 0 {name=l13 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 640 0 0 0 {name=l14 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 680 30 2 0 {name=l15 sig_type=std_logic lab=tap}
+C {devices/lab_pin.sym} 680 0 2 0 {name=l16 sig_type=std_logic lab=tap}
+T {copy of MDT1} 600 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 260 0 0 {name=MDB1 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 230 2 0 {name=l17 sig_type=std_logic lab=tap}
+C {devices/lab_pin.sym} -20 260 0 0 {name=l18 sig_type=std_logic lab=tap}
+C {devices/lab_pin.sym} 20 290 2 0 {name=l19 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 260 2 0 {name=l20 sig_type=std_logic lab=VSS}
+T {bottom unit} -60 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 260 0 0 {name=MDB2 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 240 230 2 0 {name=l21 sig_type=std_logic lab=tap}
+C {devices/lab_pin.sym} 200 260 0 0 {name=l22 sig_type=std_logic lab=tap}
+C {devices/lab_pin.sym} 240 290 2 0 {name=l23 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 240 260 2 0 {name=l24 sig_type=std_logic lab=VSS}
+T {copy of MDB1} 160 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 260 0 0 {name=MDB3 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 460 230 2 0 {name=l25 sig_type=std_logic lab=tap_extra}
+C {devices/lab_pin.sym} 420 260 0 0 {name=l26 sig_type=std_logic lab=tap}
+C {devices/lab_pin.sym} 460 290 2 0 {name=l27 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 460 260 2 0 {name=l28 sig_type=std_logic lab=VSS}
+T {cut off while PG is high} 380 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 260 0 0 {name=MDB4 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 680 230 2 0 {name=l29 sig_type=std_logic lab=tap_extra}
+C {devices/lab_pin.sym} 640 260 0 0 {name=l30 sig_type=std_logic lab=tap}
+C {devices/lab_pin.sym} 680 290 2 0 {name=l31 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 680 260 2 0 {name=l32 sig_type=std_logic lab=VSS}
+T {copy of MDB3} 600 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MDS W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 490 2 0 {name=l33 sig_type=std_logic lab=tap}
+C {devices/lab_pin.sym} -20 520 0 0 {name=l34 sig_type=std_logic lab=pg_n}
+C {devices/lab_pin.sym} 20 550 2 0 {name=l35 sig_type=std_logic lab=tap_extra}
+C {devices/lab_pin.sym} 20 520 2 0 {name=l36 sig_type=std_logic lab=VSS}
+T {joins MDB3 and MDB4 while PG is low} -60 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 520 0 0 {name=MRP W=16 L=3 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 240 490 2 0 {name=l37 sig_type=std_logic lab=tap}
+C {devices/lab_pin.sym} 200 520 0 0 {name=l38 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 240 550 2 0 {name=l39 sig_type=std_logic lab=tap}
+C {devices/lab_pin.sym} 240 520 2 0 {name=l40 sig_type=std_logic lab=tap}
+T {gate load to VOUT, own p-well} 160 570 0 0 0.2 0.2 {}
+C {devices/capa.sym} 440 520 0 0 {name=CW1 m=1 value=6f}
+C {devices/lab_pin.sym} 440 490 2 0 {name=l41 sig_type=std_logic lab=tap}
+C {devices/lab_pin.sym} 440 550 2 0 {name=l42 sig_type=std_logic lab=VSS}
+T {est. 60 um met1} 460 510 0 0 0.2 0.2 {}
+T {Four units against two set the falling trip near 0.90 V.} 600 470 0 0 0.2 0.2 {}
+T {MDS has standard Vt, so that pg_n on a lifted floor leaves it off.} 600 490 0 0 0.2 0.2 {}
+T {MRP copies the input gate on the VOUT side, so that tap} 600 510 0 0 0.2 0.2 {}
+T {stays at VOUT / 2 while VOUT ramps from 0 V.} 600 530 0 0 0.2 0.2 {}
+T {ramp compensation on the reference input} -60 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 780 0 0 {name=RV W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 750 2 0 {name=l43 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 0 810 2 0 {name=l44 sig_type=std_logic lab=vref_shift}
+C {devices/lab_pin.sym} -20 780 0 0 {name=l45 sig_type=std_logic lab=VSS}
+T {about 95 k, 5 mV at 50 nA} -60 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 220 780 0 0 {name=CL model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 220 750 2 0 {name=l46 sig_type=std_logic lab=ramp}
+C {devices/lab_pin.sym} 220 810 2 0 {name=l47 sig_type=std_logic lab=VOUT}
+T {200 fF, 6 nA at 30 mV/us} 160 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 440 780 0 0 {name=MJ W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 460 750 2 0 {name=l48 sig_type=std_logic lab=ramp}
+C {devices/lab_pin.sym} 420 780 0 0 {name=l49 sig_type=std_logic lab=ramp}
+C {devices/lab_pin.sym} 460 810 2 0 {name=l50 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 460 780 2 0 {name=l51 sig_type=std_logic lab=VSS}
+T {carries CL dVOUT/dt} 380 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 780 0 0 {name=MJO W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 680 750 2 0 {name=l52 sig_type=std_logic lab=vref_shift}
+C {devices/lab_pin.sym} 640 780 0 0 {name=l53 sig_type=std_logic lab=ramp}
+C {devices/lab_pin.sym} 680 810 2 0 {name=l54 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 680 780 2 0 {name=l55 sig_type=std_logic lab=VSS}
+T {eight times MJ} 600 830 0 0 0.2 0.2 {}
+T {A rising VOUT pulls vref_shift down by about 5 mV at 30 mV/us,} 820 750 0 0 0.2 0.2 {}
+T {which offsets the comparator's delay. It is zero at DC.} 820 770 0 0 0.2 0.2 {}
+T {first stage} -60 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1040 0 0 {name=M1 W=12 L=3 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1010 2 0 {name=l56 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} -20 1040 0 0 {name=l57 sig_type=std_logic lab=vref_shift}
+C {devices/lab_pin.sym} 20 1070 2 0 {name=l58 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 20 1040 2 0 {name=l59 sig_type=std_logic lab=VSS}
+T {input pair, area for offset} -60 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 1040 0 0 {name=M2 W=12 L=3 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 240 1010 2 0 {name=l60 sig_type=std_logic lab=stage1}
+C {devices/lab_pin.sym} 200 1040 0 0 {name=l61 sig_type=std_logic lab=tap}
+C {devices/lab_pin.sym} 240 1070 2 0 {name=l62 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 240 1040 2 0 {name=l63 sig_type=std_logic lab=VSS}
+T {copy of M1} 160 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 1040 0 0 {name=M3 W=10 L=5 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 460 1070 2 0 {name=l64 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 420 1040 0 0 {name=l65 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 460 1010 2 0 {name=l66 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 460 1040 2 0 {name=l67 sig_type=std_logic lab=VOUT}
+T {mirror, area for offset} 380 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 1040 0 0 {name=M4 W=10 L=5 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 680 1070 2 0 {name=l68 sig_type=std_logic lab=stage1}
+C {devices/lab_pin.sym} 640 1040 0 0 {name=l69 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 680 1010 2 0 {name=l70 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 680 1040 2 0 {name=l71 sig_type=std_logic lab=VOUT}
+T {copy of M3} 600 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1300 0 0 {name=MT W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1270 2 0 {name=l72 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=l73 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 20 1330 2 0 {name=l74 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 1300 2 0 {name=l75 sig_type=std_logic lab=VSS}
+T {tail, about 8 nA} -60 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 1300 0 0 {name=MTF W=2 L=6 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 240 1270 2 0 {name=l76 sig_type=std_logic lab=tail_fast}
+C {devices/lab_pin.sym} 200 1300 0 0 {name=l77 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 240 1330 2 0 {name=l78 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 240 1300 2 0 {name=l79 sig_type=std_logic lab=VSS}
+T {about 160 nA more} 160 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 440 1300 0 0 {name=MTS W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 460 1270 2 0 {name=l80 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 420 1300 0 0 {name=l81 sig_type=std_logic lab=fast}
+C {devices/lab_pin.sym} 460 1330 2 0 {name=l82 sig_type=std_logic lab=tail_fast}
+C {devices/lab_pin.sym} 460 1300 2 0 {name=l83 sig_type=std_logic lab=VSS}
+T {on while PG is low} 380 1350 0 0 0.2 0.2 {}
+T {The tail takes about 170 nA while PG is low, for speed at the} 600 1290 0 0 0.2 0.2 {}
+T {rising trip, and about 8 nA once PG is high.} 600 1310 0 0 0.2 0.2 {}
+T {second stage} -60 1470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1560 0 0 {name=M5 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1590 2 0 {name=l84 sig_type=std_logic lab=stage2}
+C {devices/lab_pin.sym} -20 1560 0 0 {name=l85 sig_type=std_logic lab=stage1}
+C {devices/lab_pin.sym} 20 1530 2 0 {name=l86 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 20 1560 2 0 {name=l87 sig_type=std_logic lab=VOUT}
+T {L 1 um, low leakage at ff} -60 1610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 220 1560 0 0 {name=M6 W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 240 1530 2 0 {name=l88 sig_type=std_logic lab=stage2}
+C {devices/lab_pin.sym} 200 1560 0 0 {name=l89 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 240 1590 2 0 {name=l90 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 240 1560 2 0 {name=l91 sig_type=std_logic lab=VSS}
+T {sink from 0 V, 5 V oxide} 160 1610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 1560 0 0 {name=M7C W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 460 1530 2 0 {name=l92 sig_type=std_logic lab=stage2}
+C {devices/lab_pin.sym} 420 1560 0 0 {name=l93 sig_type=std_logic lab=fast}
+C {devices/lab_pin.sym} 460 1590 2 0 {name=l94 sig_type=std_logic lab=sink_fast}
+C {devices/lab_pin.sym} 460 1560 2 0 {name=l95 sig_type=std_logic lab=VSS}
+T {on while PG is low} 380 1610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 1560 0 0 {name=M7 W=0.42 L=8 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 680 1530 2 0 {name=l96 sig_type=std_logic lab=sink_fast}
+C {devices/lab_pin.sym} 640 1560 0 0 {name=l97 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 680 1590 2 0 {name=l98 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 680 1560 2 0 {name=l99 sig_type=std_logic lab=VSS}
+T {extra sink while PG is low} 600 1610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 1560 0 0 {name=M8C W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 900 1530 2 0 {name=l100 sig_type=std_logic lab=stage2}
+C {devices/lab_pin.sym} 860 1560 0 0 {name=l101 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 900 1590 2 0 {name=l102 sig_type=std_logic lab=sink}
+C {devices/lab_pin.sym} 900 1560 2 0 {name=l103 sig_type=std_logic lab=VSS}
+T {on while PG is high} 820 1610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1560 0 0 {name=M8 W=0.42 L=8 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 1530 2 0 {name=l104 sig_type=std_logic lab=sink}
+C {devices/lab_pin.sym} 1080 1560 0 0 {name=l105 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 1120 1590 2 0 {name=l106 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 1560 2 0 {name=l107 sig_type=std_logic lab=VSS}
+T {sink for the falling trip} 1040 1610 0 0 0.2 0.2 {}
+T {outputs} -60 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1820 0 0 {name=MI1P W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1850 2 0 {name=l108 sig_type=std_logic lab=pg_n}
+C {devices/lab_pin.sym} -20 1820 0 0 {name=l109 sig_type=std_logic lab=stage2}
+C {devices/lab_pin.sym} 20 1790 2 0 {name=l110 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 20 1820 2 0 {name=l111 sig_type=std_logic lab=VOUT}
+T {pg_n high from low VOUT} -60 1870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 1820 0 0 {name=MI1N W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 240 1790 2 0 {name=l112 sig_type=std_logic lab=pg_n}
+C {devices/lab_pin.sym} 200 1820 0 0 {name=l113 sig_type=std_logic lab=stage2}
+C {devices/lab_pin.sym} 240 1850 2 0 {name=l114 sig_type=std_logic lab=floor}
+C {devices/lab_pin.sym} 240 1820 2 0 {name=l115 sig_type=std_logic lab=floor}
+T {own p-well at floor} 160 1870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 1820 0 0 {name=MI2P W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 460 1850 2 0 {name=l116 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 420 1820 0 0 {name=l117 sig_type=std_logic lab=pg_n}
+C {devices/lab_pin.sym} 460 1790 2 0 {name=l118 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 460 1820 2 0 {name=l119 sig_type=std_logic lab=VOUT}
+T {PG pull-up, long for low leakage} 380 1870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 1820 0 0 {name=MI2N W=8 L=0.5 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 680 1790 2 0 {name=l120 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 640 1820 0 0 {name=l121 sig_type=std_logic lab=pg_n}
+C {devices/lab_pin.sym} 680 1850 2 0 {name=l122 sig_type=std_logic lab=floor}
+C {devices/lab_pin.sym} 680 1820 2 0 {name=l123 sig_type=std_logic lab=floor}
+T {wide, keeps PG low at low VOUT} 600 1870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 880 1820 0 0 {name=MSW W=6 L=0.15 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 900 1850 2 0 {name=l124 sig_type=std_logic lab=VLOAD}
+C {devices/lab_pin.sym} 860 1820 0 0 {name=l125 sig_type=std_logic lab=pg_n}
+C {devices/lab_pin.sym} 900 1790 2 0 {name=l126 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 900 1820 2 0 {name=l127 sig_type=std_logic lab=VOUT}
+T {load switch, under 10 mV at 1 uA} 820 1870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2080 0 0 {name=MI3P W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 2110 2 0 {name=l128 sig_type=std_logic lab=fast}
+C {devices/lab_pin.sym} -20 2080 0 0 {name=l129 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 20 2050 2 0 {name=l130 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 20 2080 2 0 {name=l131 sig_type=std_logic lab=VOUT}
+T {weak, with CEN} -60 2130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 2080 0 0 {name=MI3N W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 240 2050 2 0 {name=l132 sig_type=std_logic lab=fast}
+C {devices/lab_pin.sym} 200 2080 0 0 {name=l133 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 240 2110 2 0 {name=l134 sig_type=std_logic lab=floor}
+C {devices/lab_pin.sym} 240 2080 2 0 {name=l135 sig_type=std_logic lab=floor}
+T {weak, own p-well at floor} 160 2130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 2080 0 0 {name=CEN model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 880 2050 2 0 {name=l136 sig_type=std_logic lab=fast}
+C {devices/lab_pin.sym} 880 2110 2 0 {name=l137 sig_type=std_logic lab=VSS}
+T {100 fF, with MI3P} 820 2130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 440 2080 0 0 {name=CPG model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 440 2050 2 0 {name=l138 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 440 2110 2 0 {name=l139 sig_type=std_logic lab=VSS}
+T {holds PG low on a ramp} 380 2130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 2080 0 0 {name=CO3 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 660 2050 2 0 {name=l140 sig_type=std_logic lab=pg_n}
+C {devices/lab_pin.sym} 660 2110 2 0 {name=l141 sig_type=std_logic lab=VOUT}
+T {holds pg_n high} 600 2130 0 0 0.2 0.2 {}
+T {fast follows PG over a few microseconds. A sudden change of the tail} 1040 2050 0 0 0.2 0.2 {}
+T {leaves the mirror on its old current and flips stage1 back, and} 1040 2070 0 0 0.2 0.2 {}
+T {with a weak source PG then chatters.} 1040 2090 0 0 0.2 0.2 {}
+T {floor rail} -60 2250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2340 0 0 {name=MPD W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2310 2 0 {name=l142 sig_type=std_logic lab=floor}
+C {devices/lab_pin.sym} -20 2340 0 0 {name=l143 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 20 2370 2 0 {name=l144 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 2340 2 0 {name=l145 sig_type=std_logic lab=VSS}
+T {floor pull-down} -60 2390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 220 2340 0 0 {name=MC1 W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 240 2370 2 0 {name=l146 sig_type=std_logic lab=clamp}
+C {devices/lab_pin.sym} 200 2340 0 0 {name=l147 sig_type=std_logic lab=clamp}
+C {devices/lab_pin.sym} 240 2310 2 0 {name=l148 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 240 2340 2 0 {name=l149 sig_type=std_logic lab=VOUT}
+T {clamp diode} 160 2390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 440 2340 0 0 {name=MC2 W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 460 2370 2 0 {name=l150 sig_type=std_logic lab=floor}
+C {devices/lab_pin.sym} 420 2340 0 0 {name=l151 sig_type=std_logic lab=floor}
+C {devices/lab_pin.sym} 460 2310 2 0 {name=l152 sig_type=std_logic lab=clamp}
+C {devices/lab_pin.sym} 460 2340 2 0 {name=l153 sig_type=std_logic lab=clamp}
+T {copy of MC1, own n-well} 380 2390 0 0 0.2 0.2 {}
+T {floor is 0 V up to about 1.6 V and is lifted by MC1 and MC2} 600 2310 0 0 0.2 0.2 {}
+T {above that, so that pg_n, PG and the 1.8 V devices that they} 600 2330 0 0 0.2 0.2 {}
+T {drive stay within 1.95 V with VOUT at 2.0 V.} 600 2350 0 0 0.2 0.2 {}
+T {wire loads} -60 2510 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 2600 0 0 {name=CW2 m=1 value=5f}
+C {devices/lab_pin.sym} 0 2570 2 0 {name=l154 sig_type=std_logic lab=pg_n}
+C {devices/lab_pin.sym} 0 2630 2 0 {name=l155 sig_type=std_logic lab=VSS}
+T {est. 50 um met1} 20 2590 0 0 0.2 0.2 {}
+C {devices/capa.sym} 220 2600 0 0 {name=CW3 m=1 value=5f}
+C {devices/lab_pin.sym} 220 2570 2 0 {name=l156 sig_type=std_logic lab=fast}
+C {devices/lab_pin.sym} 220 2630 2 0 {name=l157 sig_type=std_logic lab=VSS}
+T {est. 50 um met1} 240 2590 0 0 0.2 0.2 {}
+C {devices/capa.sym} 440 2600 0 0 {name=CW4 m=1 value=4f}
+C {devices/lab_pin.sym} 440 2570 2 0 {name=l158 sig_type=std_logic lab=floor}
+C {devices/lab_pin.sym} 440 2630 2 0 {name=l159 sig_type=std_logic lab=VSS}
+T {est. 40 um met1} 460 2590 0 0 0.2 0.2 {}
+C {devices/capa.sym} 660 2600 0 0 {name=CW5 m=1 value=5f}
+C {devices/lab_pin.sym} 660 2570 2 0 {name=l160 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 660 2630 2 0 {name=l161 sig_type=std_logic lab=VSS}
+T {est. 50 um met2} 680 2590 0 0 0.2 0.2 {}
+C {devices/capa.sym} 880 2600 0 0 {name=CW6 m=1 value=4f}
+C {devices/lab_pin.sym} 880 2570 2 0 {name=l162 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 880 2630 2 0 {name=l163 sig_type=std_logic lab=VSS}
+T {est. 40 um met2} 900 2590 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1100 2600 0 0 {name=CW7 m=1 value=3f}
+C {devices/lab_pin.sym} 1100 2570 2 0 {name=l164 sig_type=std_logic lab=tap_extra}
+C {devices/lab_pin.sym} 1100 2630 2 0 {name=l165 sig_type=std_logic lab=VSS}
+T {est. 30 um met1} 1120 2590 0 0 0.2 0.2 {}
