@@ -56,8 +56,9 @@ rows therefore take the trim bench's settled readings, and main is only judged a
 Delivered current short at ff 70 C
 ----------------------------------
 
-At ff 70 C the pump delivers about 0.58 uA at -14 dBm after trim, against the specification's
-1.0 uA (row vout_14dbm). The native diode's reverse leak at V_GS = 0 is 8.2 uA at -0.2 V for
+At ff 70 C the macro delivers 0.41 uA at -14 dBm after trim, against the specification's
+1.0 uA (row vout_14dbm, ``signoff sim signoff/lentune.toml trim --corner ff``). The
+limiter and comparator take 181 nA of that at ff. The native diode's reverse leak at V_GS = 0 is 8.2 uA at -0.2 V for
 the narrowest device at ff, twice the tt figure, and the sizing method predicts that the
 best pump the kit allows needs -12.1 dBm there before switch loss and detuning. Three attempts
 are recorded:
@@ -68,7 +69,8 @@ are recorded:
    0.47 uA.
 2. Inductor moved from 82 to 56 and then 50 nH, with the bank rescaled, so that the port's
    reflection improves at ff and the trim can reach the power peak there. Trimmed and settled
-   at 50 nH (``trim`` bench, code 9): 0.58 uA.
+   at 50 nH (``trim`` bench with raw corner files and a stand-in comparator, code 9): 0.58 uA,
+   and 0.41 uA once the comparator's own draw was in the macro.
 3. Fewer stages at ff, from an ideal sine at the RF node with VOUT held at 1.0 V (raw runs,
    0.35 V peak, 0.5 pF coupling): N = 16 gave 2.19 uA for 37 uW in, N = 12 gave 1.32 uA for
    26 uW and N = 8 gave -0.27 uA, so no smaller N helps.
@@ -97,3 +99,75 @@ Raw limit runs with the same stand-in then gave a largest device voltage of 1.73
 1.55 V and a lowest off-plate voltage of 0.14, 0.35 and 0.01 V at tt, ss and ff. The trim
 straps in the benches were also lowered from 100 kohm to 1 kohm, because the off gates'
 coupling pulled a 100 kohm strap below VSS.
+
+Limiter mirror drawn as one multi-finger device
+-----------------------------------------------
+
+A single W = 8 um, nf = 8 device in place of eight unit mirrors carried 3.5 times the unit's
+current rather than 8 (V_SG 1.0 V, tt), because the model takes its parameters from the total
+width and the narrow unit is stronger per micrometre. The mirror is now eight repeated W = 1 um
+instances.
+
+Limiter shunt ringing on 100 pF
+-------------------------------
+
+A 100 um shunt with a 600 kohm gate pull-down made the loop ring on the output capacitor, with an
+impedance peak 3.4 to 4.6 times the capacitor's own at 150 to 300 uA. A 10 um shunt with a
+300 kohm pull-down peaks at 1.38 at most.
+
+Time step of the 0 dBm bench
+----------------------------
+
+At 25 points per RF cycle the clamp voltage read about 7 mV low at tt (1.611 V against 1.618 V
+at 50 and 100 points). The limit bench uses 50 points per cycle.
+
+Power-good divider led the ramp
+-------------------------------
+
+A MIM that balanced the comparator's input gate on the divider tap matched at one bias only, and
+at ss the tap led VOUT/2 so that PG tripped at 0.80 V. A replica of the input gate (MRP) now
+tracks the MOS capacitance.
+
+Power-good comparator too slow at nanoamps
+------------------------------------------
+
+The first comparators lagged 15 to 50 mV at 30 mV/us. The tail now runs at about 160 nA while
+PG is low and 8 nA once it is high, and a small ramp term on the reference input offsets the
+remaining delay. Switching the tail at once left the mirror on its old current and PG chattered
+at ss and ff, so the enable now changes over microseconds.
+
+Power-good hysteresis switch and floor
+--------------------------------------
+
+Driving the hysteresis switch from PG let the inverters' crossbar current hold VOUT at the trip
+through the 50 kohm source, so it is driven from pg_n, one stage earlier. pg_n discharging into
+the output stages' floor rail lifted the floor by 0.2 to 0.6 V and kept an lvt switch on, so the
+switch is a standard-threshold device. Hysteresis by a parallel top device raised the divider
+current 2.4 times with PG high, so bottom units are cut off instead.
+
+Power-good leakage at ff 70 C
+-----------------------------
+
+Short lvt PMOS devices leaked tens of nA at ff, and in some mismatch samples the lvt PG pull-up
+held PG above VOUT/2 below 0.2 V. Lengths are now at least 1 um, the switch is standard
+threshold, the pull-up is longer and the pull-down wider.
+
+Floating nodes in the comparator
+--------------------------------
+
+Nodes between two off devices drifted to 2.5 to 3.9 V in ngspice with VOUT under 1 V. Every
+node now has a DC path, series composites were removed, and ``tap_extra`` carries a wire load.
+
+Thick-oxide logic at low VOUT
+-----------------------------
+
+5 V devices could not hold PG low or pg_n high below about 0.6 V. The output logic is 1.8 V
+devices on a floor rail that a two-PMOS clamp lifts above about 1.6 V, so no 1.8 V device sees
+more than 1.95 V with VOUT at 2.0 V.
+
+Measure lines read as figures
+-----------------------------
+
+ngspice prints every ``meas`` result as ``name = value``, and the sign-off command reads such
+lines as figures. The diode deck reads its sweep by index, checking the sweep voltage there,
+instead of using ``meas``.
