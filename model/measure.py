@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from skrf.network import z2s
 from scipy.interpolate import CubicSpline
 
 # uniform resampling density for the fundamental
@@ -172,7 +173,7 @@ def impedance(time, v_port, i_port, freq, n_cycles):
 
 def s11(time, v_port, i_port, freq, n_cycles, z0=50.0):
     z = impedance(time, v_port, i_port, freq, n_cycles)
-    return (z - z0) / (z + z0)
+    return complex(z2s(np.array([[[z]]]), z0=z0)[0, 0, 0])
 
 
 def s11_db(time, v_port, i_port, freq, n_cycles, z0=50.0):

@@ -39,6 +39,12 @@ The macro `lentune` (`spice/lentune.spice`) has these ports:
 <!-- results: written by doc/results.py, do not edit by hand -->
 <!-- end of results -->
 
+## Run time
+
+One 300-cycle transient of the whole macro is the unit of cost. On the schematic it takes 6.1 s of
+analysis and 7.6 s with loading the models (the main deck at tt, one ngspice thread). The trim
+bench needs 7 or 8 such units for each corner and runs in about 85 s. CI_WALL_TIME
+
 ## Running it
 
 Everything runs on a machine with the SKY130 PDK under `$PDK_ROOT`, ngspice, xschem and the
@@ -54,7 +60,7 @@ Pass the tests, as CI does (pytest, then `signoff run` on every configuration in
 
     make test
 
-`.ci/run` installs the Python packages (numpy, scipy, scikit-rf, pytest, matplotlib), checks
+`.ci/run` installs the Python packages (numpy, scipy, scikit-rf, pytest), checks
 that the tools are present, prints the open list and calls `make test`. `make sizing` repeats the
 diode fits and the pump sizing.
 
