@@ -22,12 +22,12 @@ def rows_of(config):
 
 
 def limit_text(row):
-    unit = row.get("unit", "")
+    unit = (" " + row["unit"]) if row.get("unit") else ""
     if "min" in row and "max" in row:
-        return "%g to %g %s" % (row["min"], row["max"], unit)
+        return "%g to %g%s" % (row["min"], row["max"], unit)
     if "min" in row:
-        return "at least %g %s" % (row["min"], unit)
-    return "at most %g %s" % (row["max"], unit)
+        return "at least %g%s" % (row["min"], unit)
+    return "at most %g%s" % (row["max"], unit)
 
 
 def holds(row, value):
@@ -57,12 +57,22 @@ def pending_rows():
     return rows
 
 
-def worst(row, figures):
-    if "min" in row and ("max" not in row or min(figures) < row["min"]):
-        return min(figures)
+def margin(row, value):
+    """Distance to the nearer bound, negative when the value is outside."""
+    sides = []
+    if "min" in row:
+        sides.append(value - row["min"])
     if "max" in row:
-        return max(figures)
-    return min(figures)
+        sides.append(row["max"] - value)
+    if not sides:
+        raise ValueError("row %s has no bound" % row.get("name"))
+    return min(sides)
+
+
+def worst(row, figures):
+    if not figures:
+        raise ValueError("row %s has no figure" % row.get("name"))
+    return min(figures, key=lambda value: margin(row, value))
 
 
 def table(config, values_path, run):

@@ -1,0 +1,45 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "doc"))
+import results  # noqa: E402
+
+TWO_SIDED = {"name": "trip", "min": -30, "max": 30}
+FLOOR = {"name": "current", "min": 1.0}
+CEILING = {"name": "clamp", "max": 2.0}
+
+
+@pytest.mark.parametrize("figures", [[-9.2, 5.8], [5.8, -9.2]])
+def test_two_sided_worst_is_nearest_a_bound(figures):
+    assert results.worst(TWO_SIDED, figures) == -9.2
+
+
+@pytest.mark.parametrize("figures", [[1.9, 0.41, 2.1], [2.1, 0.41, 1.9]])
+def test_floor_worst_is_lowest(figures):
+    assert results.worst(FLOOR, figures) == 0.41
+
+
+@pytest.mark.parametrize("figures", [[1.46, 1.76, 1.63], [1.76, 1.63, 1.46]])
+def test_ceiling_worst_is_highest(figures):
+    assert results.worst(CEILING, figures) == 1.76
+
+
+def test_outside_bound_counts_as_worst():
+    assert results.worst(TWO_SIDED, [29.0, -31.0]) == -31.0
+    assert not results.holds(TWO_SIDED, -31.0)
+
+
+def test_missing_figures_or_bound_fail():
+    with pytest.raises(ValueError):
+        results.worst(FLOOR, [])
+    with pytest.raises(ValueError):
+        results.worst({"name": "none"}, [1.0])
+
+
+def test_garbled_values_file_fails(tmp_path):
+    bad = tmp_path / "values.csv"
+    bad.write_text("row,where,value,unit,netlist\nmain_typical,tt,1.7x,uA,configured\n")
+    with pytest.raises(ValueError):
+        results.read_values(bad)
