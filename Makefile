@@ -5,9 +5,13 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := lentune_rect lentune_bank lentune_limiter lentune_pgood lentune_cout
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists test signoff main sizing clean
+.PHONY: all setup netlists test signoff main sizing clean
 
 all: netlists
+
+# Python packages that the model, the benches' scripts and the tests import
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy scikit-rf pytest
 
 netlists: $(NETLISTS)
 
@@ -26,6 +30,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # signoff's last line must be PASS or OPEN
 test: netlists
 	$(PYTHON) -m pytest -q tests
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  signoff run $$config 2>&1 | tee build/signoff-$$(basename $$config .toml).log; \
