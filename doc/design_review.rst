@@ -111,3 +111,8 @@ The results above come from ``signoff sim signoff/lentune.toml BENCH --corner C`
 schematics with estimated wire loads (trim, limit, pgood, draw and diode at tt, ss and ff; main
 at tt). R1 and R2 stay open because vout_14dbm is unmet at ff, and R10 stays open until the pump
 is drawn and extracted. The CI run behind the README's table repeats every figure.
+
+One observation from the comparator's runs bears on start-up, which the model will cover. While
+PG is low the comparator runs a fast tail, so at VOUT = 0.9 V it draws 190 nA at tt and 440 nA
+at ff (raw runs of the pgood cell). The start-up integral must charge the 100 pF against that
+current as well as the limiter's.

@@ -8,25 +8,24 @@ the match and is trimmed in production, a limiter holds VOUT below 2.0 V, and a 
 power-good comparator connects the tag's load to VLOAD once VOUT has passed 0.95 V.
 
 ```
- antenna 50R     external 50 nH, Q 8           lentune
- ---o-----------[ L ]-----+-- RF ---------------------------------------------+
-                          |                                                  |
-               +----------+---------+     +----------------------+           |
-               | lentune_bank       |     | lentune_rect         |   VOUT    |
-               | fixed MIM + 4 bits |     | 16 stages, native    |---+-------+-----+-----------> VOUT
-               | of unit cells,     |     | diodes, 0.5 pF MIM   |   |       |     |
-               | nfet_01v8 switches |     +----------+-----------+   |       |     |
-               +--+--------------+--+                | VMID (VOUT/2) |       |     |
-                  |  TRIM3..0    +-------------------+         lentune_cout  |  lentune_pgood --> PG
-                                  off plates held at VMID          100 pF    |   VREF -+  +----> VLOAD
-                                                                       lentune_limiter
+ antenna 50R   external 50 nH, Q 8            lentune
+ ---o-----------[ L ]----+--- RF -----------+
+                         |                  |
+            +------------+-------+   +------+---------------+  VOUT
+            | lentune_bank       |   | lentune_rect         |---------+------------+-----------+
+            | fixed MIM + 4 bits |   | 16 native diodes,    |         |            |           |
+            | of unit cells,     |   | 0.5 pF MIM coupling  |   lentune_cout  lentune_limiter  lentune_pgood --> PG
+            | nfet_01v8 switches |   +------+---------------+     100 pF     knee + shunt      |   |
+            +---+-----------+----+          |                                          VREF -+   +--> VLOAD
+                |           +---- VPLATE ---+  (ladder node 10, biases the off plates)
+            TRIM3..0
 ```
 
 The macro `lentune` (`spice/lentune.spice`) has these ports:
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
-| RF | inout | 0 V DC, up to about 1 V peak | RF node at the far end of the external inductor |
+| RF | inout | 0 V DC, over 1 V peak at 0 dBm | RF node at the far end of the external inductor |
 | VOUT | output | 0.9 to 2.0 V | rectified rail with Cout, limiter and comparator |
 | VLOAD | output | VOUT when PG | switched supply for the tag's load |
 | PG | output | VOUT or VSS | power good |
