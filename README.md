@@ -37,7 +37,7 @@ The macro `lentune` (`spice/lentune.spice`) has these ports:
 
 <!-- results: written by doc/results.py, do not edit by hand -->
 
-Figures from `make test (signoff run signoff/lentune.toml) in a clean clone, 2026-12-22`. Each cell is the worst figure at that corner; mismatch rows give the worst of their samples. Source is the netlist that made the figure: the schematic (transistors with estimated wire loads) or the model. No figure here comes from an extracted layout yet.
+Figures from `make setup test (signoff run signoff/lentune.toml) in a clean clone, 2026-12-22`. Each cell is the worst figure at that corner; mismatch rows give the worst of their samples. Source is the netlist that made the figure: the schematic (transistors with estimated wire loads) or the model. No figure here comes from an extracted layout yet.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -77,8 +77,8 @@ Figures from `make test (signoff run signoff/lentune.toml) in a clean clone, 202
 
 One 300-cycle transient of the whole macro is the unit of cost. On the schematic it takes 6.1 s of
 analysis and 7.6 s with loading the models (the main deck at tt, one ngspice thread). The trim
-bench needs 7 or 8 such units for each corner and runs in about 85 s. CI (`.ci/run` in a clean clone with an empty HOME, 8 cores) took 121 s
-of wall time on 2026-12-22, with the sign-off's simulations taking 117 s.
+bench needs 7 or 8 such units for each corner and runs in about 85 s. CI (`.ci/run` in a clean clone with an empty HOME, 8 cores) took 144 s
+of wall time on 2026-12-22, with the sign-off's simulations taking 140 s.
 
 ## Running it
 
