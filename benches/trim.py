@@ -220,7 +220,7 @@ def main():
     code = result.code
     wave, drift, pg, _ = tester.last[code]
     time = wave["time"]
-    iout = measure.mean_current(time, wave["i_hold"], FREQ, 100)
+    iout = result.reading / VOUT
     s11_db = measure.s11_db(time, wave["v_port"], wave["i_port"], FREQ, 100)
 
     # pump admittance: RF node admittance from the port, less the bank's
