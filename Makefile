@@ -5,9 +5,12 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := lentune_rect lentune_bank lentune_limiter lentune_pgood lentune_cout
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlists test signoff main sizing clean
+.PHONY: all setup netlists layout test signoff main sizing clean
 
-all: netlists
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+
+all: netlists layout
 
 # Python packages that the model, the benches' scripts and the tests import
 setup:
@@ -22,13 +25,23 @@ build/netlist/%.spice: cells/%.sch
 	  -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
+layout: $(LAYOUTS)
+
+# each script draws its cell and writes CELL.gds into the folder it runs in
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1 \
+	  || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "$< wrote no $@"; tail -20 $(@D)/$*.log; exit 1; }
+
 main: netlists
 	signoff sim signoff/lentune.toml main --corner tt
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # signoff's last line must be PASS or OPEN
-test: netlists
+test: netlists layout
 	$(PYTHON) -m pytest -q tests
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@mkdir -p build
