@@ -54,9 +54,12 @@ def _probe(low, best, high):
     return best + min(candidates, key=lambda offset: (distance(offset), -abs(offset)))
 
 
+# With VOUT held, a detuned pump draws current from the source-measure unit,
+# so a finite negative power is a valid low reading. Only the chosen code must
+# read positive.
 def _valid(value):
     return (isinstance(value, numbers.Real) and not isinstance(value, bool)
-            and math.isfinite(value) and value >= 0)
+            and math.isfinite(value))
 
 
 def search(read, start=7, codes=16, max_readings=8):
@@ -82,7 +85,7 @@ def search(read, start=7, codes=16, max_readings=8):
         except Exception as error:
             raise TrimError("reading at code %d failed: %s" % (code, error)) from error
         if not _valid(value):
-            raise TrimError("reading at code %d is %r, not a finite power of at least 0" % (code, value))
+            raise TrimError("reading at code %d is %r, not a finite power" % (code, value))
         readings[code] = float(value)
         return readings[code]
 
@@ -105,4 +108,7 @@ def search(read, start=7, codes=16, max_readings=8):
     for neighbour in (best - 1, best + 1):
         if 0 <= neighbour < codes and neighbour not in readings:
             raise TrimError("code %d chosen with neighbour %d unread" % (best, neighbour))
+    if not readings[best] > 0:
+        raise TrimError("best code %d reads %.4g, no positive power at any code read"
+                        % (best, readings[best]))
     return TrimResult(code=best, readings=dict(readings), count=count)

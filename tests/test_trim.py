@@ -80,10 +80,61 @@ def test_flat_response():
     assert result.code == 7
 
 
-def test_zero_response():
-    tester = SyntheticTester(lambda code: 0)
+@pytest.mark.parametrize("level", [0, -0.3])
+def test_no_positive_reading_refused(level):
+    tester = SyntheticTester(lambda code: level)
+    with pytest.raises(TrimError, match="best code 7 reads"):
+        search(tester)
+
+
+def detuned(peak_code, peak_uw, leak_uw=0.6, width=1.5):
+    # Held at 1.0 V, a detuned pump's diodes leak more than it rectifies
+    return lambda code: resonance(peak_code, width, peak_uw + leak_uw)(code) - leak_uw
+
+
+@pytest.mark.parametrize("peak_code", [0, 2, 5, 9, 13, 15])
+def test_negative_readings_at_detuned_codes(peak_code):
+    tester = SyntheticTester(detuned(peak_code, 1.0))
     result = search(tester)
     check_result(result, tester)
+    assert result.code == peak_code
+    assert min(result.readings.values()) < 0
+    assert result.reading == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("peak_code", [4, 11])
+@pytest.mark.parametrize("left_leak, right_leak", [(0.3, 0.9), (0.9, 0.3)])
+def test_unequal_negative_tails(peak_code, left_leak, right_leak):
+    # The tails fall below zero by different amounts on the two sides
+    def response(code):
+        leak = left_leak if code < peak_code else right_leak
+        return detuned(peak_code, 0.7, leak)(code)
+    tester = SyntheticTester(response)
+    result = search(tester)
+    check_result(result, tester)
+    assert result.code == peak_code
+    assert min(result.readings.values()) < 0
+
+
+def test_negative_valley_between_peaks():
+    # Not a response the pump gives, but the search must still end on a
+    # positive local maximum with both neighbours read
+    for left, right in ((1.0, 0.5), (0.5, 1.0)):
+        def response(code):
+            return max(detuned(3, left)(code), detuned(12, right)(code))
+        tester = SyntheticTester(response)
+        result = search(tester)
+        check_result(result, tester)
+        assert result.code in (3, 12)
+        assert result.reading > 0
+
+
+def test_negative_start_reading():
+    tester = SyntheticTester(detuned(1, 0.8, leak_uw=1.5))
+    result = search(tester)
+    check_result(result, tester)
+    assert tester.calls[0] == 7 and result.readings[7] < 0
+    assert result.code == 1
 
 
 def test_two_peaks():
@@ -127,7 +178,7 @@ def test_random_responses_stay_in_budget():
         check_result(result, tester)
 
 
-@pytest.mark.parametrize("bad", ["1.2", None, -0.1, math.nan, math.inf, True, [1.0], 1 + 1j])
+@pytest.mark.parametrize("bad", ["1.2", "", None, math.nan, -math.inf, math.inf, True, [1.0], 1 + 1j])
 def test_garbled_reading(bad):
     ideal = resonance(9)
     tester = SyntheticTester(lambda code: bad if code == 10 else ideal(code))
