@@ -1,35 +1,25 @@
 """Trim bench: the production trim search run on settled transistor readings at one corner."""
 
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import measure, trim  # noqa: E402
+from held import CENTRE, FREQ, READING_CYCLES, VOUT, BenchError, Corner, Tester  # noqa: E402
 
-FREQ = 900e6
-VOUT = 1.0
-PIN_DBM = -14.0
-STAGES = 16
 CODES = 16
-CENTRE = 7
 
-SETTLE_CYCLES = 900
-READING_CYCLES = 300
-DRIFT_LIMIT_PCT = 1.0
-EXTENSIONS = 3
+# remaining error allowed in a search reading (A), and in the chosen code and
+# its neighbours (share of the reading)
+SEARCH_ERROR = 10e-9
+CONFIRM_ERROR = 0.01
 
-# the bank's off plates are biased from ladder node 10
-TAP = 10
-LADDER = ["xdut.xrect.n%d" % k if k != TAP else "xdut.vplate" for k in range(1, STAGES)]
-
-
-class BenchError(Exception):
-    pass
+# pre-trip reading: VREF raised so that PG stays low just below the trip
+PRETRIP_VOUT = 0.98
+PRETRIP_VREF = 0.495
 
 
 def match_params():
@@ -51,120 +41,39 @@ def spice_number(text):
     return float(found.group(1)) * scale.get(found.group(2), 1.0)
 
 
-class Corner:
-    def __init__(self):
-        self.folder = Path(os.environ["SIGNOFF_DIR"])
-        self.header = os.environ["SIGNOFF_HEADER"]
-        self.netlist = os.environ["SIGNOFF_NETLIST"]
-        self.runs = 0
-
-    def ngspice(self, name, body):
-        deck = self.folder / (name + ".sp")
-        deck.write_text("* lentune trim bench: %s\n.include %s\n.include %s\n%s\n.end\n"
-                        % (name, self.header, self.netlist, body))
-        self.runs += 1
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
-                              capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        (self.folder / (name + ".log")).write_text(log)
-        if done.returncode != 0 or re.search(r"^\s*error|fatal|aborted", log, re.I | re.M):
-            raise BenchError("ngspice failed on %s, see %s.log" % (name, name))
-        return log
-
-
-def straps(code):
-    lines = []
-    for bit in range(4):
-        rail = "vout" if (code >> bit) & 1 else "0"
-        lines.append("rt%d t%d %s 1k" % (bit, bit, rail))
-    return "\n".join(lines)
-
-
-def macro_deck(code, state, cycles, out):
-    period = 1 / FREQ
-    ic = " ".join("v(%s)=%.10g" % (node, value) for node, value in zip(LADDER, state))
-    saves = " ".join("v(%s)" % node for node in LADDER)
-    state_meas = "\n".join("meas tran s%d avg v(%s) from=%.10g to=%.10g\necho \"state %d = $&s%d\""
-                           % (k, node, (cycles - 1) * period, cycles * period, k, k)
-                           for k, node in enumerate(LADDER))
-    return f""".include {ROOT}/spice/lentune.spice
-.param pin_dbm = {PIN_DBM}
-.param pavail = {{1m * pwr(10, pin_dbm / 10)}}
-.param vamp = {{sqrt(8 * 50 * pavail)}}
-.include {ROOT}/benches/match.inc
-
-vhold hold 0 {VOUT}
-rhold hold vout 1
-vref_src vref_in 0 0.475
-rref vref_in vref 10k
-{straps(code)}
-xdut rf vout vload pg vref t3 t2 t1 t0 0 lentune
-
-.ic v(vout)={VOUT} {ic}
-.tran {period / 100:.10g} {cycles * period:.10g} 0 {period / 40:.10g}
-
-.control
-set num_threads=1
-save i(vhold) i(vport) v(port) v(pg) {saves}
-run
-{state_meas}
-meas tran pg_min min v(pg) from={(cycles - 100) * period:.10g} to={cycles * period:.10g}
-echo "pg = $&pg_min"
-wrdata {out} v(port) i(vport) i(vhold)
-.endc
-"""
-
-
-def ladder_start():
-    return [VOUT * k / STAGES for k in range(1, STAGES)]
-
-
-def parse_state(log):
-    state = {}
-    for found in re.finditer(r"^state (\d+) = (\S+)", log, re.M):
-        state[int(found.group(1))] = float(found.group(2))
-    if sorted(state) != list(range(len(LADDER))):
-        raise BenchError("the ladder state was not measured")
-    pg = re.search(r"^pg = (\S+)", log, re.M)
-    if not pg:
-        raise BenchError("PG was not measured")
-    return [state[k] for k in range(len(LADDER))], float(pg.group(1))
-
-
-class Tester:
-    """Power readings at VOUT held at 1.0 V, each from the previous end state."""
-
-    def __init__(self, corner):
-        self.corner = corner
-        self.state = ladder_start()
-        self.last = {}
-
-    def settle(self):
-        """Long run from the ideal ladder; returns the main bench's reading (cycles 200 to 300)."""
-        log = self.corner.ngspice("settle", macro_deck(CENTRE, self.state, SETTLE_CYCLES, "settle.txt"))
-        self.state, _ = parse_state(log)
-        wave = measure.read_wrdata(self.corner.folder / "settle.txt", ["v_port", "i_port", "i_hold"])
-        window = wave["time"] <= 300 / FREQ * (1 + 1e-9)
-        return measure.mean_current(wave["time"][window], wave["i_hold"][window], FREQ, 100)
-
-    def run(self, code):
-        for extension in range(EXTENSIONS + 1):
-            name = "code%02d_%d" % (code, extension)
-            log = self.corner.ngspice(name, macro_deck(code, self.state, READING_CYCLES, name + ".txt"))
-            self.state, pg = parse_state(log)
-            wave = measure.read_wrdata(self.corner.folder / (name + ".txt"), ["v_port", "i_port", "i_hold"])
-            drift = measure.drift_pct(wave["time"], wave["i_hold"], FREQ)
-            if abs(drift) <= DRIFT_LIMIT_PCT:
-                break
-        self.last[code] = (wave, drift, pg, extension)
-        return wave, drift, pg, extension
+class Trimmer(Tester):
+    """Power readings at VOUT held at 1.0 V; a new code starts from the last run's end state, as on the tester."""
 
     def read(self, code):
-        wave, drift, pg, extension = self.run(code)
-        iout = measure.mean_current(wave["time"], wave["i_hold"], FREQ, 100)
-        print("# code %2d: %.4g uA, drift %.3g %%, PG %.3g V, %d extensions"
-              % (code, iout * 1e6, drift, pg, extension))
-        return iout * VOUT
+        reading, self.state, self.lengths[code] = self.held("code%02d" % code, code, self.state,
+                                                             lambda current: SEARCH_ERROR)
+        self.states[code] = self.state
+        self.readings[code] = reading
+        self.report("code %2d" % code, reading)
+        return reading.current * VOUT
+
+    def confirm(self, code):
+        reading = self.readings[code]
+        if abs(reading.settling.error) > CONFIRM_ERROR * abs(reading.current):
+            reading, self.states[code], self.lengths[code] = self.held(
+                "confirm%02d" % code, code, self.states[code], lambda current: CONFIRM_ERROR * abs(current),
+                cycles=2 * self.lengths[code])
+            self.readings[code] = reading
+            self.report("code %2d confirmed" % code, reading)
+        return reading.current * VOUT
+
+    def pretrip(self, code):
+        """Net current into VOUT just below the trip with PG low, from the code's own ladder and bank.
+
+        The comparator starts from its operating point with PG low, as on the
+        way up, because restoring it would restore PG high.
+        """
+        state = {node: value * PRETRIP_VOUT / VOUT for node, value in self.states[code].items()
+                 if node.startswith(("xdut.xrect.", "xdut.xbank.", "xdut.vplate"))}
+        reading, _, _ = self.held("pretrip", code, state, lambda current: SEARCH_ERROR,
+                                  cycles=self.lengths[code], vout=PRETRIP_VOUT, vref=PRETRIP_VREF, pg_low=True)
+        self.report("pre-trip at code %d" % code, reading)
+        return reading
 
 
 def bank_deck(vplate):
@@ -213,18 +122,20 @@ def main():
     reactance = omega * lmatch
     series_loss = reactance / qmatch
 
-    tester = Tester(corner)
+    tester = Trimmer(corner)
     ideal_start = tester.settle()
-    result = trim.search(tester.read, start=CENTRE, codes=CODES)
-    settled = result.readings[CENTRE] / VOUT
+    result = trim.search(tester.read, start=CENTRE, codes=CODES, confirm=tester.confirm)
     code = result.code
-    wave, drift, pg, _ = tester.last[code]
+    chosen = tester.readings[code]
+    settled = tester.readings[CENTRE].current if CENTRE in tester.readings else math.nan
+    wave = chosen.wave
     time = wave["time"]
     iout = result.reading / VOUT
     s11_db = measure.s11_db(time, wave["v_port"], wave["i_port"], FREQ, 100)
+    pretrip = tester.pretrip(code)
 
     # pump admittance: RF node admittance from the port, less the bank's
-    bank = parse_bank(corner.ngspice("bank", bank_deck(tester.state[TAP - 1])))
+    bank = parse_bank(corner.ngspice("bank", bank_deck(tester.states[code]["xdut.vplate"])))
     z_port = measure.impedance(time, wave["v_port"], wave["i_port"], FREQ, 100)
     y_node = 1 / (z_port - complex(series_loss, reactance))
     y_pump = y_node - bank[code]
@@ -236,8 +147,13 @@ def main():
     print("readings = %d" % result.count)
     print("iout_ua = %.5g" % (iout * 1e6))
     print("s11_db = %.4g" % s11_db)
-    print("drift_pct = %.4g" % drift)
-    print("pg_v = %.4g" % pg)
+    for neighbour in (code - 1, code, code + 1):
+        if neighbour in tester.readings:
+            print("error_pct = %.4g" % tester.readings[neighbour].error_pct)
+    print("pg_v = %.4g" % chosen.pg[0])
+    print("pretrip_ua = %.5g" % (pretrip.current * 1e6))
+    print("pretrip_error_na = %.4g" % (pretrip.settling.error * 1e9))
+    print("pretrip_pg_v = %.4g" % pretrip.pg[1])
     print("pump_g_us = %.4g" % (y_pump.real * 1e6))
     print("pump_c_ff = %.4g" % (c_pump * 1e15))
     print("c_res_ff = %.5g" % (c_res * 1e15))
@@ -250,7 +166,8 @@ def main():
     print("settled_ua = %.5g" % (settled * 1e6))
     print("start_error_pct = %.4g" % (100 * (ideal_start - settled) / settled))
     print("bank_loss_ratio = %.4g" % (y_pump.real / bank[code].real))
-    print("units = %d" % corner.runs)
+    print("extensions_max = %d" % max(tester.extensions))
+    print("units = %.4g" % (tester.cycles / READING_CYCLES))
 
 
 if __name__ == "__main__":

@@ -1,13 +1,18 @@
-"""Waveform measurements on ngspice wrdata records: fundamental, S11, mean current, drift."""
+"""Waveform measurements on ngspice wrdata records: fundamental, S11, mean current, settling."""
 
 import argparse
+import math
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 from skrf.network import z2s
 from scipy.interpolate import CubicSpline
+
+# slowest mode of the pump's DC ladder, in RF cycles
+SLOWEST_MODE_CYCLES = 1000
 
 # uniform resampling density for the fundamental
 POINTS_PER_CYCLE = 256
@@ -202,6 +207,55 @@ def drift_pct(time, current, freq, first=(200, 250), second=(250, 300)):
     if means[1] == 0:
         raise MeasurementError("mean current over cycles %d to %d is zero" % second)
     return 100.0 * (means[1] - means[0]) / abs(means[1])
+
+
+@dataclass
+class Settling:
+    """Decay of a held reading: window means, their step ratio and the error left in the reading."""
+    means: tuple
+    ratio: float
+    error: float
+
+
+def remaining_error(time, current, freq, window=50, floor=0.0):
+    """Estimate how far the mean of the last two windows lies from the settled value.
+
+    Three whole-cycle windows end the record, with means m1, m2 and m3. One
+    exponential mode gives m_i = a + B r^i, so the step ratio
+    r = (m3 - m2) / (m2 - m1) is exp(-window / tau), and the reading (the mean
+    of the last two windows) lies -(m3 - m2) (1 + r) / (2 (1 - r)) from the
+    settled value a. With r = 0.95 (tau of 1,000 cycles at a window of 50)
+    that is 20 times the last step. Steps of opposite sign come from a mode
+    faster than one window, and the larger step then bounds the error. A ratio
+    of 1 or more shows no decay, and the error is infinite.
+
+    Steps no larger than floor are taken as numerical noise. The error is then
+    bounded with the slowest mode that the pump's ladder has, tau of 1,000
+    cycles, and its sign is unknown, so it is given as positive.
+    """
+    time, current = _check_record(time, current)
+    _check_frequency(freq)
+    window = _check_cycles(window)
+    if not floor >= 0:
+        raise MeasurementError("noise floor %r must be at least 0" % (floor,))
+    period = 1.0 / freq
+    stop = time[-1]
+    if stop - 3 * window * period < time[0] - EDGE_TOLERANCE * window * period:
+        raise MeasurementError("%d cycles needed for three windows, the record holds %.1f"
+                               % (3 * window, (stop - time[0]) * freq))
+    means = tuple(window_mean(time, current, stop - (3 - k) * window * period,
+                              stop - (2 - k) * window * period) for k in range(3))
+    first, last = means[1] - means[0], means[2] - means[1]
+
+    if abs(first) <= floor and abs(last) <= floor:
+        slowest = math.exp(-window / SLOWEST_MODE_CYCLES)
+        return Settling(means, math.nan, max(floor, abs(last)) * (1 + slowest) / (2 * (1 - slowest)))
+    if first * last <= 0:
+        return Settling(means, math.nan, math.copysign(max(abs(first), abs(last)), -last))
+    ratio = last / first
+    if ratio >= 1:
+        return Settling(means, ratio, math.copysign(math.inf, -last))
+    return Settling(means, ratio, -last * (1 + ratio) / (2 * (1 - ratio)))
 
 
 def main(argv=None):

@@ -62,7 +62,14 @@ def _valid(value):
             and math.isfinite(value))
 
 
-def search(read, start=7, codes=16, max_readings=8):
+def search(read, start=7, codes=16, max_readings=8, confirm=None):
+    """Search the codes for the largest power reading.
+
+    read(code) gives a power reading. confirm(code), where given, gives a
+    longer-settled reading of a code already read; the chosen code and its
+    neighbours are confirmed, and while a confirmed neighbour reads higher the
+    choice moves to it, reading its other neighbour within the same budget.
+    """
     if not 0 <= start < codes:
         raise ValueError("start code %r lies outside 0..%d" % (start, codes - 1))
     needed = 1 + _worst(start + 1, codes - start)
@@ -89,6 +96,18 @@ def search(read, start=7, codes=16, max_readings=8):
         readings[code] = float(value)
         return readings[code]
 
+    confirmed = set()
+
+    def confirmation(code):
+        try:
+            value = confirm(code)
+        except Exception as error:
+            raise TrimError("confirming code %d failed: %s" % (code, error)) from error
+        if not _valid(value):
+            raise TrimError("confirmed reading at code %d is %r, not a finite power" % (code, value))
+        readings[code] = float(value)
+        confirmed.add(code)
+
     # The bracket (low, high) holds the best code so far, and the ends beyond 0
     # and the last code are never read. Each probe is placed where the worst
     # case of the readings still needed is least, which from code 7 of 16 is
@@ -108,6 +127,19 @@ def search(read, start=7, codes=16, max_readings=8):
     for neighbour in (best - 1, best + 1):
         if 0 <= neighbour < codes and neighbour not in readings:
             raise TrimError("code %d chosen with neighbour %d unread" % (best, neighbour))
+
+    # confirmed readings, climbing to a neighbour that reads higher
+    while confirm is not None:
+        around = [code for code in (best - 1, best, best + 1) if 0 <= code < codes]
+        for code in around:
+            if code not in readings:
+                reading(code)
+            if code not in confirmed:
+                confirmation(code)
+        higher = max(around, key=lambda code: (readings[code], code == best))
+        if higher == best:
+            break
+        best = higher
     if not readings[best] > 0:
         raise TrimError("best code %d reads %.4g, no positive power at any code read"
                         % (best, readings[best]))

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.measure import (MeasurementError, drift_pct, fundamental, mean_current, read_wrdata,
+from model.measure import (MeasurementError, drift_pct, fundamental, mean_current, read_wrdata, remaining_error,
                            s11, s11_db, whole_cycles)
 
 CASES = Path(__file__).parent / "cases"
@@ -261,3 +261,76 @@ def test_drift_short_record():
     time = uneven_grid(280, seed=18)
     with pytest.raises(MeasurementError):
         drift_pct(time, np.ones_like(time), FREQ)
+
+
+# remaining error of a held reading
+
+def settling_record(settled, step, tau_cycles, seed, cycles=300):
+    """Held current settling as settled + step exp(-n / tau), with 5 uA of RF ripple.
+
+    The trim bench's records are on an even grid of 40 points a cycle (its
+    maximum step), where whole-cycle means cancel the ripple. The seed sets
+    the ripple's phase.
+    """
+    time = np.linspace(0, cycles * PERIOD, cycles * 40 + 1)
+    cycle = time * FREQ
+    phase = np.random.default_rng(seed).uniform(-np.pi, np.pi)
+    ripple = 5e-6 * np.sin(2 * np.pi * cycle + phase) + 1e-6 * np.cos(4 * np.pi * cycle)
+    return time, settled + step * np.exp(-cycle / tau_cycles) + ripple
+
+
+@pytest.mark.parametrize("tau", [20, 100, 400, 1000, 3000])
+@pytest.mark.parametrize("step", [-0.4e-6, 0.25e-6])
+def test_remaining_error_known_decay(tau, step):
+    time, current = settling_record(0.8e-6, step, tau, seed=30)
+    reading = mean_current(time, current, FREQ, 100)
+    estimate = remaining_error(time, current, FREQ)
+    assert estimate.error == pytest.approx(reading - 0.8e-6, rel=0.02, abs=2e-12)
+    assert np.sign(estimate.error) == np.sign(step)
+
+
+def test_remaining_error_twenty_times_drift():
+    # tau 1,000 cycles: a 1 % drift hides a 20 % error
+    time, current = settling_record(0.85e-6, 0.3e-6, 1000, seed=31)
+    estimate = remaining_error(time, current, FREQ)
+    assert estimate.ratio == pytest.approx(np.exp(-0.05), rel=1e-3)
+    last_step = estimate.means[2] - estimate.means[1]
+    assert estimate.error / -last_step == pytest.approx(20.0, rel=0.02)
+
+
+def test_remaining_error_too_slow():
+    # a straight ramp and a growing mode show no decay, so nothing bounds the error
+    time = uneven_grid(300, seed=32)
+    cycle = time * FREQ
+    ramp = 1e-6 * (1 + 1e-4 * cycle)
+    assert remaining_error(time, ramp, FREQ).error == -np.inf
+    assert remaining_error(time, -ramp, FREQ).error == np.inf
+    growing = 1e-6 + 1e-9 * np.exp(cycle / 200)
+    assert remaining_error(time, growing, FREQ).error == -np.inf
+
+
+def test_remaining_error_fast_mode_and_floor():
+    time = uneven_grid(300, seed=33)
+    cycle = time * FREQ
+    ringing = 1e-6 + 2e-9 * np.cos(2 * np.pi * cycle / 100)
+    estimate = remaining_error(time, ringing, FREQ)
+    assert np.isnan(estimate.ratio)
+    assert 0 < abs(estimate.error) <= 5e-9
+    flat = np.full_like(time, 1e-6)
+    assert remaining_error(time, flat, FREQ).error == 0
+    quiet = remaining_error(time, flat, FREQ, floor=1e-12)
+    assert quiet.error == pytest.approx(20.0 * 1e-12, rel=0.03)
+
+
+def test_remaining_error_bad_input():
+    time, current = settling_record(1e-6, 1e-7, 100, seed=34, cycles=140)
+    with pytest.raises(MeasurementError, match="150 cycles"):
+        remaining_error(time, current, FREQ)
+    time, current = settling_record(1e-6, 1e-7, 100, seed=35)
+    current[800] = np.nan
+    with pytest.raises(MeasurementError):
+        remaining_error(time, current, FREQ)
+    with pytest.raises(MeasurementError):
+        remaining_error(time, current[:-1], FREQ)
+    with pytest.raises(MeasurementError):
+        remaining_error(time, np.ones_like(time), FREQ, floor=-1.0)

@@ -216,3 +216,57 @@ def test_budget_too_small_refused():
         search(resonance(7), max_readings=4)
     with pytest.raises(ValueError):
         search(resonance(7), start=16)
+
+
+class SettlingTester(SyntheticTester):
+    """First readings off by a code-dependent error, confirmed readings exact."""
+
+    def __init__(self, response, error):
+        super().__init__(lambda code: response(code) + error(code))
+        self.settled = response
+        self.confirmed = []
+
+    def confirm(self, code):
+        self.confirmed.append(code)
+        return self.settled(code)
+
+
+def test_confirmation_keeps_a_clear_peak():
+    tester = SettlingTester(resonance(9), lambda code: 0.02 * (code % 3 - 1))
+    result = search(tester, confirm=tester.confirm)
+    check_result(result, tester)
+    assert result.code == 9
+    assert sorted(tester.confirmed) == [8, 9, 10]
+    assert result.reading == pytest.approx(resonance(9)(9))
+
+
+@pytest.mark.parametrize("peak, low", [(10, 10), (8, 8)])
+def test_confirmation_moves_to_a_higher_neighbour(peak, low):
+    # The first reading at the true peak reads low, so the search stops beside it
+    response = resonance(peak, width=1.5)
+    tester = SettlingTester(response, lambda code: -0.5 if code == low else 0.0)
+    assert abs(search(SyntheticTester(tester.response)).code - peak) == 1
+    result = search(tester, confirm=tester.confirm)
+    check_result(result, tester)
+    assert result.code == peak
+    for code in (peak - 1, peak, peak + 1):
+        assert code in tester.confirmed
+
+
+def test_confirmation_failure_and_garble():
+    def broken(code):
+        raise RuntimeError("reading reached its extension cap")
+    with pytest.raises(TrimError, match="extension cap"):
+        search(resonance(5), confirm=broken)
+    with pytest.raises(TrimError, match="confirmed reading at code"):
+        search(resonance(5), confirm=lambda code: math.nan)
+
+
+def test_confirmation_within_budget():
+    # The search spends all six readings, and the climb to code 1 needs a seventh
+    response = resonance(1, width=0.8)
+    tester = SettlingTester(response, lambda code: -0.9 if code == 1 else 0.0)
+    assert search(SyntheticTester(tester.response)).count == 6
+    with pytest.raises(TrimError, match="budget of 6 spent before code 0"):
+        search(tester, max_readings=6, confirm=tester.confirm)
+    assert search(tester, max_readings=8, confirm=tester.confirm).code == 1
