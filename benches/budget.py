@@ -1,4 +1,4 @@
-"""Power budget of the pump at one corner: where the available power goes at -14 dBm, VOUT held at 1.0 V."""
+"""Power budget of the pump at one corner: where the available power goes at -14 dBm, VOUT held."""
 
 import math
 import os
@@ -37,10 +37,10 @@ def node(stage):
     return "vplate" if stage == TAP else "xrect.n%d" % stage
 
 
-def deck(code):
+def deck(code, vout):
     period = 1 / FREQ
     straps = "\n".join("rt%d t%d %s 1k" % (bit, bit, "vout" if (code >> bit) & 1 else "0") for bit in range(4))
-    ic = " ".join("v(%s)=%.6g" % (node(stage), VOUT * stage / STAGES) for stage in range(1, STAGES))
+    ic = " ".join("v(%s)=%.6g" % (node(stage), vout * stage / STAGES) for stage in range(1, STAGES))
     currents = ["i(vport)", "i(vhold)", "i(vrect_rf)", "i(vbank_rf)", "i(vrect_out)", "i(vlim)", "i(vpg)"]
     voltages = ["v(port)", "v(rf)"] + ["v(%s)" % node(stage) for stage in range(1, STAGES)]
     diodes = [DIODE % stage for stage in range(1, STAGES + 1)]
@@ -53,7 +53,7 @@ def deck(code):
 .param vamp = {{sqrt(8 * 50 * pavail)}}
 .include {ROOT}/benches/match.inc
 
-vhold hold 0 {VOUT}
+vhold hold 0 {vout}
 rhold hold vout 1
 vref_src vref_in 0 0.475
 rref vref_in vref 10k
@@ -70,7 +70,7 @@ xlim vout_lim 0 lentune_limiter
 xpg vout_pg vref pg vload 0 lentune_pgood
 xcout vout 0 lentune_cout
 
-.ic v(vout)={VOUT} v(vout_rect)={VOUT} {ic}
+.ic v(vout)={vout} v(vout_rect)={vout} v(pg)=0 {ic}
 .tran {period / 100:.10g} {CYCLES * period:.10g} {(CYCLES - KEPT) * period:.10g} {period / 40:.10g}
 
 .control
@@ -84,9 +84,10 @@ wrdata budget.txt {" ".join(vectors)}
 
 
 def main():
-    code = int(sys.argv[1])
+    code = int(os.environ.get("BUDGET_CODE", "9"))
+    vout = float(os.environ.get("BUDGET_VOUT", VOUT))
     folder = Path(os.environ["SIGNOFF_DIR"])
-    text, count = deck(code)
+    text, count = deck(code, vout)
     (folder / "budget.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "budget.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "budget.log").write_text(done.stdout + done.stderr)
@@ -116,16 +117,17 @@ def main():
     i_lim = mean(wave["i_lim"])
     i_pg = mean(wave["i_pg"])
 
-    print("# code %d, last 100 of %d unbroken cycles, remaining error %.3g nA" % (code, CYCLES, settling.error * 1e9))
+    print("# code %d, VOUT %.3g V, last 100 of %d unbroken cycles, remaining error %.3g nA"
+          % (code, vout, CYCLES, settling.error * 1e9))
     print("# %-34s %10s %8s" % ("where the power goes", "uW", "share"))
     rows = [("reflected, fundamental", abs(s11) ** 2 * p_avail),
             ("reflected, harmonics", p_avail - p_port - abs(s11) ** 2 * p_avail),
             ("inductor series loss", p_inductor),
             ("bank", p_bank),
-            ("diodes", p_pump - i_gross * VOUT),
-            ("limiter", i_lim * VOUT),
-            ("power good", i_pg * VOUT),
-            ("delivered into VOUT", i_net * VOUT)]
+            ("diodes", p_pump - i_gross * vout),
+            ("limiter", i_lim * vout),
+            ("power good", i_pg * vout),
+            ("delivered into VOUT", i_net * vout)]
     for label, power in rows:
         print("# %-34s %10.4g %7.2f%%" % (label, power * 1e6, 100 * power / p_avail))
     unaccounted = p_avail - sum(power for _, power in rows)
@@ -135,7 +137,7 @@ def main():
     print("# %5s %9s %9s %9s %9s %9s %9s" % ("stage", "V_SB V", "mean uA", "fwd uA", "rev uA", "loss uW", "rev/net"))
     for stage in range(1, STAGES + 1):
         anode = wave["v%d" % (stage - 1)] if stage > 1 else np.zeros_like(time)
-        cathode = wave["v%d" % stage] if stage < STAGES else np.full_like(time, VOUT)
+        cathode = wave["v%d" % stage] if stage < STAGES else np.full_like(time, vout)
         current = wave["id%d" % stage] * np.sign(anode - cathode)
         forward = mean(np.clip(current, 0, None))
         reverse = -mean(np.clip(current, None, 0))
