@@ -1,4 +1,4 @@
-lentune pgood: VOUT ramped through 50 kohm, rising and falling trips, VREF 0.475 V
+lentune pgood: VOUT ramped through 50 kohm, rising and falling trips, VREF 0.475 V through 1 Mohm
 
 .param vref_v = 0.475
 
@@ -12,16 +12,16 @@ lentune pgood: VOUT ramped through 50 kohm, rising and falling trips, VREF 0.475
 * 50 mV through rsrc, as far as the falling trip, so PG can chatter there. The
 * falling trip and the switch drop are taken on the way down from 1.2 V, where
 * the source carries the load. At the end the load and the cell's own current
-* drop about 0.2 V across rsrc, so the source goes to 2.25 V to bring VOUT to
+* drop about 0.14 V across rsrc, so the source goes to 2.14 V to bring VOUT to
 * about 2.0 V.
-vsrc src 0 pwl(0 0 40u 1.2 50u 1.2 66.67u 0.7 76.67u 0.7 83.33u 0.9 183.33u 1.0
-+ 190u 1.2 205u 1.2 211u 1.02 371u 0.86 417u 2.25 450u 2.25)
+vsrc src 0 pwl(0 0 40u 1.2 50u 1.2 66.67u 0.7 86.67u 0.7 93.33u 0.9 193.33u 1.0
++ 200u 1.2 215u 1.2 221u 1.02 381u 0.86 427u 2.14 460u 2.14)
 rsrc src vout 50k
 xcout vout 0 lentune_cout
 
-* reference through a source resistance
+* reference through the 1 Mohm output impedance of a nanowatt reference
 vref_src vref_in 0 {vref_v}
-rref vref_in vref 10k
+rref vref_in vref 1meg
 
 * tag load, about 1 uA at 1 V
 xrload vload 0 0 sky130_fd_pr__res_high_po w=1 l=3077
@@ -31,10 +31,10 @@ xdut vout vref pg vload 0 lentune_pgood
 .control
 set num_threads=1
 save v(vout) v(pg) v(vload) v(vref) v(vref_in)
-save v(xdut.clamp) v(xdut.fast) v(xdut.floor) v(xdut.mirror) v(xdut.pg_n) v(xdut.ramp)
+save v(xdut.clamp) v(xdut.fast) v(xdut.floor) v(xdut.mirror) v(xdut.pg_n)
 save v(xdut.sink) v(xdut.sink_fast) v(xdut.stage1) v(xdut.stage2) v(xdut.tail) v(xdut.tail_fast)
-save v(xdut.tap) v(xdut.tap_extra) v(xdut.vref_shift)
-tran 20n 450u
+save v(xdut.tap) v(xdut.tap_extra)
+tran 20n 460u
 
 * crossings of PG through VOUT / 2; the -1 stays if a measure fails. The
 * rising trip is sought from VOUT = 0.3 V on, because below that no device
@@ -52,18 +52,18 @@ if t_030 < 0
   quit 1
 end
 meas tran t_fast when pg_rel=0 rise=1 td=$&t_030
-meas tran t_slow when pg_rel=0 rise=1 td=77u
-meas tran t_fall when pg_rel=0 fall=1 td=211u
+meas tran t_slow when pg_rel=0 rise=1 td=87u
+meas tran t_fall when pg_rel=0 fall=1 td=221u
 meas tran t_090 when v(vout)=0.9 rise=1
 if t_fast < 0 | t_slow < 0 | t_fall < 0 | t_090 < 0
   echo pgood: a crossing was not found
   quit 1
 end
-if t_fast > 50u | t_slow > 183u | t_fall > 371u
+if t_fast > 50u | t_slow > 193u | t_fall > 381u
   echo pgood: a crossing fell outside its ramp
   quit 1
 end
-meas tran pg_hold find v(pg) at=76u
+meas tran pg_hold find v(pg) at=86u
 if pg_hold > 0.1
   echo pgood: PG did not fall before the slow ramp
   quit 1
@@ -88,9 +88,19 @@ meas tran vload_low_max_v max v(vload) from=0 to=$&t_090
 echo "pg_low_max_v = $&pg_low_max_v"
 echo "vload_low_max_v = $&vload_low_max_v"
 
+* current drawn from the reference over the whole run, as a magnitude
+let iref_abs = abs(1e9 * (v(vref_in) - v(vref)) / 1e6)
+let vref_current_na = -1
+meas tran vref_current_na max iref_abs
+if vref_current_na < 0
+  echo pgood: the reference current was not measured
+  quit 1
+end
+echo "vref_current_na = $&vref_current_na"
+
 * switch drop where VOUT passes 0.95 V on the way down, load about 0.95 uA
 let t_095 = -1
-meas tran t_095 when v(vout)=0.95 fall=1 td=211u
+meas tran t_095 when v(vout)=0.95 fall=1 td=221u
 if t_095 < 0 | t_095 > t_fall
   echo pgood: VOUT did not pass 0.95 V with PG high
   quit 1
@@ -112,7 +122,6 @@ let net_fast = v(xdut.fast)
 let net_floor = v(xdut.floor)
 let net_mirror = v(xdut.mirror)
 let net_pg_n = v(xdut.pg_n)
-let net_ramp = v(xdut.ramp)
 let net_sink = v(xdut.sink)
 let net_sink_fast = v(xdut.sink_fast)
 let net_stage1 = v(xdut.stage1)
@@ -121,7 +130,6 @@ let net_tail = v(xdut.tail)
 let net_tail_fast = v(xdut.tail_fast)
 let net_tap = v(xdut.tap)
 let net_tap_extra = v(xdut.tap_extra)
-let net_vref_shift = v(xdut.vref_shift)
 
 let worst = abs(pgv - vo)
 let worst = larger(worst, abs(pgv - net_fast))
@@ -146,7 +154,6 @@ let worst = larger(worst, abs(net_fast))
 let worst = larger(worst, abs(net_floor))
 let worst = larger(worst, abs(net_mirror))
 let worst = larger(worst, abs(net_pg_n))
-let worst = larger(worst, abs(net_ramp))
 let worst = larger(worst, abs(net_sink))
 let worst = larger(worst, abs(net_sink_fast))
 let worst = larger(worst, abs(net_stage1))
@@ -154,7 +161,6 @@ let worst = larger(worst, abs(net_tail))
 let worst = larger(worst, abs(net_tail_fast))
 let worst = larger(worst, abs(net_tap))
 let worst = larger(worst, abs(net_tap_extra))
-let worst = larger(worst, abs(net_vref_shift))
 let worst = larger(worst, abs(net_clamp - net_floor))
 let worst = larger(worst, abs(net_fast - net_floor))
 let worst = larger(worst, abs(net_fast - net_tail))
@@ -163,17 +169,14 @@ let worst = larger(worst, abs(net_floor - net_pg_n))
 let worst = larger(worst, abs(net_floor - net_stage2))
 let worst = larger(worst, abs(net_mirror - net_stage1))
 let worst = larger(worst, abs(net_mirror - net_tail))
-let worst = larger(worst, abs(net_mirror - net_vref_shift))
 let worst = larger(worst, abs(net_pg_n - net_stage2))
 let worst = larger(worst, abs(net_pg_n - net_tap))
 let worst = larger(worst, abs(net_pg_n - net_tap_extra))
-let worst = larger(worst, abs(net_ramp - net_vref_shift))
 let worst = larger(worst, abs(net_stage1 - net_stage2))
 let worst = larger(worst, abs(net_stage1 - net_tail))
 let worst = larger(worst, abs(net_stage1 - net_tap))
 let worst = larger(worst, abs(net_tail - net_tail_fast))
 let worst = larger(worst, abs(net_tail - net_tap))
-let worst = larger(worst, abs(net_tail - net_vref_shift))
 let worst = larger(worst, abs(net_tap - net_tap_extra))
 let vmax_1v8_v = vecmax(worst)
 echo "vout_top_v = $&vout_top"

@@ -34,59 +34,23 @@ C {devices/lab_pin.sym} 480 30 2 0 {name=l16 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 480 0 2 0 {name=l17 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 440 0 0 0 {name=l18 sig_type=std_logic lab=knee}
 T {copy of M1} 420 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 0 0 0 {name=M5 W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 640 -30 2 0 {name=l19 sig_type=std_logic lab=VOUT}
-C {devices/lab_pin.sym} 640 30 2 0 {name=l20 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 640 0 2 0 {name=l21 sig_type=std_logic lab=VOUT}
-C {devices/lab_pin.sym} 600 0 0 0 {name=l22 sig_type=std_logic lab=knee}
-T {copy of M1} 580 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 0 0 0 {name=M6 W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 800 -30 2 0 {name=l23 sig_type=std_logic lab=VOUT}
-C {devices/lab_pin.sym} 800 30 2 0 {name=l24 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 800 0 2 0 {name=l25 sig_type=std_logic lab=VOUT}
-C {devices/lab_pin.sym} 760 0 0 0 {name=l26 sig_type=std_logic lab=knee}
-T {copy of M1} 740 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 940 0 0 0 {name=M7 W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 960 -30 2 0 {name=l27 sig_type=std_logic lab=VOUT}
-C {devices/lab_pin.sym} 960 30 2 0 {name=l28 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 960 0 2 0 {name=l29 sig_type=std_logic lab=VOUT}
-C {devices/lab_pin.sym} 920 0 0 0 {name=l30 sig_type=std_logic lab=knee}
-T {copy of M1} 900 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 0 0 0 {name=M8 W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 -30 2 0 {name=l31 sig_type=std_logic lab=VOUT}
-C {devices/lab_pin.sym} 1120 30 2 0 {name=l32 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 1120 0 2 0 {name=l33 sig_type=std_logic lab=VOUT}
-C {devices/lab_pin.sym} 1080 0 0 0 {name=l34 sig_type=std_logic lab=knee}
-T {copy of M1} 1060 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 0 0 0 {name=M9 W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 -30 2 0 {name=l35 sig_type=std_logic lab=VOUT}
-C {devices/lab_pin.sym} 1280 30 2 0 {name=l36 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 1280 0 2 0 {name=l37 sig_type=std_logic lab=VOUT}
-C {devices/lab_pin.sym} 1240 0 0 0 {name=l38 sig_type=std_logic lab=knee}
-T {copy of M1} 1220 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1420 0 0 0 {name=M10 W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1440 -30 2 0 {name=l39 sig_type=std_logic lab=VOUT}
-C {devices/lab_pin.sym} 1440 30 2 0 {name=l40 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 1440 0 2 0 {name=l41 sig_type=std_logic lab=VOUT}
-C {devices/lab_pin.sym} 1400 0 0 0 {name=l42 sig_type=std_logic lab=knee}
-T {copy of M1} 1380 50 0 0 0.2 0.2 {}
-T {mirror gain 8, repeated units so that the ratio holds} 240 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 200 0 0 {name=R1 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+T {mirror gain 2, repeated units so that the ratio holds} 240 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 200 0 0 {name=R1 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 170 2 0 {name=l43 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 300 230 2 0 {name=l44 sig_type=std_logic lab=r1}
 C {devices/lab_pin.sym} 280 200 0 0 {name=l45 sig_type=std_logic lab=VSS}
-T {100k segment} 310 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 460 200 0 0 {name=R2 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+T {200k segment} 310 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 460 200 0 0 {name=R2 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 460 170 2 0 {name=l46 sig_type=std_logic lab=r1}
 C {devices/lab_pin.sym} 460 230 2 0 {name=l47 sig_type=std_logic lab=r2}
 C {devices/lab_pin.sym} 440 200 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {100k segment} 470 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 620 200 0 0 {name=R3 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+T {200k segment} 470 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 620 200 0 0 {name=R3 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 620 170 2 0 {name=l49 sig_type=std_logic lab=r2}
-C {devices/lab_pin.sym} 620 230 2 0 {name=l50 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 620 230 2 0 {name=l50 sig_type=std_logic lab=r3}
 C {devices/lab_pin.sym} 600 200 0 0 {name=l51 sig_type=std_logic lab=VSS}
-T {100k segment} 630 210 0 0 0.2 0.2 {}
-T {300k sets the knee with the mirror gain, in straight segments} 240 260 0 0 0.2 0.2 {}
+T {200k segment} 630 210 0 0 0.2 0.2 {}
+T {1.2 Mohm sets the knee with the mirror gain, in straight segments} 240 260 0 0 0.2 0.2 {}
 C {devices/capa.sym} 780 200 0 0 {name=Cw2 m=1 value=5f}
 C {devices/lab_pin.sym} 780 170 2 0 {name=l52 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 780 230 2 0 {name=l53 sig_type=std_logic lab=VSS}
@@ -97,3 +61,19 @@ C {devices/lab_pin.sym} 1020 230 2 0 {name=l55 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1020 200 2 0 {name=l56 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 980 200 0 0 {name=l57 sig_type=std_logic lab=gate}
 T {W 10: enough for 300 uA, keeps the loop damped} 940 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 360 0 0 {name=R4 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 330 2 0 {name=lr4a sig_type=std_logic lab=r3}
+C {devices/lab_pin.sym} 300 390 2 0 {name=lr4b sig_type=std_logic lab=r4}
+C {devices/lab_pin.sym} 280 360 0 0 {name=lr4c sig_type=std_logic lab=VSS}
+T {200k segment} 310 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 460 360 0 0 {name=R5 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 460 330 2 0 {name=lr5a sig_type=std_logic lab=r4}
+C {devices/lab_pin.sym} 460 390 2 0 {name=lr5b sig_type=std_logic lab=r5}
+C {devices/lab_pin.sym} 440 360 0 0 {name=lr5c sig_type=std_logic lab=VSS}
+T {200k segment} 470 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 620 360 0 0 {name=R6 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 620 330 2 0 {name=lr6a sig_type=std_logic lab=r5}
+C {devices/lab_pin.sym} 620 390 2 0 {name=lr6b sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 600 360 0 0 {name=lr6c sig_type=std_logic lab=VSS}
+T {200k segment} 630 370 0 0 0.2 0.2 {}
+

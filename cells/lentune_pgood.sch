@@ -22,94 +22,46 @@ C {devices/lab_pin.sym} 200 0 0 0 {name=l6 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 240 30 2 0 {name=l7 sig_type=std_logic lab=tap}
 C {devices/lab_pin.sym} 240 0 2 0 {name=l8 sig_type=std_logic lab=tap}
 T {copy of MDT1} 160 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 0 0 0 {name=MDT3 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 460 -30 2 0 {name=l9 sig_type=std_logic lab=VOUT}
-C {devices/lab_pin.sym} 420 0 0 0 {name=l10 sig_type=std_logic lab=VOUT}
-C {devices/lab_pin.sym} 460 30 2 0 {name=l11 sig_type=std_logic lab=tap}
-C {devices/lab_pin.sym} 460 0 2 0 {name=l12 sig_type=std_logic lab=tap}
-T {copy of MDT1} 380 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 0 0 0 {name=MDT4 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 680 -30 2 0 {name=l13 sig_type=std_logic lab=VOUT}
-C {devices/lab_pin.sym} 640 0 0 0 {name=l14 sig_type=std_logic lab=VOUT}
-C {devices/lab_pin.sym} 680 30 2 0 {name=l15 sig_type=std_logic lab=tap}
-C {devices/lab_pin.sym} 680 0 2 0 {name=l16 sig_type=std_logic lab=tap}
-T {copy of MDT1} 600 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 260 0 0 {name=MDB1 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 230 2 0 {name=l17 sig_type=std_logic lab=tap}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l18 sig_type=std_logic lab=tap}
 C {devices/lab_pin.sym} 20 290 2 0 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 260 2 0 {name=l20 sig_type=std_logic lab=VSS}
 T {bottom unit} -60 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 260 0 0 {name=MDB2 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 240 230 2 0 {name=l21 sig_type=std_logic lab=tap}
-C {devices/lab_pin.sym} 200 260 0 0 {name=l22 sig_type=std_logic lab=tap}
-C {devices/lab_pin.sym} 240 290 2 0 {name=l23 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 240 260 2 0 {name=l24 sig_type=std_logic lab=VSS}
-T {copy of MDB1} 160 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 260 0 0 {name=MDB3 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 460 230 2 0 {name=l25 sig_type=std_logic lab=tap_extra}
 C {devices/lab_pin.sym} 420 260 0 0 {name=l26 sig_type=std_logic lab=tap}
 C {devices/lab_pin.sym} 460 290 2 0 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 460 260 2 0 {name=l28 sig_type=std_logic lab=VSS}
-T {cut off while PG is high} 380 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 260 0 0 {name=MDB4 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 680 230 2 0 {name=l29 sig_type=std_logic lab=tap_extra}
-C {devices/lab_pin.sym} 640 260 0 0 {name=l30 sig_type=std_logic lab=tap}
-C {devices/lab_pin.sym} 680 290 2 0 {name=l31 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 680 260 2 0 {name=l32 sig_type=std_logic lab=VSS}
-T {copy of MDB3} 600 310 0 0 0.2 0.2 {}
+T {switched unit, cut off while PG is high} 380 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MDS W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 490 2 0 {name=l33 sig_type=std_logic lab=tap}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l34 sig_type=std_logic lab=pg_n}
 C {devices/lab_pin.sym} 20 550 2 0 {name=l35 sig_type=std_logic lab=tap_extra}
 C {devices/lab_pin.sym} 20 520 2 0 {name=l36 sig_type=std_logic lab=VSS}
-T {joins MDB3 and MDB4 while PG is low} -60 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 520 0 0 {name=MRP W=16 L=3 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {joins MDB3 while PG is low} -60 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 520 0 0 {name=MRP W=7 L=3 nf=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.04143 nrs=0.04143 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 240 490 2 0 {name=l37 sig_type=std_logic lab=tap}
 C {devices/lab_pin.sym} 200 520 0 0 {name=l38 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 240 550 2 0 {name=l39 sig_type=std_logic lab=tap}
 C {devices/lab_pin.sym} 240 520 2 0 {name=l40 sig_type=std_logic lab=tap}
-T {gate load to VOUT, own p-well} 160 570 0 0 0.2 0.2 {}
+T {gate load to VOUT, sized for a slight lead} 160 570 0 0 0.2 0.2 {}
 C {devices/capa.sym} 440 520 0 0 {name=CW1 m=1 value=6f}
 C {devices/lab_pin.sym} 440 490 2 0 {name=l41 sig_type=std_logic lab=tap}
 C {devices/lab_pin.sym} 440 550 2 0 {name=l42 sig_type=std_logic lab=VSS}
 T {est. 60 um met1} 460 510 0 0 0.2 0.2 {}
-T {Four units against two set the falling trip near 0.90 V.} 600 470 0 0 0.2 0.2 {}
-T {MDS has standard Vt, so that pg_n on a lifted floor leaves it off.} 600 490 0 0 0.2 0.2 {}
-T {MRP copies the input gate on the VOUT side, so that tap} 600 510 0 0 0.2 0.2 {}
-T {stays at VOUT / 2 while VOUT ramps from 0 V.} 600 530 0 0 0.2 0.2 {}
-T {ramp compensation on the reference input} -60 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 780 0 0 {name=RV W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 750 2 0 {name=l43 sig_type=std_logic lab=VREF}
-C {devices/lab_pin.sym} 0 810 2 0 {name=l44 sig_type=std_logic lab=vref_shift}
-C {devices/lab_pin.sym} -20 780 0 0 {name=l45 sig_type=std_logic lab=VSS}
-T {about 95 k, 5 mV at 50 nA} -60 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 220 780 0 0 {name=CL model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 220 750 2 0 {name=l46 sig_type=std_logic lab=ramp}
-C {devices/lab_pin.sym} 220 810 2 0 {name=l47 sig_type=std_logic lab=VOUT}
-T {200 fF, 6 nA at 30 mV/us} 160 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 440 780 0 0 {name=MJ W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 460 750 2 0 {name=l48 sig_type=std_logic lab=ramp}
-C {devices/lab_pin.sym} 420 780 0 0 {name=l49 sig_type=std_logic lab=ramp}
-C {devices/lab_pin.sym} 460 810 2 0 {name=l50 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 460 780 2 0 {name=l51 sig_type=std_logic lab=VSS}
-T {carries CL dVOUT/dt} 380 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 660 780 0 0 {name=MJO W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 680 750 2 0 {name=l52 sig_type=std_logic lab=vref_shift}
-C {devices/lab_pin.sym} 640 780 0 0 {name=l53 sig_type=std_logic lab=ramp}
-C {devices/lab_pin.sym} 680 810 2 0 {name=l54 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 680 780 2 0 {name=l55 sig_type=std_logic lab=VSS}
-T {eight times MJ} 600 830 0 0 0.2 0.2 {}
-T {A rising VOUT pulls vref_shift down by about 5 mV at 30 mV/us,} 820 750 0 0 0.2 0.2 {}
-T {which offsets the comparator's delay. It is zero at DC.} 820 770 0 0 0.2 0.2 {}
+T {Two units against one set the falling trip near 0.90 V, at half the} 600 465 0 0 0.2 0.2 {}
+T {MDS has standard Vt, so that pg_n on a lifted floor leaves it off.} 600 495 0 0 0.2 0.2 {}
+T {MRP puts a little more gate on the VOUT side than M2 puts below, so that} 600 515 0 0 0.2 0.2 {}
+T {tap leads VOUT / 2 on a ramp, which offsets part of the delay.} 600 535 0 0 0.2 0.2 {}
 T {first stage} -60 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1040 0 0 {name=M1 W=12 L=3 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1040 0 0 {name=M1 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1010 2 0 {name=l56 sig_type=std_logic lab=mirror}
-C {devices/lab_pin.sym} -20 1040 0 0 {name=l57 sig_type=std_logic lab=vref_shift}
+C {devices/lab_pin.sym} -20 1040 0 0 {name=l57 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 20 1070 2 0 {name=l58 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 1040 2 0 {name=l59 sig_type=std_logic lab=VSS}
-T {input pair, area for offset} -60 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 1040 0 0 {name=M2 W=12 L=3 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {input pair, small gate to keep VREF current low} -60 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 1040 0 0 {name=M2 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 240 1010 2 0 {name=l60 sig_type=std_logic lab=stage1}
 C {devices/lab_pin.sym} 200 1040 0 0 {name=l61 sig_type=std_logic lab=tap}
 C {devices/lab_pin.sym} 240 1070 2 0 {name=l62 sig_type=std_logic lab=tail}
@@ -138,16 +90,15 @@ C {devices/lab_pin.sym} 240 1270 2 0 {name=l76 sig_type=std_logic lab=tail_fast}
 C {devices/lab_pin.sym} 200 1300 0 0 {name=l77 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 240 1330 2 0 {name=l78 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 240 1300 2 0 {name=l79 sig_type=std_logic lab=VSS}
-T {about 160 nA more} 160 1350 0 0 0.2 0.2 {}
+T {about 160 nA more at tt} 160 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 440 1300 0 0 {name=MTS W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 460 1270 2 0 {name=l80 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 420 1300 0 0 {name=l81 sig_type=std_logic lab=fast}
 C {devices/lab_pin.sym} 460 1330 2 0 {name=l82 sig_type=std_logic lab=tail_fast}
 C {devices/lab_pin.sym} 460 1300 2 0 {name=l83 sig_type=std_logic lab=VSS}
 T {on while PG is low} 380 1350 0 0 0.2 0.2 {}
-T {The tail takes about 170 nA while PG is low, for speed at the} 600 1290 0 0 0.2 0.2 {}
+T {The tail takes about 165 nA while PG is low, for speed at the} 600 1290 0 0 0.2 0.2 {}
 T {rising trip, and about 8 nA once PG is high.} 600 1310 0 0 0.2 0.2 {}
-T {second stage} -60 1470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1560 0 0 {name=M5 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1590 2 0 {name=l84 sig_type=std_logic lab=stage2}
 C {devices/lab_pin.sym} -20 1560 0 0 {name=l85 sig_type=std_logic lab=stage1}
@@ -289,3 +240,15 @@ C {devices/capa.sym} 1100 2600 0 0 {name=CW7 m=1 value=3f}
 C {devices/lab_pin.sym} 1100 2570 2 0 {name=l164 sig_type=std_logic lab=tap_extra}
 C {devices/lab_pin.sym} 1100 2630 2 0 {name=l165 sig_type=std_logic lab=VSS}
 T {est. 30 um met1} 1120 2590 0 0 0.2 0.2 {}
+
+T {current of four units against two.} 600 480 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 2080 0 0 {name=CVR model=cap_mim_m3_1 W=38.7 L=38.7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 2050 2 0 {name=lcvr1 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 1100 2110 2 0 {name=lcvr2 sig_type=std_logic lab=VSS}
+T {3 pF, soaks up switching kicks on VREF} 1040 2130 0 0 0.2 0.2 {}
+
+
+
+
+
