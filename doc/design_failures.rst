@@ -171,3 +171,63 @@ Measure lines read as figures
 ngspice prints every ``meas`` result as ``name = value``, and the sign-off command reads such
 lines as figures. The diode deck reads its sweep by index, checking the sweep voltage there,
 instead of using ``meas``.
+
+Input gate loads VREF
+---------------------
+
+With VREF fed through 1 Mohm and the ramp term removed, the comparator still took up to 9.2 nA
+from VREF at tt (pgood bench). The input device (W 12 um, L 3 um) was in triode at low VOUT and
+its gate coupled the rising mirror node into VREF, and the tail node's step at each PG edge
+kicked a few femtocoulombs into it. The pair is now W 4 um, L 2 um and a 3 pF MIM sits on VREF,
+which gives 1.14 nA at tt, 0.73 nA at ss and 1.56 nA at ff. That still misses 1 nA at tt and ff.
+A W 2 um, L 2 um pair gave 0.7 to 1.5 nA but made the ss cliff below worse.
+
+Capacitive tap at ss
+--------------------
+
+At ss 0 C the divider carries a few nanoamps, so during a 30 mV/us ramp the tap follows the
+capacitive ratio of its two sides. With a replica gate MRP larger than W 7 um (L 3 um) the tap
+led VOUT / 2 by enough that the first stage tripped at 0.73 V and PG then fell again, a trip
+error near -210 mV. A smaller MRP leaves the comparator's delay uncompensated, and the ramp lag
+is 12.5 mV at tt and 14.9 mV at ss against 10 mV. The old compensation on the reference input
+gave 1.9 and -1.5 mV, so this is open.
+
+Falling trip too slow for the pgood bench at ss
+-----------------------------------------------
+
+With the slower tail, PG at ss had not fallen by the end of the 10 us hold at 0.7 V, and the
+bench refused the run. The hold is now 20 us.
+
+Comparator resting between states
+---------------------------------
+
+With the tail made of two L 20 um halves (about 4 nA at tt), the draw bench's copy that rises
+straight to 1.0 V settled with stage2 half way, the first inverter conducting 112 nA and the
+floor rail lifted, so that the fast tail stayed partly on (124 nA against 28 nA from above).
+A single tail device (about 8 nA) gives the same draw from both sides.
+
+Kit bins
+--------
+
+nfet_01v8 at W 0.42 um and L 20 um stops ngspice at ss with a negative Pclm, and
+nfet_01v8_lvt has no bin at L 40 um. Longer devices are made of L 20 um halves in series or
+kept at L 8 um.
+
+Draw at ff 70 C over 100 nA
+---------------------------
+
+The draw of the limiter and comparator at 1.0 V with PG high was 181 nA at ff 70 C (limiter
+50 nA, comparator 132 nA of which the divider took 91 nA, the tail 22 nA and the second stage
+16 nA). Three attempts were recorded with ``signoff sim signoff/lentune.toml draw --corner ff``:
+
+1. Limiter mirror gain 8 to 2 with the gate pull-down raised to 1.2 Mohm, divider units,
+   tail and falling-trip sink each made of two L 20 um (L 8 um for the sink) halves in series,
+   two top units against one bottom unit, and a fast tail of W 1 um, L 8 um: 87 nA. The copy
+   that rises from below rested between states (previous note), and the ramp lag grew to 22 mV
+   at tt.
+2. The same with the falling-trip sink back to one device: 92 nA, with the same resting state.
+3. The same with the tail back to one device and the fast tail back to W 2 um, L 6 um:
+   103 nA, limiter 16 nA and comparator 87 nA, with both approaches agreeing.
+
+The row draw_ff therefore stays at 200 nA, and 103 nA is the best figure of a working
+comparator.

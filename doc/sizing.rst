@@ -326,3 +326,79 @@ limiter and comparator were in the macro) gave these figures:
 The ff corner is short, as the model predicted. The pump's input resistance at -14 dBm is
 2.8 kohm at tt, lower than the model's 3.6 kohm, and the shunt capacitance at resonance is
 close to the model's 690 fF less the 50/45 ratio of the inductors.
+
+Power good and limiter
+----------------------
+
+The comparator compares a tap of VOUT from a MOS divider with VREF. The divider has two top
+units from VOUT to the tap and one bottom unit to VSS, plus a second bottom unit that MDS
+switches in while PG is low, so the rising trip sits at 2 x VREF by symmetry and the falling
+trip near 0.90 V. Every unit is a diode-connected nfet_01v8_lvt (W 0.42 um, L 20 um) in its own
+p-well. The first stage is an lvt pair (W 4 um, L 2 um) on a PMOS mirror with a tail biased
+from VREF, which takes about 8 nA with PG high and about 165 nA more while PG is low, for speed
+at the rising trip.
+
+Nothing in the cell draws DC current from VREF. The ramp term that used to pull the
+reference input down by a few millivolts during a ramp took up to 50 nA from VREF and is gone.
+What remains is the gate capacitance of the devices that VREF biases. We keep the input pair
+small, because its gate carries the current that the moving tail and mirror nodes couple into
+it, and a 3 pF MIM (CVR) on VREF absorbs the charge kicked in at the PG edges. The ramp
+compensation now acts on the divider side: the replica gate MRP on the VOUT side of the tap is
+a little larger than the input gate below it, so that the tap leads VOUT / 2 on a fast ramp. At
+ss the tap is set by its capacitances during a 30 mV/us ramp, and more lead than W = 7 um makes
+the first stage trip falsely near 0.75 V, so the lead cannot cover the whole delay there.
+
+The limiter keeps its knee stack and shunt. The mirror gain is 2 and the gate pull-down is
+1.2 Mohm, so the shunt's gate sees the same voltage for a given knee current while the mirror
+takes a quarter of its former current at 1.0 V.
+
+.. list-table:: Power-good and draw figures (``signoff sim signoff/lentune.toml pgood|draw --corner C``, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt 27 C
+     - ss 0 C
+     - ff 70 C
+   * - rising trip error at 30 mV/us
+     - 9.7 mV
+     - 13.3 mV
+     - 2.7 mV
+   * - rising trip error at 1 mV/us
+     - -2.8 mV
+     - -1.6 mV
+     - -5.0 mV
+   * - ramp lag (limit 10 mV)
+     - 12.5 mV
+     - 14.9 mV
+     - 7.7 mV
+   * - falling trip
+     - 0.907 V
+     - 0.904 V
+     - 0.902 V
+   * - largest current from VREF (limit 1 nA)
+     - 1.14 nA
+     - 0.73 nA
+     - 1.56 nA
+   * - draw with PG high at 1.0 V
+     - 33.0 nA
+     - 11.5 nA
+     - 103.1 nA
+   * - limiter share
+     - 1.3 nA
+     - 0.13 nA
+     - 16.3 nA
+   * - comparator share
+     - 31.7 nA
+     - 11.4 nA
+     - 86.8 nA
+   * - draw with PG low at 0.98 V
+     - 259 nA
+     - 117 nA
+     - 562 nA
+
+With 20 mismatch samples at tt the rising trip error lies between -1.1 and 21.1 mV
+(``--samples 20``). The ramp lag misses its 10 mV at tt and ss, the VREF current misses
+1 nA at tt and ff, and the draw at ff 70 C is 103 nA against the 100 nA budget. With PG low
+the fast tail dominates, and at ff 70 C the 562 nA is close to the 0.6 uA that the pump gives
+there, so start-up at ff still depends on it (held net-current run at 0.98 V, not built).
+The lock-out and the load precharge of the architecture are not in the cell yet.
