@@ -402,3 +402,13 @@ With 20 mismatch samples at tt the rising trip error lies between -1.1 and 21.1 
 the fast tail dominates, and at ff 70 C the 562 nA is close to the 0.6 uA that the pump gives
 there, so start-up at ff still depends on it (held net-current run at 0.98 V, not built).
 The lock-out and the load precharge of the architecture are not in the cell yet.
+
+The limiter's loop is shown stable by the ``loop`` bench. The pump at 0 dBm is taken as a
+source of constant power, so at the limit bench's settled point (V, I) its Norton resistance is
+V / I and it delivers 2 I into a short. The loop is opened at the shunt's transconductance
+(Bode's return ratio, from one AC run through a series test source). The three corners' points
+(1.465 V and 21.4 uA at ff, 1.636 V and 23.2 uA at tt, 1.766 V and 20.4 uA at ss) are each run at
+every corner, and the worst margin is the figure: 61.0 degrees at tt, 57.6 at ss and 66.2 at ff,
+with crossovers near 2.2 to 2.5 MHz (``signoff sim signoff/lentune.toml loop --corner C
+--schematic``). The limit bench with the new limiter gives a clamp of 1.636, 1.766 and 1.465 V
+and a largest 1.8 V device voltage of 1.728, 1.861 and 1.551 V at tt, ss and ff.
