@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := lentune_rect lentune_bank lentune_limiter lentune_pgood lentune_cout
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlists layout test signoff main sizing clean
+.PHONY: all setup netlists layout test signoff main sizing rise budget crossings clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
@@ -50,6 +50,24 @@ test: netlists layout
 	  verdict=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
 	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$config: $$verdict"; exit 1;; esac; \
 	done
+
+# held sweep on the way up, 0.3 to 0.8 V, at tt, ss and ff (recorded in doc/sizing.rst)
+rise: netlists layout
+	@mkdir -p build/rise
+	for corner in tt ss ff; do \
+	  signoff sim signoff/lentune.toml rise_sweep --corner $$corner --out build/rise/$$corner \
+	    >build/rise-$$corner.log 2>&1 & \
+	done; wait
+	grep -h "^# VOUT\|^# lowest" build/rise/*/spec/rise_sweep/*/command.log
+
+# where the power goes at ff 70 C, on the schematic (BUDGET_CODE, BUDGET_VOUT)
+budget: netlists
+	signoff sim signoff/lentune.toml budget --corner ff --schematic --out build/budget
+	grep -h "^#" build/budget/spec/budget/ff/command.log
+
+# each block's shortest bench at the crossings of the ranges, into doc/crossings.rst
+crossings: netlists layout
+	$(PYTHON) crossings/run.py
 
 # diode fits and the minimum-available-power sizing at tt, ss and ff
 sizing:
