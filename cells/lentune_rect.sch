@@ -17,10 +17,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 420 100 0 0 {name=C1 model=cap_mim_m3_1 W=15.8
 C {devices/lab_pin.sym} 420 70 2 0 {name=l16 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 420 130 2 0 {name=l17 sig_type=std_logic lab=RF}
 T {0.5 pF: alpha_P vs settling} 440 140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 500 100 0 0 {name=Cw1 m=1 value=1.5f}
-C {devices/lab_pin.sym} 500 70 2 0 {name=l20 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 500 130 2 0 {name=l21 sig_type=std_logic lab=VSS}
-T {est. 15 um met4/met5} 520 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_03v3_nvt.sym} 600 0 0 0 {name=M2 W=0.42 L=0.5 body=VSS nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 2 0 {name=l24 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l25 sig_type=std_logic lab=n1}
@@ -30,10 +26,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 720 100 0 0 {name=C2 model=cap_mim_m3_1 W=15.8
 C {devices/lab_pin.sym} 720 70 2 0 {name=l29 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 720 130 2 0 {name=l30 sig_type=std_logic lab=VSS}
 T {0.5 pF: alpha_P vs settling} 740 140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 100 0 0 {name=Cw2 m=1 value=1.5f}
-C {devices/lab_pin.sym} 800 70 2 0 {name=l33 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 800 130 2 0 {name=l34 sig_type=std_logic lab=VSS}
-T {est. 15 um met4/met5} 820 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_03v3_nvt.sym} 900 0 0 0 {name=M3 W=0.42 L=0.5 body=VSS nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 2 0 {name=l37 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l38 sig_type=std_logic lab=n2}
@@ -43,10 +35,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 100 0 0 {name=C3 model=cap_mim_m3_1 W=15.
 C {devices/lab_pin.sym} 1020 70 2 0 {name=l42 sig_type=std_logic lab=n3}
 C {devices/lab_pin.sym} 1020 130 2 0 {name=l43 sig_type=std_logic lab=RF}
 T {0.5 pF: alpha_P vs settling} 1040 140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1100 100 0 0 {name=Cw3 m=1 value=1.5f}
-C {devices/lab_pin.sym} 1100 70 2 0 {name=l46 sig_type=std_logic lab=n3}
-C {devices/lab_pin.sym} 1100 130 2 0 {name=l47 sig_type=std_logic lab=VSS}
-T {est. 15 um met4/met5} 1120 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_03v3_nvt.sym} 1200 0 0 0 {name=M4 W=0.42 L=0.5 body=VSS nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 2 0 {name=l50 sig_type=std_logic lab=n3}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l51 sig_type=std_logic lab=n3}
@@ -56,10 +44,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 100 0 0 {name=C4 model=cap_mim_m3_1 W=15.
 C {devices/lab_pin.sym} 1320 70 2 0 {name=l55 sig_type=std_logic lab=n4}
 C {devices/lab_pin.sym} 1320 130 2 0 {name=l56 sig_type=std_logic lab=VSS}
 T {0.5 pF: alpha_P vs settling} 1340 140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1400 100 0 0 {name=Cw4 m=1 value=1.5f}
-C {devices/lab_pin.sym} 1400 70 2 0 {name=l59 sig_type=std_logic lab=n4}
-C {devices/lab_pin.sym} 1400 130 2 0 {name=l60 sig_type=std_logic lab=VSS}
-T {est. 15 um met4/met5} 1420 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_03v3_nvt.sym} 1500 0 0 0 {name=M5 W=0.42 L=0.5 body=VSS nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 2 0 {name=l63 sig_type=std_logic lab=n4}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l64 sig_type=std_logic lab=n4}
@@ -69,10 +53,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 100 0 0 {name=C5 model=cap_mim_m3_1 W=15.
 C {devices/lab_pin.sym} 1620 70 2 0 {name=l68 sig_type=std_logic lab=n5}
 C {devices/lab_pin.sym} 1620 130 2 0 {name=l69 sig_type=std_logic lab=RF}
 T {0.5 pF: alpha_P vs settling} 1640 140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1700 100 0 0 {name=Cw5 m=1 value=1.5f}
-C {devices/lab_pin.sym} 1700 70 2 0 {name=l72 sig_type=std_logic lab=n5}
-C {devices/lab_pin.sym} 1700 130 2 0 {name=l73 sig_type=std_logic lab=VSS}
-T {est. 15 um met4/met5} 1720 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_03v3_nvt.sym} 1800 0 0 0 {name=M6 W=0.42 L=0.5 body=VSS nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -30 2 0 {name=l76 sig_type=std_logic lab=n5}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l77 sig_type=std_logic lab=n5}
@@ -82,10 +62,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 100 0 0 {name=C6 model=cap_mim_m3_1 W=15.
 C {devices/lab_pin.sym} 1920 70 2 0 {name=l81 sig_type=std_logic lab=n6}
 C {devices/lab_pin.sym} 1920 130 2 0 {name=l82 sig_type=std_logic lab=VSS}
 T {0.5 pF: alpha_P vs settling} 1940 140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2000 100 0 0 {name=Cw6 m=1 value=1.5f}
-C {devices/lab_pin.sym} 2000 70 2 0 {name=l85 sig_type=std_logic lab=n6}
-C {devices/lab_pin.sym} 2000 130 2 0 {name=l86 sig_type=std_logic lab=VSS}
-T {est. 15 um met4/met5} 2020 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_03v3_nvt.sym} 2100 0 0 0 {name=M7 W=0.42 L=0.5 body=VSS nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -30 2 0 {name=l89 sig_type=std_logic lab=n6}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l90 sig_type=std_logic lab=n6}
@@ -95,10 +71,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2220 100 0 0 {name=C7 model=cap_mim_m3_1 W=15.
 C {devices/lab_pin.sym} 2220 70 2 0 {name=l94 sig_type=std_logic lab=n7}
 C {devices/lab_pin.sym} 2220 130 2 0 {name=l95 sig_type=std_logic lab=RF}
 T {0.5 pF: alpha_P vs settling} 2240 140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2300 100 0 0 {name=Cw7 m=1 value=1.5f}
-C {devices/lab_pin.sym} 2300 70 2 0 {name=l98 sig_type=std_logic lab=n7}
-C {devices/lab_pin.sym} 2300 130 2 0 {name=l99 sig_type=std_logic lab=VSS}
-T {est. 15 um met4/met5} 2320 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_03v3_nvt.sym} 2400 0 0 0 {name=M8 W=0.42 L=0.5 body=VSS nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -30 2 0 {name=l102 sig_type=std_logic lab=n7}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l103 sig_type=std_logic lab=n7}
@@ -108,10 +80,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 100 0 0 {name=C8 model=cap_mim_m3_1 W=15.
 C {devices/lab_pin.sym} 2520 70 2 0 {name=l107 sig_type=std_logic lab=n8}
 C {devices/lab_pin.sym} 2520 130 2 0 {name=l108 sig_type=std_logic lab=VSS}
 T {0.5 pF: alpha_P vs settling} 2540 140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2600 100 0 0 {name=Cw8 m=1 value=1.5f}
-C {devices/lab_pin.sym} 2600 70 2 0 {name=l111 sig_type=std_logic lab=n8}
-C {devices/lab_pin.sym} 2600 130 2 0 {name=l112 sig_type=std_logic lab=VSS}
-T {est. 15 um met4/met5} 2620 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_03v3_nvt.sym} 2700 0 0 0 {name=M9 W=0.42 L=0.5 body=VSS nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 2720 -30 2 0 {name=l115 sig_type=std_logic lab=n8}
 C {devices/lab_pin.sym} 2680 0 0 0 {name=l116 sig_type=std_logic lab=n8}
@@ -121,10 +89,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2820 100 0 0 {name=C9 model=cap_mim_m3_1 W=15.
 C {devices/lab_pin.sym} 2820 70 2 0 {name=l120 sig_type=std_logic lab=n9}
 C {devices/lab_pin.sym} 2820 130 2 0 {name=l121 sig_type=std_logic lab=RF}
 T {0.5 pF: alpha_P vs settling} 2840 140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2900 100 0 0 {name=Cw9 m=1 value=1.5f}
-C {devices/lab_pin.sym} 2900 70 2 0 {name=l124 sig_type=std_logic lab=n9}
-C {devices/lab_pin.sym} 2900 130 2 0 {name=l125 sig_type=std_logic lab=VSS}
-T {est. 15 um met4/met5} 2920 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_03v3_nvt.sym} 3000 0 0 0 {name=M10 W=0.42 L=0.5 body=VSS nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 3020 -30 2 0 {name=l128 sig_type=std_logic lab=n9}
 C {devices/lab_pin.sym} 2980 0 0 0 {name=l129 sig_type=std_logic lab=n9}
@@ -134,10 +98,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3120 100 0 0 {name=C10 model=cap_mim_m3_1 W=15
 C {devices/lab_pin.sym} 3120 70 2 0 {name=l133 sig_type=std_logic lab=VPLATE}
 C {devices/lab_pin.sym} 3120 130 2 0 {name=l134 sig_type=std_logic lab=VSS}
 T {0.5 pF: alpha_P vs settling} 3140 140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3200 100 0 0 {name=Cw10 m=1 value=1.5f}
-C {devices/lab_pin.sym} 3200 70 2 0 {name=l137 sig_type=std_logic lab=VPLATE}
-C {devices/lab_pin.sym} 3200 130 2 0 {name=l138 sig_type=std_logic lab=VSS}
-T {est. 15 um met4/met5} 3220 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_03v3_nvt.sym} 3300 0 0 0 {name=M11 W=0.42 L=0.5 body=VSS nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 3320 -30 2 0 {name=l141 sig_type=std_logic lab=VPLATE}
 C {devices/lab_pin.sym} 3280 0 0 0 {name=l142 sig_type=std_logic lab=VPLATE}
@@ -147,10 +107,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3420 100 0 0 {name=C11 model=cap_mim_m3_1 W=15
 C {devices/lab_pin.sym} 3420 70 2 0 {name=l146 sig_type=std_logic lab=n11}
 C {devices/lab_pin.sym} 3420 130 2 0 {name=l147 sig_type=std_logic lab=RF}
 T {0.5 pF: alpha_P vs settling} 3440 140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3500 100 0 0 {name=Cw11 m=1 value=1.5f}
-C {devices/lab_pin.sym} 3500 70 2 0 {name=l150 sig_type=std_logic lab=n11}
-C {devices/lab_pin.sym} 3500 130 2 0 {name=l151 sig_type=std_logic lab=VSS}
-T {est. 15 um met4/met5} 3520 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_03v3_nvt.sym} 3600 0 0 0 {name=M12 W=0.42 L=0.5 body=VSS nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 3620 -30 2 0 {name=l154 sig_type=std_logic lab=n11}
 C {devices/lab_pin.sym} 3580 0 0 0 {name=l155 sig_type=std_logic lab=n11}
@@ -160,10 +116,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3720 100 0 0 {name=C12 model=cap_mim_m3_1 W=15
 C {devices/lab_pin.sym} 3720 70 2 0 {name=l159 sig_type=std_logic lab=n12}
 C {devices/lab_pin.sym} 3720 130 2 0 {name=l160 sig_type=std_logic lab=VSS}
 T {0.5 pF: alpha_P vs settling} 3740 140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3800 100 0 0 {name=Cw12 m=1 value=1.5f}
-C {devices/lab_pin.sym} 3800 70 2 0 {name=l163 sig_type=std_logic lab=n12}
-C {devices/lab_pin.sym} 3800 130 2 0 {name=l164 sig_type=std_logic lab=VSS}
-T {est. 15 um met4/met5} 3820 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_03v3_nvt.sym} 3900 0 0 0 {name=M13 W=0.42 L=0.5 body=VSS nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 3920 -30 2 0 {name=l167 sig_type=std_logic lab=n12}
 C {devices/lab_pin.sym} 3880 0 0 0 {name=l168 sig_type=std_logic lab=n12}
@@ -173,10 +125,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 4020 100 0 0 {name=C13 model=cap_mim_m3_1 W=15
 C {devices/lab_pin.sym} 4020 70 2 0 {name=l172 sig_type=std_logic lab=n13}
 C {devices/lab_pin.sym} 4020 130 2 0 {name=l173 sig_type=std_logic lab=RF}
 T {0.5 pF: alpha_P vs settling} 4040 140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4100 100 0 0 {name=Cw13 m=1 value=1.5f}
-C {devices/lab_pin.sym} 4100 70 2 0 {name=l176 sig_type=std_logic lab=n13}
-C {devices/lab_pin.sym} 4100 130 2 0 {name=l177 sig_type=std_logic lab=VSS}
-T {est. 15 um met4/met5} 4120 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_03v3_nvt.sym} 4200 0 0 0 {name=M14 W=0.42 L=0.5 body=VSS nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 4220 -30 2 0 {name=l180 sig_type=std_logic lab=n13}
 C {devices/lab_pin.sym} 4180 0 0 0 {name=l181 sig_type=std_logic lab=n13}
@@ -186,10 +134,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 4320 100 0 0 {name=C14 model=cap_mim_m3_1 W=15
 C {devices/lab_pin.sym} 4320 70 2 0 {name=l185 sig_type=std_logic lab=n14}
 C {devices/lab_pin.sym} 4320 130 2 0 {name=l186 sig_type=std_logic lab=VSS}
 T {0.5 pF: alpha_P vs settling} 4340 140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4400 100 0 0 {name=Cw14 m=1 value=1.5f}
-C {devices/lab_pin.sym} 4400 70 2 0 {name=l189 sig_type=std_logic lab=n14}
-C {devices/lab_pin.sym} 4400 130 2 0 {name=l190 sig_type=std_logic lab=VSS}
-T {est. 15 um met4/met5} 4420 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_03v3_nvt.sym} 4500 0 0 0 {name=M15 W=0.42 L=0.5 body=VSS nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 4520 -30 2 0 {name=l193 sig_type=std_logic lab=n14}
 C {devices/lab_pin.sym} 4480 0 0 0 {name=l194 sig_type=std_logic lab=n14}
@@ -199,20 +143,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 4620 100 0 0 {name=C15 model=cap_mim_m3_1 W=15
 C {devices/lab_pin.sym} 4620 70 2 0 {name=l198 sig_type=std_logic lab=n15}
 C {devices/lab_pin.sym} 4620 130 2 0 {name=l199 sig_type=std_logic lab=RF}
 T {0.5 pF: alpha_P vs settling} 4640 140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4700 100 0 0 {name=Cw15 m=1 value=1.5f}
-C {devices/lab_pin.sym} 4700 70 2 0 {name=l202 sig_type=std_logic lab=n15}
-C {devices/lab_pin.sym} 4700 130 2 0 {name=l203 sig_type=std_logic lab=VSS}
-T {est. 15 um met4/met5} 4720 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_03v3_nvt.sym} 4800 0 0 0 {name=M16 W=0.42 L=0.5 body=VSS nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 4820 -30 2 0 {name=l206 sig_type=std_logic lab=n15}
 C {devices/lab_pin.sym} 4780 0 0 0 {name=l207 sig_type=std_logic lab=n15}
 C {devices/lab_pin.sym} 4820 30 2 0 {name=l208 sig_type=std_logic lab=VOUT}
 T {min W: leakage sets it at ff} 4740 -80 0 0 0.2 0.2 {}
-C {devices/capa.sym} 100 300 0 0 {name=Cwrf m=1 value=70f}
-C {devices/lab_pin.sym} 100 270 2 0 {name=l211 sig_type=std_logic lab=RF}
-C {devices/lab_pin.sym} 100 330 2 0 {name=l212 sig_type=std_logic lab=VSS}
-T {est. 8 bottom plates to substrate, 150 um met3 bus} 120 300 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 300 0 0 {name=Cwout m=1 value=5f}
-C {devices/lab_pin.sym} 200 270 2 0 {name=l215 sig_type=std_logic lab=VOUT}
-C {devices/lab_pin.sym} 200 330 2 0 {name=l216 sig_type=std_logic lab=VSS}
-T {est. 100 um met4 to Cout} 220 340 0 0 0.2 0.2 {}
