@@ -54,32 +54,46 @@ ctest15 xdut.n15 0 1e-21
 set num_threads=1
 set ctest = 100e-15
 set alpha_min = 1
+set measured = 0
 
-* alpha with the test capacitor out, then in
+* alpha with the test capacitor out, then in; a failed let keeps the old value, so each
+* reading starts from -1 and only positive ones count
 foreach k 1 3 5 7 9 11 13 15
+  let a = -1
+  let a_test = -1
   ac lin 1 900e6 900e6
   let a = abs(v(xdut.n$k)) / abs(v(rf))
   set alpha_now = "$&a"
   alter ctest$k = $ctest
   ac lin 1 900e6 900e6
+  let a_test = -1
   let a_test = abs(v(xdut.n$k)) / abs(v(rf))
   alter ctest$k = 1e-21
 
   let a = $alpha_now
-  let c_ac = $ctest / (1 / a_test - 1 / a)
-  let c_par = c_ac * (1 / a - 1)
-  let alpha_pct = 100 * a
-  let c_ac_ff = 1e15 * c_ac
-  let c_par_ff = 1e15 * c_par
-  echo "node n$k: alpha $&alpha_pct %, C_AC $&c_ac_ff fF, C_par $&c_par_ff fF"
-
-  let alpha_min = $alpha_min
-  if a < alpha_min
-    set alpha_min = "$&a"
+  if a > 0 & a_test > 0 & a_test < a
+    let c_ac = $ctest / (1 / a_test - 1 / a)
+    let c_par = c_ac * (1 / a - 1)
+    let alpha_pct = 100 * a
+    let c_ac_ff = 1e15 * c_ac
+    let c_par_ff = 1e15 * c_par
+    echo "node n$k: alpha $&alpha_pct %, C_AC $&c_ac_ff fF, C_par $&c_par_ff fF"
+    let count = $measured + 1
+    set measured = "$&count"
+    let alpha_min = $alpha_min
+    if a < alpha_min
+      set alpha_min = "$&a"
+    end
+  else
+    echo "node n$k: not measured"
   end
 end
 
-let alpha_min_pct = 100 * $alpha_min
-echo "alpha_min_pct = $&alpha_min_pct"
+if $measured = 8
+  let alpha_min_pct = 100 * $alpha_min
+  echo "alpha_min_pct = $&alpha_min_pct"
+else
+  echo "rect_divider: $measured of 8 nodes measured, no figure"
+end
 .endc
 .end
