@@ -21,6 +21,7 @@ set pitch 19.0
 set top_y 12.0
 set bottom_y -12.0
 set stages 16
+set diode_offset 2.0
 
 # generator cell outlines: MIM plate centre and MOS centre from the lower-left corner
 set cap_offset_x 8.83
@@ -31,7 +32,12 @@ set mos_offset_x 1.065
 set mos_offset_y 1.175
 
 proc column_x {j} { return [expr {$::pitch * $j}] }
-proc diode_x {k} { return [expr {$::pitch * ($k - 1) / 2.0 - $::pitch / 4.0}] }
+# the two diodes of a doubler flank its RF-coupled node, so that node's met1 stays short
+proc diode_x {k} {
+    set j [expr {($k - 1) / 2}]
+    set side [expr {$k % 2 ? -1 : 1}]
+    return [expr {[column_x $j] + $side * $::diode_offset}]
+}
 
 # met1 to met4 on a ladder node at (x, 0), with the met4 strap running to y_end
 proc node_stack {x y_end} {
