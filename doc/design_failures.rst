@@ -171,3 +171,30 @@ Measure lines read as figures
 ngspice prints every ``meas`` result as ``name = value``, and the sign-off command reads such
 lines as figures. The diode deck reads its sweep by index, checking the sweep voltage there,
 instead of using ``meas``.
+
+Planted plate swap cut RF off six capacitors
+--------------------------------------------
+
+The first version of the planted layout fault took C5 off the RF sheet by erasing the met3 on
+both sides of it. The sheet was the only RF connection along the top row, so C7 to C15 lost RF
+too, and LVS reported six bottom plates off RF rather than one capacitor turned over. The patch
+now carries RF round C5 on a met3 strip above the row, 1.34 um clear of the MIM as capm spacing
+asks, and LVS reports exactly one bottom plate missing from RF and one top plate on it.
+
+Nested variables in the divider deck
+------------------------------------
+
+The first divider deck stored each node's alpha in ``alpha_$k`` and read it back as
+``$alpha_$k``. ngspice does not nest variable substitution and stopped with "alpha_: no such
+variable". Each node now gets its two AC runs, without and with the test capacitor, in one pass
+of the loop, and the deck prints the worst alpha only when all eight nodes were measured.
+
+Extraction counts the MIM plates twice
+--------------------------------------
+
+The extracted pump couples each ladder node to the other plate's net with 23 to 24 fF more than
+the schematic (532.7 against 508.8 fF of coupling at tt, from the divider bench). Magic adds its
+met4-over-met3 overlap capacitance under the MIM, where the top plate itself lies between the
+two metals and the kit's model already holds the capacitance. No layout change removes it. The
+pump's own row has ample margin (worst alpha 99.03 % at ff), and the figure is recorded in Pump
+and match sizing, section Drawn pump, so that the extracted coupling is read as about 4.7% high.

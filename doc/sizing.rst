@@ -326,3 +326,149 @@ limiter and comparator were in the macro) gave these figures:
 The ff corner is short, as the model predicted. The pump's input resistance at -14 dBm is
 2.8 kohm at tt, lower than the model's 3.6 kohm, and the shunt capacitance at resonance is
 close to the model's 690 fF less the 50/45 ratio of the inductors.
+
+Drawn pump
+----------
+
+The pump ``lentune_rect`` is drawn by ``layout/lentune_rect.tcl`` with the kit's Magic device
+generators, and ``make layout`` writes ``build/layout/lentune_rect.gds``. The cell is 150.7 um
+by 40.2 um (6,057 um2). The eight RF-coupled capacitors (C1, C3 to C15) form the top row and
+the seven VSS-coupled ones (C2 to C14) the bottom row, offset by half a pitch of 19 um. The 16
+diodes run in ladder order along the strip between the rows, each in its own guard ring, which
+is its p-tap. The two diodes of a doubler sit 2 um either side of their RF-coupled node, so
+that node has only 3.4 um of met1. The schematic has 15 coupling capacitors, because the
+last stage charges Cout directly.
+
+.. image:: lentune_rect.png
+   :width: 100%
+
+The picture is made by ``$PYTHON_EXE doc/layout_png.py lentune_rect`` after ``make layout``.
+
+.. list-table:: Layers of each net
+   :header-rows: 1
+
+   * - Net
+     - Layers
+   * - RF
+     - met3 sheet over the top row, which joins the bottom plates of the RF-coupled capacitors
+   * - n1, n3 to n15 (RF-coupled)
+     - MIM top plate (capm, met4), a 5 um met4 strap down to a via stack, 3.4 um of met1
+       between the doubler's two diodes
+   * - n2 to n14, VPLATE (n10)
+     - MIM top plate (capm, met4), a 5 um met4 strap up to a via stack, 14 um of met1 between
+       the diodes of neighbouring doublers
+   * - VSS
+     - met3 sheet over the bottom row, met1 rail on the guard rings, six met1 to met3 stacks
+   * - VOUT
+     - met1 at the last diode
+
+The ladder nodes leave the plates on met4 only. A met5 strap would not lower their capacitance
+to substrate: with the kit's extraction coefficients a 5 um strap at met5's minimum width of
+1.6 um has about 0.56 fF, against 0.46 fF for the 0.8 um met4 strap.
+
+The configuration ``signoff/lentune_rect.toml`` judges the drawn cell (DRC in KLayout and in
+Magic's full rules, LVS, extraction) and holds its one row, the capacitive divider. The bench
+``benches/rect_divider.sp`` drives RF with 1 V at 900 MHz and holds VOUT at 1.0 V, and each
+ladder node is held at its ideal voltage (k/16 V) through a 1 H choke. We hold VOUT at 1.0 V
+rather than 0 V because every held bench runs there, so the junctions see the bias that they
+have when the pump is judged. For each RF-coupled node the bench reads alpha, the ratio of the
+node's AC voltage to RF, and repeats the run with a 100 fF test capacitor on the node. The
+drop in alpha gives the node's coupling capacitance C_AC, and C_par = C_AC (1/alpha - 1) is its
+capacitance to everything but RF. The row takes the worst alpha, which must be at least 95%.
+
+.. list-table:: Extracted pump, alpha and C_par of each RF-coupled node
+   (``signoff sim signoff/lentune_rect.toml rect_divider --corner tt``, and ss, ff)
+   :header-rows: 1
+
+   * - Node
+     - tt alpha
+     - tt C_par
+     - ss alpha
+     - ss C_par
+     - ff alpha
+     - ff C_par
+   * - n1
+     - 99.20 %
+     - 4.30 fF
+     - 99.29 %
+     - 4.24 fF
+     - 99.03 %
+     - 4.61 fF
+   * - n3
+     - 99.30 %
+     - 3.75 fF
+     - 99.39 %
+     - 3.68 fF
+     - 99.12 %
+     - 4.20 fF
+   * - n5
+     - 99.31 %
+     - 3.70 fF
+     - 99.39 %
+     - 3.65 fF
+     - 99.14 %
+     - 4.08 fF
+   * - n7
+     - 99.32 %
+     - 3.66 fF
+     - 99.40 %
+     - 3.63 fF
+     - 99.16 %
+     - 3.98 fF
+   * - n9
+     - 99.32 %
+     - 3.63 fF
+     - 99.40 %
+     - 3.61 fF
+     - 99.18 %
+     - 3.89 fF
+   * - n11
+     - 99.33 %
+     - 3.61 fF
+     - 99.40 %
+     - 3.59 fF
+     - 99.20 %
+     - 3.82 fF
+   * - n13
+     - 99.33 %
+     - 3.59 fF
+     - 99.41 %
+     - 3.57 fF
+     - 99.21 %
+     - 3.76 fF
+   * - n15
+     - 99.34 %
+     - 3.56 fF
+     - 99.41 %
+     - 3.54 fF
+     - 99.23 %
+     - 3.65 fF
+
+The worst node is n1, whose neighbour M1 has its drain, gate and guard ring on VSS. Of its
+4.3 fF at tt, 3.2 fF is wiring and the rest is the diodes. The same bench on the schematic
+(``--schematic``) gives C_par of 0.84 to 1.49 fF and a worst alpha of 99.79, 99.83 and 99.67 %
+at tt, ss and ff.
+
+Extraction adds 23 to 24 fF between the plates of every capacitor. The divider bench reads a
+coupling capacitance of 532.7, 598.0 and 471.4 fF at tt, ss and ff on the extracted pump,
+against 508.8, 574.1 and 447.4 fF on the schematic (4.2 to 5.4% more). The extracted netlist
+carries the kit's MIM device at its full value plus a wiring capacitor of 22.9 fF (n1) or 24.0 fF
+(every other node) from each top plate's net to its bottom plate's net. That is Magic's met4-over-met3 overlap coefficient
+(84 aF/um2) over the 237 um2 of top-plate met4 plus its fringe, counted again although the MIM
+model already holds the plate capacitance, so the extracted pump couples about 4.7% too much.
+Without it the worst alpha would be 0.04 points lower.
+
+With the pump extracted in the macro (``[[cell]]`` with its ``layout`` in the macro's
+configuration, capacitance only), ``signoff sim signoff/lentune.toml main --corner tt`` gives
+main.iout_ua = 1.818 uA and S11 = -13.7 dB at the centre code, against 1.776 uA on the schematic
+with its estimated wire loads. The schematic without those loads gives 1.715 uA and -7.4 dB,
+because it also loses the 70 fF estimated on RF. The macro's configuration must therefore
+carry the pump's layout key from now on. One 300-cycle run of that deck took 5.7 s of analysis and 6.3 s in all
+(one ngspice thread, tt).
+
+The trim bench with the pump extracted (``signoff sim signoff/lentune.toml trim --corner ff``)
+picked code 11 and gave trim.iout_ua = 0.406 uA, trim.s11_db = -9.8 dB and
+trim.cover_high_pct = 0.68 %, against 0.414 uA, -9.4 dB and 3.05 % on the schematic with its
+estimated wire loads. The 70 fF estimated on RF was high, because the extracted bottom plates
+and RF sheet have 44 fF to VSS, so the bank's top code now only just reaches the resonance at
+ff with cap low. The bank's layout should keep or add capacitance at its top code.
