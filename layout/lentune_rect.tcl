@@ -26,7 +26,6 @@ set diode_offset 2.0
 # generator cell outlines: MIM plate centre and MOS centre from the lower-left corner
 set cap_offset_x 8.83
 set cap_offset_y 8.1
-set cap_half 8.83
 set cap_plate_edge 7.705
 set mos_offset_x 1.065
 set mos_offset_y 1.175
@@ -88,8 +87,8 @@ for {set k 1} {$k <= $stages} {incr k} {
 }
 
 # plates: RF sheet over the top row, VSS sheet over the bottom row
-set left [expr {[column_x 0] - $cap_half}]
-set right [expr {[column_x 7] + $cap_half}]
+set left [expr {[column_x 0] - $cap_offset_x}]
+set right [expr {[column_x 7] + $cap_offset_x}]
 rect metal3 $left [expr {$top_y - $cap_offset_y}] $right [expr {$top_y + $cap_offset_y}]
 rect metal3 [expr {$left + $pitch / 2.0}] [expr {$bottom_y - $cap_offset_y}] \
     [expr {$right - $pitch / 2.0}] [expr {$bottom_y + $cap_offset_y}]
