@@ -466,9 +466,39 @@ because it also loses the 70 fF estimated on RF. The macro's configuration must 
 carry the pump's layout key from now on. One 300-cycle run of that deck took 5.7 s of analysis and 6.3 s in all
 (one ngspice thread, tt).
 
-The trim bench with the pump extracted (``signoff sim signoff/lentune.toml trim --corner ff``)
-picked code 11 and gave trim.iout_ua = 0.406 uA, trim.s11_db = -9.8 dB and
-trim.cover_high_pct = 0.68 %, against 0.414 uA, -9.4 dB and 3.05 % on the schematic with its
-estimated wire loads. The 70 fF estimated on RF was high, because the extracted bottom plates
-and RF sheet have 44 fF to VSS, so the bank's top code now only just reaches the resonance at
-ff with cap low. The bank's layout should keep or add capacitance at its top code.
+The trim bench with the pump extracted (``signoff sim signoff/lentune.toml trim --corner tt``,
+and ss, ff) moves the rows as below. The schematic figures are those of the last full sign-off
+run, with the estimated wire loads.
+
+.. list-table:: ``trim`` bench at the code that the search picks, extracted pump against schematic
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - trim.iout_ua
+     - trim.s11_db
+     - trim.cover_low_pct
+     - trim.cover_high_pct
+   * - tt 27 C
+     - 5
+     - 1.913 (1.895)
+     - -10.67 (-12.36)
+     - 20.84 (18.39)
+     - 12.76 (15.21)
+   * - ss 0 C
+     - 0
+     - 2.123 (2.126)
+     - -9.41 (-11.3)
+     - 11.95 (9.50)
+     - 27.56 (30.01)
+   * - ff 70 C
+     - 11
+     - 0.406 (0.414)
+     - -9.76 (-9.41)
+     - 27.79 (25.4)
+     - 0.68 (3.05)
+
+The 70 fF estimated on RF was high, because the extracted bottom plates and RF sheet have 44 fF
+to VSS. The bank's range therefore sits higher against the resonance, and at ff with cap low its
+top code now only just reaches it. The bank's layout should keep or add capacitance at its top
+code.
