@@ -499,6 +499,6 @@ run, with the estimated wire loads.
      - 0.68 (3.05)
 
 The 70 fF estimated on RF was high, because the extracted bottom plates and RF sheet have 44 fF
-to VSS. The bank's range therefore sits higher against the resonance, and at ff with cap low its
-top code now only just reaches it. The bank's layout should keep or add capacitance at its top
+to VSS. The capacitance at every code is therefore lower against the resonance, and at ff with cap low
+the top code now only just reaches it. The bank's layout should keep or add capacitance at its top
 code.
