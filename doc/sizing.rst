@@ -445,7 +445,7 @@ capacitance to everything but RF. The row takes the worst alpha, which must be a
      - 3.65 fF
 
 The empty pump at start-up, with VOUT and every ladder node at 0 V, has its junctions at zero
-bias. A copy of the ff run's deck with those sources set to 0 V, run in ngspice by hand, gave a
+bias. A copy of the ff run's deck with those sources set to 0 V, run directly in ngspice, gave a
 worst alpha of 98.94 % and C_par up to 5.05 fF, so the row's margin holds there too.
 
 The worst node is n1, whose neighbour M1 has its drain, gate and guard ring on VSS. Of its
