@@ -70,7 +70,7 @@ xlim vout_lim 0 lentune_limiter
 xpg vout_pg vref pg vload 0 lentune_pgood
 xcout vout 0 lentune_cout
 
-.ic v(vout)={vout} v(vout_rect)={vout} v(pg)=0 {ic}
+.ic v(vout)={vout} v(vout_rect)={vout}{" v(pg)=0" if vout < 0.95 else ""} {ic}
 .tran {period / 100:.10g} {CYCLES * period:.10g} {(CYCLES - KEPT) * period:.10g} {period / 40:.10g}
 
 .control

@@ -132,7 +132,12 @@ def main():
     time = wave["time"]
     iout = result.reading / VOUT
     s11_db = measure.s11_db(time, wave["v_port"], wave["i_port"], FREQ, 100)
-    pretrip = tester.pretrip(code)
+    try:
+        pretrip = tester.pretrip(code)
+    except BenchError as error:
+        # the search's figures still print; the pre-trip rows then have no figure and fail
+        print("# pre-trip reading failed: %s" % error)
+        pretrip = None
 
     # pump admittance: RF node admittance from the port, less the bank's
     bank = parse_bank(corner.ngspice("bank", bank_deck(tester.states[code]["xdut.vplate"])))
@@ -151,9 +156,10 @@ def main():
         if neighbour in tester.readings:
             print("error_pct = %.4g" % tester.readings[neighbour].error_pct)
     print("pg_v = %.4g" % chosen.pg[0])
-    print("pretrip_ua = %.5g" % (pretrip.current * 1e6))
-    print("pretrip_error_na = %.4g" % (pretrip.settling.error * 1e9))
-    print("pretrip_pg_v = %.4g" % pretrip.pg[1])
+    if pretrip is not None:
+        print("pretrip_ua = %.5g" % (pretrip.current * 1e6))
+        print("pretrip_error_na = %.4g" % (pretrip.settling.error * 1e9))
+        print("pretrip_pg_v = %.4g" % pretrip.pg[1])
     print("pump_g_us = %.4g" % (y_pump.real * 1e6))
     print("pump_c_ff = %.4g" % (c_pump * 1e15))
     print("c_res_ff = %.5g" % (c_res * 1e15))
