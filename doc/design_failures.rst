@@ -258,3 +258,18 @@ met4-over-met3 overlap capacitance under the MIM, where the top plate itself lie
 two metals and the kit's model already holds the capacitance. No layout change removes it. The
 pump's own row has ample margin (worst alpha 99.03 % at ff), and the figure is recorded in Pump
 and match sizing, section Drawn pump, so that the extracted coupling is read as about 4.7% high.
+
+Held readings replayed their own start
+--------------------------------------
+
+The trim bench first restarted each reading from the ladder's averaged node voltages and
+extended a reading by starting it again from its own end. At ff 70 C every extension of code 10
+repeated the same decay, 428 nA falling to 407 nA over 300 cycles, while an unbroken run of
+1,200 cycles from the same start settled at 390 nA (raw ngspice run of the trim bench's deck).
+Restoring every inner node of the macro, bank plates and comparator included, changed nothing.
+The restart loses the match network's stored energy, and the pump's ladder then recovers from
+the RF ring-up with its own slow mode, so every restart adds the same error. The old drift rule
+passed those readings, and the ff figure read 0.414 uA where the settled part gives 0.391 uA.
+A reading that has not settled is now run again from its last end state, twice as long and
+unbroken, and accepted only when the remaining error estimated from its decay is small
+(Trim, held readings).

@@ -592,3 +592,66 @@ The 70 fF estimated on RF was high, because the extracted bottom plates and RF s
 to VSS. The capacitance at every code is therefore lower against the resonance, and at ff with cap low
 the top code now only just reaches it. The bank's layout should keep or add capacitance at its top
 code.
+
+Power budget at ff 70 C
+-----------------------
+
+The worst corner is short of the 1.0 uA row, so we measured where the available power goes
+there. The ``budget`` bench (``make budget``, which runs ``signoff sim signoff/lentune.toml
+budget --corner ff --schematic`` with ``BUDGET_CODE=9``) builds the macro from its cells with
+zero-volt probes at the pump's RF and output pins, the bank's RF pin and the supplies of the
+limiter and the comparator. It runs 2,400 unbroken cycles from the ideal ladder at the trim
+code of ff (code 9), VOUT held at 1.0 V, and averages the last 100 (remaining error 1.2 nA).
+Each diode's channel current is signed by its own anode-to-cathode voltage, because the model
+reports it as a magnitude; signed that way, every diode's mean equals the pump's output current
+to within 0.5 %.
+
+.. list-table:: Where -14 dBm (39.8 uW) goes at ff 70 C, code 9, schematic
+   :header-rows: 1
+
+   * - Destination
+     - Power (uW)
+     - Share
+   * - reflected at the fundamental
+     - 4.56
+     - 11.5 %
+   * - reflected at harmonics
+     - 0.0001
+     - 0.0 %
+   * - inductor series loss (Q 8)
+     - 13.33
+     - 33.5 %
+   * - trim bank
+     - 1.20
+     - 3.0 %
+   * - pump diodes
+     - 20.14
+     - 50.6 %
+   * - limiter
+     - 0.016
+     - 0.04 %
+   * - power good
+     - 0.087
+     - 0.22 %
+   * - delivered into VOUT
+     - 0.473
+     - 1.19 %
+
+The pump takes 20.7 uW at its input and turns out 0.576 uA gross, so even with no draw at all
+the part would deliver 0.58 uA. The diodes lose the rest because they conduct backwards for
+most of each cycle: the reverse current, averaged over a cycle, is 3.7 uA in the first stage
+and 1.9 uA in the last against the 0.58 uA that flows forward on balance, 6.5 to 12.8 times
+the net current. That is the native device's threshold of about -0.29 V at ff 70 C, which the
+diode characterisation above shows as 8.2 uA of leakage at -0.2 V. Our own blocks now take
+0.10 uA (17 % of the gross current), the bank 3 % of the power and the match's inductor a third
+of it, a loss set by the inductor's Q and the reactance that the pump's input resistance needs.
+
+The same bench at ff with code 15 and VOUT held at 0.65 V (the lowest point of the rise sweep
+before the comparator change) gave the bank 21 % of the power and the power-good cell 0.36 uA,
+against a gross pump output of 0.31 uA, so the net current was -0.05 uA there.
+
+How far the diode alone leaves ff: the bound is the gross 0.58 uA at code 9, 42 % under the
+row, and the method above, fed with the ff fit, asks for -12.1 dBm for 1.2 uA with an ideal
+match. Neither a wider or narrower device nor a different stage count closes it (Design failure
+notes, Delivered current short at ff 70 C), so vout_14dbm at ff stays on the open list with its
+best figure.
