@@ -286,27 +286,3 @@ C {devices/lab_pin.sym} 3820 270 2 0 {name=l284 sig_type=std_logic lab=VPLATE}
 C {devices/lab_pin.sym} 3780 300 0 0 {name=l285 sig_type=std_logic lab=TRIM3}
 C {devices/lab_pin.sym} 3820 330 2 0 {name=l286 sig_type=std_logic lab=p3_7}
 T {weak: holds a floating plate} 3840 340 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4050 500 0 0 {name=CwRF m=1 value=5f}
-C {devices/lab_pin.sym} 4050 470 2 0 {name=l289 sig_type=std_logic lab=RF}
-C {devices/lab_pin.sym} 4050 530 2 0 {name=l290 sig_type=std_logic lab=VSS}
-T {est. 120 um met3 bus} 4070 540 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4200 500 0 0 {name=CwVPLATE m=1 value=4f}
-C {devices/lab_pin.sym} 4200 470 2 0 {name=l293 sig_type=std_logic lab=VPLATE}
-C {devices/lab_pin.sym} 4200 530 2 0 {name=l294 sig_type=std_logic lab=VSS}
-T {est. 150 um met2} 4220 540 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4350 500 0 0 {name=CwTRIM3 m=1 value=3f}
-C {devices/lab_pin.sym} 4350 470 2 0 {name=l297 sig_type=std_logic lab=TRIM3}
-C {devices/lab_pin.sym} 4350 530 2 0 {name=l298 sig_type=std_logic lab=VSS}
-T {est. 100 um met2} 4370 540 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4500 500 0 0 {name=CwTRIM2 m=1 value=3f}
-C {devices/lab_pin.sym} 4500 470 2 0 {name=l301 sig_type=std_logic lab=TRIM2}
-C {devices/lab_pin.sym} 4500 530 2 0 {name=l302 sig_type=std_logic lab=VSS}
-T {est. 100 um met2} 4520 540 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4650 500 0 0 {name=CwTRIM1 m=1 value=3f}
-C {devices/lab_pin.sym} 4650 470 2 0 {name=l305 sig_type=std_logic lab=TRIM1}
-C {devices/lab_pin.sym} 4650 530 2 0 {name=l306 sig_type=std_logic lab=VSS}
-T {est. 100 um met2} 4670 540 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4800 500 0 0 {name=CwTRIM0 m=1 value=3f}
-C {devices/lab_pin.sym} 4800 470 2 0 {name=l309 sig_type=std_logic lab=TRIM0}
-C {devices/lab_pin.sym} 4800 530 2 0 {name=l310 sig_type=std_logic lab=VSS}
-T {est. 100 um met2} 4820 540 0 0 0.2 0.2 {}
