@@ -171,3 +171,30 @@ Measure lines read as figures
 ngspice prints every ``meas`` result as ``name = value``, and the sign-off command reads such
 lines as figures. The diode deck reads its sweep by index, checking the sweep voltage there,
 instead of using ``meas``.
+
+MIM plates too close in the first bank layout
+---------------------------------------------
+
+The first drawn bank had each unit and divider MIM on its own bottom plate, 0.61 um apart along
+the row and 0.8 um between the rows. KLayout refused the spacing between bottom plates and
+between a bottom plate and other metal3 (capm.2b and capm.2b_a, 1.2 um), and Magic's full rules
+refused capm within 1.34 um of unrelated metal3 (capm.11), 884 times in all. The unit row's bottom
+plates, which are all RF, are now one merged plate, and the dividers' bottom plates, all VSS,
+another. Each dummy MIM is shorted to the merged plate under it, the rows are 1.25 um apart, and
+the metal3 of each plate's via stack keeps 1.25 um from the divider plate.
+
+Wire loads refused by LVS
+-------------------------
+
+LVS refused the bank's schematic because it still held the estimated wire loads (CwRF and the
+others), which are ideal capacitors. The drawn bank is simulated extracted, so they were removed.
+
+Drawn bank heavier than its schematic
+-------------------------------------
+
+With the fixed MIM at the schematic's 10.12 um the extracted bank was 60 fF heavier than its
+schematic at every code (``bank_steps`` at tt), about a quarter of it from the double-counted MIM
+plates and the rest from the RF plate and strap. In the macro (``trim`` bench with the bank's
+layout key) the search picked code 0 at tt and the low end covered the resonance by only 0.6% at
+ss, against the 2% that the trim budget asks. The fixed MIM is now 9.32 um, 34 fF less at tt,
+which leaves 6.6% at the low end at ss and 7.5% at the high end at ff.

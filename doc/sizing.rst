@@ -326,3 +326,259 @@ limiter and comparator were in the macro) gave these figures:
 The ff corner is short, as the model predicted. The pump's input resistance at -14 dBm is
 2.8 kohm at tt, lower than the model's 3.6 kohm, and the shunt capacitance at resonance is
 close to the model's 690 fF less the 50/45 ratio of the inductors.
+
+Drawn trim bank
+---------------
+
+The bank is drawn by ``layout/lentune_bank.tcl`` with the PDK's Magic device generators, and
+``make layout`` writes ``build/layout/lentune_bank.gds``. The cell is 115.5 um by 29.6 um
+(3408 um2 by the LVS figure). Its 15 unit cells and two dummies stand in one row of 17 slots at
+a 6.0 um pitch, with the fixed MIM at the right end. Every slot is the same column, from top to
+bottom:
+
+.. code-block:: text
+
+   metal4 RF strap    ==================================================
+   unit MIM 3.53 um   bottom plates (c1) merged into one RF plate, top plate (c0) = plate node
+   divider MIM 2.87   top plate (c0) = plate node, bottom plates merged into one VSS plate
+   plate stack        metal4 to metal2, then metal2 down over the switch to the hold device
+   switch             nfet_01v8 12 um, 2 fingers, L 0.15 um, own p-tap ring
+   hold device        pfet_01v8 0.42/1 um, own n-well on VOUT
+   metal2 straps      VSS, VOUT, VPLATE, TRIM3, TRIM2, TRIM1, TRIM0
+
+The slot map gives the bit of each unit, with D for a dummy:
+
+.. code-block:: text
+
+   slot   0  1  2  3  4  5  6  7  8  9 10 11 12 13 14 15 16
+   bit    D  3  2  3  1  3  2  3  0  3  2  3  1  3  2  3  D   Cfix
+
+Every bit is mirror-symmetric about slot 8, so every bit has its centroid there and a linear
+gradient along the row (MIM density, oxide thickness) changes each bit by the same fraction.
+A gradient across the row is common to all slots. The interleaving also spreads the MSB over the
+whole row, so a quadratic gradient leaves a smaller error than it would with the bits in blocks.
+
+The dummies at slots 0 and 16 are full slots. Their unit MIM is shorted to its own bottom plate
+(RF), and their divider, switch and hold device have every terminal on VSS, so LVS drops them
+as shorted dummies. The schematic has no dummies. Each bit's gates, switch and hold device
+alike, hang on one metal2 strap (TRIM0 to TRIM3) that runs the length of the row, so a driver
+stage can later be put in front of each strap. Every switch has its own p-tap ring, and every
+hold device lies within 2 um of one, which meets LU.2 of Magic's full rules.
+
+At L 0.15 um the switch's two gate contacts sit at opposite ends of the fingers. They are joined
+by a metal1 loop on the right of the device, which also carries the gate down to its strap. The
+sources are tied to the p-tap ring in local interconnect.
+
+Bank testbench
+~~~~~~~~~~~~~~
+
+The ``bank_steps`` testbench (``benches/bank_steps.sp``, figures from ``benches/bank_steps.py``)
+drives RF with a 900 MHz AC source, holds VOUT at 1.0 V and VPLATE at 0.625 V, straps each trim
+pin to VOUT or VSS through 100 ohm, and steps through the 16 codes by ``alterparam``. It prints
+the capacitance of every code (``cap_ff``), the mean step (``lsb_ff``), the worst step
+nonlinearity ``dnl_lsb``, the largest of |step(k) / mean step - 1| over the 15 steps, and the
+mean step as a share of the code-7 capacitance plus 91.8 fF of pump input capacitance
+(``lsb_share_pct``). The pump figure is the trim bench's at tt on the schematic.
+
+The row ``bank_dnl`` in ``signoff/lentune_bank.toml`` holds ``dnl_lsb`` to at most 0.25 LSB at
+every corner. The design LSB is 2.2 to 2.4% of the match capacitance, and the step budget is 3%,
+so a step 0.25 LSB longer than an LSB of 2.4% reaches the budget (3 / 2.4 = 1.25).
+
+.. list-table:: ``bank_steps``, extracted layout (``signoff sim signoff/lentune_bank.toml bank_steps --corner tt``, and ss, ff; ``--schematic`` for the schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt 27 C
+     - ss 0 C
+     - ff 70 C
+   * - dnl_lsb, extracted
+     - 0.0055
+     - 0.0049
+     - 0.0063
+   * - dnl_lsb, schematic
+     - 0.0003
+     - 0.0002
+     - 0.0005
+   * - lsb_ff, extracted
+     - 14.01
+     - 16.55
+     - 11.70
+   * - lsb_ff, schematic
+     - 13.87
+     - 16.44
+     - 11.51
+   * - lsb_share_pct, extracted
+     - 2.24
+     - 2.37
+     - 2.10
+
+``signoff run signoff/lentune_bank.toml`` passes DRC (KLayout and Magic's full rules), LVS
+(61 devices and 8 ports) and ``bank_dnl`` at the same figures. On the extracted layout the
+steps from code 0 to 7 are 14.09 fF at tt and those from 7 to 15 are 13.94 fF. Every unit of
+bits 0 to 2 stands between two bit-3 units and its plate couples to theirs by 0.16 fF, so it
+adds 1% less once bit 3 has grounded its neighbours.
+
+Extracted against schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The extracted bank carries 58 to 61 fF more than its schematic at every code and corner. The
+last column removes from the extracted netlist the capacitance that Magic puts between the two
+plates of a lone MIM, where capm lies between metal4 and metal3 and the plate is therefore
+counted twice (see below).
+
+.. list-table:: Bank capacitance at tt in fF (``bank_steps``, schematic and extracted)
+   :header-rows: 1
+
+   * - Code
+     - Schematic
+     - Extracted
+     - Difference
+     - Extracted less the double count
+   * - 0
+     - 376.8
+     - 435.1
+     - +58.3
+     - 417.8
+   * - 1
+     - 390.6
+     - 449.2
+     - +58.6
+     - 431.1
+   * - 2
+     - 404.5
+     - 463.3
+     - +58.8
+     - 444.4
+   * - 3
+     - 418.4
+     - 477.4
+     - +59.0
+     - 457.7
+   * - 4
+     - 432.2
+     - 491.5
+     - +59.2
+     - 471.0
+   * - 5
+     - 446.1
+     - 505.6
+     - +59.4
+     - 484.3
+   * - 6
+     - 460.0
+     - 519.6
+     - +59.7
+     - 497.6
+   * - 7
+     - 473.8
+     - 533.7
+     - +59.9
+     - 510.9
+   * - 8
+     - 487.7
+     - 547.7
+     - +60.0
+     - 524.1
+   * - 9
+     - 501.6
+     - 561.6
+     - +60.0
+     - 537.2
+   * - 10
+     - 515.4
+     - 575.6
+     - +60.1
+     - 550.4
+   * - 11
+     - 529.3
+     - 589.5
+     - +60.2
+     - 563.6
+   * - 12
+     - 543.2
+     - 603.4
+     - +60.3
+     - 576.7
+   * - 13
+     - 557.0
+     - 617.4
+     - +60.3
+     - 589.9
+   * - 14
+     - 570.9
+     - 631.3
+     - +60.4
+     - 603.0
+   * - 15
+     - 584.8
+     - 645.3
+     - +60.5
+     - 616.2
+
+At ss the extracted bank runs from 491.3 to 739.6 fF against 432.4 to 679.0 fF, and at ff from
+384.1 to 559.5 fF against 326.4 to 499.1 fF.
+
+A lone MIM extracted with the same Magic settings as the sign-off's shows a capacitance between
+its own plates on top of the device: 1.39 fF on the 3.53 um unit (5.0%), 0.96 fF on the
+2.87 um divider (5.2%) and 8.31 fF on the 9.32 um fixed MIM (4.6%). The device model already
+holds the whole plate capacitance, so we take these as counted twice. They raise the extracted
+LSB by 6% (14.01 against 13.22 fF at tt) and the bank by 17 fF at code 0 and 29 fF at code 15.
+The rest of the difference is real wiring: 23 fF from RF to VSS (the RF plate and strap), and
+about 0.6 fF from RF and 3.5 fF from VSS to each unit's plate. The rows simulate Magic's netlist
+as it is, so their bank is slightly heavier, and its steps slightly larger, than the layout's.
+
+The fixed MIM was first drawn at the schematic's 10.12 um. The extracted bank then sat 60 fF
+above the schematic's, the trim bench picked code 0 at tt, and the cover at the low end at ss
+fell to 0.6%. The fixed MIM is now 9.32 um (34 fF less at tt), which splits the margin between
+the low end at ss and the high end at ff. Resonance at tt now falls near code 6.6.
+
+.. list-table:: ``trim`` bench with the drawn bank (``signoff sim signoff/lentune.toml trim --corner tt`` with the bank's layout key, and ss, ff)
+   :header-rows: 1
+
+   * - Figure
+     - Schematic, tt
+     - Extracted, 10.12 um, tt
+     - Extracted, tt
+     - Extracted, ss
+     - Extracted, ff
+   * - code
+     - 5
+     - 0
+     - 3
+     - 0
+     - 6
+   * - iout_ua
+     - 1.894
+     - 1.963
+     - 1.927
+     - 2.120
+     - 0.427
+   * - s11_db
+     - -11.79
+     - -10.78
+     - -11.77
+     - -14.39
+     - -8.94
+   * - cover_low_pct
+     - 19.2
+     - 9.60
+     - 14.91
+     - 6.56
+     - 21.4
+   * - cover_high_pct
+     - 14.4
+     - 24.35
+     - 19.03
+     - 33.23
+     - 7.49
+   * - step_pct, largest
+     - 2.24
+     - 2.276
+     - 2.276
+     - 2.665
+     - 1.939
+
+The schematic column has the 10.12 um fixed MIM and no wire loads. On the extracted bank the
+steps from code 0 to 7 are 2.275 to 2.276% at tt and the steps from code 7 to 15 are 2.252%.
+Without the double count the cover at the high end at ff would be about 4.8 points smaller
+(2.7%), and the low end at ss about 2.8 points larger.
