@@ -193,7 +193,7 @@ Drawn bank heavier than its schematic
 -------------------------------------
 
 With the fixed MIM at the schematic's 10.12 um the extracted bank was 60 fF heavier than its
-schematic at every code (``bank_steps`` at tt), about a quarter of it from the double-counted MIM
+schematic at every code (``bank_steps`` at tt), 17 to 29 fF of it from the double-counted MIM
 plates and the rest from the RF plate and strap. In the macro (``trim`` bench with the bank's
 layout key) the search picked code 0 at tt and the low end covered the resonance by only 0.6% at
 ss, against the 2% that the trim budget asks. The fixed MIM is now 9.32 um, 34 fF less at tt,

@@ -331,7 +331,7 @@ Drawn trim bank
 ---------------
 
 The bank is drawn by ``layout/lentune_bank.tcl`` with the PDK's Magic device generators, and
-``make layout`` writes ``build/layout/lentune_bank.gds``. The cell is 115.5 um by 29.6 um
+``make layout`` writes ``build/layout/lentune_bank.gds``. The cell is 115.1 um by 29.6 um
 (3408 um2 by the LVS figure). Its 15 unit cells and two dummies stand in one row of 17 slots at
 a 6.0 um pitch, with the fixed MIM at the right end. Every slot is the same column, from top to
 bottom:
