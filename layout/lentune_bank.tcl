@@ -28,11 +28,14 @@ proc place {name device cx cy args} {
     select clear
 }
 
-# slot map, left to right: bit of each unit, D for a dummy
-set slots {D 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 D}
+# slot map, left to right: bit of each unit (D for a dummy) and its plate net in the schematic
+set slots {
+    D -  3 p3_0  2 p2_0  3 p3_1  1 p1_0  3 p3_2  2 p2_1  3 p3_3  0 p0_0
+    3 p3_4  2 p2_2  3 p3_5  1 p1_1  3 p3_6  2 p2_3  3 p3_7  D -
+}
 set pitch 6.0
 set left 4.0
-set right [expr {$left + $pitch * ([llength $slots] - 1)}]
+set right [expr {$left + $pitch * ([llength $slots] / 2 - 1)}]
 
 # rows (y of each centre) and buses, bottom to top: TRIM0..TRIM3, VPLATE, VOUT, VSS
 set y_hold 7.9
@@ -47,7 +50,7 @@ foreach name $buses {
 }
 
 set index 0
-foreach bit $slots {
+foreach {bit plate} $slots {
     set x [expr {$left + $pitch * $index}]
     if {$bit eq "D"} {
         set gate VSS
@@ -82,8 +85,12 @@ foreach bit $slots {
     place hold$index sky130_fd_pr__pfet_01v8 $x $y_hold w 0.42 l 1 nf 1 m 1 viagl 100 botc 0
     via via1 metal1 metal2 [expr {$x - 0.645}] [expr {$y_hold - 0.18}] 0.13 0.215
 
-    # plate on metal2 from the MIM stack over the switch to the hold device
+    # plate on metal2 from the MIM stack over the switch to the hold device, labelled so that
+    # testbenches reach it by its schematic name in the extracted netlist
     rect metal2 [expr {$x - 0.15}] [expr {$y_switch - 4.6}] [expr {$x + 0.15}] $y_stack
+    if {$plate ne "-"} {
+        label $plate c metal2
+    }
     rect metal2 [expr {$x - 0.795}] [expr {$y_switch - 4.6}] [expr {$x + 0.15}] [expr {$y_switch - 4.3}]
     rect metal2 [expr {$x - 0.795}] [expr {$y_hold - 0.18}] [expr {$x - 0.495}] [expr {$y_switch - 4.3}]
 
