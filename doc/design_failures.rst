@@ -198,3 +198,11 @@ plates and the rest from the RF plate and strap. In the macro (``trim`` bench wi
 layout key) the search picked code 0 at tt and the low end covered the resonance by only 0.6% at
 ss, against the 2% that the trim budget asks. The fixed MIM is now 9.32 um, 34 fF less at tt,
 which leaves 6.6% at the low end at ss and 7.5% at the high end at ff.
+
+Bank plates missing from the extracted netlist
+----------------------------------------------
+
+With the drawn bank in the macro the 0 dBm bench stopped with "no writable vector found",
+because it saves the off plates by their schematic names (``xdut.xbank.p3_0`` and so on) and the
+extraction had named all but one of them after their position. Each plate now carries a metal2
+label with its schematic name in the top cell.

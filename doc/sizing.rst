@@ -365,6 +365,10 @@ alike, hang on one metal2 strap (TRIM0 to TRIM3) that runs the length of the row
 stage can later be put in front of each strap. Every switch has its own p-tap ring, and every
 hold device lies within 2 um of one, which meets LU.2 of Magic's full rules.
 
+Each plate carries a metal2 label with its schematic name (p3_0 to p3_7, p2_0 to p2_3, p1_0,
+p1_1 and p0_0), so that testbenches probe it by that name in the extracted netlist. The slot map
+in the script lists these names beside the bits.
+
 At L 0.15 um the switch's two gate contacts sit at opposite ends of the fingers. They are joined
 by a metal1 loop on the right of the device, which also carries the gate down to its strap. The
 sources are tied to the p-tap ring in local interconnect.
