@@ -586,3 +586,28 @@ The schematic column has the 10.12 um fixed MIM and no wire loads. On the extrac
 steps from code 0 to 7 are 2.275 to 2.276% at tt and the steps from code 7 to 15 are 2.252%.
 Without the double count the cover at the high end at ff would be about 4.8 points smaller
 (2.7%), and the low end at ss about 2.8 points larger.
+
+The other testbenches that load the bank were run once with its layout key in place. The main
+testbench at tt (``signoff sim signoff/lentune.toml main --corner tt``, code 7) delivers
+1.714 uA with S11 at -17.1 dB, and 1.468 uA in its worst mismatch sample. The 0 dBm testbench
+(``signoff sim signoff/lentune.toml limit --corner tt``, and ss, ff) gives:
+
+.. list-table:: ``limit`` with the drawn bank
+   :header-rows: 1
+
+   * - Figure
+     - tt 27 C
+     - ss 0 C
+     - ff 70 C
+   * - vout_max_v
+     - 1.634
+     - 1.763
+     - 1.463
+   * - vdev_max_v
+     - 1.722
+     - 1.852
+     - 1.546
+   * - offplate_min_v
+     - 0.233
+     - 0.433
+     - 0.095
