@@ -43,3 +43,17 @@ def test_garbled_values_file_fails(tmp_path):
     bad.write_text("row,where,value,unit,netlist\nmain_typical,tt,1.7x,uA,configured\n")
     with pytest.raises(ValueError):
         results.read_values(bad)
+
+
+def test_benches_that_simulate_drawn_cells():
+    benches = [{"name": "main", "deck": "benches/main.sp"},
+               {"name": "pgood", "deck": "benches/pgood.sp"},
+               {"name": "trim", "command": "python3 benches/trim.py", "cell": ["lentune_rect", "lentune_pgood"]},
+               {"name": "other", "command": "true", "cell": "lentune_pgood"}]
+    drawn = {"lentune_rect", "lentune_bank"}
+    assert results.extracted_benches(benches, drawn) == {"main", "trim"}
+    assert results.extracted_benches(benches, set()) == set()
+    row = {"name": "vout", "figure": "trim.iout_ua", "about": "current (transistors)"}
+    assert results.source(row, {"trim"}, drawn) == "extracted bank and rect"
+    assert results.source(dict(row, figure="pgood.trip_mv"), {"trim"}, drawn) == "schematic"
+    assert results.source(dict(row, about="start-up (model)"), {"trim"}, drawn) == "model"
