@@ -18,9 +18,9 @@ ALLOWED = 10e-9
 # Lowest points of the recorded sweep (make rise), each with its neighbours,
 # which CI runs at every corner
 LOWEST = {
-    "tt": [0.40, 0.45, 0.50],
-    "ss": [0.45, 0.50, 0.55],
-    "ff": [0.35, 0.40, 0.45],
+    "tt": [0.65, 0.70, 0.75],
+    "ss": [0.70, 0.75, 0.80],
+    "ff": [0.60, 0.65, 0.70],
 }
 
 
@@ -29,7 +29,10 @@ def main():
     parser.add_argument("--sweep", action="store_true", help="every point from 0.3 to 0.8 V")
     arguments = parser.parse_args()
     corner_name = os.environ["SIGNOFF_CORNER"]
-    if arguments.sweep:
+    code = int(os.environ.get("RISE_CODE", CODE))
+    if "RISE_POINTS" in os.environ:
+        points = [float(point) for point in os.environ["RISE_POINTS"].split(",")]
+    elif arguments.sweep:
         points = SWEEP
     elif corner_name in LOWEST:
         points = LOWEST[corner_name]
@@ -43,7 +46,7 @@ def main():
     for vout in points:
         state = {node: value * vout / previous for node, value in state.items()
                  if node.startswith(("xdut.xrect.", "xdut.xbank.", "xdut.vplate"))}
-        reading, state, _ = tester.held("vout%03d" % round(vout * 100), CODE, state, lambda current: ALLOWED,
+        reading, state, _ = tester.held("vout%03d" % round(vout * 100), code, state, lambda current: ALLOWED,
                                         vout=vout, pg_low=True)
         previous = vout
         tester.report("VOUT %.2f V" % vout, reading)
@@ -51,6 +54,7 @@ def main():
         print("inet_ua = %.5g" % (reading.current * 1e6))
         print("pg_max_v = %.4g" % reading.pg[1])
     lowest = min(range(len(points)), key=lambda index: currents[index])
+    print("# code %d" % code)
     print("# lowest net current %.4g uA at VOUT %.2f V" % (currents[lowest] * 1e6, points[lowest]))
     print("extensions_max = %d" % max(tester.extensions))
     print("units = %.4g" % (tester.cycles / 300))
