@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := lentune_rect lentune_bank lentune_limiter lentune_pgood lentune_cout lentune_trimdrv
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlists layout test signoff main sizing rise budget crossings clean
+.PHONY: all setup netlists layout test signoff main sizing rise budget crossings compare clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
@@ -64,6 +64,13 @@ rise: netlists layout
 budget: netlists
 	signoff sim signoff/lentune.toml budget --corner ff --schematic --out build/budget
 	grep -h "^#" build/budget/spec/budget/ff/command.log
+
+# the locked rows on the schematics beside the last signoff run, into doc/extracted.rst
+compare: netlists layout
+	signoff sim signoff/lentune.toml main trim limit pgood draw --schematic --out build/compare
+	$(PYTHON) doc/compare.py --extracted build/signoff/lentune/spec/values.csv \
+	  --schematic build/compare/spec/values.csv \
+	  --run-extracted "signoff run signoff/lentune.toml" --run-schematic "make compare"
 
 # each block's shortest bench at the crossings of the ranges, into doc/crossings.rst
 crossings: netlists layout

@@ -104,8 +104,13 @@ but the finding is not closed, and the reason is given under the table.
      - The node between the diodes takes the top plate (c0).
      - lentune_rect schematic (c0 on every ladder node); LVS and extracted alpha_P of the drawn
        pump
-     - Schematic done. The pump is not drawn yet.
-     - open
+     - The drawn pump passes LVS with c0 on every ladder node, and the planted fault that swaps
+       one capacitor's plates is caught by LVS. The worst extracted divider ratio is 99.20, 99.29
+       and 99.03 % at tt, ss and ff (``signoff sim signoff/lentune_rect.toml rect_divider``), with
+       3.5 to 4.6 fF on each doubler node. The nodes run on met4 only, because a met5 strap at its
+       minimum width has more capacitance to substrate than the met4 one (Pump and match sizing,
+       Drawn pump).
+     - closed
 
 The results above come from ``signoff sim signoff/lentune.toml BENCH --corner C`` runs on the
 schematics with estimated wire loads (trim, limit, pgood, draw and diode at tt, ss and ff; main
