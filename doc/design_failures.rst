@@ -231,3 +231,69 @@ The draw of the limiter and comparator at 1.0 V with PG high was 181 nA at ff 70
 
 The row draw_ff therefore stays at 200 nA, and 103 nA is the best figure of a working
 comparator.
+
+Lock-out from a native against a thick-oxide diode
+--------------------------------------------------
+
+A native nfet_03v3_nvt with its gate on VSS above a diode-connected nfet_g5v0d10v5 settles
+where the two gate-source voltages cancel, and that node (0.28 to 0.34 V) was meant as the
+reference of a small comparator against the divider tap. The current there is a few picoamperes
+to a few nanoamperes, the node moved 60 mV over the corners and the comparator did not switch at
+ss. The reference now sets a current only, and the release comes from a PMOS diode against the
+native in one chain.
+
+Lock-out compared the chain with itself
+---------------------------------------
+
+The first chain mirrored its own diode MLE1 into the comparison, so both sides carried the same
+current and the output never changed state. A separate reference branch (MLN2, MLE2) now sets
+the current that the chain is compared with.
+
+Lock-out outputs floated at low VOUT
+------------------------------------
+
+With thick-oxide devices on lk_det nothing conducted below about 0.5 V, the drain junction of
+MLP2 coupled lk_det up with VOUT, and lock stayed near half of VOUT. The comparison devices are
+now nfet_01v8, and the first inverter's PMOS is lvt, so lock is high from about 0.3 V.
+
+Release upset the comparator
+----------------------------
+
+Holding both tails off and letting them go at the release stepped the tail current from 0 to
+over 100 nA. The mirror node, with about 0.9 pF of gate, could not follow, stage1 fell, PG rose
+for a few hundred nanoseconds and the hysteresis held it high (draw bench, copy c, ff). The main
+tail is no longer held, ready opens the fast tail, and stage2 is held a microsecond longer
+through a 1 pF delay (hold). A lock that only pulled stage2 low fought M5 while the comparator
+was live, with PG at 0.6 V and 50 nA drawn at 0.6 V with VREF lagging (lockout bench, tt), so
+stage1 is held high and pg_n high as well.
+
+Lock-out too slow at ss
+-----------------------
+
+The chain's reference is a few picoamperes at ss 0 C. On the lockout bench's 10 mV/us rise the
+gate node lk_p stays behind VOUT, MLP2 sees too much source-gate voltage, and the lock-out
+releases near 0.60 V, so PG follows VOUT with VREF lagging. A 50 fF MIM from lk_p to VOUT made
+the release late at tt instead (0.97 V), and 18 fF on lk_det stopped it releasing at ss by
+1.0 V. Three times the currents moved the tt release to 0.95 V with the same first inverter.
+This is open: the release needs more current at ss without the ff draw growing, for example a
+reference whose current moves less with the corner.
+
+Lock-out hold devices leak at ff
+--------------------------------
+
+An lvt PMOS of W 4 um, L 0.5 um holding pg_n high leaked with PG high at ff 70 C, and the draw
+with PG high rose from 109 to 164 nA. Standard-threshold hold PMOS devices bring it to 133 nA.
+It is still over the 103 nA of the cell before the lock-out, so draw_ff stays at 200 nA.
+
+Pre-trip draw at ff 70 C
+------------------------
+
+The fast tail's bias from an lvt gate on VREF tripled at ff, and the draw with PG low at 0.98 V
+was 562 nA. Three attempts with ``signoff sim signoff/lentune.toml draw --corner ff``:
+
+1. Fast tail W 8 um, L 2 um on 1 Mohm of poly, with the tails held by the lock-out: 257.5 nA,
+   but PG rose falsely at the release (previous notes).
+2. The same with W 16 um: 265 nA, and the VREF current rose to 4.3 nA at tt.
+3. Attempt 1 with the main tail free and the hold devices of the final cell: 281 nA.
+
+The aim of 250 nA is missed, and 257.5 nA is the best figure.

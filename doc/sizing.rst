@@ -335,8 +335,11 @@ units from VOUT to the tap and one bottom unit to VSS, plus a second bottom unit
 switches in while PG is low, so the rising trip sits at 2 x VREF by symmetry and the falling
 trip near 0.90 V. Every unit is a diode-connected nfet_01v8_lvt (W 0.42 um, L 20 um) in its own
 p-well. The first stage is an lvt pair (W 4 um, L 2 um) on a PMOS mirror with a tail biased
-from VREF, which takes about 8 nA with PG high and about 165 nA more while PG is low, for speed
-at the rising trip.
+from VREF, which takes about 8 nA with PG high and about 100 nA more while PG is low, for speed
+at the rising trip. The fast tail MTF (lvt, W 8 um, L 2 um) sits on 1 Mohm of high-resistance
+poly (five segments of W 0.35 um, L 200 um), so its current is set mostly by VREF less a small
+gate-source voltage across the resistor and moves far less with the corner than the bare lvt
+gate did (562 nA with PG low at ff 70 C before, 281 nA now).
 
 Nothing in the cell draws DC current from VREF. The ramp term that used to pull the
 reference input down by a few millivolts during a ramp took up to 50 nA from VREF and is gone.
@@ -347,6 +350,76 @@ compensation now acts on the divider side: the replica gate MRP on the VOUT side
 a little larger than the input gate below it, so that the tap leads VOUT / 2 on a fast ramp. At
 ss the tap is set by its capacitances during a 30 mV/us ramp, and more lead than W = 7 um makes
 the first stage trip falsely near 0.75 V, so the lead cannot cover the whole delay there.
+
+Lock-out
+~~~~~~~~
+
+The lock-out holds PG low and the load switch off until VOUT passes a release level, from VOUT
+alone. It compares the current of a chain (MLP1, a pfet_01v8 diode, then a native
+nfet_03v3_nvt MLN1 with its gate on VSS, then an nfet_01v8 diode MLE1) with a reference branch
+(MLN2 and MLE2, copies of MLN1 and MLE1 from VOUT). The native and its diode settle where the
+native's gate-source voltage is minus the diode's, which sets a reference current of a few
+picoamperes at ss 0 C to a few nanoamperes at ff 70 C. Below the release the PMOS limits the
+chain. The chain reaches the reference current where the PMOS's source-gate voltage less the
+native's gate-source voltage equals VOUT. Both devices move the same way with process and
+temperature, so that difference stays within about 30 mV from ss 0 C to ff 70 C at a fixed
+current (a DC sweep of the two devices alone). MLP2 copies the chain current and MLE3 and MLE4
+sink two fifths of the reference. Once released, MLH cuts MLE4 off, which gives the hysteresis.
+
+While locked (lock high, ready low), the cell holds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Action
+   * - MHS, MHS2
+     - stage2 low, so pg_n is high
+   * - MHP
+     - pg_n high directly, so PG is low and MSW is off
+   * - MHL, MHL2
+     - the floor rail at VSS, which VREF would otherwise have to hold
+   * - MHT
+     - stage1 high, so M5 is off and nothing fights MHS
+   * - MFE
+     - the fast tail off, in series below its resistor
+
+On release, ready opens the fast tail at once, and hold (a 1 pF MIM discharged by two lvt
+devices of L 20 um in series) lets stage2 go about a microsecond later at ff. Without that
+delay the step of the tail current pulled stage1 down before the mirror had followed, and PG
+rose for a few hundred nanoseconds and latched through the hysteresis. The main tail is not
+held, for the same reason.
+
+.. list-table:: Lock-out figures (``signoff sim signoff/lentune.toml lockout --corner C``, schematic, VOUT at 1 mV/us)
+   :header-rows: 1
+
+   * - Figure
+     - tt 27 C
+     - ss 0 C
+     - ff 70 C
+   * - release (limit 0.7 to 0.92 V)
+     - 0.852 V
+     - not found, released near 0.60 V
+     - 0.848 V
+   * - relock on the way down
+     - 0.480 V
+     - not found
+     - 0.696 V
+   * - highest PG below the release
+     - 0.109 V
+     - PG followed VOUT from 0.61 V
+     - 0.157 V
+   * - cell's current at 0.6 V
+     - 0.61 nA
+     - not printed
+     - 11.4 nA
+
+At ss 0 C the reference is a few picoamperes, and the 10 mV/us rise to 0.6 V leaves lk_p
+behind VOUT, so MLP2 sees too large a source-gate voltage and the lock-out releases at about
+0.60 V. With 20 mismatch samples at tt (``--samples 20``) 17 runs gave a release between 0.797
+and 0.969 V (four above 0.92 V), and in three no release or relock was found. The lock-out is
+therefore open at ss and under mismatch. The relock lies far below the release at tt because
+the chain's nodes discharge slowly at these currents.
 
 The limiter keeps its knee stack and shunt. The mirror gain is 2 and the gate pull-down is
 1.2 Mohm, so the shunt's gate sees the same voltage for a given knee current while the mirror
@@ -360,48 +433,48 @@ takes a quarter of its former current at 1.0 V.
      - ss 0 C
      - ff 70 C
    * - rising trip error at 30 mV/us
-     - 9.7 mV
-     - 13.3 mV
-     - 2.7 mV
+     - 15.4 mV
+     - 19.8 mV
+     - 1.9 mV
    * - rising trip error at 1 mV/us
-     - -2.8 mV
-     - -1.6 mV
-     - -5.0 mV
+     - -1.7 mV
+     - -1.0 mV
+     - -3.2 mV
    * - ramp lag (limit 10 mV)
-     - 12.5 mV
-     - 14.9 mV
-     - 7.7 mV
+     - 17.1 mV
+     - 20.8 mV
+     - 5.1 mV
    * - falling trip
      - 0.907 V
-     - 0.904 V
+     - 0.903 V
      - 0.902 V
    * - largest current from VREF (limit 1 nA)
-     - 1.14 nA
-     - 0.73 nA
-     - 1.56 nA
+     - 2.53 nA
+     - 1.78 nA
+     - 3.38 nA
    * - draw with PG high at 1.0 V
-     - 33.0 nA
-     - 11.5 nA
-     - 103.1 nA
+     - 33.7 nA
+     - 11.6 nA
+     - 132.6 nA
    * - limiter share
      - 1.3 nA
      - 0.13 nA
      - 16.3 nA
    * - comparator share
-     - 31.7 nA
-     - 11.4 nA
-     - 86.8 nA
+     - 32.4 nA
+     - 11.5 nA
+     - 116.2 nA
    * - draw with PG low at 0.98 V
-     - 259 nA
-     - 117 nA
-     - 562 nA
+     - 131 nA
+     - 77 nA
+     - 281 nA
 
-With 20 mismatch samples at tt the rising trip error lies between -1.1 and 21.1 mV
-(``--samples 20``). The ramp lag misses its 10 mV at tt and ss, the VREF current misses
-1 nA at tt and ff, and the draw at ff 70 C is 103 nA against the 100 nA budget. With PG low
-the fast tail dominates, and at ff 70 C the 562 nA is close to the 0.6 uA that the pump gives
-there, so start-up at ff still depends on it (held net-current run at 0.98 V, not built).
-The lock-out and the load precharge of the architecture are not in the cell yet.
+With 20 mismatch samples at tt the rising trip error lies between 6.8 and 27.9 mV
+(``--samples 20``). The ramp lag and the VREF current are worse than before the lock-out
+(12.5 and 14.9 mV, 1.14 and 1.56 nA), because the fast tail is smaller at tt and ss and the
+tail switching at the release kicks VREF through the gates of MT and MTF. The draw with PG
+high at ff 70 C grew from 103 nA to 133 nA, most of it from the lock-out's hold devices and
+reference. The load precharge of the architecture is not in the cell yet.
 
 The limiter's loop is shown stable by the ``loop`` bench. The pump at 0 dBm is taken as a
 source of constant power, so at the limit bench's settled point (V, I) its Norton resistance is
