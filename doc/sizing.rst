@@ -421,6 +421,40 @@ and 0.969 V (four above 0.92 V), and in three no release or relock was found. Th
 therefore open at ss and under mismatch. The relock lies far below the release at tt because
 the chain's nodes discharge slowly at these currents.
 
+Connecting the load
+~~~~~~~~~~~~~~~~~~~
+
+The cell has no precharge device yet, so the main switch closes on an empty VLOAD at the trip.
+The ``connect`` bench shows what that does. VOUT is fed from a source of constant power (1.0 uA
+at 1.0 V, 1.075 uA at 0.93 V), the same model of the pump that the loop bench uses. Its
+current rises as VOUT falls, as the pump's does, where a Norton source of 1 Mohm would leave
+less surplus just below the trip. Each copy has the limiter, Cout and 50 pF on VLOAD, one with
+about 1 uA of resistive load and one with a 1 uA sink. PG edges are counted with a band from
+0.3 to 0.7 VOUT once VOUT has passed 0.5 V.
+
+.. list-table:: Connect figures (``signoff sim signoff/lentune.toml connect --corner C``, schematic, 1.5 ms)
+   :header-rows: 1
+
+   * - Figure
+     - tt 27 C
+     - ss 0 C
+     - ff 70 C
+   * - PG edges, resistive / constant current (limit 1)
+     - 48 / 116
+     - 8 / 100
+     - 224 / 201
+   * - lowest VOUT after the first edge
+     - 0.812 / 0.770 V
+     - 0.837 / 0.816 V
+     - 0.842 / 0.712 V
+   * - final VLOAD (limit 0.9 V)
+     - 0.983 / 0.505 V
+     - 1.044 / 0.952 V
+     - 0.786 / 0.065 V
+
+PG toggles at every corner while the load charges, as the architecture predicts, so R12 is
+open until the precharge device is in.
+
 The limiter keeps its knee stack and shunt. The mirror gain is 2 and the gate pull-down is
 1.2 Mohm, so the shunt's gate sees the same voltage for a given knee current while the mirror
 takes a quarter of its former current at 1.0 V.
