@@ -17,8 +17,8 @@ vref_src vref_in 0 0.475
 rref_r vref_in vref_r 1meg
 rref_c vref_in vref_c 1meg
 
-xpg_r vout_r vref_r pg_r vload_r 0 lentune_pgood
-xpg_c vout_c vref_c pg_c vload_c 0 lentune_pgood
+xpg_r vout_r vref_r pg_r vload_r 0 ready_r lentune_pgood
+xpg_c vout_c vref_c pg_c vload_c 0 ready_c lentune_pgood
 
 cload_r vload_r 0 50p
 cload_c vload_c 0 50p

@@ -10,14 +10,14 @@ vabove src_a 0 pwl(0 0 36.67u {vdd + 0.1} 46.67u {vdd})
 ra src_a vout_a 1k
 vlim_a vout_a vlim_a 0
 xlim_a vlim_a 0 lentune_limiter
-xpg_a vout_a vref_a pg_a vload_a 0 lentune_pgood
+xpg_a vout_a vref_a pg_a vload_a 0 ready_a lentune_pgood
 vref_a_src vref_a_in 0 0.475
 rref_a vref_a_in vref_a 1meg
 
 vbelow src_b 0 pwl(0 0 33.33u {vdd})
 rb src_b vout_b 1k
 xlim_b vout_b 0 lentune_limiter
-xpg_b vout_b vref_b pg_b vload_b 0 lentune_pgood
+xpg_b vout_b vref_b pg_b vload_b 0 ready_b lentune_pgood
 vref_b_src vref_b_in 0 0.475
 rref_b vref_b_in vref_b 1meg
 
@@ -25,7 +25,7 @@ vlow src_c 0 pwl(0 0 33.33u {vdd - 0.02})
 rc src_c vout_c 1k
 vlim_c vout_c vlim_c 0
 xlim_c vlim_c 0 lentune_limiter
-xpg_c vout_c vref_c pg_c vload_c 0 lentune_pgood
+xpg_c vout_c vref_c pg_c vload_c 0 ready_c lentune_pgood
 vref_c_src vref_c_in 0 {(vdd - 0.02) / 2 + 0.005}
 rref_c vref_c_in vref_c 1meg
 

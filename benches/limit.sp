@@ -36,24 +36,28 @@ set filetype=ascii
 
 * every net of a 1.8 V device and every bank plate, for benches/stress.py
 * (python3 benches/stress.py --nodes lists them)
-save v(pg) v(t0) v(t1) v(t2) v(t3) v(vload) v(vout) v(vref) v(xdut.vplate) v(xdut.xbank.p0_0)
-+ v(xdut.xbank.p1_0) v(xdut.xbank.p1_1) v(xdut.xbank.p2_0) v(xdut.xbank.p2_1) v(xdut.xbank.p2_2)
-+ v(xdut.xbank.p2_3) v(xdut.xbank.p3_0) v(xdut.xbank.p3_1) v(xdut.xbank.p3_2) v(xdut.xbank.p3_3)
-+ v(xdut.xbank.p3_4) v(xdut.xbank.p3_5) v(xdut.xbank.p3_6) v(xdut.xbank.p3_7) v(xdut.xlim.knee)
-+ v(xdut.xpg.clamp) v(xdut.xpg.fast) v(xdut.xpg.fast_gnd) v(xdut.xpg.fast_src) v(xdut.xpg.floor)
-+ v(xdut.xpg.hold) v(xdut.xpg.hold_mid) v(xdut.xpg.lk_det) v(xdut.xpg.lk_h) v(xdut.xpg.lk_p)
-+ v(xdut.xpg.lk_r) v(xdut.xpg.lk_s) v(xdut.xpg.lock) v(xdut.xpg.mirror) v(xdut.xpg.pg_n)
-+ v(xdut.xpg.ready) v(xdut.xpg.sink) v(xdut.xpg.sink_fast) v(xdut.xpg.stage1) v(xdut.xpg.stage2)
-+ v(xdut.xpg.tail) v(xdut.xpg.tail_fast) v(xdut.xpg.tap) v(xdut.xpg.tap_extra)
-run
-write stress.raw v(pg) v(t0) v(t1) v(t2) v(t3) v(vload) v(vout) v(vref) v(xdut.vplate)
-+ v(xdut.xbank.p0_0) v(xdut.xbank.p1_0) v(xdut.xbank.p1_1) v(xdut.xbank.p2_0) v(xdut.xbank.p2_1)
-+ v(xdut.xbank.p2_2) v(xdut.xbank.p2_3) v(xdut.xbank.p3_0) v(xdut.xbank.p3_1) v(xdut.xbank.p3_2)
-+ v(xdut.xbank.p3_3) v(xdut.xbank.p3_4) v(xdut.xbank.p3_5) v(xdut.xbank.p3_6) v(xdut.xbank.p3_7)
+save v(pg) v(t0) v(t1) v(t2) v(t3) v(vload) v(vout) v(vref) v(xdut.g0) v(xdut.g1) v(xdut.g2)
++ v(xdut.g3) v(xdut.ready) v(xdut.vplate) v(xdut.xbank.p0_0) v(xdut.xbank.p1_0) v(xdut.xbank.p1_1)
++ v(xdut.xbank.p2_0) v(xdut.xbank.p2_1) v(xdut.xbank.p2_2) v(xdut.xbank.p2_3) v(xdut.xbank.p3_0)
++ v(xdut.xbank.p3_1) v(xdut.xbank.p3_2) v(xdut.xbank.p3_3) v(xdut.xbank.p3_4) v(xdut.xbank.p3_5)
++ v(xdut.xbank.p3_6) v(xdut.xbank.p3_7) v(xdut.xdrv.nand0) v(xdut.xdrv.nand1) v(xdut.xdrv.nand2)
++ v(xdut.xdrv.nand3) v(xdut.xdrv.stack0) v(xdut.xdrv.stack1) v(xdut.xdrv.stack2) v(xdut.xdrv.stack3)
 + v(xdut.xlim.knee) v(xdut.xpg.clamp) v(xdut.xpg.fast) v(xdut.xpg.fast_gnd) v(xdut.xpg.fast_src)
 + v(xdut.xpg.floor) v(xdut.xpg.hold) v(xdut.xpg.hold_mid) v(xdut.xpg.lk_det) v(xdut.xpg.lk_h)
 + v(xdut.xpg.lk_p) v(xdut.xpg.lk_r) v(xdut.xpg.lk_s) v(xdut.xpg.lock) v(xdut.xpg.mirror)
-+ v(xdut.xpg.pg_n) v(xdut.xpg.ready) v(xdut.xpg.sink) v(xdut.xpg.sink_fast) v(xdut.xpg.stage1)
++ v(xdut.xpg.pg_n) v(xdut.xpg.sink) v(xdut.xpg.sink_fast) v(xdut.xpg.stage1) v(xdut.xpg.stage2)
++ v(xdut.xpg.tail) v(xdut.xpg.tail_fast) v(xdut.xpg.tap) v(xdut.xpg.tap_extra)
+run
+write stress.raw v(pg) v(t0) v(t1) v(t2) v(t3) v(vload) v(vout) v(vref) v(xdut.g0) v(xdut.g1)
++ v(xdut.g2) v(xdut.g3) v(xdut.ready) v(xdut.vplate) v(xdut.xbank.p0_0) v(xdut.xbank.p1_0)
++ v(xdut.xbank.p1_1) v(xdut.xbank.p2_0) v(xdut.xbank.p2_1) v(xdut.xbank.p2_2) v(xdut.xbank.p2_3)
++ v(xdut.xbank.p3_0) v(xdut.xbank.p3_1) v(xdut.xbank.p3_2) v(xdut.xbank.p3_3) v(xdut.xbank.p3_4)
++ v(xdut.xbank.p3_5) v(xdut.xbank.p3_6) v(xdut.xbank.p3_7) v(xdut.xdrv.nand0) v(xdut.xdrv.nand1)
++ v(xdut.xdrv.nand2) v(xdut.xdrv.nand3) v(xdut.xdrv.stack0) v(xdut.xdrv.stack1) v(xdut.xdrv.stack2)
++ v(xdut.xdrv.stack3) v(xdut.xlim.knee) v(xdut.xpg.clamp) v(xdut.xpg.fast) v(xdut.xpg.fast_gnd)
++ v(xdut.xpg.fast_src) v(xdut.xpg.floor) v(xdut.xpg.hold) v(xdut.xpg.hold_mid) v(xdut.xpg.lk_det)
++ v(xdut.xpg.lk_h) v(xdut.xpg.lk_p) v(xdut.xpg.lk_r) v(xdut.xpg.lk_s) v(xdut.xpg.lock)
++ v(xdut.xpg.mirror) v(xdut.xpg.pg_n) v(xdut.xpg.sink) v(xdut.xpg.sink_fast) v(xdut.xpg.stage1)
 + v(xdut.xpg.stage2) v(xdut.xpg.tail) v(xdut.xpg.tail_fast) v(xdut.xpg.tap) v(xdut.xpg.tap_extra)
 
 * settled window 2 to 3 us

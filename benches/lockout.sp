@@ -18,8 +18,8 @@ rref_b vref_b_in vref_b 1meg
 xrload_a vload_a 0 0 sky130_fd_pr__res_high_po w=1 l=3077
 xrload_b vload_b 0 0 sky130_fd_pr__res_high_po w=1 l=3077
 
-xa vout_a vref_a pg_a vload_a 0 lentune_pgood
-xb vout_b vref_b pg_b vload_b 0 lentune_pgood
+xa vout_a vref_a pg_a vload_a 0 ready_a lentune_pgood
+xb vout_b vref_b pg_b vload_b 0 ready_b lentune_pgood
 
 .control
 set num_threads=1

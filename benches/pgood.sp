@@ -26,7 +26,7 @@ rref vref_in vref 1meg
 * tag load, about 1 uA at 1 V
 xrload vload 0 0 sky130_fd_pr__res_high_po w=1 l=3077
 
-xdut vout vref pg vload 0 lentune_pgood
+xdut vout vref pg vload 0 ready lentune_pgood
 
 .control
 set num_threads=1

@@ -9,6 +9,7 @@ C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=VREF}
 C {devices/opin.sym} -400 80 0 0 {name=p3 lab=PG}
 C {devices/opin.sym} -400 120 0 0 {name=p4 lab=VLOAD}
 C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=VSS}
+C {devices/opin.sym} -400 200 0 0 {name=p6 lab=READY}
 T {divider} -60 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MDT1 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 2 0 {name=l1 sig_type=std_logic lab=VOUT}
@@ -313,32 +314,32 @@ C {devices/lab_pin.sym} 240 3400 2 0 {name=l540 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 240 3370 2 0 {name=l541 sig_type=std_logic lab=VSS}
 T {lvt and short, trips early on lk_det} 160 3420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 3370 0 0 {name=MLI2P W=0.42 L=8 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 460 3340 2 0 {name=l542 sig_type=std_logic lab=ready}
+C {devices/lab_pin.sym} 460 3340 2 0 {name=l542 sig_type=std_logic lab=READY}
 C {devices/lab_pin.sym} 420 3370 0 0 {name=l543 sig_type=std_logic lab=lock}
 C {devices/lab_pin.sym} 460 3400 2 0 {name=l544 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 460 3370 2 0 {name=l545 sig_type=std_logic lab=VOUT}
 T {ready high above the release} 380 3420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 660 3370 0 0 {name=MLI2N W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 680 3340 2 0 {name=l546 sig_type=std_logic lab=ready}
+C {devices/lab_pin.sym} 680 3340 2 0 {name=l546 sig_type=std_logic lab=READY}
 C {devices/lab_pin.sym} 640 3370 0 0 {name=l547 sig_type=std_logic lab=lock}
 C {devices/lab_pin.sym} 680 3400 2 0 {name=l548 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 680 3370 2 0 {name=l549 sig_type=std_logic lab=VSS}
 T {copy of MLI1N} 600 3420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 3370 0 0 {name=MLI3P W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 900 3340 2 0 {name=l550 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 860 3370 0 0 {name=l551 sig_type=std_logic lab=ready}
+C {devices/lab_pin.sym} 860 3370 0 0 {name=l551 sig_type=std_logic lab=READY}
 C {devices/lab_pin.sym} 900 3400 2 0 {name=l552 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 900 3370 2 0 {name=l553 sig_type=std_logic lab=VOUT}
 T {strong, hold rises with lock} 820 3420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 3370 0 0 {name=MLI3N W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1120 3340 2 0 {name=l554 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 1080 3370 0 0 {name=l555 sig_type=std_logic lab=ready}
+C {devices/lab_pin.sym} 1080 3370 0 0 {name=l555 sig_type=std_logic lab=READY}
 C {devices/lab_pin.sym} 1120 3400 2 0 {name=l556 sig_type=std_logic lab=hold_mid}
 C {devices/lab_pin.sym} 1120 3370 2 0 {name=l557 sig_type=std_logic lab=VSS}
 T {weak, hold falls after the fast tail is on} 1040 3420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 3370 0 0 {name=MLI3M W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1340 3340 2 0 {name=l558 sig_type=std_logic lab=hold_mid}
-C {devices/lab_pin.sym} 1300 3370 0 0 {name=l559 sig_type=std_logic lab=ready}
+C {devices/lab_pin.sym} 1300 3370 0 0 {name=l559 sig_type=std_logic lab=READY}
 C {devices/lab_pin.sym} 1340 3400 2 0 {name=l560 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1340 3370 2 0 {name=l561 sig_type=std_logic lab=VSS}
 T {second half of MLI3N} 1260 3420 0 0 0.2 0.2 {}
@@ -356,19 +357,19 @@ C {devices/lab_pin.sym} 240 3630 2 0 {name=l569 sig_type=std_logic lab=VSS}
 T {as MHL, on lock at once} 160 3680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 440 3630 0 0 {name=MHP W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 460 3600 2 0 {name=l570 sig_type=std_logic lab=pg_n}
-C {devices/lab_pin.sym} 420 3630 0 0 {name=l571 sig_type=std_logic lab=ready}
+C {devices/lab_pin.sym} 420 3630 0 0 {name=l571 sig_type=std_logic lab=READY}
 C {devices/lab_pin.sym} 460 3660 2 0 {name=l572 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 460 3630 2 0 {name=l573 sig_type=std_logic lab=VOUT}
 T {pg_n high against M5 and MI1N} 380 3680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 660 3630 0 0 {name=MHT W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 3600 2 0 {name=l574 sig_type=std_logic lab=stage1}
-C {devices/lab_pin.sym} 640 3630 0 0 {name=l575 sig_type=std_logic lab=ready}
+C {devices/lab_pin.sym} 640 3630 0 0 {name=l575 sig_type=std_logic lab=READY}
 C {devices/lab_pin.sym} 680 3660 2 0 {name=l576 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 680 3630 2 0 {name=l577 sig_type=std_logic lab=VOUT}
 T {stage1 high, so M5 is off} 600 3680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 880 3630 0 0 {name=MFE W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 3600 2 0 {name=l578 sig_type=std_logic lab=fast_gnd}
-C {devices/lab_pin.sym} 860 3630 0 0 {name=l579 sig_type=std_logic lab=ready}
+C {devices/lab_pin.sym} 860 3630 0 0 {name=l579 sig_type=std_logic lab=READY}
 C {devices/lab_pin.sym} 900 3660 2 0 {name=l580 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 900 3630 2 0 {name=l581 sig_type=std_logic lab=VSS}
 T {opens the fast tail as ready rises} 820 3680 0 0 0.2 0.2 {}
@@ -393,7 +394,7 @@ T {While locked, stage1 is held high, stage2 and the floor low, pg_n high and th
 T {tail off. On release the fast tail turns on first and hold lets stage2 go later,} 1040 2940 0 0 0.2 0.2 {}
 T {so that the mirror has settled before PG can rise.} 1040 2960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 880 3890 0 0 {name=CRD model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 880 3860 2 0 {name=l990 sig_type=std_logic lab=ready}
+C {devices/lab_pin.sym} 880 3860 2 0 {name=l990 sig_type=std_logic lab=READY}
 C {devices/lab_pin.sym} 880 3920 2 0 {name=l991 sig_type=std_logic lab=VSS}
 T {100 fF, slows ready with MLI2P} 820 3940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 3890 0 0 {name=CHD model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}

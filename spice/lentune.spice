@@ -2,8 +2,9 @@
 
 .subckt lentune RF VOUT VLOAD PG VREF TRIM3 TRIM2 TRIM1 TRIM0 VSS
 xrect RF VOUT VPLATE VSS lentune_rect
-xbank RF VOUT VPLATE TRIM3 TRIM2 TRIM1 TRIM0 VSS lentune_bank
+xdrv VOUT READY TRIM3 TRIM2 TRIM1 TRIM0 G3 G2 G1 G0 VSS lentune_trimdrv
+xbank RF VOUT VPLATE G3 G2 G1 G0 VSS lentune_bank
 xlim VOUT VSS lentune_limiter
-xpg VOUT VREF PG VLOAD VSS lentune_pgood
+xpg VOUT VREF PG VLOAD VSS READY lentune_pgood
 xcout VOUT VSS lentune_cout
 .ends lentune
