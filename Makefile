@@ -51,7 +51,7 @@ test: netlists layout
 	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$config: $$verdict"; exit 1;; esac; \
 	done
 
-# held sweep on the way up, 0.3 to 0.8 V, at tt, ss and ff (recorded in doc/sizing.rst)
+# held sweep on the way up, 0.3 to 0.9 V, at tt, ss and ff (recorded in doc/sizing.rst)
 rise: netlists layout
 	@mkdir -p build/rise
 	for corner in tt ss ff; do \

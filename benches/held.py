@@ -138,6 +138,11 @@ class Reading:
         return 100 * self.settling.error / abs(self.current)
 
 
+def within(allowed):
+    """Settled when the remaining error is under allowed(current)."""
+    return lambda reading: abs(reading.settling.error) <= allowed(reading.current)
+
+
 class Tester:
     """Readings of the current into VOUT, each from a given start state.
 
@@ -172,8 +177,8 @@ class Tester:
         window = wave["time"] <= 300 / FREQ * (1 + 1e-9)
         return measure.mean_current(wave["time"][window], wave["i_hold"][window], FREQ, 100)
 
-    def held(self, name, code, state, allowed, cycles=READING_CYCLES, **levels):
-        """Runs from state until the remaining error is within allowed(current).
+    def held(self, name, code, state, settled, cycles=READING_CYCLES, **levels):
+        """Runs from state until settled(reading) holds.
 
         Returns the reading, its end state and its length in cycles.
         """
@@ -186,7 +191,7 @@ class Tester:
             wave = measure.read_wrdata(self.corner.folder / (run + ".txt"), ["v_port", "i_port", "i_hold"])
             settling = measure.remaining_error(wave["time"], wave["i_hold"], FREQ, WINDOW_CYCLES, NOISE_FLOOR)
             reading = Reading(wave, settling, pg, extension)
-            if abs(settling.error) <= allowed(reading.current):
+            if settled(reading):
                 self.extensions.append(extension)
                 return reading, state, cycles
             cycles *= 2

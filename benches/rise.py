@@ -1,6 +1,7 @@
 """Net current into VOUT on the way up: held runs below the trip at the highest code, trim pins on VOUT."""
 
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -8,25 +9,42 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import measure  # noqa: E402
-from held import LADDER, STAGES, BenchError, Corner, Tester  # noqa: E402
+from held import LADDER, STAGES, WINDOW_CYCLES, BenchError, Corner, Tester  # noqa: E402
 
-# every trim pin tied to VOUT, so each switch gate follows the rail
+# every trim pin tied to VOUT: each switch gate closes once the lock-out releases
 CODE = 15
-SWEEP = [round(0.30 + 0.05 * step, 2) for step in range(11)]
+# 0.3 to 0.8 V, and on to 0.9 V past the lock-out's release, where the bank's gates close
+SWEEP = [round(0.30 + 0.05 * step, 2) for step in range(13)]
 ALLOWED = 10e-9
 
 # Lowest points of the recorded sweep (make rise), each with its neighbours,
 # which CI runs at every corner
 LOWEST = {
-    "tt": [0.65, 0.70, 0.75],
-    "ss": [0.70, 0.75, 0.80],
-    "ff": [0.60, 0.65, 0.70],
+    "tt": [0.80, 0.85, 0.90],
+    "ss": [0.80, 0.85, 0.90],
+    "ff": [0.80, 0.85, 0.90],
 }
+
+# The rise row asks only for the sign of a current of a microamp or more, so a
+# reading is settled once its remaining error is under ALLOWED or under
+# SHARE of the reading. Below the release the lock-out's picoampere nodes drift
+# for far longer than a held run, so a reading can show no decay at all; its
+# error is then bounded by the last window step carried on for HORIZON cycles.
+SHARE = 0.25
+HORIZON = 2000
+
+
+def settled(reading):
+    error = reading.settling.error
+    if math.isinf(error):
+        means = reading.settling.means
+        error = abs(means[2] - means[1]) * HORIZON / WINDOW_CYCLES
+    return abs(error) <= max(ALLOWED, SHARE * abs(reading.current))
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--sweep", action="store_true", help="every point from 0.3 to 0.8 V")
+    parser.add_argument("--sweep", action="store_true", help="every point from 0.3 to 0.9 V")
     arguments = parser.parse_args()
     corner_name = os.environ["SIGNOFF_CORNER"]
     code = int(os.environ.get("RISE_CODE", CODE))
@@ -46,7 +64,7 @@ def main():
     for vout in points:
         state = {node: value * vout / previous for node, value in state.items()
                  if node.startswith(("xdut.xrect.", "xdut.xbank.", "xdut.vplate"))}
-        reading, state, _ = tester.held("vout%03d" % round(vout * 100), code, state, lambda current: ALLOWED,
+        reading, state, _ = tester.held("vout%03d" % round(vout * 100), code, state, settled,
                                         vout=vout, pg_low=True)
         previous = vout
         tester.report("VOUT %.2f V" % vout, reading)

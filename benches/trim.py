@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import measure, trim  # noqa: E402
-from held import CENTRE, FREQ, READING_CYCLES, VOUT, BenchError, Corner, Tester  # noqa: E402
+from held import CENTRE, FREQ, READING_CYCLES, VOUT, BenchError, Corner, Tester, within  # noqa: E402
 
 CODES = 16
 
@@ -46,7 +46,7 @@ class Trimmer(Tester):
 
     def read(self, code):
         reading, self.state, self.lengths[code] = self.held("code%02d" % code, code, self.state,
-                                                             lambda current: SEARCH_ERROR)
+                                                             within(lambda current: SEARCH_ERROR))
         self.states[code] = self.state
         self.readings[code] = reading
         self.report("code %2d" % code, reading)
@@ -56,7 +56,7 @@ class Trimmer(Tester):
         reading = self.readings[code]
         if abs(reading.settling.error) > CONFIRM_ERROR * abs(reading.current):
             reading, self.states[code], self.lengths[code] = self.held(
-                "confirm%02d" % code, code, self.states[code], lambda current: CONFIRM_ERROR * abs(current),
+                "confirm%02d" % code, code, self.states[code], within(lambda current: CONFIRM_ERROR * abs(current)),
                 cycles=2 * self.lengths[code])
             self.readings[code] = reading
             self.report("code %2d confirmed" % code, reading)
@@ -70,7 +70,7 @@ class Trimmer(Tester):
         """
         state = {node: value * PRETRIP_VOUT / VOUT for node, value in self.states[code].items()
                  if node.startswith(("xdut.xrect.", "xdut.xbank.", "xdut.vplate"))}
-        reading, _, _ = self.held("pretrip", code, state, lambda current: SEARCH_ERROR,
+        reading, _, _ = self.held("pretrip", code, state, within(lambda current: SEARCH_ERROR),
                                   cycles=self.lengths[code], vout=PRETRIP_VOUT, vref=PRETRIP_VREF, pg_low=True)
         self.report("pre-trip at code %d" % code, reading)
         return reading
