@@ -1,5 +1,6 @@
 """Held runs of the whole macro: VOUT held, -14 dBm at the port, readings settled by their remaining error."""
 
+import math
 import os
 import re
 import subprocess
@@ -141,6 +142,26 @@ class Reading:
 def within(allowed):
     """Settled when the remaining error is under allowed(current)."""
     return lambda reading: abs(reading.settling.error) <= allowed(reading.current)
+
+
+# A row that asks only for the sign of a current of a microamp or more takes
+# a reading once its remaining error is under the allowed error or under
+# SIGN_SHARE of the reading. Below and near the release the lock-out's
+# picoampere nodes drift for far longer than a held run, so such a reading can
+# show no decay at all; its error is then bounded by the last window step
+# carried on for SIGN_HORIZON cycles.
+SIGN_SHARE = 0.25
+SIGN_HORIZON = 2000
+
+
+def sign_known(allowed):
+    def settled(reading):
+        error = reading.settling.error
+        if math.isinf(error):
+            means = reading.settling.means
+            error = abs(means[2] - means[1]) * SIGN_HORIZON / WINDOW_CYCLES
+        return abs(error) <= max(allowed, SIGN_SHARE * abs(reading.current))
+    return settled
 
 
 class Tester:

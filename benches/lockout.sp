@@ -23,19 +23,19 @@ xb vout_b vref_b pg_b vload_b 0 ready_b lentune_pgood
 
 .control
 set num_threads=1
-save v(vout) v(pg_a) v(pg_b) v(vload_a) v(vload_b) v(xa.ready) v(xb.ready) i(vdd_a) i(vdd_b)
+save v(vout) v(pg_a) v(pg_b) v(vload_a) v(vload_b) v(ready_a) v(ready_b) i(vdd_a) i(vdd_b)
 tran 100n 870u
 
 * release and relock: ready crossing VOUT / 2 after the 0.6 V hold; the -1
 * stays if a measure fails
-let ready_a = v(xa.ready) - v(vout) / 2
-let ready_b = v(xb.ready) - v(vout) / 2
+let rel_a = v(ready_a) - v(vout) / 2
+let rel_b = v(ready_b) - v(vout) / 2
 let t_rel_a = -1
 let t_rel_b = -1
 let t_lock_b = -1
-meas tran t_rel_a when ready_a=0 rise=1 td=100u
-meas tran t_rel_b when ready_b=0 rise=1 td=100u
-meas tran t_lock_b when ready_b=0 fall=1 td=520u
+meas tran t_rel_a when rel_a=0 rise=1 td=100u
+meas tran t_rel_b when rel_b=0 rise=1 td=100u
+meas tran t_lock_b when rel_b=0 fall=1 td=520u
 if t_rel_a < 0 | t_rel_b < 0 | t_lock_b < 0
   echo lockout: a release or relock was not found
   quit 1

@@ -1,7 +1,6 @@
 """Net current into VOUT on the way up: held runs below the trip at the highest code, trim pins on VOUT."""
 
 import argparse
-import math
 import os
 import sys
 from pathlib import Path
@@ -9,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import measure  # noqa: E402
-from held import LADDER, STAGES, WINDOW_CYCLES, BenchError, Corner, Tester  # noqa: E402
+from held import LADDER, STAGES, BenchError, Corner, Tester, sign_known  # noqa: E402
 
 # every trim pin tied to VOUT: each switch gate closes once the lock-out releases
 CODE = 15
@@ -24,23 +23,6 @@ LOWEST = {
     "ss": [0.80, 0.85, 0.90],
     "ff": [0.80, 0.85, 0.90],
 }
-
-# The rise row asks only for the sign of a current of a microamp or more, so a
-# reading is settled once its remaining error is under ALLOWED or under
-# SHARE of the reading. Below the release the lock-out's picoampere nodes drift
-# for far longer than a held run, so a reading can show no decay at all; its
-# error is then bounded by the last window step carried on for HORIZON cycles.
-SHARE = 0.25
-HORIZON = 2000
-
-
-def settled(reading):
-    error = reading.settling.error
-    if math.isinf(error):
-        means = reading.settling.means
-        error = abs(means[2] - means[1]) * HORIZON / WINDOW_CYCLES
-    return abs(error) <= max(ALLOWED, SHARE * abs(reading.current))
-
 
 def main():
     parser = argparse.ArgumentParser()
@@ -64,7 +46,7 @@ def main():
     for vout in points:
         state = {node: value * vout / previous for node, value in state.items()
                  if node.startswith(("xdut.xrect.", "xdut.xbank.", "xdut.vplate"))}
-        reading, state, _ = tester.held("vout%03d" % round(vout * 100), code, state, settled,
+        reading, state, _ = tester.held("vout%03d" % round(vout * 100), code, state, sign_known(ALLOWED),
                                         vout=vout, pg_low=True)
         previous = vout
         tester.report("VOUT %.2f V" % vout, reading)

@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import measure, trim  # noqa: E402
-from held import CENTRE, FREQ, READING_CYCLES, VOUT, BenchError, Corner, Tester, within  # noqa: E402
+from held import CENTRE, FREQ, READING_CYCLES, VOUT, BenchError, Corner, Tester, sign_known, within  # noqa: E402
 
 CODES = 16
 
@@ -70,7 +70,7 @@ class Trimmer(Tester):
         """
         state = {node: value * PRETRIP_VOUT / VOUT for node, value in self.states[code].items()
                  if node.startswith(("xdut.xrect.", "xdut.xbank.", "xdut.vplate"))}
-        reading, _, _ = self.held("pretrip", code, state, within(lambda current: SEARCH_ERROR),
+        reading, _, _ = self.held("pretrip", code, state, sign_known(SEARCH_ERROR),
                                   cycles=self.lengths[code], vout=PRETRIP_VOUT, vref=PRETRIP_VREF, pg_low=True)
         self.report("pre-trip at code %d" % code, reading)
         return reading

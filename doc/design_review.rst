@@ -112,12 +112,130 @@ but the finding is not closed, and the reason is given under the table.
        Drawn pump).
      - closed
 
-The results above come from ``signoff sim signoff/lentune.toml BENCH --corner C`` runs on the
-schematics with estimated wire loads (trim, limit, pgood, draw and diode at tt, ss and ff; main
-at tt). R1 and R2 stay open because vout_14dbm is unmet at ff, and R10 stays open until the pump
-is drawn and extracted. The CI run behind the README's table repeats every figure.
+The results above come from ``signoff sim signoff/lentune.toml BENCH --corner C`` runs at tt,
+ss and ff, on the drawn pump and bank extracted where a bench holds them. The CI run behind the
+README's table repeats every figure. R1 and R2 stay open because vout_14dbm is unmet at ff.
 
-One observation from the comparator's runs bears on start-up, which the model will cover. While
-PG is low the comparator runs a fast tail, so at VOUT = 0.9 V it draws 190 nA at tt and 440 nA
-at ff (raw runs of the pgood cell). The start-up integral must charge the 100 pF against that
-current as well as the limiter's.
+Second review
+-------------
+
+The first circuit was reviewed again as netlists and bench results, and the plan's changed
+parts once more as text. Nine further cases came of it. Each row names the run that covers it
+now; figures are tt, ss and ff unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 7 22 22 20 7
+
+   * -
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+     - Status
+   * - R11
+     - The comparator's ramp compensation sank up to 50 nA from VREF, which moves a 1 Mohm
+       reference by 50 mV and the trip by 100 mV.
+     - major
+     - Ramp lead on the divider side (a wide gate on the VOUT side of the tap); VREF drives gates
+       only.
+     - ``pgood`` with VREF through 1 Mohm at 30 and 1 mV/us, VREF current printed (rows pg_trip,
+       pg_trip_slow, pg_lag, pg_vref_current, pg_trip_mismatch)
+     - The trip holds: 15.4, 19.8 and 1.9 mV at 30 mV/us, -1.7, -1.0 and -3.2 mV at 1 mV/us, 6.8
+       to 27.9 mV over 20 mismatch samples at tt. VREF still carries 2.5, 1.8 and 3.4 nA of gate
+       coupling at PG edges and the lock-out's release, and the ramp lag is 17.1 and 20.8 mV at
+       tt and ss against 10 mV.
+     - open
+   * - R12
+     - With 10 pF or more on VLOAD, closing the switch at the trip shares charge with Cout and
+       pulls VOUT through the falling trip, so PG toggles.
+     - major
+     - Precharge that conducts only while VOUT stays above about 0.93 V; main switch closed once
+       VLOAD is within 20 mV of VOUT.
+     - ``connect``: pgood, limiter and Cout fed from a source of 1.0 uA at 1.0 V, 50 pF on VLOAD,
+       resistive and constant-current loads (rows connect_edges, connect_vload)
+     - Confirmed, not fixed. Without a precharge PG makes 48 and 116 edges at tt, 8 and 100 at ss
+       and 224 and 201 at ff (resistive, constant current), and the lowest VOUT after the first
+       edge is 0.71 to 0.84 V. The precharge is not built.
+     - open
+   * - R13
+     - Before the trip the comparator's fast tail and the limiter draw from a pump that gives
+       about 0.6 uA at ff, so start-up can stall below the trip.
+     - major
+     - Fast tail on 1 Mohm of poly so that it moves less with corner, and held off by the
+       lock-out below its release.
+     - ``trim``: VOUT held at 0.98 V, VREF 0.495 V, PG low, at the trim code (rows pretrip,
+       pretrip_pg); ``draw`` prints the draw with PG low (row draw_pglow_ff)
+     - Net current into VOUT at 0.98 V with PG low is positive at every corner (0.335 uA at ff,
+       code 8, extracted pump and bank). With the first comparator PG oscillated there at ff.
+       The draw with PG low at ff fell from 562 to 281 nA, still over the 250 nA aim.
+     - closed; draw aim open
+   * - R14
+     - While the tag's reference rises, VREF sits under VOUT/2 and PG rises near 0.5 V.
+     - major
+     - Lock-out biased from VOUT alone: a pfet_01v8 diode against a native device, released
+       between 0.7 and 0.92 V, holding PG, both switches and the fast tail off.
+     - ``lockout`` with VREF at 0 V and lagging VOUT/2 by 50 mV (rows lockout_release,
+       lockout_pg, lockout_vload, lockout_hysteresis, lockout_draw, 20-sample mismatch)
+     - Release 0.852 V at tt and 0.848 V at ff with PG under 0.16 V below it. At ss the
+       detector's reference is too weak on a 10 mV/us rise and it releases near 0.6 V; under
+       mismatch four of 17 samples release above 0.92 V and three find no release.
+     - open
+   * - R15
+     - The limiter is a shunt regulator with 100 pF on its output whose stability was not shown.
+     - minor
+     - None needed.
+     - ``loop``: return ratio at the shunt, the pump's 0 dBm Norton equivalent and Cout, at the
+       three corners' clamp points (row limiter_margin)
+     - Phase margin 61.0, 57.6 and 66.2 degrees, crossover 2.2 to 2.5 MHz.
+     - closed
+   * - R16
+     - At ff 70 C the macro delivered 0.41 uA, 0.18 uA of the shortfall in our own blocks.
+     - critical
+     - Measured loss budget at ff; draw at ff budgeted at 100 nA.
+     - ``budget`` (make budget) at ff; draw bench (row draw_ff); vout_14dbm at ff
+     - Of -14 dBm at ff, code 9: 11.5 % reflected, 33.5 % in the inductor, 3.0 % in the bank,
+       50.6 % in the diodes, 1.2 % delivered. The diodes' reverse current is 6.5 to 12.8 times
+       the net current, and the pump's gross output is 0.58 uA with no draw at all. The draw at
+       ff was cut from 181 to 103 nA, then rose to 133 nA with the lock-out; draw_ff stays at
+       200 nA. vout_14dbm at ff reads about 0.45 uA (Pump and match sizing, Power budget at
+       ff 70 C).
+     - open
+   * - R17
+     - Two windows 50 cycles apart see only 5 % of a 1,000-cycle mode, so a 1 % drift allowed a
+       20 % error.
+     - major
+     - Remaining error estimated from three windows' step ratio; under 1 % for the chosen code
+       and its neighbours, under 10 nA elsewhere; a reading that reaches the cap fails.
+     - ``tests/test_measure.py`` (known decays from 20 to 3,000 cycles, a ramp and a growing
+       mode that must fail); row held_error at every corner; extension count printed by ``trim``
+     - Confirmed and fixed. The estimate also exposed restarts that replayed their own
+       transient, so the ff figure had read 5 % high (Design failure notes, Held readings
+       replayed their own start). The chosen code and neighbours now lie within 0.6 % at every
+       corner, with at most two extensions.
+     - closed
+   * - R18
+     - The trim refused the negative readings that a detuned pump gives with VOUT held.
+     - major
+     - Finite negative readings are valid; a missing or non-numeric one stops the search; the
+       chosen code must read positive.
+     - ``tests/test_trim.py``: negative tails of unequal depth in both orders, a negative first
+       reading, no positive reading at all
+     - Fixed.
+     - closed
+   * - R19
+     - A switch whose gate follows VOUT is lossiest about 50 mV above its threshold, which no
+       held run saw.
+     - major
+     - Each bit's gate is its trim pin and the lock-out's READY, driven from VOUT
+       (lentune_trimdrv), so the bank sits at code 0 until the release and then closes at once.
+     - ``rise_sweep`` (make rise), 0.3 to 0.9 V at code 15; row rise at each corner's lowest
+       points
+     - Confirmed: with the gates on VOUT the net current at ff fell to -0.021 uA at 0.65 V,
+       where code 0 held 0.544 uA. With the driver the sweep's least net current is 1.174, 0.656
+       and 0.275 uA (at 0.9 V at every corner).
+     - closed
+
+Three of these cases (R17, R12 and R18) were also found in a separate reading of the plan and
+are entered once, above.
