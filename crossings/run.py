@@ -13,7 +13,7 @@ CROSSINGS = ["ss_cold_low", "ff_hot_high", "ss_hot", "ff_cold"]
 CORNERS = ["tt", "ss", "ff"]
 
 # bench, corners, extra sim arguments
-RUNS = [(bench, corner, []) for bench in ("main", "diode", "limit", "loop", "pgood", "draw")
+RUNS = [(bench, corner, []) for bench in ("main", "diode", "rect_divider", "bank_steps", "limit", "loop", "pgood", "draw", "lockout")
         for corner in CROSSINGS]
 RUNS += [("draw", corner, ["--at", "vdd=%s" % vdd]) for vdd in ("0.9", "2.0") for corner in CORNERS]
 RUNS += [("pgood", corner, ["--at", "vdd=%s" % vdd]) for vdd in ("0.9", "2.0") for corner in CORNERS]

@@ -374,3 +374,32 @@ was 562 nA. Three attempts with ``signoff sim signoff/lentune.toml draw --corner
 3. Attempt 1 with the main tail free and the hold devices of the final cell: 281 nA.
 
 The aim of 250 nA is missed, and 257.5 nA is the best figure.
+
+Net current dipped on the way up at ff
+--------------------------------------
+
+With each bank switch gate tied to VOUT through its trim pin, the held sweep at ff 70 C, code
+15, gave a net current of -0.021 uA at VOUT 0.65 V (``make rise`` before the change). The
+switches were half on and the comparator's fast tail drew about 0.3 uA while the pump gave
+little more. Holding the gates at 0 (``RISE_CODE=0``) gave 0.54 uA at the same point. The gates
+now come from lentune_trimdrv, each the AND of its trim pin and the lock-out's READY, powered
+from VOUT, and the lock-out also holds the fast tail off. The sweep's least net current is now
+1.17, 0.66 and 0.28 uA at tt, ss and ff, at 0.9 V.
+
+Held readings that never decay
+------------------------------
+
+Below the lock-out's release the detector's picoampere nodes drift for far longer than a held
+run, so a rise reading at tt showed window steps of 0.07 and 0.53 nA on 2.74 uA, a step ratio
+above 1 and so an infinite remaining error, and the bench stopped at its extension cap. The
+rise and pre-trip rows ask only for the sign of a current of a microamp or more, so those
+readings are taken once the error, or for a record with no decay its last step carried on for
+2,000 cycles, is under a quarter of the reading. The trim readings keep the strict rule.
+
+PG latched high in the pre-trip reading
+---------------------------------------
+
+With the lock-out in the cell, the pre-trip reading (VOUT held at 0.98 V, VREF 0.495 V,
+started from an operating point with PG at 0 V) ends with PG high at tt and ss (0.98 and
+0.99 V), while ff holds it low. The comparator before the lock-out held PG low at all three
+corners in the same run. The cause is not traced yet, and the row pretrip_pg is open.

@@ -26,14 +26,14 @@ but the finding is not closed, and the reason is given under the table.
        the ff result.
      - ``diode`` bench at every corner (DC sweep, V_SB 0 and 1 V); ``model/sizing.py``;
        vout_14dbm at ff
-     - Confirmed. The diode leaks 4.3 uA at -0.2 V at tt and 8.2 uA at ff (diode bench). After trim the macro delivers 1.88 uA at tt and 2.13 uA at ss, but 0.41 uA at ff (trim bench).
+     - Confirmed. The diode leaks 4.3 uA at -0.2 V at tt and 8.2 uA at ff (diode bench). After trim the macro delivers 1.95 uA at tt and 2.16 uA at ss, but 0.453 uA at ff (trim bench, pump and bank extracted). At ff the diodes' reverse current is 6.5 to 12.8 times the net current (``budget``).
      - open
    * - R2
      - The worst corner is ff 70 C, not ss 0 C, and the plan counted alpha_P twice.
      - major
      - Loss table per corner, I_L includes the ff draw.
      - vout_14dbm at ff; project row draw_ff
-     - Confirmed. ff 70 C is the only corner short. Limiter and comparator draw 181 nA at ff against 56 nA at tt (draw bench).
+     - Confirmed. ff 70 C is the only corner short. Limiter and comparator draw 133 nA at ff against 34 nA at tt (draw bench).
      - open
    * - R3
      - Held runs do not settle in 300 cycles. From the ideal ladder start the mean of cycles 200
@@ -43,7 +43,7 @@ but the finding is not closed, and the reason is given under the table.
        settled state and prints its drift.
      - drift on every trim reading (project row held_drift); ideal against settled start
        printed by the ``trim`` bench at every corner
-     - At the centre code the ideal start reads 1.5 % low at tt, 11.6 % low at ss and 46 % high at ff against a settled start (trim bench, start_error_pct). Every trim reading drifts less than 1 %.
+     - At the centre code the ideal start reads 1.6 % low at tt, 15.4 % low at ss and 41 % high at ff against a settled start (trim bench, start_error_pct). The drift figure was replaced by the remaining error (R17); the chosen code and its neighbours lie within 0.44 % of settled at every corner (row held_error).
      - closed at tt; ss and ff use settled readings
    * - R4
      - A bare diode stack cannot be the limiter. Sized to sink the 0 dBm current it leaks too
@@ -96,7 +96,7 @@ but the finding is not closed, and the reason is given under the table.
      - Step and cover from AC plus one pump run, trim readings in one process per corner, unit
        time measured.
      - unit time and CI wall time in the README
-     - A 300-cycle unit of the whole macro takes 6.1 s of analysis and 7.6 s in all (main at tt, schematic). CI's wall time is in the README.
+     - A 300-cycle unit of the whole macro takes 11.9 s of CPU time with the pump and bank extracted (7.6 s on the schematic), and CI took 410 s on 8 cores (README, Run time).
      - closed on the schematic
    * - R10
      - The plan's wording could put the MIM bottom plate on the node between the diodes.
@@ -167,10 +167,12 @@ now; figures are tt, ss and ff unless a corner is named.
        lock-out below its release.
      - ``trim``: VOUT held at 0.98 V, VREF 0.495 V, PG low, at the trim code (rows pretrip,
        pretrip_pg); ``draw`` prints the draw with PG low (row draw_pglow_ff)
-     - Net current into VOUT at 0.98 V with PG low is positive at every corner (0.335 uA at ff,
-       code 8, extracted pump and bank). With the first comparator PG oscillated there at ff.
-       The draw with PG low at ff fell from 562 to 281 nA, still over the 250 nA aim.
-     - closed; draw aim open
+     - With PG low the net current into VOUT at 0.98 V is 0.335 uA at ff (code 8, pump and bank
+       extracted); with the comparator before the lock-out PG oscillated there at ff. At tt and
+       ss PG now latches high in this held run (0.98 and 0.99 V), so those two readings (1.95
+       and 2.12 uA) are not the PG-low state; the cause is not traced yet. The draw with PG low
+       at ff fell from 562 to 281 nA, over the 250 nA aim.
+     - open at tt and ss
    * - R14
      - While the tag's reference rises, VREF sits under VOUT/2 and PG rises near 0.5 V.
      - major

@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import fnmatch
 import re
 import sys
 import tomllib
@@ -75,12 +76,17 @@ def read_values(path):
 
 
 def pending_rows():
+    """Row names or patterns (lockout_*) that the open list holds."""
     rows = set()
     for line in (ROOT / "signoff" / "pending").read_text().splitlines():
-        found = re.match(r"[A-Za-z0-9_-]+:spec:([A-Za-z0-9_]+)", line)
+        found = re.match(r"[A-Za-z0-9_-]+:spec:([A-Za-z0-9_*]+)", line)
         if found:
             rows.add(found.group(1))
     return rows
+
+
+def is_pending(name, pending):
+    return any(fnmatch.fnmatchcase(name, pattern) for pattern in pending)
 
 
 def margin(row, value):
@@ -143,7 +149,7 @@ def table_row(row, values, pending, extracted, drawn):
         status = "stretch, met" if met else "stretch, unmet"
     else:
         status = "met" if met else "unmet"
-    if name in pending and status != "met":
+    if is_pending(name, pending) and status != "met":
         status += ", pending"
     label = name + (" (%d samples)" % row["samples"] if "samples" in row else "")
     return "| %s | %s | %s | %s | %s |" % (label, limit_text(row), " | ".join(cells),

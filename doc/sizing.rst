@@ -1042,3 +1042,82 @@ testbench at tt (``signoff sim signoff/lentune.toml main --corner tt``, code 7) 
      - 0.233
      - 0.433
      - 0.095
+
+On the way up
+-------------
+
+Below the trip the bank's switch gates once followed VOUT through the trim pins, so each
+switch passed slowly through its lossy half-on range. ``make rise`` holds VOUT at 0.3 to 0.9 V
+in 50 mV steps with every trim pin on VOUT (code 15, the highest code), PG low, -14 dBm, and
+prints the net current into VOUT (``signoff sim signoff/lentune.toml rise_sweep --corner C``,
+pump and bank extracted). With the gates on VOUT and no lock-out in the comparator the net current at
+ff fell to -0.021 uA at 0.65 V and came back to 0.18 uA at 0.8 V; with the gates held at 0
+(``RISE_CODE=0``) the same points gave 0.65, 0.54 and 0.45 uA at 0.6, 0.65 and 0.7 V. The
+gates are now each trim pin and the lock-out's READY (lentune_trimdrv), and the comparator's
+fast tail is off until the release.
+
+.. list-table:: Net current into VOUT on the way up, code 15, uA (make rise)
+   :header-rows: 1
+
+   * - VOUT (V)
+     - tt
+     - ss
+     - ff
+   * - 0.30
+     - 2.753
+     - 3.06
+     - 1.504
+   * - 0.35
+     - 2.722
+     - 3.051
+     - 1.395
+   * - 0.40
+     - 2.671
+     - 3.015
+     - 1.295
+   * - 0.45
+     - 2.612
+     - 2.963
+     - 1.196
+   * - 0.50
+     - 2.55
+     - 2.902
+     - 1.107
+   * - 0.55
+     - 2.488
+     - 2.836
+     - 1.017
+   * - 0.60
+     - 2.428
+     - 2.767
+     - 0.9334
+   * - 0.65
+     - 2.367
+     - 2.697
+     - 0.8422
+   * - 0.70
+     - 2.301
+     - 0.9198
+     - 0.7576
+   * - 0.75
+     - 2.238
+     - 0.7371
+     - 0.6739
+   * - 0.80
+     - 1.234
+     - 0.6969
+     - 0.5907
+   * - 0.85
+     - 1.203
+     - 0.685
+     - 0.3208
+   * - 0.90
+     - 1.174
+     - 0.6561
+     - 0.2751
+
+The bank closes where each corner's lock-out releases in this held run (between 0.75 and 0.8 V
+at tt, 0.65 and 0.7 V at ss and 0.8 and 0.85 V at ff), and the net current stays positive at
+every point. The least current lies at 0.9 V at every corner, so CI's row ``rise`` holds
+0.8, 0.85 and 0.9 V at each corner.
+

@@ -57,3 +57,10 @@ def test_benches_that_simulate_drawn_cells():
     assert results.source(row, {"trim"}, drawn) == "extracted bank and rect"
     assert results.source(dict(row, figure="pgood.trip_mv"), {"trim"}, drawn) == "schematic"
     assert results.source(dict(row, about="start-up (model)"), {"trim"}, drawn) == "model"
+
+
+def test_pending_patterns():
+    assert results.is_pending("lockout_release", {"lockout_*"})
+    assert results.is_pending("pg_lag", {"pg_lag"})
+    assert not results.is_pending("pg_lag_slow", {"pg_lag"})
+    assert not results.is_pending("draw", {"lockout_*"})

@@ -15,11 +15,21 @@ power-good comparator connects the tag's load to VLOAD once VOUT has passed 0.95
             | lentune_bank       |   | lentune_rect         |---------+------------+-----------+
             | fixed MIM + 4 bits |   | 16 native diodes,    |         |            |           |
             | of unit cells,     |   | 0.5 pF MIM coupling  |   lentune_cout  lentune_limiter  lentune_pgood --> PG
-            | nfet_01v8 switches |   +------+---------------+     100 pF     knee + shunt      |   |
-            +---+-----------+----+          |                                          VREF -+   +--> VLOAD
-                |           +---- VPLATE ---+  (ladder node 10, biases the off plates)
+            | nfet_01v8 switches |   +------+---------------+     100 pF     knee + shunt      |   |  |
+            +---+-----------+----+          |                                          VREF -+   |  +--> VLOAD
+                |           +---- VPLATE ---+  (ladder node 10, biases the off plates)           |
+            G3..0                                                                          READY |
+            +---+----------------+                                                               |
+            | lentune_trimdrv    |<--------------------------------------------------------------+
+            | G = TRIM and READY |
+            +---+----------------+
             TRIM3..0
 ```
+
+The pump and the bank are drawn (`layout/`, Magic Tcl) and every bench that holds them
+simulates their extracted netlists. The bank's switch gates are driven from VOUT by
+lentune_trimdrv: each gate is its trim pin and the power-good cell's lock-out (READY), so the
+bank sits at code 0 until VOUT passes the lock-out's release and then closes at once.
 
 The macro `lentune` (`spice/lentune.spice`) has these ports:
 
@@ -37,48 +47,92 @@ The macro `lentune` (`spice/lentune.spice`) has these ports:
 
 <!-- results: written by doc/results.py, do not edit by hand -->
 
-Figures from `make setup test (signoff run signoff/lentune.toml) in a clean clone, 2026-12-22`. Each cell is the worst figure at that corner; mismatch rows give the worst of their samples. Source is the netlist that made the figure: the schematic (transistors with estimated wire loads) or the model. No figure here comes from an extracted layout yet.
+Figures from `make setup test (signoff run on each configuration) in a clean clone, 2026-12-22`. Each cell is the worst figure at that corner; mismatch rows give the worst of their samples. Source is the netlist that made the figure: the drawn pump and bank extracted with their capacitance (the other cells as schematics with estimated wire loads), the schematic alone, or the model.
+
+Configuration `signoff/lentune.toml`:
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| main_typical | at least 1.2 uA | 1.776 |  |  | schematic | met |
-| main_mismatch (10 samples) | at least 1.2 uA | 1.528 |  |  | schematic | met |
-| vout_14dbm | at least 1 uA | 1.895 | 2.126 | 0.4138 (unmet) | schematic | unmet, pending |
-| s11_14dbm | at most -8 dB | -12.36 | -11.3 | -9.41 | schematic | met |
-| trim_cover_low | at least 0 % | 18.39 | 9.497 | 25.4 | schematic | met |
-| trim_cover_high | at least 0 % | 15.21 | 30.01 | 3.052 | schematic | met |
-| trim_step | at most 3 % | 2.24 | 2.634 | 1.897 | schematic | met |
-| limiter_clamp | at most 2 V |  |  | 1.463 | schematic | met |
-| pg_trip | -30 to 30 mV | -0.4182 | -1.967 | -4.753 | schematic | met |
-| pg_trip_mismatch (20 samples) | -30 to 30 mV | -9.164 |  |  | schematic | met |
-| draw | at most 150 nA | 55.66 |  |  | schematic | met |
-| startup | at most 300 us |  |  |  | model | not built, pending |
-| model_vout | -5 to 5 % |  |  |  | model | not built, pending |
-| vout_17dbm | at least 1 uA | 0.6381 (unmet) |  |  | schematic | stretch, unmet |
-| pce_10dbm | at least 10 % | 4.441 (unmet) |  |  | schematic | stretch, unmet |
-| main_pg | at least 0.9 V | 1 |  |  | schematic | met |
-| held_drift | -1 to 1 % | -0.1502 | -0.0693 | -0.8208 | schematic | met |
-| held_pg | at least 0.9 V | 1 | 1 | 1 | schematic | met |
-| bank_loss | at least 10 | 14.82 | 643.4 | 18.41 | schematic | met |
-| limiter_budget | at most 1.9 V | 1.634 | 1.764 | 1.463 | schematic | met |
-| device_stress | at most 1.95 V | 1.726 | 1.859 | 1.548 | schematic | met |
-| off_plate | at least 0 V | 0.143 | 0.3464 | 0.0144 | schematic | met |
-| draw_ff | at most 200 nA |  |  | 181.4 | schematic | met |
-| draw_agree | -5 to 5 % | -0.0118 | -0.04239 | -0.002645 | schematic | met |
-| draw_pg | at least 0.9 V | 0.9999 | 1 | 0.9998 | schematic | met |
-| pg_trip_slow | -30 to 30 mV | -2.327 | -0.4852 | -4.756 | schematic | met |
-| pg_lag | -10 to 10 mV | 1.909 | -1.482 | 0.0031 | schematic | met |
+| main_typical | at least 1.2 uA | 1.812 |  |  | extracted bank and rect | met |
+| main_mismatch (10 samples) | at least 1.2 uA | 1.655 |  |  | extracted bank and rect | met |
+| vout_14dbm | at least 1 uA | 1.946 | 2.159 | 0.4532 (unmet) | extracted bank and rect | unmet, pending |
+| s11_14dbm | at most -8 dB | -10.54 | -12.49 | -9.431 | extracted bank and rect | met |
+| trim_cover_low | at least 0 % | 16.75 | 8.234 | 23.56 | extracted bank and rect | met |
+| trim_cover_high | at least 0 % | 17.2 | 31.55 | 5.364 | extracted bank and rect | met |
+| trim_step | at most 3 % | 2.276 | 2.665 | 1.94 | extracted bank and rect | met |
+| limiter_clamp | at most 2 V |  |  | 1.466 | extracted bank and rect | met |
+| pg_trip | -30 to 30 mV | 15.4 | 19.8 | 1.927 | schematic | met |
+| pg_trip_mismatch (20 samples) | -30 to 30 mV | 27.87 |  |  | schematic | met |
+| draw | at most 150 nA | 33.68 |  |  | schematic | met |
+| startup | at most 300 us |  |  |  | model | not measured, pending |
+| model_vout | -5 to 5 % |  |  |  | model | not measured, pending |
+| vout_17dbm | at least 1 uA | 0.662 (unmet) |  |  | extracted bank and rect | stretch, unmet |
+| pce_10dbm | at least 10 % | 4.506 (unmet) |  |  | extracted bank and rect | stretch, unmet |
+| main_pg | at least 0.9 V | 1 | 1 | 1 | extracted bank and rect | met |
+| main_corners | at least 1.2 uA | 1.812 | 1.29 | 0.639 (unmet) | extracted bank and rect | stretch, unmet |
+| draw_corners | at most 150 nA | 33.68 | 11.58 | 132.6 | schematic | met |
+| held_error | -1 to 1 % | 0.1079 | 0.4348 | 0.2688 | extracted bank and rect | met |
+| pretrip | at least 0 uA | 1.951 | 2.119 | 0.3352 | extracted bank and rect | met |
+| pretrip_pg | -0.1 to 0.2 V | 0.9801 (unmet) | 0.9864 (unmet) | 0.0001283 | extracted bank and rect | unmet, pending |
+| rise | at least 0 uA | 1.145 | 0.5236 | 0.2866 | extracted bank and rect | met |
+| rise_pg | -0.1 to 0.2 V | 4.431e-06 | 3.57e-06 | 8.02e-06 | extracted bank and rect | met |
+| held_pg | at least 0.9 V | 1 | 1 | 1 | extracted bank and rect | met |
+| bank_loss | at least 10 | 25.63 | 1599 | 21.27 | extracted bank and rect | met |
+| limiter_budget | at most 1.9 V | 1.636 | 1.766 | 1.466 | extracted bank and rect | met |
+| device_stress | at most 1.95 V | 1.77 | 1.902 | 1.59 | extracted bank and rect | met |
+| off_plate | at least 0 V | 0.3008 | 0.4858 | 0.1654 | extracted bank and rect | met |
+| draw_ff | at most 200 nA |  |  | 132.6 | schematic | met |
+| draw_agree | -5 to 5 % | 0 | -0.0001726 | 0 | schematic | met |
+| draw_pg | at least 0.9 V | 1 | 1 | 0.9999 | schematic | met |
+| pg_trip_slow | -30 to 30 mV | -1.688 | -1.018 | -3.172 | schematic | met |
+| pg_lag | -10 to 10 mV | 17.08 (unmet) | 20.82 (unmet) | 5.099 | schematic | unmet, pending |
 | diode_forward | at least 0 uA | 11.26 | 8.073 | 14.64 | schematic | met |
 | diode_reverse | at least 0 uA | 4.348 | 1.871 | 8.241 | schematic | met |
+| pg_vref_current | at most 1 nA | 2.532 (unmet) | 1.784 (unmet) | 3.375 (unmet) | schematic | unmet, pending |
+| limiter_share | at most 40 nA | 1.33 |  |  | schematic | met |
+| limiter_share_ff | at most 80 nA |  | 0.1302 | 16.33 | schematic | met |
+| comparator_corners | at most 80 nA | 32.35 | 11.45 | 116.2 (unmet) | schematic | stretch, unmet |
+| comparator_share | at most 80 nA | 32.35 |  |  | schematic | met |
+| draw_pglow | at most 600 nA | 130.7 | 76.88 | 281.1 | schematic | met |
+| limiter_margin | at least 45 deg | 60.95 | 57.58 | 66.23 | schematic | met |
+| lockout_release | 0.7 to 0.92 V |  |  |  | schematic | not measured, pending |
+| lockout_release_mismatch (20 samples) | 0.7 to 0.92 V |  |  |  | schematic | not measured, pending |
+| lockout_pg | -0.1 to 0.2 V |  |  |  | schematic | not measured, pending |
+| lockout_vload | -0.1 to 0.1 V |  |  |  | schematic | not measured, pending |
+| lockout_hysteresis | at least 10 mV |  |  |  | schematic | not measured, pending |
+| lockout_draw | at most 20 nA |  |  |  | schematic | not measured, pending |
+| draw_pglow_ff | at most 250 nA |  |  | 281.1 (unmet) | schematic | unmet, pending |
+| connect_edges | 1 to 1 | 116 (unmet) | 100 (unmet) | 224 (unmet) | schematic | unmet, pending |
+| connect_vload | at least 0.9 V | 0.5047 (unmet) | 0.9522 | 0.06477 (unmet) | schematic | unmet, pending |
+
+Configuration `signoff/lentune_rect.toml`:
+
+| Row | Limit | tt | ss | ff | Source | Status |
+|---|---|---|---|---|---|---|
+| rect_alpha | at least 95 % | 99.2 | 99.29 | 99.03 | extracted rect | met |
+
+Configuration `signoff/lentune_bank.toml`:
+
+| Row | Limit | tt | ss | ff | Source | Status |
+|---|---|---|---|---|---|---|
+| bank_dnl | at most 0.25 LSB | 0.00549 | 0.00485 | 0.00633 | extracted bank | met |
 
 <!-- end of results -->
 
+The lock-out rows carry no figure because the ss run of their bench is refused (the detector
+releases near 0.6 V there), and a row with a failed run records none; at tt and ff the same
+bench gives a release of 0.852 and 0.848 V (``signoff sim signoff/lentune.toml lockout``).
+Everything unmet is listed, with its reason, in `signoff/pending`.
+
 ## Run time
 
-One 300-cycle transient of the whole macro is the unit of cost. On the schematic it takes 6.1 s of
-analysis and 7.6 s with loading the models (the main deck at tt, one ngspice thread). The trim
-bench needs 7 or 8 such units for each corner and runs in about 85 s. CI (`.ci/run` in a clean clone with an empty HOME, 8 cores) took 144 s
-of wall time on 2026-12-22, with the sign-off's simulations taking 140 s.
+One 300-cycle transient of the whole macro is the unit of cost. With the pump and the bank
+extracted it takes 11.9 s of CPU time, models included (the main deck at tt, one ngspice
+thread, run directly with ngspice while other runs shared the machine), against 7.6 s on the
+schematic. In the run above the trim bench took 25, 22 and 30 units at tt, ss and ff, and no
+reading needed more than two extensions (trim.extensions_max), so a reading's worst case so
+far is a 1,200-cycle run. `.ci/run` in a clean clone with an empty HOME took 410 s of wall time
+on 8 cores, 389 s of it in the macro's sign-off run.
 
 ## Running it
 
@@ -98,16 +152,29 @@ configuration in `signoff/`, which must end in SIGNOFF PASS or SIGNOFF OPEN):
     make setup test
 
 `.ci/run` checks that the tools are present, prints the open list and calls `make setup test`.
-`make sizing` repeats the diode fits and the pump sizing.
+Longer runs are make targets whose results are recorded in `doc/`:
+
+| Target | What it runs | Recorded in |
+|---|---|---|
+| `make layout` | the Magic scripts in `layout/`, into `build/layout/` | |
+| `make sizing` | the diode fits and the pump sizing | doc/sizing.rst |
+| `make rise` | held runs from 0.3 to 0.9 V at code 15, at tt, ss and ff | doc/sizing.rst |
+| `make budget` | where the power goes at ff 70 C (`BUDGET_CODE`, `BUDGET_VOUT`) | doc/sizing.rst |
+| `make crossings` | each block's shortest bench at the crossings of the ranges | doc/crossings.rst |
+| `make compare` | the locked rows on the schematics beside the last sign-off run | doc/extracted.rst |
+
+`$PYTHON_EXE doc/layout_png.py CELL` draws `doc/CELL.png` from the built layout.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| cells/ | xschem schematics of the five leaf cells |
+| cells/ | xschem schematics of the six leaf cells |
+| layout/ | Magic Tcl scripts of the drawn pump and bank |
 | spice/ | the macro |
-| benches/ | ngspice decks and the trim command bench |
+| benches/ | ngspice decks and the command benches (trim, rise, budget) |
+| crossings/ | the configuration and runner of the crossing runs |
 | model/ | trim procedure, waveform measurements, diode fit and sizing |
-| signoff/ | the sign-off configuration, the locked limits and the open list |
-| tests/ | pytest for the model code, with its inputs in tests/cases/ |
-| doc/ | design review, sizing record and design failure notes |
+| signoff/ | the macro's and the two drawn cells' configurations, the locked limits and the open list |
+| tests/ | pytest for the model and bench code, with its inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | design review, sizing record, trim, design failure notes, layout pictures |
