@@ -18,7 +18,9 @@ Every locked row at each corner, worst figure, from the same revision. The extra
 comes from ``%s`` (the drawn pump and bank extracted with their capacitance, the other cells
 as schematics); the schematic column from ``%s`` (every cell as its schematic, the pump and
 bank now without estimated wire loads, because they are drawn). Rows whose bench holds neither
-drawn cell give the same figure in both.
+drawn cell give the same figure in both. The fixed capacitor of the bank was sized on the
+extracted bank, which is about 60 fF heavier than its schematic, so the schematic alone sits
+below resonance: its cover and reflection figures are those of a detuned match.
 """
 
 
