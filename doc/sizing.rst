@@ -1121,3 +1121,18 @@ at tt, 0.65 and 0.7 V at ss and 0.8 and 0.85 V at ff), and the net current stays
 every point. The least current lies at 0.9 V at every corner, so CI's row ``rise`` holds
 0.8, 0.85 and 0.9 V at each corner.
 
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench once at ss 0 C with res and cap low, ff 70 C
+with res and cap high, ss 70 C and ff 0 C, and the draw bench at VOUT 0.9 and 2.0 V at tt, ss
+and ff; the pgood bench's own ramp already reaches 2.0 V. The figures are in
+``doc/crossings.rst``. Three cases miss there and are on the open list: the device voltage at
+0 dBm reaches 1.964 V at ss 0 C with res and cap low (VOUT clamps at 1.80 V there), the
+lock-out's bench is refused at ss 0 C with res and cap low and at ff 0 C, and at 0.9 V, ff 70 C,
+where PG is low, the draw is 210 nA. At 2.0 V the limiter clamps into the bench's 1 kohm source
+and takes 0.2 to 0.44 mA, as it is meant to, so the draw figure there is the clamp current and
+the draw row does not apply. The pump's divider (99.76 % worst), the bank's steps (0.0004 LSB
+worst), the limiter's phase margin (57.4 degrees worst) and the trip (within 15 mV) hold at
+every crossing, on the schematics.
