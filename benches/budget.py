@@ -11,18 +11,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import measure  # noqa: E402
-
-FREQ = 900e6
-VOUT = 1.0
-PIN_DBM = -14.0
-STAGES = 16
-TAP = 10
+from held import FREQ, PIN_DBM, STAGES, TAP, VOUT, BenchError  # noqa: E402
+from trim import match_params  # noqa: E402
 
 # one unbroken run from the ideal ladder, of which the last 200 cycles are kept
 CYCLES = 2400
 KEPT = 200
-LMATCH = 50e-9
-QMATCH = 8
 
 # The model reports the channel current as a magnitude, so the sign is taken
 # from the diode's own voltage (gate and drain are the anode)
@@ -108,7 +102,8 @@ def main():
     p_avail = 1e-3 * 10 ** (PIN_DBM / 10)
     s11 = measure.s11(time, wave["v_port"], wave["i_port"], FREQ, 100)
     p_port = mean(wave["v_port"] * wave["i_port"])
-    series = 2 * math.pi * FREQ * LMATCH / QMATCH
+    lmatch, qmatch = match_params()
+    series = 2 * math.pi * FREQ * lmatch / qmatch
     p_inductor = mean(wave["i_port"] ** 2 * series)
     p_bank = mean(wave["v_rf"] * wave["i_bank_rf"])
     p_pump = mean(wave["v_rf"] * wave["i_rect_rf"])
@@ -151,6 +146,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasurementError, IndexError, ValueError) as error:
+    except (measure.MeasurementError, BenchError, IndexError, ValueError) as error:
         print("budget: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -349,7 +349,7 @@ it, and a 3 pF MIM (CVR) on VREF absorbs the charge kicked in at the PG edges. T
 compensation now acts on the divider side: the replica gate MRP on the VOUT side of the tap is
 a little larger than the input gate below it, so that the tap leads VOUT / 2 on a fast ramp. At
 ss the tap is set by its capacitances during a 30 mV/us ramp, and more lead than W = 7 um makes
-the first stage trip falsely near 0.75 V, so the lead cannot cover the whole delay there.
+the first stage trip falsely near 0.75 V, so the divider-side lead cannot cover the whole delay there.
 
 Lock-out
 ~~~~~~~~
@@ -775,6 +775,12 @@ code of ff (code 9), VOUT held at 1.0 V, and averages the last 100 (remaining er
 Each diode's channel current is signed by its own anode-to-cathode voltage, because the model
 reports it as a magnitude; signed that way, every diode's mean equals the pump's output current
 to within 0.5 %.
+
+The run was made on the schematics as they stood before the pump and the bank were drawn
+(with their estimated wire loads and the bank's first fixed capacitor), because the bench reads
+the diodes' currents by their schematic names. The schematics alone now sit below resonance,
+since the bank was re-centred on its extracted capacitance (Schematic against extracted), so
+the budget has not been repeated on them.
 
 .. list-table:: Where -14 dBm (39.8 uW) goes at ff 70 C, code 9, schematic
    :header-rows: 1
