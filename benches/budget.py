@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import measure  # noqa: E402
-from held import FREQ, PIN_DBM, STAGES, TAP, VOUT, BenchError  # noqa: E402
+from held import FREQ, PIN_DBM, STAGES, TAP, VOUT, BenchError, tester  # noqa: E402
 from trim import match_params  # noqa: E402
 
 # one unbroken run from the ideal ladder, of which the last 200 cycles are kept
@@ -33,7 +33,6 @@ def node(stage):
 
 def deck(code, vout):
     period = 1 / FREQ
-    straps = "\n".join("rt%d t%d %s 1k" % (bit, bit, "vout" if (code >> bit) & 1 else "0") for bit in range(4))
     ic = " ".join("v(%s)=%.6g" % (node(stage), vout * stage / STAGES) for stage in range(1, STAGES))
     currents = ["i(vport)", "i(vhold)", "i(vrect_rf)", "i(vbank_rf)", "i(vrect_out)", "i(vlim)", "i(vpg)"]
     voltages = ["v(port)", "v(rf)"] + ["v(%s)" % node(stage) for stage in range(1, STAGES)]
@@ -42,16 +41,7 @@ def deck(code, vout):
     return f"""* lentune budget: pump, bank, limiter and power good apart, with current probes
 .include {os.environ["SIGNOFF_HEADER"]}
 .include {os.environ["SIGNOFF_NETLIST"]}
-.param pin_dbm = {PIN_DBM}
-.param pavail = {{1m * pwr(10, pin_dbm / 10)}}
-.param vamp = {{sqrt(8 * 50 * pavail)}}
-.include {ROOT}/benches/match.inc
-
-vhold hold 0 {vout}
-rhold hold vout 1
-vref_src vref_in 0 0.475
-rref vref_in vref 10k
-{straps}
+{tester(code, vout)}
 
 vrect_rf rf rf_rect 0
 vbank_rf rf rf_bank 0

@@ -72,6 +72,20 @@ def straps(code):
     return "\n".join(lines)
 
 
+def tester(code, vout=VOUT, vref=0.475):
+    """The tester around the macro: -14 dBm through the match, VOUT held, VREF, trim straps."""
+    return f""".param pin_dbm = {PIN_DBM}
+.param pavail = {{1m * pwr(10, pin_dbm / 10)}}
+.param vamp = {{sqrt(8 * 50 * pavail)}}
+.include {ROOT}/benches/match.inc
+
+vhold hold 0 {vout}
+rhold hold vout 1
+vref_src vref_in 0 {vref}
+rref vref_in vref 10k
+{straps(code)}"""
+
+
 def macro_deck(code, state, nodes, cycles, out, vout=VOUT, vref=0.475, kept=None, pg_low=False):
     """A held run from the node voltages in state; it reports every node of nodes over its last cycle."""
     period = 1 / FREQ
@@ -81,16 +95,7 @@ def macro_deck(code, state, nodes, cycles, out, vout=VOUT, vref=0.475, kept=None
                            % (k, node, (cycles - 1) * period, cycles * period, k, k)
                            for k, node in enumerate(nodes))
     return f""".include {ROOT}/spice/lentune.spice
-.param pin_dbm = {PIN_DBM}
-.param pavail = {{1m * pwr(10, pin_dbm / 10)}}
-.param vamp = {{sqrt(8 * 50 * pavail)}}
-.include {ROOT}/benches/match.inc
-
-vhold hold 0 {vout}
-rhold hold vout 1
-vref_src vref_in 0 {vref}
-rref vref_in vref 10k
-{straps(code)}
+{tester(code, vout, vref)}
 xdut rf vout vload pg vref t3 t2 t1 t0 0 lentune
 
 .ic v(vout)={vout}{" v(pg)=0" if pg_low else ""}
