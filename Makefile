@@ -2,7 +2,7 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := lentune_rect lentune_bank lentune_limiter lentune_pgood lentune_cout lentune_trimdrv
+CELLS := lentune_rect lentune_bank lentune_limiter lentune_pgood lentune_lockout lentune_cout lentune_trimdrv
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all setup netlists layout test signoff main sizing rise budget crossings compare clean

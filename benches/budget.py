@@ -51,7 +51,7 @@ vpg vout vout_pg 0
 xrect rf_rect vout_rect vplate 0 lentune_rect
 xbank rf_bank vout vplate t3 t2 t1 t0 0 lentune_bank
 xlim vout_lim 0 lentune_limiter
-xpg vout_pg vref pg vload 0 ready lentune_pgood
+xpg vout_pg vref pg vload 0 ready lentune_power_good
 xcout vout 0 lentune_cout
 
 .ic v(vout)={vout} v(vout_rect)={vout}{" v(pg)=0" if vout < 0.95 else ""} {ic}

@@ -1,5 +1,7 @@
 lentune connect: start-up into 50 pF on VLOAD, resistive and constant-current load
 
+.include spice/lentune.spice
+
 * VOUT is fed as the pump is near its sensitivity: a source of constant power,
 * 1.0 uA at 1.0 V, whose current rises as VOUT falls (1.075 uA at 0.93 V). It is
 * capped at 2 uA below 0.5 V so that the rise from 0 V stays finite. Copy r has
@@ -17,8 +19,8 @@ vref_src vref_in 0 0.475
 rref_r vref_in vref_r 1meg
 rref_c vref_in vref_c 1meg
 
-xpg_r vout_r vref_r pg_r vload_r 0 ready_r lentune_pgood
-xpg_c vout_c vref_c pg_c vload_c 0 ready_c lentune_pgood
+xpg_r vout_r vref_r pg_r vload_r 0 ready_r lentune_power_good
+xpg_c vout_c vref_c pg_c vload_c 0 ready_c lentune_power_good
 
 cload_r vload_r 0 50p
 cload_c vload_c 0 50p

@@ -1,5 +1,7 @@
 lentune draw: limiter and pgood at VOUT = vdd, approached from above and from below
 
+.include spice/lentune.spice
+
 * Copy a is ramped 0.1 V above vdd and brought back, as the pump leaves it
 * after start-up, and copy b goes straight up to vdd, which also takes it
 * through the rising trip. Copy c sits 20 mV under vdd with VREF raised so
@@ -10,14 +12,14 @@ vabove src_a 0 pwl(0 0 36.67u {vdd + 0.1} 46.67u {vdd})
 ra src_a vout_a 1k
 vlim_a vout_a vlim_a 0
 xlim_a vlim_a 0 lentune_limiter
-xpg_a vout_a vref_a pg_a vload_a 0 ready_a lentune_pgood
+xpg_a vout_a vref_a pg_a vload_a 0 ready_a lentune_power_good
 vref_a_src vref_a_in 0 0.475
 rref_a vref_a_in vref_a 1meg
 
 vbelow src_b 0 pwl(0 0 33.33u {vdd})
 rb src_b vout_b 1k
 xlim_b vout_b 0 lentune_limiter
-xpg_b vout_b vref_b pg_b vload_b 0 ready_b lentune_pgood
+xpg_b vout_b vref_b pg_b vload_b 0 ready_b lentune_power_good
 vref_b_src vref_b_in 0 0.475
 rref_b vref_b_in vref_b 1meg
 
@@ -25,7 +27,7 @@ vlow src_c 0 pwl(0 0 33.33u {vdd - 0.02})
 rc src_c vout_c 1k
 vlim_c vout_c vlim_c 0
 xlim_c vlim_c 0 lentune_limiter
-xpg_c vout_c vref_c pg_c vload_c 0 ready_c lentune_pgood
+xpg_c vout_c vref_c pg_c vload_c 0 ready_c lentune_power_good
 vref_c_src vref_c_in 0 {(vdd - 0.02) / 2 + 0.005}
 rref_c vref_c_in vref_c 1meg
 

@@ -1,5 +1,7 @@
 lentune lockout: power-good lock-out with VREF at 0 V and with VREF lagging VOUT / 2 by 50 mV
 
+.include spice/lentune.spice
+
 * VOUT rises at 10 mV/us to 0.6 V and is held there for the current reading, then
 * rises at 1 mV/us to 1.0 V through the release and falls at 2 mV/us to 0.3 V
 * through the relock. Copy a sees VREF at 0 V, copy b a reference that lags
@@ -18,8 +20,8 @@ rref_b vref_b_in vref_b 1meg
 xrload_a vload_a 0 0 sky130_fd_pr__res_high_po w=1 l=3077
 xrload_b vload_b 0 0 sky130_fd_pr__res_high_po w=1 l=3077
 
-xa vout_a vref_a pg_a vload_a 0 ready_a lentune_pgood
-xb vout_b vref_b pg_b vload_b 0 ready_b lentune_pgood
+xa vout_a vref_a pg_a vload_a 0 ready_a lentune_power_good
+xb vout_b vref_b pg_b vload_b 0 ready_b lentune_power_good
 
 .control
 set num_threads=1

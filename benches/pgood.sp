@@ -1,5 +1,7 @@
 lentune pgood: VOUT ramped through 50 kohm, rising and falling trips, VREF 0.475 V through 1 Mohm
 
+.include spice/lentune.spice
+
 .param vref_v = 0.475
 
 * One source drives every ramp, so that the fast and slow trips come from the
@@ -26,14 +28,14 @@ rref vref_in vref 1meg
 * tag load, about 1 uA at 1 V
 xrload vload 0 0 sky130_fd_pr__res_high_po w=1 l=3077
 
-xdut vout vref pg vload 0 ready lentune_pgood
+xdut vout vref pg vload 0 ready lentune_power_good
 
 .control
 set num_threads=1
 save v(vout) v(pg) v(vload) v(vref) v(vref_in)
-save v(xdut.clamp) v(xdut.fast) v(xdut.floor) v(xdut.mirror) v(xdut.pg_n)
-save v(xdut.sink) v(xdut.sink_fast) v(xdut.stage1) v(xdut.stage2) v(xdut.tail) v(xdut.tail_fast)
-save v(xdut.tap) v(xdut.tap_extra)
+save v(xdut.xcmp.clamp) v(xdut.xcmp.fast) v(xdut.xcmp.floor) v(xdut.xcmp.mirror) v(xdut.xcmp.pg_n)
+save v(xdut.xcmp.sink) v(xdut.xcmp.sink_fast) v(xdut.xcmp.stage1) v(xdut.xcmp.stage2) v(xdut.xcmp.tail) v(xdut.xcmp.tail_fast)
+save v(xdut.xcmp.tap) v(xdut.xcmp.tap_extra)
 tran 20n 460u
 
 * crossings of PG through VOUT / 2; the -1 stays if a measure fails. The
@@ -117,19 +119,19 @@ let vo = v(vout)
 let vr = v(vref)
 let pgv = v(pg)
 let vl = v(vload)
-let net_clamp = v(xdut.clamp)
-let net_fast = v(xdut.fast)
-let net_floor = v(xdut.floor)
-let net_mirror = v(xdut.mirror)
-let net_pg_n = v(xdut.pg_n)
-let net_sink = v(xdut.sink)
-let net_sink_fast = v(xdut.sink_fast)
-let net_stage1 = v(xdut.stage1)
-let net_stage2 = v(xdut.stage2)
-let net_tail = v(xdut.tail)
-let net_tail_fast = v(xdut.tail_fast)
-let net_tap = v(xdut.tap)
-let net_tap_extra = v(xdut.tap_extra)
+let net_clamp = v(xdut.xcmp.clamp)
+let net_fast = v(xdut.xcmp.fast)
+let net_floor = v(xdut.xcmp.floor)
+let net_mirror = v(xdut.xcmp.mirror)
+let net_pg_n = v(xdut.xcmp.pg_n)
+let net_sink = v(xdut.xcmp.sink)
+let net_sink_fast = v(xdut.xcmp.sink_fast)
+let net_stage1 = v(xdut.xcmp.stage1)
+let net_stage2 = v(xdut.xcmp.stage2)
+let net_tail = v(xdut.xcmp.tail)
+let net_tail_fast = v(xdut.xcmp.tail_fast)
+let net_tap = v(xdut.xcmp.tap)
+let net_tap_extra = v(xdut.xcmp.tap_extra)
 
 let worst = abs(pgv - vo)
 let worst = larger(worst, abs(pgv - net_fast))

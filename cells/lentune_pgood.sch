@@ -9,7 +9,9 @@ C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=VREF}
 C {devices/opin.sym} -400 80 0 0 {name=p3 lab=PG}
 C {devices/opin.sym} -400 120 0 0 {name=p4 lab=VLOAD}
 C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=VSS}
-C {devices/opin.sym} -400 200 0 0 {name=p6 lab=READY}
+C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=READY}
+C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=LOCK}
+C {devices/ipin.sym} -400 280 0 0 {name=p8 lab=HOLD}
 T {divider} -60 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MDT1 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 2 0 {name=l1 sig_type=std_logic lab=VOUT}
@@ -248,110 +250,15 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 2080 0 0 {name=CVR model=cap_mim_m3_1 W=3
 C {devices/lab_pin.sym} 1100 2050 2 0 {name=lcvr1 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 1100 2110 2 0 {name=lcvr2 sig_type=std_logic lab=VSS}
 T {3 pF, soaks up switching kicks on VREF} 1040 2130 0 0 0.2 0.2 {}
-T {lock-out} -60 2760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2850 0 0 {name=MLP1 W=0.42 L=1.25 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2820 2 0 {name=l500 sig_type=std_logic lab=lk_p}
-C {devices/lab_pin.sym} -20 2850 0 0 {name=l501 sig_type=std_logic lab=lk_p}
-C {devices/lab_pin.sym} 20 2880 2 0 {name=l502 sig_type=std_logic lab=VOUT}
-C {devices/lab_pin.sym} 20 2850 2 0 {name=l503 sig_type=std_logic lab=VOUT}
-T {chain diode, its length sets the release} -60 2900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_03v3_nvt.sym} 220 2850 0 0 {name=MLN1 W=2 L=0.8 body=VSS nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
-C {devices/lab_pin.sym} 240 2820 2 0 {name=l504 sig_type=std_logic lab=lk_p}
-C {devices/lab_pin.sym} 200 2850 0 0 {name=l505 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 240 2880 2 0 {name=l506 sig_type=std_logic lab=lk_s}
-T {native, pinches off at the release} 160 2900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 440 2850 0 0 {name=MLE1 W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 460 2820 2 0 {name=l507 sig_type=std_logic lab=lk_s}
-C {devices/lab_pin.sym} 420 2850 0 0 {name=l508 sig_type=std_logic lab=lk_s}
-C {devices/lab_pin.sym} 460 2880 2 0 {name=l509 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 460 2850 2 0 {name=l510 sig_type=std_logic lab=VSS}
-T {sets the chain current} 380 2900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_03v3_nvt.sym} 660 2850 0 0 {name=MLN2 W=2 L=0.8 body=VSS nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
-C {devices/lab_pin.sym} 680 2820 2 0 {name=l511 sig_type=std_logic lab=VOUT}
-C {devices/lab_pin.sym} 640 2850 0 0 {name=l512 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 680 2880 2 0 {name=l513 sig_type=std_logic lab=lk_r}
-T {copy of MLN1, always pinched} 600 2900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 880 2850 0 0 {name=MLE2 W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 900 2820 2 0 {name=l514 sig_type=std_logic lab=lk_r}
-C {devices/lab_pin.sym} 860 2850 0 0 {name=l515 sig_type=std_logic lab=lk_r}
-C {devices/lab_pin.sym} 900 2880 2 0 {name=l516 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 900 2850 2 0 {name=l517 sig_type=std_logic lab=VSS}
-T {copy of MLE1, reference current} 820 2900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3110 0 0 {name=MLP2 W=0.42 L=1.25 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 3080 2 0 {name=l518 sig_type=std_logic lab=lk_det}
-C {devices/lab_pin.sym} -20 3110 0 0 {name=l519 sig_type=std_logic lab=lk_p}
-C {devices/lab_pin.sym} 20 3140 2 0 {name=l520 sig_type=std_logic lab=VOUT}
-C {devices/lab_pin.sym} 20 3110 2 0 {name=l521 sig_type=std_logic lab=VOUT}
-T {copy of MLP1} -60 3160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 220 3110 0 0 {name=MLE3 W=0.8 L=1 nf=1 mult=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 240 3080 2 0 {name=l522 sig_type=std_logic lab=lk_det}
-C {devices/lab_pin.sym} 200 3110 0 0 {name=l523 sig_type=std_logic lab=lk_r}
-C {devices/lab_pin.sym} 240 3140 2 0 {name=l524 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 240 3110 2 0 {name=l525 sig_type=std_logic lab=VSS}
-T {a fifth of the reference} 160 3160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 440 3110 0 0 {name=MLE4 W=0.8 L=1 nf=1 mult=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 460 3080 2 0 {name=l526 sig_type=std_logic lab=lk_det}
-C {devices/lab_pin.sym} 420 3110 0 0 {name=l527 sig_type=std_logic lab=lk_r}
-C {devices/lab_pin.sym} 460 3140 2 0 {name=l528 sig_type=std_logic lab=lk_h}
-C {devices/lab_pin.sym} 460 3110 2 0 {name=l529 sig_type=std_logic lab=VSS}
-T {a fifth more while locked} 380 3160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 660 3110 0 0 {name=MLH W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 680 3080 2 0 {name=l530 sig_type=std_logic lab=lk_h}
-C {devices/lab_pin.sym} 640 3110 0 0 {name=l531 sig_type=std_logic lab=lock}
-C {devices/lab_pin.sym} 680 3140 2 0 {name=l532 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 680 3110 2 0 {name=l533 sig_type=std_logic lab=VSS}
-T {hysteresis switch} 600 3160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3370 0 0 {name=MLI1P W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 3340 2 0 {name=l534 sig_type=std_logic lab=lock}
-C {devices/lab_pin.sym} -20 3370 0 0 {name=l535 sig_type=std_logic lab=lk_det}
-C {devices/lab_pin.sym} 20 3400 2 0 {name=l536 sig_type=std_logic lab=VOUT}
-C {devices/lab_pin.sym} 20 3370 2 0 {name=l537 sig_type=std_logic lab=VOUT}
-T {lvt, so lock is high from 0.3 V} -60 3420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 3370 0 0 {name=MLI1N W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 240 3340 2 0 {name=l538 sig_type=std_logic lab=lock}
-C {devices/lab_pin.sym} 200 3370 0 0 {name=l539 sig_type=std_logic lab=lk_det}
-C {devices/lab_pin.sym} 240 3400 2 0 {name=l540 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 240 3370 2 0 {name=l541 sig_type=std_logic lab=VSS}
-T {lvt and short, trips early on lk_det} 160 3420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 3370 0 0 {name=MLI2P W=0.42 L=8 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 460 3340 2 0 {name=l542 sig_type=std_logic lab=READY}
-C {devices/lab_pin.sym} 420 3370 0 0 {name=l543 sig_type=std_logic lab=lock}
-C {devices/lab_pin.sym} 460 3400 2 0 {name=l544 sig_type=std_logic lab=VOUT}
-C {devices/lab_pin.sym} 460 3370 2 0 {name=l545 sig_type=std_logic lab=VOUT}
-T {ready high above the release} 380 3420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 660 3370 0 0 {name=MLI2N W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 680 3340 2 0 {name=l546 sig_type=std_logic lab=READY}
-C {devices/lab_pin.sym} 640 3370 0 0 {name=l547 sig_type=std_logic lab=lock}
-C {devices/lab_pin.sym} 680 3400 2 0 {name=l548 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 680 3370 2 0 {name=l549 sig_type=std_logic lab=VSS}
-T {copy of MLI1N} 600 3420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 3370 0 0 {name=MLI3P W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 900 3340 2 0 {name=l550 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 860 3370 0 0 {name=l551 sig_type=std_logic lab=READY}
-C {devices/lab_pin.sym} 900 3400 2 0 {name=l552 sig_type=std_logic lab=VOUT}
-C {devices/lab_pin.sym} 900 3370 2 0 {name=l553 sig_type=std_logic lab=VOUT}
-T {strong, hold rises with lock} 820 3420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 3370 0 0 {name=MLI3N W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1120 3340 2 0 {name=l554 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 1080 3370 0 0 {name=l555 sig_type=std_logic lab=READY}
-C {devices/lab_pin.sym} 1120 3400 2 0 {name=l556 sig_type=std_logic lab=hold_mid}
-C {devices/lab_pin.sym} 1120 3370 2 0 {name=l557 sig_type=std_logic lab=VSS}
-T {weak, hold falls after the fast tail is on} 1040 3420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 3370 0 0 {name=MLI3M W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1340 3340 2 0 {name=l558 sig_type=std_logic lab=hold_mid}
-C {devices/lab_pin.sym} 1300 3370 0 0 {name=l559 sig_type=std_logic lab=READY}
-C {devices/lab_pin.sym} 1340 3400 2 0 {name=l560 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1340 3370 2 0 {name=l561 sig_type=std_logic lab=VSS}
-T {second half of MLI3N} 1260 3420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3630 0 0 {name=MHS2 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 3600 2 0 {name=l562 sig_type=std_logic lab=stage2}
-C {devices/lab_pin.sym} -20 3630 0 0 {name=l563 sig_type=std_logic lab=lock}
+C {devices/lab_pin.sym} -20 3630 0 0 {name=l563 sig_type=std_logic lab=LOCK}
 C {devices/lab_pin.sym} 20 3660 2 0 {name=l564 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 3630 2 0 {name=l565 sig_type=std_logic lab=VSS}
 T {as MHS, on lock at once} -60 3680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 220 3630 0 0 {name=MHL2 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 240 3600 2 0 {name=l566 sig_type=std_logic lab=floor}
-C {devices/lab_pin.sym} 200 3630 0 0 {name=l567 sig_type=std_logic lab=lock}
+C {devices/lab_pin.sym} 200 3630 0 0 {name=l567 sig_type=std_logic lab=LOCK}
 C {devices/lab_pin.sym} 240 3660 2 0 {name=l568 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 240 3630 2 0 {name=l569 sig_type=std_logic lab=VSS}
 T {as MHL, on lock at once} 160 3680 0 0 0.2 0.2 {}
@@ -375,32 +282,19 @@ C {devices/lab_pin.sym} 900 3630 2 0 {name=l581 sig_type=std_logic lab=VSS}
 T {opens the fast tail as ready rises} 820 3680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 3630 0 0 {name=MHS W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 3600 2 0 {name=l582 sig_type=std_logic lab=stage2}
-C {devices/lab_pin.sym} 1080 3630 0 0 {name=l583 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 1080 3630 0 0 {name=l583 sig_type=std_logic lab=HOLD}
 C {devices/lab_pin.sym} 1120 3660 2 0 {name=l584 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1120 3630 2 0 {name=l585 sig_type=std_logic lab=VSS}
 T {holds pg_n high, PG low} 1040 3680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1320 3630 0 0 {name=MHL W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 3600 2 0 {name=l586 sig_type=std_logic lab=floor}
-C {devices/lab_pin.sym} 1300 3630 0 0 {name=l587 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 1300 3630 0 0 {name=l587 sig_type=std_logic lab=HOLD}
 C {devices/lab_pin.sym} 1340 3660 2 0 {name=l588 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1340 3630 2 0 {name=l589 sig_type=std_logic lab=VSS}
 T {floor at VSS without VREF} 1260 3680 0 0 0.2 0.2 {}
-T {MLP1, MLN1 and MLE1 carry one current. Below the release the PMOS limits it, above it} 1040 2820 0 0 0.2 0.2 {}
-T {the native pinches off at the current that MLN2 and MLE2 set. The chain reaches that} 1040 2840 0 0 0.2 0.2 {}
-T {current where the PMOS's source-gate voltage less the native's gate-source voltage} 1040 2860 0 0 0.2 0.2 {}
-T {equals VOUT, and both move the same way with process and temperature. MLP2 compares} 1040 2880 0 0 0.2 0.2 {}
-T {the chain current with two fifths of the reference, one fifth once released.} 1040 2900 0 0 0.2 0.2 {}
-T {While locked, stage1 is held high, stage2 and the floor low, pg_n high and the fast} 1040 2920 0 0 0.2 0.2 {}
-T {tail off. On release the fast tail turns on first and hold lets stage2 go later,} 1040 2940 0 0 0.2 0.2 {}
+T {While LOCK is high, stage1 is held high, stage2 and the floor low, pg_n high and the fast} 1040 2920 0 0 0.2 0.2 {}
+T {tail off. On release the fast tail turns on first and HOLD lets stage2 go later,} 1040 2940 0 0 0.2 0.2 {}
 T {so that the mirror has settled before PG can rise.} 1040 2960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 3890 0 0 {name=CRD model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 880 3860 2 0 {name=l990 sig_type=std_logic lab=READY}
-C {devices/lab_pin.sym} 880 3920 2 0 {name=l991 sig_type=std_logic lab=VSS}
-T {100 fF, slows ready with MLI2P} 820 3940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 3890 0 0 {name=CHD model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 3860 2 0 {name=l992 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 1100 3920 2 0 {name=l993 sig_type=std_logic lab=VSS}
-T {1 pF, delays hold with MLI3N} 1040 3940 0 0 0.2 0.2 {}
 T {fast tail degeneration} 1300 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1360 1330 0 0 {name=RF1 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1360 1300 2 0 {name=l500 sig_type=std_logic lab=fast_src}

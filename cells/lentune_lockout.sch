@@ -1,0 +1,118 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=VOUT}
+C {devices/opin.sym} -400 40 0 0 {name=p2 lab=READY}
+C {devices/opin.sym} -400 80 0 0 {name=p3 lab=LOCK}
+C {devices/opin.sym} -400 120 0 0 {name=p4 lab=HOLD}
+C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 90 0 0 {name=MLP1 W=0.42 L=1.25 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 60 2 0 {name=l500 sig_type=std_logic lab=lk_p}
+C {devices/lab_pin.sym} -20 90 0 0 {name=l501 sig_type=std_logic lab=lk_p}
+C {devices/lab_pin.sym} 20 120 2 0 {name=l502 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 20 90 2 0 {name=l503 sig_type=std_logic lab=VOUT}
+T {chain diode, its length sets the release} -60 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_03v3_nvt.sym} 220 90 0 0 {name=MLN1 W=2 L=0.8 body=VSS nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {devices/lab_pin.sym} 240 60 2 0 {name=l504 sig_type=std_logic lab=lk_p}
+C {devices/lab_pin.sym} 200 90 0 0 {name=l505 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 240 120 2 0 {name=l506 sig_type=std_logic lab=lk_s}
+T {native, pinches off at the release} 160 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 440 90 0 0 {name=MLE1 W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 460 60 2 0 {name=l507 sig_type=std_logic lab=lk_s}
+C {devices/lab_pin.sym} 420 90 0 0 {name=l508 sig_type=std_logic lab=lk_s}
+C {devices/lab_pin.sym} 460 120 2 0 {name=l509 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 460 90 2 0 {name=l510 sig_type=std_logic lab=VSS}
+T {sets the chain current} 380 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_03v3_nvt.sym} 660 90 0 0 {name=MLN2 W=2 L=0.8 body=VSS nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {devices/lab_pin.sym} 680 60 2 0 {name=l511 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 640 90 0 0 {name=l512 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 680 120 2 0 {name=l513 sig_type=std_logic lab=lk_r}
+T {copy of MLN1, always pinched} 600 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 90 0 0 {name=MLE2 W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 900 60 2 0 {name=l514 sig_type=std_logic lab=lk_r}
+C {devices/lab_pin.sym} 860 90 0 0 {name=l515 sig_type=std_logic lab=lk_r}
+C {devices/lab_pin.sym} 900 120 2 0 {name=l516 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 900 90 2 0 {name=l517 sig_type=std_logic lab=VSS}
+T {copy of MLE1, reference current} 820 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 350 0 0 {name=MLP2 W=0.42 L=1.25 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 320 2 0 {name=l518 sig_type=std_logic lab=lk_det}
+C {devices/lab_pin.sym} -20 350 0 0 {name=l519 sig_type=std_logic lab=lk_p}
+C {devices/lab_pin.sym} 20 380 2 0 {name=l520 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 20 350 2 0 {name=l521 sig_type=std_logic lab=VOUT}
+T {copy of MLP1} -60 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 220 350 0 0 {name=MLE3 W=0.8 L=1 nf=1 mult=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 240 320 2 0 {name=l522 sig_type=std_logic lab=lk_det}
+C {devices/lab_pin.sym} 200 350 0 0 {name=l523 sig_type=std_logic lab=lk_r}
+C {devices/lab_pin.sym} 240 380 2 0 {name=l524 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 240 350 2 0 {name=l525 sig_type=std_logic lab=VSS}
+T {a fifth of the reference} 160 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 440 350 0 0 {name=MLE4 W=0.8 L=1 nf=1 mult=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 460 320 2 0 {name=l526 sig_type=std_logic lab=lk_det}
+C {devices/lab_pin.sym} 420 350 0 0 {name=l527 sig_type=std_logic lab=lk_r}
+C {devices/lab_pin.sym} 460 380 2 0 {name=l528 sig_type=std_logic lab=lk_h}
+C {devices/lab_pin.sym} 460 350 2 0 {name=l529 sig_type=std_logic lab=VSS}
+T {a fifth more while locked} 380 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 350 0 0 {name=MLH W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 680 320 2 0 {name=l530 sig_type=std_logic lab=lk_h}
+C {devices/lab_pin.sym} 640 350 0 0 {name=l531 sig_type=std_logic lab=LOCK}
+C {devices/lab_pin.sym} 680 380 2 0 {name=l532 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 680 350 2 0 {name=l533 sig_type=std_logic lab=VSS}
+T {hysteresis switch} 600 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 610 0 0 {name=MLI1P W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 580 2 0 {name=l534 sig_type=std_logic lab=LOCK}
+C {devices/lab_pin.sym} -20 610 0 0 {name=l535 sig_type=std_logic lab=lk_det}
+C {devices/lab_pin.sym} 20 640 2 0 {name=l536 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 20 610 2 0 {name=l537 sig_type=std_logic lab=VOUT}
+T {lvt, so lock is high from 0.3 V} -60 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 610 0 0 {name=MLI1N W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 240 580 2 0 {name=l538 sig_type=std_logic lab=LOCK}
+C {devices/lab_pin.sym} 200 610 0 0 {name=l539 sig_type=std_logic lab=lk_det}
+C {devices/lab_pin.sym} 240 640 2 0 {name=l540 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 240 610 2 0 {name=l541 sig_type=std_logic lab=VSS}
+T {lvt and short, trips early on lk_det} 160 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 610 0 0 {name=MLI2P W=0.42 L=8 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 460 580 2 0 {name=l542 sig_type=std_logic lab=READY}
+C {devices/lab_pin.sym} 420 610 0 0 {name=l543 sig_type=std_logic lab=LOCK}
+C {devices/lab_pin.sym} 460 640 2 0 {name=l544 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 460 610 2 0 {name=l545 sig_type=std_logic lab=VOUT}
+T {ready high above the release} 380 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 610 0 0 {name=MLI2N W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 680 580 2 0 {name=l546 sig_type=std_logic lab=READY}
+C {devices/lab_pin.sym} 640 610 0 0 {name=l547 sig_type=std_logic lab=LOCK}
+C {devices/lab_pin.sym} 680 640 2 0 {name=l548 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 680 610 2 0 {name=l549 sig_type=std_logic lab=VSS}
+T {copy of MLI1N} 600 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 610 0 0 {name=MLI3P W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 900 580 2 0 {name=l550 sig_type=std_logic lab=HOLD}
+C {devices/lab_pin.sym} 860 610 0 0 {name=l551 sig_type=std_logic lab=READY}
+C {devices/lab_pin.sym} 900 640 2 0 {name=l552 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 900 610 2 0 {name=l553 sig_type=std_logic lab=VOUT}
+T {strong, hold rises with lock} 820 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 610 0 0 {name=MLI3N W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1120 580 2 0 {name=l554 sig_type=std_logic lab=HOLD}
+C {devices/lab_pin.sym} 1080 610 0 0 {name=l555 sig_type=std_logic lab=READY}
+C {devices/lab_pin.sym} 1120 640 2 0 {name=l556 sig_type=std_logic lab=hold_mid}
+C {devices/lab_pin.sym} 1120 610 2 0 {name=l557 sig_type=std_logic lab=VSS}
+T {weak, hold falls after the fast tail is on} 1040 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 610 0 0 {name=MLI3M W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1340 580 2 0 {name=l558 sig_type=std_logic lab=hold_mid}
+C {devices/lab_pin.sym} 1300 610 0 0 {name=l559 sig_type=std_logic lab=READY}
+C {devices/lab_pin.sym} 1340 640 2 0 {name=l560 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1340 610 2 0 {name=l561 sig_type=std_logic lab=VSS}
+T {second half of MLI3N} 1260 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 1130 0 0 {name=CRD model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 880 1100 2 0 {name=l990 sig_type=std_logic lab=READY}
+C {devices/lab_pin.sym} 880 1160 2 0 {name=l991 sig_type=std_logic lab=VSS}
+T {100 fF, slows ready with MLI2P} 820 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1130 0 0 {name=CHD model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 1100 2 0 {name=l992 sig_type=std_logic lab=HOLD}
+C {devices/lab_pin.sym} 1100 1160 2 0 {name=l993 sig_type=std_logic lab=VSS}
+T {1 pF, delays hold with MLI3N} 1040 1180 0 0 0.2 0.2 {}
+T {MLP1, MLN1 and MLE1 carry one current. Below the release the PMOS limits it, above it} 1040 60 0 0 0.2 0.2 {}
+T {the native pinches off at the current that MLN2 and MLE2 set. The chain reaches that} 1040 80 0 0 0.2 0.2 {}
+T {current where the PMOS's source-gate voltage less the native's gate-source voltage} 1040 100 0 0 0.2 0.2 {}
+T {equals VOUT, and both move the same way with process and temperature. MLP2 compares} 1040 120 0 0 0.2 0.2 {}
+T {the chain current with two fifths of the reference, one fifth once released.} 1040 140 0 0 0.2 0.2 {}
