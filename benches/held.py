@@ -38,6 +38,12 @@ LADDER = ["xdut.xrect.n%d" % k if k != TAP else "xdut.vplate" for k in range(1, 
 # macro outputs restored with the inner nodes
 OUTPUTS = ["pg", "vload"]
 
+# Between the trips the comparator has two stable states, and the operating
+# point may pick PG high. A PG-low run therefore starts with VREF this much
+# higher, where PG low is the only state, and brings it down over 30 ns, as
+# VOUT would have come up from below (V).
+VREF_LIFT = 0.1
+
 
 class BenchError(Exception):
     pass
@@ -72,8 +78,9 @@ def straps(code):
     return "\n".join(lines)
 
 
-def tester(code, vout=VOUT, vref=0.475):
+def tester(code, vout=VOUT, vref=0.475, from_above=False):
     """The tester around the macro: -14 dBm through the match, VOUT held, VREF, trim straps."""
+    reference = f"pwl(0 {vref + VREF_LIFT:.6g} 20n {vref + VREF_LIFT:.6g} 50n {vref:.6g})" if from_above else f"{vref}"
     return f""".param pin_dbm = {PIN_DBM}
 .param pavail = {{1m * pwr(10, pin_dbm / 10)}}
 .param vamp = {{sqrt(8 * 50 * pavail)}}
@@ -81,7 +88,7 @@ def tester(code, vout=VOUT, vref=0.475):
 
 vhold hold 0 {vout}
 rhold hold vout 1
-vref_src vref_in 0 {vref}
+vref_src vref_in 0 {reference}
 rref vref_in vref 10k
 {straps(code)}"""
 
@@ -95,10 +102,10 @@ def macro_deck(code, state, nodes, cycles, out, vout=VOUT, vref=0.475, kept=None
                            % (k, node, (cycles - 1) * period, cycles * period, k, k)
                            for k, node in enumerate(nodes))
     return f""".include {ROOT}/spice/lentune.spice
-{tester(code, vout, vref)}
+{tester(code, vout, vref, from_above=pg_low)}
 xdut rf vout vload pg vref t3 t2 t1 t0 0 lentune
 
-.ic v(vout)={vout}{" v(pg)=0" if pg_low else ""}
+.ic v(vout)={vout}
 {ic}
 .tran {period / 100:.10g} {cycles * period:.10g} {(cycles - (kept or cycles)) * period:.10g} {period / 40:.10g}
 

@@ -402,4 +402,13 @@ PG latched high in the pre-trip reading
 With the lock-out in the cell, the pre-trip reading (VOUT held at 0.98 V, VREF 0.495 V,
 started from an operating point with PG at 0 V) ends with PG high at tt and ss (0.98 and
 0.99 V), while ff holds it low. The comparator before the lock-out held PG low at all three
-corners in the same run. The cause is not traced yet, and the row pretrip_pg is open.
+corners in the same run.
+
+The cause was the run, not the comparator. At VOUT 0.98 V with VREF 0.495 V the comparator
+lies between its falling trip (about 0.94 V) and its rising trip (0.99 V), where both PG states
+are stable, and the operating point chose PG high once the lock-out's nodes were in the
+circuit. Holding the PG node at 0 V for the operating point did not set the comparator's inner
+nodes. A PG-low held run now starts with VREF 0.1 V higher, where PG low is the only state,
+and brings it to its level over 30 ns, as VOUT would have come up from below. The pre-trip
+reading then ends with PG low at tt and ss (12 and -31 uV) and gives 1.874 and 2.128 uA
+(``signoff sim signoff/lentune.toml trim --corner tt``, ``--corner ss``).

@@ -167,12 +167,13 @@ now; figures are tt, ss and ff unless a corner is named.
        lock-out below its release.
      - ``trim``: VOUT held at 0.98 V, VREF 0.495 V, PG low, at the trim code (rows pretrip,
        pretrip_pg); ``draw`` prints the draw with PG low (row draw_pglow_ff)
-     - With PG low the net current into VOUT at 0.98 V is 0.335 uA at ff (code 8, pump and bank
-       extracted); with the comparator before the lock-out PG oscillated there at ff. At tt and
-       ss PG now latches high in this held run (0.98 and 0.99 V), so those two readings (1.95
-       and 2.12 uA) are not the PG-low state; the cause is not traced yet. The draw with PG low
-       at ff fell from 562 to 281 nA, over the 250 nA aim.
-     - open at tt and ss
+     - With PG low the net current into VOUT at 0.98 V is 1.874, 2.128 and 0.346 uA, pump and
+       bank extracted, with PG under 0.2 mV at the end of each reading (``signoff sim
+       signoff/lentune.toml trim --corner C``). The run starts with VREF 0.1 V high so that the
+       operating point cannot pick PG high between the trips (Design failure notes, PG latched
+       high in the pre-trip reading). The draw with PG low at ff fell from 562 to 281 nA, over
+       the 250 nA aim (row draw_pglow_ff, open).
+     - closed; draw_pglow_ff open
    * - R14
      - While the tag's reference rises, VREF sits under VOUT/2 and PG rises near 0.5 V.
      - major
