@@ -18,7 +18,7 @@ power-good comparator connects the tag's load to VLOAD once VOUT has passed 0.95
             | nfet_01v8 switches |   +------+---------------+     100 pF     knee + shunt      |   |  |
             +---+-----------+----+          |                                          VREF -+   |  +--> VLOAD
                 |           +---- VPLATE ---+  (ladder node 10, biases the off plates)           |
-            G3..0                                                                          READY |
+            G3..0                                                        lentune_lockout READY |
             +---+----------------+                                                               |
             | lentune_trimdrv    |<--------------------------------------------------------------+
             | G = TRIM and READY |
@@ -28,8 +28,11 @@ power-good comparator connects the tag's load to VLOAD once VOUT has passed 0.95
 
 The pump and the bank are drawn (`layout/`, Magic Tcl) and every bench that holds them
 simulates their extracted netlists. The bank's switch gates are driven from VOUT by
-lentune_trimdrv: each gate is its trim pin and the power-good cell's lock-out (READY), so the
-bank sits at code 0 until VOUT passes the lock-out's release and then closes at once.
+lentune_trimdrv: each gate is its trim pin and the power-good lock-out's READY, so the bank
+sits at code 0 until VOUT passes the lock-out's release and then closes at once. The
+lock-out (lentune_lockout) is biased from VOUT alone and also holds the comparator
+(lentune_pgood) with PG low and the load switch off below its release. The two form the
+power-good block in the macro's netlist.
 
 The macro `lentune` (`spice/lentune.spice`) has these ports:
 
