@@ -42,7 +42,7 @@ save v(pg) v(t0) v(t1) v(t2) v(t3) v(vload) v(vout) v(vref) v(xdut.g0) v(xdut.g1
 + v(xdut.xbank.p3_1) v(xdut.xbank.p3_2) v(xdut.xbank.p3_3) v(xdut.xbank.p3_4) v(xdut.xbank.p3_5)
 + v(xdut.xbank.p3_6) v(xdut.xbank.p3_7) v(xdut.xdrv.nand0) v(xdut.xdrv.nand1) v(xdut.xdrv.nand2)
 + v(xdut.xdrv.nand3) v(xdut.xdrv.stack0) v(xdut.xdrv.stack1) v(xdut.xdrv.stack2) v(xdut.xdrv.stack3)
-+ v(xdut.xlim.knee) v(xdut.xpg.clamp) v(xdut.xpg.fast) v(xdut.xpg.fast_gnd) v(xdut.xpg.fast_src)
++ v(xdut.xlim.gate) v(xdut.xlim.knee) v(xdut.xpg.clamp) v(xdut.xpg.fast) v(xdut.xpg.fast_gnd) v(xdut.xpg.fast_src)
 + v(xdut.xpg.floor) v(xdut.xpg.hold) v(xdut.xpg.hold_mid) v(xdut.xpg.lk_det) v(xdut.xpg.lk_h)
 + v(xdut.xpg.lk_p) v(xdut.xpg.lk_r) v(xdut.xpg.lk_s) v(xdut.xpg.lock) v(xdut.xpg.mirror)
 + v(xdut.xpg.pg_n) v(xdut.xpg.sink) v(xdut.xpg.sink_fast) v(xdut.xpg.stage1) v(xdut.xpg.stage2)
@@ -54,7 +54,7 @@ write stress.raw v(pg) v(t0) v(t1) v(t2) v(t3) v(vload) v(vout) v(vref) v(xdut.g
 + v(xdut.xbank.p3_0) v(xdut.xbank.p3_1) v(xdut.xbank.p3_2) v(xdut.xbank.p3_3) v(xdut.xbank.p3_4)
 + v(xdut.xbank.p3_5) v(xdut.xbank.p3_6) v(xdut.xbank.p3_7) v(xdut.xdrv.nand0) v(xdut.xdrv.nand1)
 + v(xdut.xdrv.nand2) v(xdut.xdrv.nand3) v(xdut.xdrv.stack0) v(xdut.xdrv.stack1) v(xdut.xdrv.stack2)
-+ v(xdut.xdrv.stack3) v(xdut.xlim.knee) v(xdut.xpg.clamp) v(xdut.xpg.fast) v(xdut.xpg.fast_gnd)
++ v(xdut.xdrv.stack3) v(xdut.xlim.gate) v(xdut.xlim.knee) v(xdut.xpg.clamp) v(xdut.xpg.fast) v(xdut.xpg.fast_gnd)
 + v(xdut.xpg.fast_src) v(xdut.xpg.floor) v(xdut.xpg.hold) v(xdut.xpg.hold_mid) v(xdut.xpg.lk_det)
 + v(xdut.xpg.lk_h) v(xdut.xpg.lk_p) v(xdut.xpg.lk_r) v(xdut.xpg.lk_s) v(xdut.xpg.lock)
 + v(xdut.xpg.mirror) v(xdut.xpg.pg_n) v(xdut.xpg.sink) v(xdut.xpg.sink_fast) v(xdut.xpg.stage1)
