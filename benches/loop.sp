@@ -3,15 +3,16 @@ lentune loop: limiter loop gain at the 0 dBm operating point, return ratio of th
 * The pump at 0 dBm is a Norton source of constant power: at the limit
 * bench's settled point (V, I) its slope is -I / V, so rn = V / I and it
 * delivers 2 I into a short. The points below are the limit bench's clamp
-* voltage and limiter current at ff, tt and ss (signoff sim ... limit and
-* loop at each corner), and all three are run at every corner. The
+* voltage at ff, tt and ss (signoff sim ... limit at each corner) and the
+* limiter's current at that voltage and corner from an operating point of
+* the cell alone, and all three are run at every corner. The
 * loop is opened at the shunt's transconductance (Bode's return ratio):
 *   T = gm H / (Y_ext + Y_lim - gm H)
 * with H = v(gate) / v(vout), Y_lim the limiter's admittance, Y_ext that of
 * the Norton source and Cout, all measured through the AC source vx, and gm
 * the shunt's transconductance at the operating point.
-.param inorton = 42.8u
-.param rnorton = 68.4k
+.param inorton = 44.6u
+.param rnorton = 65.7k
 inorton 0 n dc {inorton}
 rnorton n 0 {rnorton}
 xcout n 0 lentune_cout
@@ -25,11 +26,11 @@ let points = 0
 let vlist = vector(3)
 let ilist = vector(3)
 let vlist[0] = 1.465
-let ilist[0] = 21.4e-6
-let vlist[1] = 1.636
+let ilist[0] = 22.3e-6
+let vlist[1] = 1.597
 let ilist[1] = 23.2e-6
-let vlist[2] = 1.766
-let ilist[2] = 20.4e-6
+let vlist[2] = 1.688
+let ilist[2] = 20.0e-6
 foreach point 0 1 2
   let vset = vlist[$point]
   let iset = ilist[$point]
