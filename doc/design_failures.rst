@@ -403,3 +403,36 @@ With the lock-out in the cell, the pre-trip reading (VOUT held at 0.98 V, VREF 0
 started from an operating point with PG at 0 V) ends with PG high at tt and ss (0.98 and
 0.99 V), while ff holds it low. The comparator before the lock-out held PG low at all three
 corners in the same run. The cause is not traced yet, and the row pretrip_pg is open.
+
+Device stress at the slow cold crossing
+---------------------------------------
+
+At ss 0 C with res and cap low the largest voltage on a 1.8 V device at 0 dBm was 1.964 V
+against 1.95 V (``signoff sim crossings/lentune.toml limit --corner ss_cold_low``). The device
+is the bit-3 output pfet of lentune_trimdrv, from VOUT to the off gate G3, which the RF on the
+bit-3 plates pulls 0.16 V below VSS. VOUT clamped at 1.80 V there, because the limiter's clamp
+spread 0.37 V over the crossings. Its 5 V pfet diode moved 0.26 V, and the knee had to carry 1.8
+times the current at the slow cold corner that it carried at the fast hot one (low poly, high
+shunt threshold). The attempts below were judged on DC sweeps of the limiter alone at the seven
+corners, with the pump taken as the loop bench's Norton line through each corner's clamp, and on
+the loop deck with the cell in place of the limiter.
+
+1. A thin-oxide pfet at high current density (W 0.42 um, L 4 um), near its zero-temperature
+   point, with an lvt nfet diode: the clamp rose to 1.884 V at the slow cold corner and still
+   spread 0.35 V. At that density the pfet is in moderate inversion, and the 1.8 times larger
+   knee current moved its source-gate voltage by 0.22 V.
+2. A thin-oxide pfet of W 8 um, L 4 um and a 2.4 Mohm pull-down: 1.721 V at the slow cold
+   corner and 7.6 nA at 1.0 V, ff 70 C, but a phase margin of 1.5 to 9 degrees. The mirror's
+   gate capacitance loaded the knee and the larger pull-down brought the gate pole down to the
+   crossover.
+3. A shunt of W 2 um, L 2 um and a 4.8 Mohm pull-down: the mirror lifted the gate to within
+   30 to 140 mV of VOUT, so the shunt worked as a gated diode in strong inversion, and the
+   clamp spread only 0.19 V (1.652 V at the slow cold corner) with at least 51 degrees of
+   margin. But VOUT reached 1.79 V at 42 uA and passed 2.0 V at 105 uA, where the first
+   limiter held 1.85 V at 300 uA, so the clamp would give way just above 0 dBm.
+
+A degenerated shunt was also tried for margin and dropped, because the loop bench opens the
+loop at the transconductance of a grounded-source shunt. The fix is a thin-oxide knee at
+moderate density (pfet_01v8 W 1 um, L 2 um, nfet diode W 4 um), a 1.8 Mohm pull-down on an
+n-well tied to VOUT and a shunt of W 4 um, L 0.5 um (Pump and match sizing, Power good and
+limiter). The same crossing now gives 1.881 V with VOUT at 1.721 V.

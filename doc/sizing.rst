@@ -455,9 +455,92 @@ about 1 uA of resistive load and one with a 1 uA sink. PG edges are counted with
 PG toggles at every corner while the load charges, as the architecture predicts, so R12 is
 open until the precharge device is in.
 
-The limiter keeps its knee stack and shunt. The mirror gain is 2 and the gate pull-down is
-1.2 Mohm, so the shunt's gate sees the same voltage for a given knee current while the mirror
-takes a quarter of its former current at 1.0 V.
+The limiter is a shunt regulator on VOUT. Its knee is a stack of two diodes from VOUT to VSS, M1
+(pfet_01v8, W 1 um, L 2 um) and M2 (nfet_01v8, W 4 um, L 2 um). Two repeated copies of M1 mirror
+the knee current into a 1.8 Mohm pull-down of nine 200 kohm segments of high-resistance poly,
+and the shunt M11 (nfet_g5v0d10v5, W 4 um, L 0.5 um) turns on once the mirror has lifted its
+gate to threshold. Below the knee the shunt is off, and the cell draws only the leakage of the
+stack and the mirror.
+
+At 0 dBm the largest voltage on any 1.8 V device is across the bit-3 output pfet of
+lentune_trimdrv (XMPO3), from its source on VOUT to its drain on G3. With the bank at code 7, G3
+is an off gate held low by a small nfet, and the RF on the eight bit-3 plates couples into it
+through the switches' gate overlap, so G3 swings from -0.16 to +0.21 V at ss 0 C. The stress is
+therefore the clamp voltage plus 0.13 to 0.18 V at every corner, and the first limiter, which
+clamped at 1.80 V at ss 0 C with res and cap low, gave 1.964 V there. Its clamp spread 0.37 V
+between that corner and ff 70 C with res and cap high. The 5 V pfet diode of its knee took 0.26
+V of that and the nfet diode 0.12 V. The knee current widened both, because at the slow cold
+corner the poly is 19 % below typical and the shunt's threshold is high, so the knee has to
+carry 1.8 times the current that it carries at the fast hot one.
+
+The knee and mirror pfets are now thin-oxide devices at L 2 um, whose source-gate voltage at a
+fixed current moves 0.14 V between those corners against 0.22 V for the 5 V device, and the
+pull-down rose from 1.2 to 1.8 Mohm so that the knee runs at a lower current density. M2 was
+widened from 1.5 to 4 um to bring the fast hot clamp back to where it was, which keeps the
+lowest off plate at ff as it was. The shunt was narrowed from 10 to 4 um, because at 1.8 Mohm
+the pole at its gate would otherwise sit near the loop's crossover. With 300 uA it still holds
+VOUT between 1.62 and 1.80 V over the seven corners (the first limiter between 1.49 and 1.85 V,
+DC sweeps of the cell alone). The poly segments lie on an n-well tied to VOUT, so their own
+capacitance feeds VOUT forward to the gate instead of loading it, which is worth about 5 degrees
+of phase margin. The clamp now spreads 0.29 V instead of 0.37 V, the slow cold clamp is 80 mV
+lower, and the limiter's leak at 1.0 V and ff 70 C fell from 16.3 to 13.1 nA (4.9 nA at 0.9 V,
+against 6.0 nA before).
+
+.. list-table:: Limiter at 0 dBm (``signoff sim signoff/lentune.toml limit --corner C`` for tt, ss and ff, extracted pump and bank; ``signoff sim crossings/lentune.toml limit --corner C`` for the crossings, schematic)
+   :header-rows: 1
+
+   * - Corner
+     - clamp (limiter_budget, at most 1.9 V)
+     - largest 1.8 V device voltage (device_stress, at most 1.95 V)
+     - lowest off plate (off_plate, at least 0 V)
+     - clamp before
+     - device voltage before
+   * - tt 27 C
+     - 1.597 V
+     - 1.730 V
+     - 0.260 V
+     - 1.636 V
+     - 1.770 V
+   * - ss 0 C, res and cap high
+     - 1.688 V
+     - 1.822 V
+     - 0.407 V
+     - 1.766 V
+     - 1.902 V
+   * - ff 70 C, res and cap low
+     - 1.465 V
+     - 1.590 V
+     - 0.165 V
+     - 1.466 V
+     - 1.590 V
+   * - ss_cold_low (ss 0 C, res and cap low)
+     - 1.721 V
+     - 1.881 V
+     - 0.495 V
+     - 1.800 V
+     - 1.964 V
+   * - ff_hot_high (ff 70 C, res and cap high)
+     - 1.427 V
+     - 1.595 V
+     - 0.063 V
+     - 1.428 V
+     - 1.596 V
+   * - ss_hot (ss 70 C)
+     - 1.528 V
+     - 1.706 V
+     - 0.224 V
+     - 1.605 V
+     - 1.786 V
+   * - ff_cold (ff 0 C)
+     - 1.624 V
+     - 1.781 V
+     - 0.238 V
+     - 1.625 V
+     - 1.782 V
+
+The device voltage is the bit-3 pfet's at every corner (``benches/stress.py`` names it), and
+VOUT moves by at most 5 uV between the two halves of the last microsecond. The figures before are those of the
+first limiter, from the results table and the crossing record.
 
 .. list-table:: Power-good and draw figures (``signoff sim signoff/lentune.toml pgood|draw --corner C``, schematic)
 
@@ -550,13 +633,13 @@ so a step 0.25 LSB longer than an LSB of 2.4% reaches the budget (3 / 2.4 = 1.25
      - 1.78 nA
      - 3.38 nA
    * - draw with PG high at 1.0 V
-     - 33.7 nA
-     - 11.6 nA
-     - 132.6 nA
+     - 34.3 nA
+     - 11.8 nA
+     - 129.4 nA
    * - limiter share
-     - 1.3 nA
-     - 0.13 nA
-     - 16.3 nA
+     - 1.9 nA
+     - 0.36 nA
+     - 13.1 nA
    * - comparator share
      - 32.4 nA
      - 11.5 nA
@@ -564,7 +647,7 @@ so a step 0.25 LSB longer than an LSB of 2.4% reaches the budget (3 / 2.4 = 1.25
    * - draw with PG low at 0.98 V
      - 131 nA
      - 77 nA
-     - 281 nA
+     - 279 nA
 
 With 20 mismatch samples at tt the rising trip error lies between 6.8 and 27.9 mV
 (``--samples 20``). The ramp lag and the VREF current are worse than before the lock-out
@@ -577,11 +660,13 @@ The limiter's loop is shown stable by the ``loop`` bench. The pump at 0 dBm is t
 source of constant power, so at the limit bench's settled point (V, I) its Norton resistance is
 V / I and it delivers 2 I into a short. The loop is opened at the shunt's transconductance
 (Bode's return ratio, from one AC run through a series test source). The three corners' points
-(1.465 V and 21.4 uA at ff, 1.636 V and 23.2 uA at tt, 1.766 V and 20.4 uA at ss) are each run at
-every corner, and the worst margin is the figure: 61.0 degrees at tt, 57.6 at ss and 66.2 at ff,
-with crossovers near 2.2 to 2.5 MHz (``signoff sim signoff/lentune.toml loop --corner C
---schematic``). The limit bench with the new limiter gives a clamp of 1.636, 1.766 and 1.465 V
-and a largest 1.8 V device voltage of 1.728, 1.861 and 1.551 V at tt, ss and ff.
+(1.465 V and 22.3 uA at ff, 1.597 V and 23.2 uA at tt, 1.688 V and 20.0 uA at ss, each current
+from an operating point of the limiter alone at that voltage and corner) are each run at every
+corner, and the worst margin is the figure: 59.0 degrees at tt, 55.2 at ss and 64.8 at ff, with
+crossovers near 1.9 to 2.1 MHz (``signoff sim signoff/lentune.toml loop --corner C
+--schematic``). At the crossings the margin is 59.7 degrees at ss_cold_low, 60.6 at
+ff_hot_high, 62.6 at ss_hot and 56.3 at ff_cold (``signoff sim crossings/lentune.toml loop
+--corner C``). The first limiter gave 61.0, 57.6 and 66.2 degrees at tt, ss and ff.
 
 Drawn pump
 ----------
