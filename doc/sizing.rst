@@ -1220,8 +1220,8 @@ Crossings
 with res and cap high, ss 70 C and ff 0 C, and the draw bench at VOUT 0.9 and 2.0 V at tt, ss
 and ff; the pgood bench's own ramp already reaches 2.0 V. The figures are in
 ``doc/crossings.rst``. The device voltage at 0 dBm reached 1.964 V at ss 0 C with res and cap
-low (VOUT clamped at 1.80 V there) until the limiter's knee was made to spread less (Limiter,
-above), and is 1.881 V now. Two cases miss there and are on the open list: the lock-out's bench is refused at ss 0 C with res and cap low and at ff 0 C, and at 0.9 V, ff 70 C,
+low (VOUT clamped at 1.80 V there) until the limiter's knee was made to spread less (Power good and
+limiter, above), and is 1.881 V now. Two cases miss there and are on the open list: the lock-out's bench is refused at ss 0 C with res and cap low and at ff 0 C, and at 0.9 V, ff 70 C,
 where PG is low, the draw is 210 nA. At 2.0 V the limiter clamps into the bench's 1 kohm source
 and takes 0.2 to 0.44 mA, as it is meant to, so the draw figure there is the clamp current and
 the draw row does not apply. The pump's divider (99.76 % worst), the bank's steps (0.0004 LSB
