@@ -191,7 +191,9 @@ now; figures are tt, ss and ff unless a corner is named.
      - None needed.
      - ``loop``: return ratio at the shunt, the pump's 0 dBm Norton equivalent and Cout, at the
        three corners' clamp points (row limiter_margin)
-     - Phase margin 61.0, 57.6 and 66.2 degrees, crossover 2.2 to 2.5 MHz.
+     - Phase margin 59.0, 55.2 and 64.8 degrees, crossover 1.9 to 2.1 MHz (``signoff sim
+       signoff/lentune.toml loop --corner C --schematic``), with the limiter whose knee spreads
+       less with corner. The first limiter gave 61.0, 57.6 and 66.2 degrees.
      - closed
    * - R16
      - At ff 70 C the macro delivered 0.41 uA, 0.18 uA of the shortfall in our own blocks.
