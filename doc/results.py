@@ -29,6 +29,10 @@ def load(config):
     return rows, settings.get("bench", []), drawn
 
 
+# an instance of the whole macro, which holds the drawn pump and bank
+MACRO_INSTANCE = re.compile(r"^x\S*(\s+\S+)+\s+lentune\s*$", re.M | re.I)
+
+
 def extracted_benches(benches, drawn):
     """Benches that simulate a drawn cell: a command bench that lists one, or a deck that names one."""
     names = set()
@@ -38,7 +42,7 @@ def extracted_benches(benches, drawn):
         if "deck" in bench:
             text = (ROOT / bench["deck"]).read_text()
             cells = [cell for cell in drawn if cell in text]
-            if "spice/lentune.spice" in text:
+            if MACRO_INSTANCE.search(text):
                 cells.append("macro")
         if drawn and any(cell in drawn or cell == "macro" for cell in cells):
             names.add(bench["name"])
