@@ -33,7 +33,7 @@ bload vload_c 0 i = 1u * tanh(max(v(vload_c), 0) / 0.05)
 .control
 set num_threads=1
 save v(vout_r) v(vout_c) v(pg_r) v(pg_c) v(vload_r) v(vload_c)
-tran 500n 1.5m
+tran 500n 3m
 
 * PG edges with a band: a rise counts when PG passes 0.7 VOUT, and the next
 * one only after PG has fallen below 0.3 VOUT. Counting starts at VOUT = 0.5 V,

@@ -8,16 +8,18 @@ lentune pgood: VOUT ramped through 50 kohm, rising and falling trips, VREF 0.475
 * same sample:
 *   30 mV/us up to 1.2 V, down to 0.7 V and held until PG has fallen
 *   1 mV/us from 0.9 V to 1.0 V over the rising trip
-*   back to 1.2 V, then 1 mV/us from 1.02 V down over the falling trip
+*   back to 1.2 V and held for 315 us, then 1 mV/us from 1.02 V down over
+*   the falling trip
 *   up to 2.25 V for the device voltage check
-* Right after the slow rising trip the 1 uA load pulls VOUT down by about
-* 50 mV through rsrc, as far as the falling trip, so PG can chatter there. The
-* falling trip and the switch drop are taken on the way down from 1.2 V, where
-* the source carries the load. At the end the load and the cell's own current
+* Right after the slow rising trip the load is precharged with VOUT held near
+* 0.93 V, so PG can chatter there. The main switch closes only once VLOAD has
+* caught up, which takes up to 250 us at ss with 1 uA of load, hence the long
+* hold at 1.2 V. The falling trip and the switch drop are taken on the way down
+* from 1.2 V, where the source carries the load. At the end the load and the cell's own current
 * drop about 0.14 V across rsrc, so the source goes to 2.14 V to bring VOUT to
 * about 2.0 V.
 vsrc src 0 pwl(0 0 40u 1.2 50u 1.2 66.67u 0.7 86.67u 0.7 93.33u 0.9 193.33u 1.0
-+ 200u 1.2 215u 1.2 221u 1.02 381u 0.86 427u 2.14 460u 2.14)
++ 200u 1.2 515u 1.2 521u 1.02 681u 0.86 727u 2.14 760u 2.14)
 rsrc src vout 50k
 xcout vout 0 lentune_cout
 
@@ -36,7 +38,7 @@ save v(vout) v(pg) v(vload) v(vref) v(vref_in)
 save v(xdut.xcmp.clamp) v(xdut.xcmp.fast) v(xdut.xcmp.floor) v(xdut.xcmp.mirror) v(xdut.xcmp.pg_n)
 save v(xdut.xcmp.sink) v(xdut.xcmp.sink_fast) v(xdut.xcmp.stage1) v(xdut.xcmp.stage2) v(xdut.xcmp.tail) v(xdut.xcmp.tail_fast)
 save v(xdut.xcmp.tap) v(xdut.xcmp.tap_extra)
-tran 20n 460u
+tran 20n 760u
 
 * crossings of PG through VOUT / 2; the -1 stays if a measure fails. The
 * rising trip is sought from VOUT = 0.3 V on, because below that no device
@@ -55,13 +57,13 @@ if t_030 < 0
 end
 meas tran t_fast when pg_rel=0 rise=1 td=$&t_030
 meas tran t_slow when pg_rel=0 rise=1 td=87u
-meas tran t_fall when pg_rel=0 fall=1 td=221u
+meas tran t_fall when pg_rel=0 fall=1 td=521u
 meas tran t_090 when v(vout)=0.9 rise=1
 if t_fast < 0 | t_slow < 0 | t_fall < 0 | t_090 < 0
   echo pgood: a crossing was not found
   quit 1
 end
-if t_fast > 50u | t_slow > 193u | t_fall > 381u
+if t_fast > 50u | t_slow > 193u | t_fall > 681u
   echo pgood: a crossing fell outside its ramp
   quit 1
 end
@@ -102,7 +104,7 @@ echo "vref_current_na = $&vref_current_na"
 
 * switch drop where VOUT passes 0.95 V on the way down, load about 0.95 uA
 let t_095 = -1
-meas tran t_095 when v(vout)=0.95 fall=1 td=221u
+meas tran t_095 when v(vout)=0.95 fall=1 td=521u
 if t_095 < 0 | t_095 > t_fall
   echo pgood: VOUT did not pass 0.95 V with PG high
   quit 1

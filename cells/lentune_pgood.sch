@@ -165,7 +165,7 @@ C {devices/lab_pin.sym} 680 1820 2 0 {name=l123 sig_type=std_logic lab=floor}
 T {wide, keeps PG low at low VOUT} 600 1870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 880 1820 0 0 {name=MSW W=6 L=0.15 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 1850 2 0 {name=l124 sig_type=std_logic lab=VLOAD}
-C {devices/lab_pin.sym} 860 1820 0 0 {name=l125 sig_type=std_logic lab=pg_n}
+C {devices/lab_pin.sym} 860 1820 0 0 {name=l125 sig_type=std_logic lab=done_n}
 C {devices/lab_pin.sym} 900 1790 2 0 {name=l126 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 900 1820 2 0 {name=l127 sig_type=std_logic lab=VOUT}
 T {load switch, under 10 mV at 1 uA} 820 1870 0 0 0.2 0.2 {}
@@ -321,4 +321,180 @@ C {devices/lab_pin.sym} 2000 1300 2 0 {name=l512 sig_type=std_logic lab=fast_r4}
 C {devices/lab_pin.sym} 2000 1360 2 0 {name=l513 sig_type=std_logic lab=fast_gnd}
 C {devices/lab_pin.sym} 1980 1330 0 0 {name=l514 sig_type=std_logic lab=VSS}
 T {200k} 2010 1340 0 0 0.2 0.2 {}
-
+T {precharge} -60 3810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3900 0 0 {name=MPA W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 3870 2 0 {name=lpc10 sig_type=std_logic lab=pc_y}
+C {devices/lab_pin.sym} -20 3900 0 0 {name=lpc11 sig_type=std_logic lab=tap}
+C {devices/lab_pin.sym} 20 3930 2 0 {name=lpc12 sig_type=std_logic lab=pc_tail}
+C {devices/lab_pin.sym} 20 3900 2 0 {name=lpc13 sig_type=std_logic lab=VSS}
+T {tap side of the precharge pair} -60 3950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 3900 0 0 {name=MPB W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 240 3870 2 0 {name=lpc20 sig_type=std_logic lab=pc_m}
+C {devices/lab_pin.sym} 200 3900 0 0 {name=lpc21 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 240 3930 2 0 {name=lpc22 sig_type=std_logic lab=pc_tail}
+C {devices/lab_pin.sym} 240 3900 2 0 {name=lpc23 sig_type=std_logic lab=VSS}
+T {copy of MPA} 160 3950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 3900 0 0 {name=MLB1 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 460 3870 2 0 {name=lpc30 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 420 3900 0 0 {name=lpc31 sig_type=std_logic lab=pc_m}
+C {devices/lab_pin.sym} 460 3930 2 0 {name=lpc32 sig_type=std_logic lab=pc_m}
+C {devices/lab_pin.sym} 460 3900 2 0 {name=lpc33 sig_type=std_logic lab=VOUT}
+T {mirror diode, unit} 380 3950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 3900 0 0 {name=MLB2 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 680 3870 2 0 {name=lpc40 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 640 3900 0 0 {name=lpc41 sig_type=std_logic lab=pc_m}
+C {devices/lab_pin.sym} 680 3930 2 0 {name=lpc42 sig_type=std_logic lab=pc_m}
+C {devices/lab_pin.sym} 680 3900 2 0 {name=lpc43 sig_type=std_logic lab=VOUT}
+T {copy of MLB1} 600 3950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 3900 0 0 {name=MLA1 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 900 3870 2 0 {name=lpc50 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 860 3900 0 0 {name=lpc51 sig_type=std_logic lab=pc_m}
+C {devices/lab_pin.sym} 900 3930 2 0 {name=lpc52 sig_type=std_logic lab=pc_y}
+C {devices/lab_pin.sym} 900 3900 2 0 {name=lpc53 sig_type=std_logic lab=VOUT}
+T {copy of MLB1} 820 3950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 3900 0 0 {name=MLA2 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1120 3870 2 0 {name=lpc60 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 1080 3900 0 0 {name=lpc61 sig_type=std_logic lab=pc_m}
+C {devices/lab_pin.sym} 1120 3930 2 0 {name=lpc62 sig_type=std_logic lab=pc_y}
+C {devices/lab_pin.sym} 1120 3900 2 0 {name=lpc63 sig_type=std_logic lab=VOUT}
+T {copy of MLB1} 1040 3950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 4160 0 0 {name=MPE1 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 4130 2 0 {name=lpc70 sig_type=std_logic lab=pc_tail}
+C {devices/lab_pin.sym} -20 4160 0 0 {name=lpc71 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 20 4190 2 0 {name=lpc72 sig_type=std_logic lab=pc_en}
+C {devices/lab_pin.sym} 20 4160 2 0 {name=lpc73 sig_type=std_logic lab=VSS}
+T {on once PG is high} -60 4210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 220 4160 0 0 {name=MPE2 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 240 4130 2 0 {name=lpc80 sig_type=std_logic lab=pc_en}
+C {devices/lab_pin.sym} 200 4160 0 0 {name=lpc81 sig_type=std_logic lab=done_n}
+C {devices/lab_pin.sym} 240 4190 2 0 {name=lpc82 sig_type=std_logic lab=pc_bias}
+C {devices/lab_pin.sym} 240 4160 2 0 {name=lpc83 sig_type=std_logic lab=VSS}
+T {off once the switch is closed} 160 4210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 4160 0 0 {name=MPT1 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 460 4130 2 0 {name=lpc90 sig_type=std_logic lab=pc_bias}
+C {devices/lab_pin.sym} 420 4160 0 0 {name=lpc91 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 460 4190 2 0 {name=lpc92 sig_type=std_logic lab=pc_bias2}
+C {devices/lab_pin.sym} 460 4160 2 0 {name=lpc93 sig_type=std_logic lab=VSS}
+T {tail, as MT} 380 4210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 4160 0 0 {name=MPT2 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 680 4130 2 0 {name=lpc100 sig_type=std_logic lab=pc_bias2}
+C {devices/lab_pin.sym} 640 4160 0 0 {name=lpc101 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 680 4190 2 0 {name=lpc102 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 680 4160 2 0 {name=lpc103 sig_type=std_logic lab=VSS}
+T {half the current of MT} 600 4210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 4160 0 0 {name=MPC W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 900 4130 2 0 {name=lpc110 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 860 4160 0 0 {name=lpc111 sig_type=std_logic lab=pc_y}
+C {devices/lab_pin.sym} 900 4190 2 0 {name=lpc112 sig_type=std_logic lab=pc_d}
+C {devices/lab_pin.sym} 900 4160 2 0 {name=lpc113 sig_type=std_logic lab=VOUT}
+T {precharge device} 820 4210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 4160 0 0 {name=MPS W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 4130 2 0 {name=lpc120 sig_type=std_logic lab=pc_d}
+C {devices/lab_pin.sym} 1080 4160 0 0 {name=lpc121 sig_type=std_logic lab=pg_n}
+C {devices/lab_pin.sym} 1120 4190 2 0 {name=lpc122 sig_type=std_logic lab=VLOAD}
+C {devices/lab_pin.sym} 1120 4160 2 0 {name=lpc123 sig_type=std_logic lab=VOUT}
+T {as MSW, open until PG is high} 1040 4210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1320 4160 0 0 {name=MYU1 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1340 4130 2 0 {name=lpc130 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 1300 4160 0 0 {name=lpc131 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 1340 4190 2 0 {name=lpc132 sig_type=std_logic lab=pc_y}
+C {devices/lab_pin.sym} 1340 4160 2 0 {name=lpc133 sig_type=std_logic lab=VOUT}
+T {MPC off while PG is low} 1260 4210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1540 4160 0 0 {name=MYU2 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1560 4130 2 0 {name=lpc140 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 1520 4160 0 0 {name=lpc141 sig_type=std_logic lab=done_n}
+C {devices/lab_pin.sym} 1560 4190 2 0 {name=lpc142 sig_type=std_logic lab=pc_y}
+C {devices/lab_pin.sym} 1560 4160 2 0 {name=lpc143 sig_type=std_logic lab=VOUT}
+T {MPC off once closed} 1480 4210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 4420 0 0 {name=MLC W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 4390 2 0 {name=lpc150 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} -20 4420 0 0 {name=lpc151 sig_type=std_logic lab=pc_m}
+C {devices/lab_pin.sym} 20 4450 2 0 {name=lpc152 sig_type=std_logic lab=near_ref}
+C {devices/lab_pin.sym} 20 4420 2 0 {name=lpc153 sig_type=std_logic lab=VOUT}
+T {copy of MLB1, half of MLB} -60 4470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 4420 0 0 {name=MNK1 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 240 4390 2 0 {name=lpc160 sig_type=std_logic lab=near_ref}
+C {devices/lab_pin.sym} 200 4420 0 0 {name=lpc161 sig_type=std_logic lab=near_ref}
+C {devices/lab_pin.sym} 240 4450 2 0 {name=lpc162 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 240 4420 2 0 {name=lpc163 sig_type=std_logic lab=VSS}
+T {sink diode, unit} 160 4470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 4420 0 0 {name=MNK2 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 460 4390 2 0 {name=lpc170 sig_type=std_logic lab=near_ref}
+C {devices/lab_pin.sym} 420 4420 0 0 {name=lpc171 sig_type=std_logic lab=near_ref}
+C {devices/lab_pin.sym} 460 4450 2 0 {name=lpc172 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 460 4420 2 0 {name=lpc173 sig_type=std_logic lab=VSS}
+T {copy of MNK1} 380 4470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 4420 0 0 {name=MNK4 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 680 4390 2 0 {name=lpc180 sig_type=std_logic lab=near}
+C {devices/lab_pin.sym} 640 4420 0 0 {name=lpc181 sig_type=std_logic lab=near_ref}
+C {devices/lab_pin.sym} 680 4450 2 0 {name=lpc182 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 680 4420 2 0 {name=lpc183 sig_type=std_logic lab=VSS}
+T {half of the diode} 600 4470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 4420 0 0 {name=MSN W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 900 4390 2 0 {name=lpc190 sig_type=std_logic lab=VLOAD}
+C {devices/lab_pin.sym} 860 4420 0 0 {name=lpc191 sig_type=std_logic lab=pc_m}
+C {devices/lab_pin.sym} 900 4450 2 0 {name=lpc192 sig_type=std_logic lab=near}
+C {devices/lab_pin.sym} 900 4420 2 0 {name=lpc193 sig_type=std_logic lab=VLOAD}
+T {copy of MLB1 from VLOAD, own n-well} 820 4470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 4680 0 0 {name=MRS W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 4650 2 0 {name=lpc200 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} -20 4680 0 0 {name=lpc201 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 20 4710 2 0 {name=lpc202 sig_type=std_logic lab=done_n}
+C {devices/lab_pin.sym} 20 4680 2 0 {name=lpc203 sig_type=std_logic lab=VOUT}
+T {reset while PG is low} -60 4730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 220 4680 0 0 {name=MU2 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 240 4650 2 0 {name=lpc210 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 200 4680 0 0 {name=lpc211 sig_type=std_logic lab=done}
+C {devices/lab_pin.sym} 240 4710 2 0 {name=lpc212 sig_type=std_logic lab=latch_p}
+C {devices/lab_pin.sym} 240 4680 2 0 {name=lpc213 sig_type=std_logic lab=VOUT}
+T {pull-up until closed} 160 4730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 440 4680 0 0 {name=MU1 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 460 4650 2 0 {name=lpc220 sig_type=std_logic lab=latch_p}
+C {devices/lab_pin.sym} 420 4680 0 0 {name=lpc221 sig_type=std_logic lab=near}
+C {devices/lab_pin.sym} 460 4710 2 0 {name=lpc222 sig_type=std_logic lab=done_n}
+C {devices/lab_pin.sym} 460 4680 2 0 {name=lpc223 sig_type=std_logic lab=VOUT}
+T {pull-up until near} 380 4730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 4680 0 0 {name=MNS2 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 680 4650 2 0 {name=lpc230 sig_type=std_logic lab=done_n}
+C {devices/lab_pin.sym} 640 4680 0 0 {name=lpc231 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 680 4710 2 0 {name=lpc232 sig_type=std_logic lab=latch_n}
+C {devices/lab_pin.sym} 680 4680 2 0 {name=lpc233 sig_type=std_logic lab=VSS}
+T {set only while PG is high} 600 4730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 4680 0 0 {name=MNS1 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 900 4650 2 0 {name=lpc240 sig_type=std_logic lab=latch_n}
+C {devices/lab_pin.sym} 860 4680 0 0 {name=lpc241 sig_type=std_logic lab=near}
+C {devices/lab_pin.sym} 900 4710 2 0 {name=lpc242 sig_type=std_logic lab=floor}
+C {devices/lab_pin.sym} 900 4680 2 0 {name=lpc243 sig_type=std_logic lab=VSS}
+T {set when near} 820 4730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 4680 0 0 {name=MKP W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 4650 2 0 {name=lpc250 sig_type=std_logic lab=latch_n}
+C {devices/lab_pin.sym} 1080 4680 0 0 {name=lpc251 sig_type=std_logic lab=done}
+C {devices/lab_pin.sym} 1120 4710 2 0 {name=lpc252 sig_type=std_logic lab=floor}
+C {devices/lab_pin.sym} 1120 4680 2 0 {name=lpc253 sig_type=std_logic lab=VSS}
+T {keeps the switch closed} 1040 4730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 4680 0 0 {name=MDIP W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1340 4650 2 0 {name=lpc260 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 1300 4680 0 0 {name=lpc261 sig_type=std_logic lab=done_n}
+C {devices/lab_pin.sym} 1340 4710 2 0 {name=lpc262 sig_type=std_logic lab=done}
+C {devices/lab_pin.sym} 1340 4680 2 0 {name=lpc263 sig_type=std_logic lab=VOUT}
+T {inverter} 1260 4730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1540 4680 0 0 {name=MDIN W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1560 4650 2 0 {name=lpc270 sig_type=std_logic lab=done}
+C {devices/lab_pin.sym} 1520 4680 0 0 {name=lpc271 sig_type=std_logic lab=done_n}
+C {devices/lab_pin.sym} 1560 4710 2 0 {name=lpc272 sig_type=std_logic lab=floor}
+C {devices/lab_pin.sym} 1560 4680 2 0 {name=lpc273 sig_type=std_logic lab=VSS}
+T {inverter, on the floor rail} 1480 4730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 4940 0 0 {name=CPY model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 4910 2 0 {name=lpcc10 sig_type=std_logic lab=pc_y}
+C {devices/lab_pin.sym} 0 4970 2 0 {name=lpcc11 sig_type=std_logic lab=VSS}
+T {compensation of the precharge loop} -60 4990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 220 4940 0 0 {name=CO4 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 220 4910 2 0 {name=lpcc20 sig_type=std_logic lab=done_n}
+C {devices/lab_pin.sym} 220 4970 2 0 {name=lpcc21 sig_type=std_logic lab=VOUT}
+T {holds done_n high} 160 4990 0 0 0.2 0.2 {}
+T {MPC precharges VLOAD once PG is high. MPA and MPB compare the tap with VREF and} 1600 3900 0 0 0.2 0.2 {}
+T {regulate VOUT near 0.93 V, above the falling trip, so that the load takes only what} 1600 3920 0 0 0.2 0.2 {}
+T {the supply can spare. CPY sets the dominant pole of that loop against Cout.} 1600 3940 0 0 0.2 0.2 {}
+T {MSN is a copy of the mirror diode with its source on VLOAD. Once VLOAD is within about} 1600 3960 0 0 0.2 0.2 {}
+T {20 mV of VOUT it outruns MNK4, near rises and the latch pulls done_n low, which closes} 1600 3980 0 0 0.2 0.2 {}
+T {MSW and turns the precharge bias off until PG falls.} 1600 4000 0 0 0.2 0.2 {}
