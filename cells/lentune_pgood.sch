@@ -178,7 +178,7 @@ T {weak, with CEN} -60 2130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 2080 0 0 {name=MI3N W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 240 2050 2 0 {name=l132 sig_type=std_logic lab=fast}
 C {devices/lab_pin.sym} 200 2080 0 0 {name=l133 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 240 2110 2 0 {name=l134 sig_type=std_logic lab=floor}
+C {devices/lab_pin.sym} 240 2110 2 0 {name=l134 sig_type=std_logic lab=fast_dis}
 C {devices/lab_pin.sym} 240 2080 2 0 {name=l135 sig_type=std_logic lab=floor}
 T {weak, own p-well at floor} 160 2130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 880 2080 0 0 {name=CEN model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
@@ -328,12 +328,12 @@ C {devices/lab_pin.sym} -20 3900 0 0 {name=lpc11 sig_type=std_logic lab=tap}
 C {devices/lab_pin.sym} 20 3930 2 0 {name=lpc12 sig_type=std_logic lab=pc_tail}
 C {devices/lab_pin.sym} 20 3900 2 0 {name=lpc13 sig_type=std_logic lab=VSS}
 T {tap side of the precharge pair} -60 3950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 3900 0 0 {name=MPB W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 3900 0 0 {name=MPB W=2.4 L=1 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 240 3870 2 0 {name=lpc20 sig_type=std_logic lab=pc_m}
 C {devices/lab_pin.sym} 200 3900 0 0 {name=lpc21 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 240 3930 2 0 {name=lpc22 sig_type=std_logic lab=pc_tail}
 C {devices/lab_pin.sym} 240 3900 2 0 {name=lpc23 sig_type=std_logic lab=VSS}
-T {copy of MPA} 160 3950 0 0 0.2 0.2 {}
+T {1.2 times MPA, regulation near 0.94 V} 160 3950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 3900 0 0 {name=MLB1 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 460 3870 2 0 {name=lpc30 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 420 3900 0 0 {name=lpc31 sig_type=std_logic lab=pc_m}
@@ -484,17 +484,25 @@ C {devices/lab_pin.sym} 1520 4680 0 0 {name=lpc271 sig_type=std_logic lab=done_n
 C {devices/lab_pin.sym} 1560 4710 2 0 {name=lpc272 sig_type=std_logic lab=floor}
 C {devices/lab_pin.sym} 1560 4680 2 0 {name=lpc273 sig_type=std_logic lab=VSS}
 T {inverter, on the floor rail} 1480 4730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 4940 0 0 {name=CPY model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 4910 2 0 {name=lpcc10 sig_type=std_logic lab=pc_y}
-C {devices/lab_pin.sym} 0 4970 2 0 {name=lpcc11 sig_type=std_logic lab=VSS}
-T {compensation of the precharge loop} -60 4990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 220 4940 0 0 {name=CO4 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 220 4910 2 0 {name=lpcc20 sig_type=std_logic lab=done_n}
-C {devices/lab_pin.sym} 220 4970 2 0 {name=lpcc21 sig_type=std_logic lab=VOUT}
-T {holds done_n high} 160 4990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 4940 0 0 {name=MI3S W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 4910 2 0 {name=lpc280 sig_type=std_logic lab=fast_dis}
+C {devices/lab_pin.sym} -20 4940 0 0 {name=lpc281 sig_type=std_logic lab=fast_dis}
+C {devices/lab_pin.sym} 20 4970 2 0 {name=lpc282 sig_type=std_logic lab=floor}
+C {devices/lab_pin.sym} 20 4940 2 0 {name=lpc283 sig_type=std_logic lab=VSS}
+T {slows the fall of fast} -60 4990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 5200 0 0 {name=CPY model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 5170 2 0 {name=lpcc10 sig_type=std_logic lab=pc_y}
+C {devices/lab_pin.sym} 0 5230 2 0 {name=lpcc11 sig_type=std_logic lab=VSS}
+T {compensation of the precharge loop} -60 5250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 220 5200 0 0 {name=CO4 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 220 5170 2 0 {name=lpcc20 sig_type=std_logic lab=done_n}
+C {devices/lab_pin.sym} 220 5230 2 0 {name=lpcc21 sig_type=std_logic lab=VOUT}
+T {holds done_n high} 160 5250 0 0 0.2 0.2 {}
 T {MPC precharges VLOAD once PG is high. MPA and MPB compare the tap with VREF and} 1600 3900 0 0 0.2 0.2 {}
 T {regulate VOUT near 0.93 V, above the falling trip, so that the load takes only what} 1600 3920 0 0 0.2 0.2 {}
 T {the supply can spare. CPY sets the dominant pole of that loop against Cout.} 1600 3940 0 0 0.2 0.2 {}
 T {MSN is a copy of the mirror diode with its source on VLOAD. Once VLOAD is within about} 1600 3960 0 0 0.2 0.2 {}
 T {20 mV of VOUT it outruns MNK4, near rises and the latch pulls done_n low, which closes} 1600 3980 0 0 0.2 0.2 {}
 T {MSW and turns the precharge bias off until PG falls.} 1600 4000 0 0 0.2 0.2 {}
+T {MI3S slows the fall of fast after PG rises to about 15 us at tt, so that the first} 1600 4020 0 0 0.2 0.2 {}
+T {stage's mirror follows the fast tail down and stage1 does not swing back high.} 1600 4040 0 0 0.2 0.2 {}
