@@ -403,3 +403,85 @@ With the lock-out in the cell, the pre-trip reading (VOUT held at 0.98 V, VREF 0
 started from an operating point with PG at 0 V) ends with PG high at tt and ss (0.98 and
 0.99 V), while ff holds it low. The comparator before the lock-out held PG low at all three
 corners in the same run. The cause is not traced yet, and the row pretrip_pg is open.
+
+Precharge device of standard threshold
+--------------------------------------
+
+The first precharge device was a pfet_01v8 of W 4 um, L 0.5 um. With the schematic's device
+parameters it has a threshold near 0.98 V at tt, so with its gate at 0.19 V and VOUT at
+1.15 V it passed 0.78 uA, VLOAD stalled at 0.78 V on the resistive load and VOUT rose to 1.15 V
+(scratch copy of the ``connect`` deck at tt). MPC is now a pfet_01v8_lvt of W 8 um, L 1 um, which
+passes 1 uA with about 0.45 V of gate drive at tt and 5 uA with the full drive at ss.
+
+Precharge loop compensated to VOUT
+----------------------------------
+
+With the 0.5 pF loop capacitor CPY from the amplifier's output to VOUT, the gate of MPC
+followed VOUT, so MPC acted as a current source and the amplifier as an integrator. The loop had
+two integrators and no damping. At tt VOUT overshot to 1.36 V before MPC opened, then fell
+to 0.89 V, and PG toggled 29 times in the constant-current copy. CPY now goes to VSS, so that
+MPC's own transconductance loads VOUT and the loop has one dominant pole at the amplifier's
+output.
+
+Loop capacitor size
+-------------------
+
+CPY sets the loop's bandwidth against Cout and also how fast MPC opens after the trip. At
+7 um square (about 0.1 pF) the loop rang and PG toggled 171 times at tt and 53 times at ss
+in the constant-current copy (``signoff sim signoff/lentune.toml connect``). At 16 um square it
+was stable, but MPC took about 150 us to open at tt, and on the pgood bench's ramp VLOAD had
+not caught up by the time the switch drop is taken (331 mV at tt). CPY is 11 um square
+(about 0.24 pF), and the pgood bench now holds 1.2 V for 315 us before its falling ramp,
+because at ss the precharge of VLOAD with 1 uA of load takes up to 250 us.
+
+Pull-ups that leak at ff
+------------------------
+
+An lvt pull-up on the amplifier's output (W 2 um, L 0.5 um) leaked 7 nA at ff 70 C with its
+gate at VOUT, which balanced the amplifier's 11 nA tail. MPC's gate sat at 0.6 V, VLOAD stayed
+19 mV below VOUT, right on the detector's threshold, and the latch input sat at 0.55 V with
+190 nA flowing through the latch (scratch copy of the pgood deck at ff). The pull-ups on the
+amplifier's output and in the latch are now standard-threshold devices.
+
+Precharge before the trip
+-------------------------
+
+With standard-threshold pull-ups the amplifier's output lagged VOUT on the 30 mV/us ramp at
+low VOUT, MPC conducted and VLOAD reached 0.59 V before VOUT passed 0.9 V at ff (pgood bench).
+MPS, a switch of the same kind as MSW driven from pg_n, now sits between MPC and VLOAD, so
+that the lock-out and the comparator hold the precharge path open below the trip as they hold
+MSW.
+
+PG fell again just after the trip
+---------------------------------
+
+When PG rises, fast falls within about 1.5 us and the fast tail of about 100 nA stops, while
+the first stage's mirror, with about 1.7 pF of gate, still carries its old current. stage1
+swung back high although the tap was 20 mV above VREF, and PG fell for about 1 us about 2 us
+after the trip. This was seen at ff and, with the regulation point at 0.94 V, at tt (two edges
+in each copy of the connect bench). A diode-connected lvt device (MI3S, W 0.42 um, L 20 um)
+in series with MI3N now slows the fall of fast. The same device with its gate on VREF worked as
+well but raised the VREF current on the pgood bench from 2.45 to 4.41 nA at tt, so it is a
+diode.
+
+Constant-current connection at ff 70 C
+--------------------------------------
+
+At ff 70 C the limiter and the power-good block draw 134 nA at 1.0 V with PG high (draw bench),
+of which 16 nA is the limiter, about 45 nA the divider, 22 nA the main tail, 16 nA the second
+stage's sinks and 25 nA the lock-out's hold inverter, whose lvt PMOS leaks with its gate at
+VOUT. The connect bench's source gives 1/V microamperes, so with the constant-current load of
+1 uA the supply has 1/V - 1 uA to spare: 75 nA at 0.93 V and 99 nA at 0.91 V. That is less than
+the draw, so the precharge device never has current left for VLOAD, and even with the switch
+closed VOUT would settle where 1/V = 1 uA + draw, below the 0.90 V falling trip. The resistive
+copy meets the same limit, because with VOUT held above the falling trip the load resistor
+takes the whole surplus with VLOAD near 0.83 V. The connect rows at ff therefore need the ff
+draw well under 75 nA, and they stay open.
+
+Tighter VLOAD detector
+----------------------
+
+With MNK4 and MNK5 sinking two thirds of the detector's reference, instead of half, the
+threshold fell to about 0.4 nVt. At tt the constant-current copy then held VLOAD 13.8 mV below
+VOUT with the amplifier still regulating, near never rose and MSW stayed open (copy of the
+connect deck run in ngspice). The sink is back at half, and MSW closes 11 to 22 mV below VOUT.

@@ -424,42 +424,141 @@ the chain's nodes discharge slowly at these currents.
 Connecting the load
 ~~~~~~~~~~~~~~~~~~~
 
-The cell has no precharge device yet, so the main switch closes on an empty VLOAD at the trip.
-The ``connect`` bench shows what that does. VOUT is fed from a source of constant power (1.0 uA
-at 1.0 V, 1.075 uA at 0.93 V), the same model of the pump that the loop bench uses. Its
-current rises as VOUT falls, as the pump's does, where a Norton source of 1 Mohm would leave
-less surplus just below the trip. Each copy has the limiter, Cout and 50 pF on VLOAD, one with
-about 1 uA of resistive load and one with a 1 uA sink. PG edges are counted with a band from
-0.3 to 0.7 VOUT once VOUT has passed 0.5 V.
+VLOAD can carry 50 pF besides the tag's 1 uA. Closing the main switch MSW on an empty VLOAD at
+the trip shares the charge of Cout with the load, and without a precharge the ``connect``
+bench showed PG rising 8 to 224 times while the load charged (1.5 ms runs at the three
+corners). The cell therefore precharges VLOAD through its own device and closes MSW only once
+VLOAD has caught up. PG rises once, at the trip, and stays high.
 
-.. list-table:: Connect figures (``signoff sim signoff/lentune.toml connect --corner C``, schematic, 1.5 ms)
+The precharge path is MPC (pfet_01v8_lvt, W 8 um, L 1 um) in series with MPS, a pfet_01v8
+switch like MSW (W 4 um, L 0.15 um) driven from pg_n, so that the lock-out and the comparator
+hold it open below the trip as they hold MSW. MPC's gate pc_y is the output of a small amplifier:
+
+* MPA and MPB (lvt, L 1 um) compare the tap with VREF. MPB is 1.2 times as wide as MPA, and with
+  PG high the tap crosses VREF at the falling trip, so the amplifier turns MPC on above about
+  0.94 V and off below it. VOUT is held there while the load takes whatever the supply can
+  spare, and the falling trip near 0.90 V is never reached.
+* The tail is two copies of MT's device in series (about 4 nA at tt). It is switched on by
+  MPE1 (PG) and MPE2 (done_n), so it draws nothing below the trip or once the switch is closed.
+* CPY (11 um square, about 0.24 pF) from pc_y to VSS is the dominant pole. MPC's own
+  transconductance loads VOUT, so the loop has a single pole at pc_y against Cout.
+
+The detector compares VLOAD with VOUT by ratio. MLC copies one unit of the amplifier's mirror
+diode into the sink diode MNK1 and MNK2, and MNK4 sinks half of that from near. MSN is another
+unit with its source and n-well on VLOAD, so its current falls by e for every nVt that VLOAD
+lies below VOUT, and near rises once the gap is below about nVt ln 2. With the devices'
+offsets MSW closed 11 to 22 mV below VOUT (table below). near sets a static latch, reset by
+PG, whose output done_n drives MSW's gate and turns the amplifier off. CO4 holds done_n at
+VOUT while VOUT is too low for the latch to work.
+
+When PG rises, the fast tail stops. MI3S, a diode-connected lvt device in series with MI3N,
+lets fast fall to 0.4 V in about 10 us at tt, 30 us at ss and 3 us at ff instead of 1.5 us,
+so that the first stage's mirror follows the tail current down. Without it stage1 swung back
+high for about 1 us after the trip and PG fell again.
+
+.. list-table:: Connect figures (``signoff sim signoff/lentune.toml connect --corner C``, schematic, 3 ms), resistive / constant-current copy
    :header-rows: 1
 
    * - Figure
      - tt 27 C
      - ss 0 C
      - ff 70 C
-   * - PG edges, resistive / constant current (limit 1)
-     - 48 / 116
-     - 8 / 100
-     - 224 / 201
+   * - PG edges (limit 1)
+     - 1 / 1
+     - 1 / 1
+     - 1 / 1
    * - lowest VOUT after the first edge
-     - 0.812 / 0.770 V
-     - 0.837 / 0.816 V
-     - 0.842 / 0.712 V
+     - 0.928 / 0.928 V
+     - 0.962 / 0.950 V
+     - 0.914 / 0.915 V
    * - final VLOAD (limit 0.9 V)
-     - 0.983 / 0.505 V
-     - 1.044 / 0.952 V
-     - 0.786 / 0.065 V
+     - 0.983 / 0.969 V
+     - 1.044 / 0.985 V
+     - 0.831 / 0.088 V
 
-PG toggles at every corner while the load charges, as the architecture predicts, so R12 is
-open until the precharge device is in.
+The timing below comes from a copy of the connect deck run directly in ngspice with the
+internal nodes saved, outside the sign-off:
+
+.. list-table:: Precharge timing, resistive / constant-current copy
+   :header-rows: 1
+
+   * - Figure
+     - tt 27 C
+     - ss 0 C
+     - ff 70 C
+   * - MSW closes after the trip
+     - 156 / 1054 us
+     - 186 / 749 us
+     - never
+   * - VOUT less VLOAD when MSW closes
+     - 15.5 / 18.6 mV
+     - 11.1 / 21.7 mV
+     -
+   * - VOUT while precharging, constant-current copy (median)
+     - 0.944 V
+     - 0.959 V
+     - 0.937 V
+
+At ff 70 C the constant-current copy cannot charge VLOAD. With 1 uA taken by the load, the
+supply has 1/V - 1 uA to spare (75 nA at 0.93 V), while the limiter and the power-good block
+draw about 134 nA at 1.0 V with PG high. The precharge device regulates VOUT at 0.937 V and
+hands VLOAD nothing. The resistive copy stops at 0.83 V, where the load resistor takes the
+whole surplus. Both stay open until the draw at ff is well under 75 nA (Design failure notes,
+Constant-current connection at ff 70 C).
 
 The limiter keeps its knee stack and shunt. The mirror gain is 2 and the gate pull-down is
 1.2 Mohm, so the shunt's gate sees the same voltage for a given knee current while the mirror
 takes a quarter of its former current at 1.0 V.
 
 .. list-table:: Power-good and draw figures (``signoff sim signoff/lentune.toml pgood|draw --corner C``, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt 27 C
+     - ss 0 C
+     - ff 70 C
+   * - rising trip error at 30 mV/us (limit 30 mV)
+     - 15.2 mV
+     - 14.9 mV
+     - 2.9 mV
+   * - rising trip error at 1 mV/us
+     - -1.4 mV
+     - -0.9 mV
+     - -2.4 mV
+   * - ramp lag (limit 10 mV)
+     - 16.7 mV
+     - 15.8 mV
+     - 5.2 mV
+   * - falling trip
+     - 0.906 V
+     - 0.899 V
+     - 0.901 V
+   * - switch drop at 0.95 V, about 0.95 uA
+     - 3.0 mV
+     - 5.7 mV
+     - 1.9 mV
+   * - highest PG / VLOAD below 0.9 V
+     - 34 / 0.5 mV
+     - 51 / 0.4 mV
+     - 30 / 11 mV
+   * - VREF current (limit 1 nA)
+     - 2.53 nA
+     - 1.75 nA
+     - 4.03 nA
+   * - draw with PG high at 1.0 V (limit 150 nA)
+     - 34.0 nA
+     - 11.8 nA
+     - 136.2 nA
+   * - comparator's share
+     - 32.7 nA
+     - 11.7 nA
+     - 119.9 nA
+   * - draw with PG low at 0.98 V
+     - 130.7 nA
+     - 76.9 nA
+     - 282.8 nA
+
+The trip with mismatch (``--samples 20`` at tt) spans 5.7 to 27.2 mV.
 
 Drawn trim bank
 ---------------
