@@ -327,7 +327,7 @@ C {devices/lab_pin.sym} 20 3870 2 0 {name=lpc10 sig_type=std_logic lab=pc_y}
 C {devices/lab_pin.sym} -20 3900 0 0 {name=lpc11 sig_type=std_logic lab=tap}
 C {devices/lab_pin.sym} 20 3930 2 0 {name=lpc12 sig_type=std_logic lab=pc_tail}
 C {devices/lab_pin.sym} 20 3900 2 0 {name=lpc13 sig_type=std_logic lab=VSS}
-T {tap side of the precharge pair} -60 3950 0 0 0.2 0.2 {}
+T {tap side, small gate on the tap} -60 3950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 3900 0 0 {name=MPB W=2.4 L=1 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 240 3870 2 0 {name=lpc20 sig_type=std_logic lab=pc_m}
 C {devices/lab_pin.sym} 200 3900 0 0 {name=lpc21 sig_type=std_logic lab=VREF}
@@ -339,7 +339,7 @@ C {devices/lab_pin.sym} 460 3870 2 0 {name=lpc30 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 420 3900 0 0 {name=lpc31 sig_type=std_logic lab=pc_m}
 C {devices/lab_pin.sym} 460 3930 2 0 {name=lpc32 sig_type=std_logic lab=pc_m}
 C {devices/lab_pin.sym} 460 3900 2 0 {name=lpc33 sig_type=std_logic lab=VOUT}
-T {mirror diode, unit} 380 3950 0 0 0.2 0.2 {}
+T {mirror diode, long for matching} 380 3950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 3900 0 0 {name=MLB2 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 680 3870 2 0 {name=lpc40 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 640 3900 0 0 {name=lpc41 sig_type=std_logic lab=pc_m}
@@ -363,13 +363,13 @@ C {devices/lab_pin.sym} 20 4130 2 0 {name=lpc70 sig_type=std_logic lab=pc_tail}
 C {devices/lab_pin.sym} -20 4160 0 0 {name=lpc71 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 20 4190 2 0 {name=lpc72 sig_type=std_logic lab=pc_en}
 C {devices/lab_pin.sym} 20 4160 2 0 {name=lpc73 sig_type=std_logic lab=VSS}
-T {on once PG is high} -60 4210 0 0 0.2 0.2 {}
+T {on once PG is high, minimum switch} -60 4210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 220 4160 0 0 {name=MPE2 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 240 4130 2 0 {name=lpc80 sig_type=std_logic lab=pc_en}
 C {devices/lab_pin.sym} 200 4160 0 0 {name=lpc81 sig_type=std_logic lab=done_n}
 C {devices/lab_pin.sym} 240 4190 2 0 {name=lpc82 sig_type=std_logic lab=pc_bias}
 C {devices/lab_pin.sym} 240 4160 2 0 {name=lpc83 sig_type=std_logic lab=VSS}
-T {off once the switch is closed} 160 4210 0 0 0.2 0.2 {}
+T {off once MSW is closed, minimum switch} 160 4210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 4160 0 0 {name=MPT1 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 460 4130 2 0 {name=lpc90 sig_type=std_logic lab=pc_bias}
 C {devices/lab_pin.sym} 420 4160 0 0 {name=lpc91 sig_type=std_logic lab=VREF}
@@ -381,31 +381,31 @@ C {devices/lab_pin.sym} 680 4130 2 0 {name=lpc100 sig_type=std_logic lab=pc_bias
 C {devices/lab_pin.sym} 640 4160 0 0 {name=lpc101 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 680 4190 2 0 {name=lpc102 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 680 4160 2 0 {name=lpc103 sig_type=std_logic lab=VSS}
-T {half the current of MT} 600 4210 0 0 0.2 0.2 {}
+T {in series, half the current of MT} 600 4210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 4160 0 0 {name=MPC W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 900 4130 2 0 {name=lpc110 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 860 4160 0 0 {name=lpc111 sig_type=std_logic lab=pc_y}
 C {devices/lab_pin.sym} 900 4190 2 0 {name=lpc112 sig_type=std_logic lab=pc_d}
 C {devices/lab_pin.sym} 900 4160 2 0 {name=lpc113 sig_type=std_logic lab=VOUT}
-T {precharge device} 820 4210 0 0 0.2 0.2 {}
+T {lvt, 5 uA at ss with full drive} 820 4210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 4160 0 0 {name=MPS W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 4130 2 0 {name=lpc120 sig_type=std_logic lab=pc_d}
 C {devices/lab_pin.sym} 1080 4160 0 0 {name=lpc121 sig_type=std_logic lab=pg_n}
 C {devices/lab_pin.sym} 1120 4190 2 0 {name=lpc122 sig_type=std_logic lab=VLOAD}
 C {devices/lab_pin.sym} 1120 4160 2 0 {name=lpc123 sig_type=std_logic lab=VOUT}
-T {as MSW, open until PG is high} 1040 4210 0 0 0.2 0.2 {}
+T {as MSW, open until PG is high, 2 mV at 1 uA} 1040 4210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1320 4160 0 0 {name=MYU1 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 4130 2 0 {name=lpc130 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 1300 4160 0 0 {name=lpc131 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 1340 4190 2 0 {name=lpc132 sig_type=std_logic lab=pc_y}
 C {devices/lab_pin.sym} 1340 4160 2 0 {name=lpc133 sig_type=std_logic lab=VOUT}
-T {MPC off while PG is low} 1260 4210 0 0 0.2 0.2 {}
+T {MPC off while PG is low, standard Vt for low leakage} 1260 4210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1540 4160 0 0 {name=MYU2 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1560 4130 2 0 {name=lpc140 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 1520 4160 0 0 {name=lpc141 sig_type=std_logic lab=done_n}
 C {devices/lab_pin.sym} 1560 4190 2 0 {name=lpc142 sig_type=std_logic lab=pc_y}
 C {devices/lab_pin.sym} 1560 4160 2 0 {name=lpc143 sig_type=std_logic lab=VOUT}
-T {MPC off once closed} 1480 4210 0 0 0.2 0.2 {}
+T {MPC off once closed, standard Vt} 1480 4210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 4420 0 0 {name=MLC W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 4390 2 0 {name=lpc150 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} -20 4420 0 0 {name=lpc151 sig_type=std_logic lab=pc_m}
@@ -441,43 +441,43 @@ C {devices/lab_pin.sym} 20 4650 2 0 {name=lpc200 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} -20 4680 0 0 {name=lpc201 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 20 4710 2 0 {name=lpc202 sig_type=std_logic lab=done_n}
 C {devices/lab_pin.sym} 20 4680 2 0 {name=lpc203 sig_type=std_logic lab=VOUT}
-T {reset while PG is low} -60 4730 0 0 0.2 0.2 {}
+T {reset while PG is low, minimum size} -60 4730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 220 4680 0 0 {name=MU2 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 240 4650 2 0 {name=lpc210 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 200 4680 0 0 {name=lpc211 sig_type=std_logic lab=done}
 C {devices/lab_pin.sym} 240 4710 2 0 {name=lpc212 sig_type=std_logic lab=latch_p}
 C {devices/lab_pin.sym} 240 4680 2 0 {name=lpc213 sig_type=std_logic lab=VOUT}
-T {pull-up until closed} 160 4730 0 0 0.2 0.2 {}
+T {pull-up until closed, standard Vt} 160 4730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 440 4680 0 0 {name=MU1 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 460 4650 2 0 {name=lpc220 sig_type=std_logic lab=latch_p}
 C {devices/lab_pin.sym} 420 4680 0 0 {name=lpc221 sig_type=std_logic lab=near}
 C {devices/lab_pin.sym} 460 4710 2 0 {name=lpc222 sig_type=std_logic lab=done_n}
 C {devices/lab_pin.sym} 460 4680 2 0 {name=lpc223 sig_type=std_logic lab=VOUT}
-T {pull-up until near} 380 4730 0 0 0.2 0.2 {}
+T {standard Vt, off at a half-way near} 380 4730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 660 4680 0 0 {name=MNS2 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 4650 2 0 {name=lpc230 sig_type=std_logic lab=done_n}
 C {devices/lab_pin.sym} 640 4680 0 0 {name=lpc231 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 680 4710 2 0 {name=lpc232 sig_type=std_logic lab=latch_n}
 C {devices/lab_pin.sym} 680 4680 2 0 {name=lpc233 sig_type=std_logic lab=VSS}
-T {set only while PG is high} 600 4730 0 0 0.2 0.2 {}
+T {set only while PG is high, minimum size} 600 4730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 880 4680 0 0 {name=MNS1 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 4650 2 0 {name=lpc240 sig_type=std_logic lab=latch_n}
 C {devices/lab_pin.sym} 860 4680 0 0 {name=lpc241 sig_type=std_logic lab=near}
 C {devices/lab_pin.sym} 900 4710 2 0 {name=lpc242 sig_type=std_logic lab=floor}
 C {devices/lab_pin.sym} 900 4680 2 0 {name=lpc243 sig_type=std_logic lab=VSS}
-T {set when near} 820 4730 0 0 0.2 0.2 {}
+T {set when near, minimum size} 820 4730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 4680 0 0 {name=MKP W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 4650 2 0 {name=lpc250 sig_type=std_logic lab=latch_n}
 C {devices/lab_pin.sym} 1080 4680 0 0 {name=lpc251 sig_type=std_logic lab=done}
 C {devices/lab_pin.sym} 1120 4710 2 0 {name=lpc252 sig_type=std_logic lab=floor}
 C {devices/lab_pin.sym} 1120 4680 2 0 {name=lpc253 sig_type=std_logic lab=VSS}
-T {keeps the switch closed} 1040 4730 0 0 0.2 0.2 {}
+T {keeps MSW closed, minimum size} 1040 4730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 4680 0 0 {name=MDIP W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1340 4650 2 0 {name=lpc260 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 1300 4680 0 0 {name=lpc261 sig_type=std_logic lab=done_n}
 C {devices/lab_pin.sym} 1340 4710 2 0 {name=lpc262 sig_type=std_logic lab=done}
 C {devices/lab_pin.sym} 1340 4680 2 0 {name=lpc263 sig_type=std_logic lab=VOUT}
-T {inverter} 1260 4730 0 0 0.2 0.2 {}
+T {inverter, minimum size} 1260 4730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1540 4680 0 0 {name=MDIN W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1560 4650 2 0 {name=lpc270 sig_type=std_logic lab=done}
 C {devices/lab_pin.sym} 1520 4680 0 0 {name=lpc271 sig_type=std_logic lab=done_n}
@@ -489,11 +489,11 @@ C {devices/lab_pin.sym} 20 4910 2 0 {name=lpc280 sig_type=std_logic lab=fast_dis
 C {devices/lab_pin.sym} -20 4940 0 0 {name=lpc281 sig_type=std_logic lab=fast_dis}
 C {devices/lab_pin.sym} 20 4970 2 0 {name=lpc282 sig_type=std_logic lab=floor}
 C {devices/lab_pin.sym} 20 4940 2 0 {name=lpc283 sig_type=std_logic lab=VSS}
-T {slows the fall of fast} -60 4990 0 0 0.2 0.2 {}
+T {diode, L 20 um slows the fall of fast} -60 4990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 5200 0 0 {name=CPY model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 5170 2 0 {name=lpcc10 sig_type=std_logic lab=pc_y}
 C {devices/lab_pin.sym} 0 5230 2 0 {name=lpcc11 sig_type=std_logic lab=VSS}
-T {compensation of the precharge loop} -60 5250 0 0 0.2 0.2 {}
+T {0.24 pF, dominant pole of the precharge loop} -60 5250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 220 5200 0 0 {name=CO4 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 220 5170 2 0 {name=lpcc20 sig_type=std_logic lab=done_n}
 C {devices/lab_pin.sym} 220 5230 2 0 {name=lpcc21 sig_type=std_logic lab=VOUT}
@@ -504,5 +504,5 @@ T {the supply can spare. CPY sets the dominant pole of that loop against Cout.} 
 T {MSN is a copy of the mirror diode with its source on VLOAD. Once VLOAD is within about} 1600 3960 0 0 0.2 0.2 {}
 T {20 mV of VOUT it outruns MNK4, near rises and the latch pulls done_n low, which closes} 1600 3980 0 0 0.2 0.2 {}
 T {MSW and turns the precharge bias off until PG falls.} 1600 4000 0 0 0.2 0.2 {}
-T {MI3S slows the fall of fast after PG rises to about 15 us at tt, so that the first} 1600 4020 0 0 0.2 0.2 {}
+T {MI3S slows the fall of fast after PG rises to about 10 us at tt, so that the first} 1600 4020 0 0 0.2 0.2 {}
 T {stage's mirror follows the fast tail down and stage1 does not swing back high.} 1600 4040 0 0 0.2 0.2 {}

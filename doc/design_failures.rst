@@ -485,3 +485,14 @@ With MNK4 and MNK5 sinking two thirds of the detector's reference, instead of ha
 threshold fell to about 0.4 nVt. At tt the constant-current copy then held VLOAD 13.8 mV below
 VOUT with the amplifier still regulating, near never rose and MSW stayed open (copy of the
 connect deck run in ngspice). The sink is back at half, and MSW closes 11 to 22 mV below VOUT.
+
+Smaller fast-tail device against the VREF current
+-------------------------------------------------
+
+The largest VREF current on the pgood bench at tt comes at the lock-out's release, where the
+fast tail starts and the source of MTF moves by about 0.14 V under its gate. With MTF at
+W 4 um instead of 8 um (nominal runs of the pgood and draw decks), the VREF current fell from
+2.53 to 1.80 nA at tt and from 4.03 to 2.49 nA at ff, still above 1 nA, and the draw with PG
+low at ff fell from 282.8 to 270.7 nA, still above 250 nA. The trip error at 30 mV/us rose from
+15.2 to 17.2 mV at tt, which would leave the tt mismatch run (27.2 mV at worst against 30 mV)
+with under 1 mV of margin. MTF stays at W 8 um.
