@@ -446,8 +446,6 @@ moderate density (pfet_01v8 W 1 um, L 2 um, nfet diode W 4 um), a 1.8 Mohm pull-
 n-well tied to VOUT and a shunt of W 4 um, L 0.5 um (Pump and match sizing, Power good and
 limiter). The same crossing now gives 1.881 V with VOUT at 1.721 V.
 
-corners in the same run. The cause is not traced yet, and the row pretrip_pg is open.
-
 Precharge device of standard threshold
 --------------------------------------
 
