@@ -155,10 +155,15 @@ now; figures are tt, ss and ff unless a corner is named.
        VLOAD is within 20 mV of VOUT.
      - ``connect``: pgood, limiter and Cout fed from a source of 1.0 uA at 1.0 V, 50 pF on VLOAD,
        resistive and constant-current loads (rows connect_edges, connect_vload)
-     - Confirmed, not fixed. Without a precharge PG makes 48 and 116 edges at tt, 8 and 100 at ss
-       and 224 and 201 at ff (resistive, constant current), and the lowest VOUT after the first
-       edge is 0.71 to 0.84 V. The precharge is not built.
-     - open
+     - Confirmed. Without a precharge PG made 48 and 116 edges at tt, 8 and 100 at ss and 224
+       and 201 at ff (resistive, constant current). With the precharge (MPC, regulated to hold
+       VOUT near 0.94 V, and a latch that closes the main switch once VLOAD is close to VOUT) PG
+       rises once in every case, the lowest VOUT after the trip is 0.928, 0.950 and 0.914 V, and
+       VLOAD ends at 0.983 and 0.969 V at tt and 1.044 and 0.985 V at ss. At ff 70 C it ends at
+       0.831 and 0.088 V, because the block's own draw (134 nA at 1.0 V) exceeds the 75 nA that
+       the source spares at 0.93 V beside the 1 uA load (``signoff sim signoff/lentune.toml
+       connect --corner C``; Connecting the load).
+     - fixed at tt and ss; open at ff
    * - R13
      - Before the trip the comparator's fast tail and the limiter draw from a pump that gives
        about 0.6 uA at ff, so start-up can stall below the trip.
