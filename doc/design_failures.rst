@@ -403,3 +403,43 @@ With the lock-out in the cell, the pre-trip reading (VOUT held at 0.98 V, VREF 0
 started from an operating point with PG at 0 V) ends with PG high at tt and ss (0.98 and
 0.99 V), while ff holds it low. The comparator before the lock-out held PG low at all three
 corners in the same run. The cause is not traced yet, and the row pretrip_pg is open.
+
+Lock-out released by its own node lag
+-------------------------------------
+
+The lockout bench is refused at ss 0 C because the cell releases during the 10 mV/us rise to
+0.6 V, although a DC sweep of the same cell releases at 0.722 V there. The chain carries 18 pA
+at ss 0 C, and the gates of MLP1 and MLP2 with the drain of MLN1 hold lk_p at 0.089 V after the
+40 us hold at 0.6 V, so MLP2 sees 0.51 V of source-gate voltage and the hysteresis latches the
+false release. At tt the same currents leave lk_det slow, and of 20 mismatch samples six gave
+no release on the rising ramp and two no relock by 0.3 V. The cause is the current, not the
+threshold. Three attempts to raise it follow, none kept. Each was run as the lockout bench in
+plain ngspice with the kit's corner files, or with ``signoff sim`` where named.
+
+1. MLE1 to MLE4 as nfet_01v8_lvt, five times the current. ``signoff sim signoff/lentune.toml
+   lockout --corner tt``: release 0.840 V, relock 0.653 V, 1.18 nA at 0.6 V, and 18 of 20
+   samples released inside the window (one at 0.952 V, and one copy gave no release on the
+   rising ramp).
+   At ff 0.868 V with 18.7 nA at 0.6 V, ff 0 C 0.908 V and ss 70 C 0.778 V (crossings), but ss
+   0 C and ss 0 C with res and cap low were still refused, and the draw bench at ff rose from
+   132.6 to 148.3 nA, 1.7 nA under the draw_corners limit. A 100 fF MIM on lk_det to hold it
+   low during the rise did not save ss and lost the relock at tt.
+2. A second chain as the reference (PMOS diode 16 times stronger than MLP1), with both chain
+   currents compared at their nfet_01v8_lvt diodes so that the gate charge of lk_p stays out
+   of the comparison. At ff it released at 0.890 V with 10.2 nA at 0.6 V, but at tt and ss the
+   relock was lost, most likely because on a falling VOUT both diodes carry the discharge
+   current of their PMOS gates and the ratio stays near 1. Smaller devices to cut that charge
+   released the cell near 0.5 V at tt, where the mirror node of the first chain appears to lag
+   the rise.
+3. The same two chains with the comparison turned round (the reference's PMOS copy pulls the
+   decision node up), so that slewing errs towards lock. The cell never released on the ramp at
+   tt, ss or ff, although a DC sweep of the two chains alone gave a ratio of 0.87 to 0.95 at
+   1.0 V against the 0.6 needed. The cause was not traced. The same sweep showed that below
+   0.45 V at ss junction leakage takes the ratio back towards 1, which would release the cell
+   at low VOUT.
+
+A wider MLP1 and MLP2 (W 0.84 um) with the lvt diodes of attempt 1 raised the release at tt to
+0.865 V, probably because lk_p then carries more gate charge. Every subthreshold bias tried (the native
+on an nfet_01v8, lvt or PMOS diode, at several sizes) spread by 100 to 1000 between ss 0 C and
+ff 70 C, except the native on a PMOS diode, which spread by 10 at 2 to 17 pA. The lock-out rows
+stay open, and the best figures are those of the present cell in the sizing notes.

@@ -390,36 +390,80 @@ delay the step of the tail current pulled stage1 down before the mirror had foll
 rose for a few hundred nanoseconds and latched through the hysteresis. The main tail is not
 held, for the same reason.
 
-.. list-table:: Lock-out figures (``signoff sim signoff/lentune.toml lockout --corner C``, schematic, VOUT at 1 mV/us)
+.. list-table:: Lock-out figures (schematic, VOUT at 1 mV/us through the release; corners from ``signoff sim signoff/lentune.toml lockout --corner C --samples 0``, crossings from ``signoff sim crossings/lentune.toml lockout --corner C --samples 0``)
    :header-rows: 1
 
-   * - Figure
-     - tt 27 C
-     - ss 0 C
-     - ff 70 C
-   * - release (limit 0.7 to 0.92 V)
+   * - Corner
+     - release (0.7 to 0.92 V)
+     - relock
+     - hysteresis
+     - cell's current at 0.6 V
+   * - tt 27 C
      - 0.852 V
-     - not found, released near 0.60 V
-     - 0.848 V
-   * - relock on the way down
      - 0.480 V
-     - not found
-     - 0.696 V
-   * - highest PG below the release
-     - 0.109 V
-     - PG followed VOUT from 0.61 V
-     - 0.157 V
-   * - cell's current at 0.6 V
+     - 373 mV
      - 0.61 nA
-     - not printed
+   * - ss 0 C
+     - refused, released during the rise to 0.6 V
+     -
+     -
+     -
+   * - ff 70 C
+     - 0.848 V
+     - 0.696 V
+     - 152 mV
      - 11.4 nA
+   * - ss 0 C, res and cap low
+     - refused, as at ss
+     -
+     -
+     -
+   * - ff 70 C, res and cap high
+     - 0.848 V
+     - 0.696 V
+     - 152 mV
+     - 11.4 nA
+   * - ss 70 C
+     - 0.766 V
+     - 0.548 V
+     - 219 mV
+     - 1.31 nA
+   * - ff 0 C
+     - refused, released at 0.974 V and no relock
+     -
+     -
+     -
 
-At ss 0 C the reference is a few picoamperes, and the 10 mV/us rise to 0.6 V leaves lk_p
-behind VOUT, so MLP2 sees too large a source-gate voltage and the lock-out releases at about
-0.60 V. With 20 mismatch samples at tt (``--samples 20``) 17 runs gave a release between 0.797
-and 0.969 V (four above 0.92 V), and in three no release or relock was found. The lock-out is
-therefore open at ss and under mismatch. The relock lies far below the release at tt because
-the chain's nodes discharge slowly at these currents.
+PG stays at or below 0.157 V and VLOAD below 9 mV up to the release wherever the bench runs.
+With 20 mismatch samples at tt (``signoff sim signoff/lentune.toml lockout --corner tt``, which
+runs the samples of lockout_release_mismatch as well) twelve samples release between 0.830 and
+0.899 V. In six of the others a copy gives no release on the rising ramp, and in two no relock
+is found before VOUT is back at 0.3 V.
+
+Why it fails
+~~~~~~~~~~~~
+
+The detector itself is sound. A DC sweep of VOUT on the cell alone (plain ngspice with the
+kit's corner files) puts the release at 0.722 V at ss 0 C, 0.767 V at tt and 0.817 V at ff 0 C,
+because the PMOS diode's and the native's thresholds move together and the reference current
+follows them. What breaks it is the size of that current. The native and diode settle near
+0.24 V in every corner, where MLE2 carries 18 pA at ss 0 C, 172 pA at tt and 2.2 nA at ff 70 C
+(VOUT 0.6 V). The gates of MLP1 and MLP2 and the drain of MLN1 put several femtofarads on lk_p,
+so on the 10 mV/us rise lk_p lags VOUT by about half a volt. At ss 0 C it sits at 0.089 V after
+the 40 us hold at 0.6 V, MLP2 sees a source-gate voltage of 0.51 V, and the cell releases
+during the rise. At tt the same currents delay the decision, so the release on the 1 mV/us
+ramp comes 85 mV above the DC figure and the relock far below it, and the failing mismatch
+samples give no release before 1.0 V or no relock before 0.3 V.
+
+More current cures the delay but not within the draw. The reference spreads by a factor of
+about 120 from ss 0 C to ff 70 C, most of it temperature, and every subthreshold source tried
+in its place (the native on an lvt diode, on a PMOS diode, wider and shorter devices) spread by
+100 to 1000, except a native on a PMOS diode, which spread by 10 but carried only 2 to 17 pA.
+Five times the current (lvt diodes) kept ss refused and raised the ff draw at 1.0 V by 16 nA.
+The attempts are in the design failure notes. The lock-out therefore needs a bias whose current
+moves far less with temperature, or a detector whose slowly moving nodes sit on VOUT rather
+than on VSS, and it stays open at ss, at ss 0 C with res and cap low, at ff 0 C and under
+mismatch.
 
 Connecting the load
 ~~~~~~~~~~~~~~~~~~~
