@@ -20,7 +20,7 @@ C {devices/lab_pin.sym} 240 60 2 0 {name=l504 sig_type=std_logic lab=lk_p}
 C {devices/lab_pin.sym} 200 90 0 0 {name=l505 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 240 120 2 0 {name=l506 sig_type=std_logic lab=lk_s}
 T {native, pinches off at the release} 160 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 440 90 0 0 {name=MLE1 W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 90 0 0 {name=MLE1 W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 460 60 2 0 {name=l507 sig_type=std_logic lab=lk_s}
 C {devices/lab_pin.sym} 420 90 0 0 {name=l508 sig_type=std_logic lab=lk_s}
 C {devices/lab_pin.sym} 460 120 2 0 {name=l509 sig_type=std_logic lab=VSS}
@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 680 60 2 0 {name=l511 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 640 90 0 0 {name=l512 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 680 120 2 0 {name=l513 sig_type=std_logic lab=lk_r}
 T {copy of MLN1, always pinched} 600 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 880 90 0 0 {name=MLE2 W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 90 0 0 {name=MLE2 W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 900 60 2 0 {name=l514 sig_type=std_logic lab=lk_r}
 C {devices/lab_pin.sym} 860 90 0 0 {name=l515 sig_type=std_logic lab=lk_r}
 C {devices/lab_pin.sym} 900 120 2 0 {name=l516 sig_type=std_logic lab=VSS}
@@ -43,13 +43,13 @@ C {devices/lab_pin.sym} -20 350 0 0 {name=l519 sig_type=std_logic lab=lk_p}
 C {devices/lab_pin.sym} 20 380 2 0 {name=l520 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 20 350 2 0 {name=l521 sig_type=std_logic lab=VOUT}
 T {copy of MLP1} -60 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 220 350 0 0 {name=MLE3 W=0.8 L=1 nf=1 mult=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 350 0 0 {name=MLE3 W=0.8 L=1 nf=1 mult=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 240 320 2 0 {name=l522 sig_type=std_logic lab=lk_det}
 C {devices/lab_pin.sym} 200 350 0 0 {name=l523 sig_type=std_logic lab=lk_r}
 C {devices/lab_pin.sym} 240 380 2 0 {name=l524 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 240 350 2 0 {name=l525 sig_type=std_logic lab=VSS}
 T {a fifth of the reference} 160 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 440 350 0 0 {name=MLE4 W=0.8 L=1 nf=1 mult=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 350 0 0 {name=MLE4 W=0.8 L=1 nf=1 mult=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 460 320 2 0 {name=l526 sig_type=std_logic lab=lk_det}
 C {devices/lab_pin.sym} 420 350 0 0 {name=l527 sig_type=std_logic lab=lk_r}
 C {devices/lab_pin.sym} 460 380 2 0 {name=l528 sig_type=std_logic lab=lk_h}
@@ -85,12 +85,12 @@ C {devices/lab_pin.sym} 640 610 0 0 {name=l547 sig_type=std_logic lab=LOCK}
 C {devices/lab_pin.sym} 680 640 2 0 {name=l548 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 680 610 2 0 {name=l549 sig_type=std_logic lab=VSS}
 T {copy of MLI1N} 600 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 610 0 0 {name=MLI3P W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 610 0 0 {name=MLI3P W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 900 580 2 0 {name=l550 sig_type=std_logic lab=HOLD}
 C {devices/lab_pin.sym} 860 610 0 0 {name=l551 sig_type=std_logic lab=READY}
 C {devices/lab_pin.sym} 900 640 2 0 {name=l552 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 900 610 2 0 {name=l553 sig_type=std_logic lab=VOUT}
-T {strong, hold rises with lock} 820 660 0 0 0.2 0.2 {}
+T {lvt for low VOUT, long against leakage} 820 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 610 0 0 {name=MLI3N W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1120 580 2 0 {name=l554 sig_type=std_logic lab=HOLD}
 C {devices/lab_pin.sym} 1080 610 0 0 {name=l555 sig_type=std_logic lab=READY}

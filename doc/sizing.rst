@@ -356,10 +356,10 @@ Lock-out
 
 The lock-out holds PG low and the load switch off until VOUT passes a release level, from VOUT
 alone. It compares the current of a chain (MLP1, a pfet_01v8 diode, then a native
-nfet_03v3_nvt MLN1 with its gate on VSS, then an nfet_01v8 diode MLE1) with a reference branch
-(MLN2 and MLE2, copies of MLN1 and MLE1 from VOUT). The native and its diode settle where the
-native's gate-source voltage is minus the diode's, which sets a reference current of a few
-picoamperes at ss 0 C to a few nanoamperes at ff 70 C. Below the release the PMOS limits the
+nfet_03v3_nvt MLN1 with its gate on VSS, then an nfet_01v8_lvt diode MLE1) with a reference
+branch (MLN2 and MLE2, copies of MLN1 and MLE1 from VOUT). The native and its diode settle where
+the native's gate-source voltage is minus the diode's, which sets a reference current of 92 pA
+at ss 0 C, 0.94 nA at tt and 11 nA at ff 70 C (operating point at VOUT 1.0 V). Below the release the PMOS limits the
 chain. The chain reaches the reference current where the PMOS's source-gate voltage less the
 native's gate-source voltage equals VOUT. Both devices move the same way with process and
 temperature, so that difference stays within about 30 mV from ss 0 C to ff 70 C at a fixed
@@ -397,48 +397,57 @@ held, for the same reason.
      - release (0.7 to 0.92 V)
      - relock
      - hysteresis
-     - cell's current at 0.6 V
+     - cell's current at 0.6 V (at most 20 nA)
    * - tt 27 C
-     - 0.852 V
-     - 0.480 V
-     - 373 mV
-     - 0.61 nA
+     - 0.840 V
+     - 0.653 V
+     - 187 mV
+     - 1.18 nA
    * - ss 0 C
      - refused, released during the rise to 0.6 V
      -
      -
      -
    * - ff 70 C
-     - 0.848 V
-     - 0.696 V
-     - 152 mV
-     - 11.4 nA
+     - 0.868 V
+     - 0.756 V
+     - 112 mV
+     - 18.6 nA
    * - ss 0 C, res and cap low
      - refused, as at ss
      -
      -
      -
    * - ff 70 C, res and cap high
-     - 0.848 V
-     - 0.696 V
-     - 152 mV
-     - 11.4 nA
+     - 0.868 V
+     - 0.756 V
+     - 112 mV
+     - 18.6 nA
    * - ss 70 C
-     - 0.766 V
-     - 0.548 V
-     - 219 mV
-     - 1.31 nA
+     - 0.779 V
+     - 0.633 V
+     - 146 mV
+     - 2.91 nA
    * - ff 0 C
-     - refused, released at 0.974 V and no relock
-     -
-     -
-     -
+     - 0.909 V
+     - 0.689 V
+     - 220 mV
+     - 0.89 nA
 
-PG stays at or below 0.157 V and VLOAD below 9 mV up to the release wherever the bench runs.
+PG stays at or below 0.175 V and VLOAD below 12 mV up to the release wherever the bench runs.
 With 20 mismatch samples at tt (``signoff sim signoff/lentune.toml lockout --corner tt``, which
-runs the samples of lockout_release_mismatch as well) twelve samples release between 0.830 and
-0.899 V. In six of the others a copy gives no release on the rising ramp, and in two no relock
-is found before VOUT is back at 0.3 V.
+runs the samples of lockout_release_mismatch as well) 18 samples release between 0.804 and
+0.919 V, one at 0.952 V, and in one a copy gives no release on the rising ramp. The cell with
+nfet_01v8 diodes gave 0.852 V at tt and 0.848 V at ff, was refused at ff 0 C as well, and
+released inside the window in only 12 of the 20 samples (Design failure notes, Lock-out
+released by its own node lag).
+
+The hold inverter's PMOS MLI3P is lvt so that HOLD follows VOUT from a low level, and 2 um long,
+because at W 1 um, L 0.5 um it leaked 25 nA with HOLD low at ff 70 C (operating point at VOUT
+1.0 V). With both changes ``signoff sim signoff/lentune.toml draw --corner ff`` gives 124.7 nA
+(draw and draw_ff) and 273.3 nA with PG low (draw_pglow_ff), and the pgood and draw benches at
+tt give a trip error of -10.9 mV, -1.7 mV at 1 mV/us, a ramp lag of -9.2 mV and a comparator
+share of 33.5 nA (``signoff sim signoff/lentune.toml pgood draw --corner tt --samples 0``).
 
 Why it fails
 ~~~~~~~~~~~~
@@ -446,9 +455,10 @@ Why it fails
 The detector itself is sound. A DC sweep of VOUT on the cell alone (plain ngspice with the
 kit's corner files) puts the release at 0.722 V at ss 0 C, 0.767 V at tt and 0.817 V at ff 0 C,
 because the PMOS diode's and the native's thresholds move together and the reference current
-follows them. What breaks it is the size of that current. The native and diode settle near
-0.24 V in every corner, where MLE2 carries 18 pA at ss 0 C, 172 pA at tt and 2.2 nA at ff 70 C
-(VOUT 0.6 V). The gates of MLP1 and MLP2 and the drain of MLN1 put several femtofarads on lk_p,
+follows them (these figures and the rest of this paragraph are for the cell with nfet_01v8
+diodes). What breaks it is the size of that current. The native and diode settle near 0.24 V in
+every corner, where MLE2 carries 18 pA at ss 0 C, 172 pA at tt and 2.2 nA at ff 70 C (VOUT
+0.6 V). The gates of MLP1 and MLP2 and the drain of MLN1 put several femtofarads on lk_p,
 so on the 10 mV/us rise lk_p lags VOUT by about half a volt. At ss 0 C it sits at 0.089 V after
 the 40 us hold at 0.6 V, MLP2 sees a source-gate voltage of 0.51 V, and the cell releases
 during the rise. At tt the same currents delay the decision, so the release on the 1 mV/us
@@ -459,11 +469,12 @@ More current cures the delay but not within the draw. The reference spreads by a
 about 120 from ss 0 C to ff 70 C, most of it temperature, and every subthreshold source tried
 in its place (the native on an lvt diode, on a PMOS diode, wider and shorter devices) spread by
 100 to 1000, except a native on a PMOS diode, which spread by 10 but carried only 2 to 17 pA.
-Five times the current (lvt diodes) kept ss refused and raised the ff draw at 1.0 V by 16 nA.
-The attempts are in the design failure notes. The lock-out therefore needs a bias whose current
-moves far less with temperature, or a detector whose slowly moving nodes sit on VOUT rather
-than on VSS, and it stays open at ss, at ss 0 C with res and cap low, at ff 0 C and under
-mismatch.
+The lvt diodes give five times the current, which mends ff 0 C and most of the mismatch
+samples, but ss 0 C still releases during the rise, and the cell's current at 0.6 V at ff
+(18.6 nA) leaves little room under the 20 nA row. The attempts are in the design failure notes.
+The lock-out needs a bias whose current moves far less with temperature, or a detector whose
+slowly moving nodes sit on VOUT rather than on VSS, and it stays open at ss, at ss 0 C with res
+and cap low and under mismatch.
 
 Connecting the load
 ~~~~~~~~~~~~~~~~~~~
