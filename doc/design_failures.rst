@@ -408,13 +408,14 @@ Lock-out released by its own node lag
 -------------------------------------
 
 The lockout bench is refused at ss 0 C because the cell releases during the 10 mV/us rise to
-0.6 V, although a DC sweep of the same cell releases at 0.722 V there. The chain carries 18 pA
-at ss 0 C, and the gates of MLP1 and MLP2 with the drain of MLN1 hold lk_p at 0.089 V after the
-40 us hold at 0.6 V, so MLP2 sees 0.51 V of source-gate voltage and the hysteresis latches the
+0.6 V, although a DC sweep of the same cell releases at 0.722 V there. The chain carries 18 pA at ss 0 C. While locked lk_p sits on lk_s, and the gates of MLP1,
+MLP2 and the wide diode MLE1 hold both at 0.089 V after the 40 us hold at 0.6 V (0.139 V at
+DC), so MLP2 sees 0.51 V of source-gate voltage and the hysteresis latches the
 false release. At tt the same currents leave lk_det slow, and of 20 mismatch samples six gave
 no release on the rising ramp and two no relock by 0.3 V. The cause is the current, not the
-threshold. Three attempts to raise it follow, none kept. Each was run as the lockout bench in
-plain ngspice with the kit's corner files, or with ``signoff sim`` where named.
+threshold. Three attempts to raise it follow. The first is kept, with the hold inverter
+mended as below. Each was run as the lockout bench in plain ngspice with the kit's corner
+files, or with ``signoff sim`` where named.
 
 1. MLE1 to MLE4 as nfet_01v8_lvt, five times the current. ``signoff sim signoff/lentune.toml
    lockout --corner tt``: release 0.840 V, relock 0.653 V, 1.18 nA at 0.6 V, and 18 of 20
@@ -422,7 +423,11 @@ plain ngspice with the kit's corner files, or with ``signoff sim`` where named.
    rising ramp).
    At ff 0.868 V with 18.7 nA at 0.6 V, ff 0 C 0.908 V and ss 70 C 0.778 V (crossings), but ss
    0 C and ss 0 C with res and cap low were still refused, and the draw bench at ff rose from
-   132.6 to 148.3 nA, 1.7 nA under the draw_corners limit. A 100 fF MIM on lk_det to hold it
+   132.6 to 148.3 nA, 1.7 nA under the draw_corners limit. Most of the draw at ff turned out to
+   be the hold inverter's lvt PMOS (W 1 um, L 0.5 um), which leaked 25 nA with HOLD low. A
+   standard-threshold PMOS there stopped the leak but held HOLD too weakly during the rise, and
+   the power-good cell then drew 26.5 nA at 0.6 V at ff. An lvt PMOS of L 2 um does both, and
+   the draw bench at ff gives 124.7 nA. A 100 fF MIM on lk_det to hold it
    low during the rise did not save ss and lost the relock at tt.
 2. A second chain as the reference (PMOS diode 16 times stronger than MLP1), with both chain
    currents compared at their nfet_01v8_lvt diodes so that the gate charge of lk_p stays out
@@ -434,12 +439,17 @@ plain ngspice with the kit's corner files, or with ``signoff sim`` where named.
 3. The same two chains with the comparison turned round (the reference's PMOS copy pulls the
    decision node up), so that slewing errs towards lock. The cell never released on the ramp at
    tt, ss or ff, although a DC sweep of the two chains alone gave a ratio of 0.87 to 0.95 at
-   1.0 V against the 0.6 needed. The cause was not traced. The same sweep showed that below
-   0.45 V at ss junction leakage takes the ratio back towards 1, which would release the cell
-   at low VOUT.
+   1.0 V against the 0.6 needed. The copies of the reference's PMOS were narrower devices
+   (W 0.52 and 0.74 um against 2.1 um), and an operating point at tt showed them carrying 1.2
+   times the diode's current in place of 0.6. The kit's pfet_01v8 bins differ that much with
+   width (at L 0.5 um and 0.5 V of gate drive, W 0.84 um carried 69 pA and W 8.4 um 54 pA), so
+   every mirror must be built from repeated identical devices. The same sweep showed that
+   below 0.45 V at ss junction leakage takes the chain ratio back towards 1, which would
+   release the cell at low VOUT.
 
 A wider MLP1 and MLP2 (W 0.84 um) with the lvt diodes of attempt 1 raised the release at tt to
-0.865 V, probably because lk_p then carries more gate charge. Every subthreshold bias tried (the native
-on an nfet_01v8, lvt or PMOS diode, at several sizes) spread by 100 to 1000 between ss 0 C and
-ff 70 C, except the native on a PMOS diode, which spread by 10 at 2 to 17 pA. The lock-out rows
-stay open, and the best figures are those of the present cell in the sizing notes.
+0.865 V, probably because lk_p then carries more gate charge. Every subthreshold bias tried
+(the native on an nfet_01v8, lvt or PMOS diode, at several sizes) spread by 100 to 1000 between
+ss 0 C and ff 70 C, except the native on a PMOS diode, which spread by 10 at 2 to 17 pA. The
+lock-out rows stay open at ss and under mismatch, and the best figures are those of the
+present cell in the sizing notes.
