@@ -165,6 +165,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1130 0 0 {name=CHD model=cap_mim_m3_1 W=2
 C {devices/lab_pin.sym} 1100 1100 2 0 {name=l601 sig_type=std_logic lab=HOLD}
 C {devices/lab_pin.sym} 1100 1160 2 0 {name=l602 sig_type=std_logic lab=VSS}
 T {1 pF, delays hold with MLI3N} 1040 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 440 1130 0 0 {name=CBL model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 440 1100 2 0 {name=l603 sig_type=std_logic lab=lk_s}
+C {devices/lab_pin.sym} 440 1160 2 0 {name=l604 sig_type=std_logic lab=VSS}
+T {50 fF, balances the PMOS gates on a ramp} 380 1180 0 0 0.2 0.2 {}
 T {MLP1, MLN1 and MLE1 carry one current. Below the release the PMOS limits it, above it} 1300 60 0 0 0.2 0.2 {}
 T {the native pinches off at the current that MLN2 and MLE2 set. The chain reaches that} 1300 80 0 0 0.2 0.2 {}
 T {current where the PMOS's source-gate voltage less the native's gate-source voltage} 1300 100 0 0 0.2 0.2 {}
@@ -172,4 +176,7 @@ T {equals VOUT, and both move the same way with process and temperature. Eight c
 T {MLP1 (ten once released) compare the chain current with two copies of the reference,} 1300 140 0 0 0.2 0.2 {}
 T {so the chain must reach a quarter of the reference to release, with a factor of four} 1300 160 0 0 0.2 0.2 {}
 T {in hand against mismatch once it has saturated. Every mirror is built from repeated} 1300 180 0 0 0.2 0.2 {}
-T {devices of one size, because the kit's bins differ with width.} 1300 200 0 0 0.2 0.2 {}
+T {devices of one size, because the kit's bins differ with width. While locked lk_p sits} 1300 200 0 0 0.2 0.2 {}
+T {on lk_s and both move at about half the rate of VOUT. The eleven PMOS gates tie them to} 1300 220 0 0 0.2 0.2 {}
+T {VOUT and CBL ties them to VSS, in about equal measure, so that MLP1 carries no charging} 1300 240 0 0 0.2 0.2 {}
+T {current on a ramp and the release moves little between 1 and 30 mV/us.} 1300 260 0 0 0.2 0.2 {}
