@@ -7,25 +7,32 @@ lentune lockout: power-good lock-out with VREF at 0 V and with VREF lagging VOUT
 * through the relock. Copy a sees VREF at 0 V, copy b a reference that lags
 * VOUT / 2 by 50 mV, as a tag's own reference does while it settles, so in copy b
 * the comparator wants PG high at every VOUT and only the lock-out holds it low.
+* Copy c sees the lagging reference on a 30 mV/us rise from 0 to 1.2 V.
 vsrc vout 0 pwl(0 0 60u 0.6 100u 0.6 500u 1.0 520u 1.0 870u 0.3)
 vdd_a vout vout_a 0
 vdd_b vout vout_b 0
+vsrc_c vout_c 0 pwl(0 0 40u 1.2)
 
 vref_a_src vref_a_in 0 0
 rref_a vref_a_in vref_a 1meg
 bref_b vref_b_in 0 v = max(v(vout) / 2 - 0.05, 0)
 rref_b vref_b_in vref_b 1meg
+bref_c vref_c_in 0 v = max(v(vout_c) / 2 - 0.05, 0)
+rref_c vref_c_in vref_c 1meg
 
 * tag load on each switch, about 1 uA at 1 V
 xrload_a vload_a 0 0 sky130_fd_pr__res_high_po w=1 l=3077
 xrload_b vload_b 0 0 sky130_fd_pr__res_high_po w=1 l=3077
+xrload_c vload_c 0 0 sky130_fd_pr__res_high_po w=1 l=3077
 
 xa vout_a vref_a pg_a vload_a 0 ready_a lentune_power_good
 xb vout_b vref_b pg_b vload_b 0 ready_b lentune_power_good
+xc vout_c vref_c pg_c vload_c 0 ready_c lentune_power_good
 
 .control
 set num_threads=1
 save v(vout) v(pg_a) v(pg_b) v(vload_a) v(vload_b) v(ready_a) v(ready_b) i(vdd_a) i(vdd_b)
++ v(vout_c) v(ready_c)
 tran 100n 870u
 
 * release and relock: ready crossing VOUT / 2 after the 0.6 V hold; the -1
@@ -75,6 +82,19 @@ if t_pg_b < 0 | t_pg_b > 500u
 end
 meas tran pg_rise_v find v(vout) at=$&t_pg_b
 echo "pg_rise_v = $&pg_rise_v"
+
+* release on the 30 mV/us rise, from 0.3 V on
+let rel_c = v(ready_c) - v(vout_c) / 2
+let t_rel_c = -1
+meas tran t_rel_c when rel_c=0 rise=1 td=10u
+if t_rel_c < 0 | t_rel_c > 40u
+  echo lockout: no release on the 30 mV/us rise
+  quit 1
+end
+meas tran release_fast_v find v(vout_c) at=$&t_rel_c
+let release_step_mv = 1000 * (release_fast_v - release_v)
+echo "release_fast_v = $&release_fast_v"
+echo "release_step_mv = $&release_step_mv"
 
 * the cell's current held at 0.6 V, worse of the two copies
 let i_a = 1e9 * i(vdd_a)

@@ -165,10 +165,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1130 0 0 {name=CHD model=cap_mim_m3_1 W=2
 C {devices/lab_pin.sym} 1100 1100 2 0 {name=l601 sig_type=std_logic lab=HOLD}
 C {devices/lab_pin.sym} 1100 1160 2 0 {name=l602 sig_type=std_logic lab=VSS}
 T {1 pF, delays hold with MLI3N} 1040 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 440 1130 0 0 {name=CBL model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 440 1130 0 0 {name=CBL model=cap_mim_m3_1 W=5.25 L=5.25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 440 1100 2 0 {name=l603 sig_type=std_logic lab=lk_s}
 C {devices/lab_pin.sym} 440 1160 2 0 {name=l604 sig_type=std_logic lab=VSS}
-T {50 fF, balances the PMOS gates on a ramp} 380 1180 0 0 0.2 0.2 {}
+T {55 fF, balances the PMOS gates on a ramp} 380 1180 0 0 0.2 0.2 {}
 T {MLP1, MLN1 and MLE1 carry one current. Below the release the PMOS limits it, above it} 1300 60 0 0 0.2 0.2 {}
 T {the native pinches off at the current that MLN2 and MLE2 set. The chain reaches that} 1300 80 0 0 0.2 0.2 {}
 T {current where the PMOS's source-gate voltage less the native's gate-source voltage} 1300 100 0 0 0.2 0.2 {}
