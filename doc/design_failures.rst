@@ -413,8 +413,8 @@ MLP2 and the wide diode MLE1 hold both at 0.089 V after the 40 us hold at 0.6 V 
 DC), so MLP2 sees 0.51 V of source-gate voltage and the hysteresis latches the
 false release. At tt the same currents leave lk_det slow, and of 20 mismatch samples six gave
 no release on the rising ramp and two no relock by 0.3 V. The cause is the current, not the
-threshold. Three attempts to raise it follow. The first is kept, with the hold inverter
-mended as below. Each was run as the lockout bench in plain ngspice with the kit's corner
+threshold. Three attempts to raise it follow. The first was kept for a time, with the hold
+inverter mended as below, and the cell that replaced it is in the next note. Each was run as the lockout bench in plain ngspice with the kit's corner
 files, or with ``signoff sim`` where named.
 
 1. MLE1 to MLE4 as nfet_01v8_lvt, five times the current. ``signoff sim signoff/lentune.toml
@@ -450,6 +450,21 @@ files, or with ``signoff sim`` where named.
 A wider MLP1 and MLP2 (W 0.84 um) with the lvt diodes of attempt 1 raised the release at tt to
 0.865 V, probably because lk_p then carries more gate charge. Every subthreshold bias tried
 (the native on an nfet_01v8, lvt or PMOS diode, at several sizes) spread by 100 to 1000 between
-ss 0 C and ff 70 C, except the native on a PMOS diode, which spread by 10 at 2 to 17 pA. The
-lock-out rows stay open at ss and under mismatch, and the best figures are those of the
-present cell in the sizing notes.
+ss 0 C and ff 70 C, except the native on a PMOS diode, which spread by 10 at 2 to 17 pA. The cell in the next note closes the lock-out rows.
+
+Lock-out mirrors and ramp balance
+---------------------------------
+
+The present cell came from three more findings, each run as the lockout bench in plain ngspice
+with the kit's corner files and then with ``signoff sim``. First, every mirror is now made of
+repeated devices of one size: eight PMOS copies of MLP1 against two copies of MLE2, where the
+first cell had one copy against fractional widths of a wide diode. That put 19 of 20 mismatch
+samples at tt inside 0.749 to 0.843 V with a release ratio of five to two, and all 20 with eight
+to two. Second, with eleven PMOS gates on lk_p the cell released late on a fast rise (1.06 V at
+30 mV/us at tt, none by 1.2 V at ss), because the gates drag lk_p up with VOUT and MLP1 then
+carries less than the chain. A MIM from lk_s to VSS balances them: 98 fF made the 1 mV/us release
+early at ss (0.679 V), 50 fF left 0.933 V at 30 mV/us at ss 0 C with res and cap low, and 55 fF
+keeps both inside the window. Third, with a standard MLI2N, READY stayed high at ss to the end of
+the falling ramp although LOCK had risen near 0.5 V, so the bench found no relock. MLI2N is now
+lvt. The pgood bench at ff gives a trip error of 8.1 mV against 1.9 mV with the first cell, and
+the ramp lag at ff (11.3 mV) now misses its limit as it already did at tt and ss.

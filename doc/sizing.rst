@@ -355,16 +355,30 @@ Lock-out
 ~~~~~~~~
 
 The lock-out holds PG low and the load switch off until VOUT passes a release level, from VOUT
-alone. It compares the current of a chain (MLP1, a pfet_01v8 diode, then a native
-nfet_03v3_nvt MLN1 with its gate on VSS, then an nfet_01v8_lvt diode MLE1) with a reference
-branch (MLN2 and MLE2, copies of MLN1 and MLE1 from VOUT). The native and its diode settle where
-the native's gate-source voltage is minus the diode's, which sets a reference current of 92 pA
-at ss 0 C, 0.94 nA at tt and 11 nA at ff 70 C (operating point at VOUT 1.0 V). Below the release the PMOS limits the
-chain. The chain reaches the reference current where the PMOS's source-gate voltage less the
-native's gate-source voltage equals VOUT. Both devices move the same way with process and
-temperature, so that difference stays within about 30 mV from ss 0 C to ff 70 C at a fixed
-current (a DC sweep of the two devices alone). MLP2 copies the chain current and MLE3 and MLE4
-sink two fifths of the reference. Once released, MLH cuts MLE4 off, which gives the hysteresis.
+alone. A chain (MLP1, a pfet_01v8 diode, then a native nfet_03v3_nvt MLN1 with its gate on VSS,
+then an nfet_01v8_lvt diode MLE1) is compared with a reference branch (MLN2 and MLE2, copies of
+MLN1 and MLE1 from VOUT). The native and its diode settle near 0.23 V, where the reference
+carries 57 pA at ss 0 C, 0.60 nA at tt and 7.2 nA at ff 70 C (operating point at VOUT 1.0 V).
+Below the release the PMOS limits the chain. The chain reaches the reference current where the
+PMOS's source-gate voltage less the native's gate-source voltage equals VOUT, and both move the
+same way with process and temperature, so that the release stays within about 0.1 V over the
+corners although the current moves by a factor of 130.
+
+Eight copies of MLP1 (MLP2A to MLP2H) pull lk_det up against two copies of MLE2 (MLE3A, MLE3B),
+so the cell releases once the chain carries a quarter of the reference. Once the chain has
+saturated it carries the reference current, four times the threshold, which leaves room for
+the mismatch of the pairs. On release MLX adds two more copies (MLP3A, MLP3B), so the cell
+relocks at a fifth of the reference. Every mirror is built from repeated devices of one size,
+because the kit's bins differ with width by more than the ratios wanted here (at L 0.5 um a
+pfet_01v8 of W 8.4 um carried less than one of W 0.84 um at the same gate drive).
+
+While locked, lk_p sits on lk_s and both move at about half the rate of VOUT. The eleven PMOS
+gates couple them to VOUT and the diode, the native and the 55 fF MIM CBL couple them to VSS.
+With the two in balance MLP1 carries no charging current on a ramp, so the copies read the
+static chain current, and the release moves by 35 mV at tt between 1 and 30 mV/us. Less
+capacitance on VSS made the release late on a fast ramp (1.06 V at 30 mV/us at tt without
+CBL), and more made it early at ss on the slow one. MLI2N is lvt so that READY falls again near 0.6 V at ss. A standard device of L 2 um there left
+READY high down to 0.3 V at ss, with LOCK already high.
 
 While locked (lock high, ready low), the cell holds:
 
@@ -390,91 +404,116 @@ delay the step of the tail current pulled stage1 down before the mirror had foll
 rose for a few hundred nanoseconds and latched through the hysteresis. The main tail is not
 held, for the same reason.
 
-.. list-table:: Lock-out figures (schematic, VOUT at 1 mV/us through the release; corners from ``signoff sim signoff/lentune.toml lockout --corner C --samples 0``, crossings from ``signoff sim crossings/lentune.toml lockout --corner C --samples 0``)
+.. list-table:: Lock-out figures (schematic; corners from ``signoff sim signoff/lentune.toml lockout --corner C --samples 0``, crossings from ``signoff sim crossings/lentune.toml lockout --corner C --samples 0``)
    :header-rows: 1
 
    * - Corner
-     - release (0.7 to 0.92 V)
+     - release at 1 mV/us (0.7 to 0.92 V)
+     - release at 30 mV/us
      - relock
      - hysteresis
      - cell's current at 0.6 V (at most 20 nA)
    * - tt 27 C
-     - 0.840 V
-     - 0.653 V
-     - 187 mV
-     - 1.18 nA
+     - 0.787 V
+     - 0.822 V
+     - 0.741 V
+     - 46 mV
+     - 0.98 nA
    * - ss 0 C
-     - refused, released during the rise to 0.6 V
-     -
-     -
-     -
+     - 0.726 V
+     - 0.837 V
+     - 0.620 V
+     - 106 mV
+     - 0.20 nA
    * - ff 70 C
-     - 0.868 V
-     - 0.756 V
-     - 112 mV
-     - 18.6 nA
+     - 0.813 V
+     - 0.834 V
+     - 0.782 V
+     - 31 mV
+     - 16.5 nA
    * - ss 0 C, res and cap low
-     - refused, as at ss
-     -
-     -
-     -
+     - 0.758 V
+     - 0.893 V
+     - 0.617 V
+     - 141 mV
+     - 0.18 nA
    * - ff 70 C, res and cap high
-     - 0.868 V
-     - 0.756 V
-     - 112 mV
-     - 18.6 nA
+     - 0.813 V
+     - 0.817 V
+     - 0.783 V
+     - 30 mV
+     - 16.5 nA
    * - ss 70 C
-     - 0.779 V
-     - 0.633 V
-     - 146 mV
-     - 2.91 nA
+     - 0.751 V
+     - 0.772 V
+     - 0.711 V
+     - 40 mV
+     - 2.60 nA
    * - ff 0 C
-     - 0.909 V
-     - 0.689 V
-     - 220 mV
-     - 0.89 nA
+     - 0.824 V
+     - 0.872 V
+     - 0.775 V
+     - 50 mV
+     - 0.74 nA
 
-PG stays at or below 0.175 V and VLOAD below 12 mV up to the release wherever the bench runs.
-With 20 mismatch samples at tt (``signoff sim signoff/lentune.toml lockout --corner tt``, which
-runs the samples of lockout_release_mismatch as well) 18 samples release between 0.804 and
-0.919 V, one at 0.952 V, and in one a copy gives no release on the rising ramp. The cell with
-nfet_01v8 diodes gave 0.852 V at tt and 0.848 V at ff, was refused at ff 0 C as well, and
-released inside the window in only 12 of the 20 samples (Design failure notes, Lock-out
-released by its own node lag).
+PG stays at or below 0.174 V and VLOAD below 10 mV up to the release at every corner and
+crossing. With 20 mismatch samples at tt (``signoff sim signoff/lentune.toml lockout --corner
+tt``, which runs the samples of lockout_release_mismatch as well) the release lies between 0.756
+and 0.817 V, the release at 30 mV/us between 0.811 and 0.831 V, the relock between 0.715 and
+0.762 V and the hysteresis between 36 and 56 mV. The release at 30 mV/us comes from a third copy
+of the cell in the lockout bench (lockout_release_fast). Its highest figure, 0.893 V at ss 0 C with res and cap low, most likely comes from the balance
+above, because CBL follows the MIM corner and the gates do not.
 
 The hold inverter's PMOS MLI3P is lvt so that HOLD follows VOUT from a low level, and 2 um long,
-because at W 1 um, L 0.5 um it leaked 25 nA with HOLD low at ff 70 C (operating point at VOUT
-1.0 V). With both changes ``signoff sim signoff/lentune.toml draw --corner ff`` gives 124.7 nA
-(draw and draw_ff) and 273.3 nA with PG low (draw_pglow_ff), and the pgood and draw benches at
-tt give a trip error of -10.9 mV, -1.7 mV at 1 mV/us, a ramp lag of -9.2 mV and a comparator
-share of 33.5 nA (``signoff sim signoff/lentune.toml pgood draw --corner tt --samples 0``).
+because at W 1 um, L 0.5 um it leaked 25 nA with HOLD low at ff 70 C. Released at 1.0 V the cell
+draws 2.6 nA at tt and 32 nA at ff 70 C (operating point), most of it the chain, the reference
+and the two sinks. The draw and pgood benches with this cell:
 
-Why it fails
-~~~~~~~~~~~~
+.. list-table:: Draw and power-good figures with the lock-out (``signoff sim signoff/lentune.toml pgood draw --corner tt,ss,ff --samples 0``, schematic)
+   :header-rows: 1
 
-The detector itself is sound. A DC sweep of VOUT on the cell alone (plain ngspice with the
-kit's corner files) puts the release at 0.722 V at ss 0 C, 0.767 V at tt and 0.817 V at ff 0 C,
-because the PMOS diode's and the native's thresholds move together and the reference current
-follows them (these figures and the rest of this paragraph are for the cell with nfet_01v8
-diodes). What breaks it is the size of that current. The native and diode settle near 0.24 V in
-every corner, where MLE2 carries 18 pA at ss 0 C, 172 pA at tt and 2.2 nA at ff 70 C (VOUT
-0.6 V). The gates of MLP1 and MLP2 and the drain of MLN1 put several femtofarads on lk_p,
-so on the 10 mV/us rise lk_p lags VOUT by about half a volt. At ss 0 C it sits at 0.089 V after
-the 40 us hold at 0.6 V, MLP2 sees a source-gate voltage of 0.51 V, and the cell releases
-during the rise. At tt the same currents delay the decision, so the release on the 1 mV/us
-ramp comes 85 mV above the DC figure and the relock far below it, and the failing mismatch
-samples give no release before 1.0 V or no relock before 0.3 V.
+   * - Figure
+     - tt 27 C
+     - ss 0 C
+     - ff 70 C
+   * - draw at 1.0 V (limit 150 nA)
+     - 35.7 nA
+     - 11.8 nA
+     - 135.5 nA
+   * - draw with PG low at 0.98 V
+     - 132.7 nA
+     - 77.1 nA
+     - 284.0 nA
+   * - trip error at 30 mV/us (limit 30 mV)
+     - 15.5 mV
+     - 15.0 mV
+     - 8.1 mV
+   * - trip error at 1 mV/us
+     - -1.7 mV
+     - -1.0 mV
+     - -3.2 mV
+   * - ramp lag (limit 10 mV)
+     - 17.2 mV
+     - 16.0 mV
+     - 11.3 mV
 
-More current cures the delay but not within the draw. The reference spreads by a factor of
-about 120 from ss 0 C to ff 70 C, most of it temperature, and every subthreshold source tried
-in its place (the native on an lvt diode, on a PMOS diode, wider and shorter devices) spread by
-100 to 1000, except a native on a PMOS diode, which spread by 10 but carried only 2 to 17 pA.
-The lvt diodes give five times the current, which mends ff 0 C and most of the mismatch
-samples, but ss 0 C still releases during the rise, and the cell's current at 0.6 V at ff
-(18.6 nA) leaves little room under the 20 nA row. The attempts are in the design failure notes.
-The lock-out needs a bias whose current moves far less with temperature, or a detector whose
-slowly moving nodes sit on VOUT rather than on VSS, and it stays open at ss, at ss 0 C with res
-and cap low and under mismatch.
+With the cell that used nfet_01v8 diodes the same pgood bench gave a trip error of 1.9 mV and a
+ramp lag of 5.1 mV at ff (15.3 and 17.0 mV at tt), so the lock-out now adds about 6 mV to the
+trip at 30 mV/us at ff, and the ramp lag misses its limit at ff as well as at tt and ss.
+
+Earlier lock-outs
+~~~~~~~~~~~~~~~~~
+
+The first cell had one PMOS copy against fractional copies of a wide diode (MLE2 at W 4 um
+against MLE3 and MLE4 at W 0.8 um), nfet_01v8 diodes and no balance on lk_p. It released at
+0.852 V at tt and 0.848 V at ff, was refused at ss 0 C, at ss 0 C with res and cap low and at
+ff 0 C, and only 12 of 20 mismatch samples at tt released and relocked. A DC sweep of that cell
+alone (plain ngspice with the kit's corner files) released at 0.722 V at ss 0 C, 0.767 V at tt
+and 0.817 V at ff 0 C, so its threshold was sound. What broke it was the current. The reference
+carried 18 pA at ss 0 C (172 pA at tt and 2.2 nA at ff 70 C, at VOUT 0.6 V), and the gates of
+MLP1, MLP2 and the wide diode MLE1 held lk_p at 0.089 V after the 40 us hold at 0.6 V against
+0.139 V at DC. MLP2 then saw 0.51 V of source-gate voltage and released the cell during the
+rise. The design failure notes record the attempts between that cell and this one.
 
 Connecting the load
 ~~~~~~~~~~~~~~~~~~~
