@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} 20 320 2 0 {name=l519 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} -20 350 0 0 {name=l520 sig_type=std_logic lab=lk_p}
 C {devices/lab_pin.sym} 20 380 2 0 {name=l521 sig_type=std_logic lab=lk_det}
 C {devices/lab_pin.sym} 20 350 2 0 {name=l522 sig_type=std_logic lab=VOUT}
-T {copy of MLP1, eight of them} -60 400 0 0 0.2 0.2 {}
+T {copy of MLP1, five always on} -60 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 220 350 0 0 {name=MLP2B W=0.42 L=1.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 240 320 2 0 {name=l523 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 200 350 0 0 {name=l524 sig_type=std_logic lab=lk_p}
@@ -67,116 +67,111 @@ C {devices/lab_pin.sym} 860 350 0 0 {name=l536 sig_type=std_logic lab=lk_p}
 C {devices/lab_pin.sym} 900 380 2 0 {name=l537 sig_type=std_logic lab=lk_det}
 C {devices/lab_pin.sym} 900 350 2 0 {name=l538 sig_type=std_logic lab=VOUT}
 T {copy of MLP1} 820 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 350 0 0 {name=MLP2F W=0.42 L=1.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 320 2 0 {name=l539 sig_type=std_logic lab=VOUT}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 350 0 0 {name=MLP3A W=0.42 L=1.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 320 2 0 {name=l539 sig_type=std_logic lab=lk_x}
 C {devices/lab_pin.sym} 1080 350 0 0 {name=l540 sig_type=std_logic lab=lk_p}
 C {devices/lab_pin.sym} 1120 380 2 0 {name=l541 sig_type=std_logic lab=lk_det}
 C {devices/lab_pin.sym} 1120 350 2 0 {name=l542 sig_type=std_logic lab=VOUT}
-T {copy of MLP1} 1040 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1320 350 0 0 {name=MLP2G W=0.42 L=1.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1340 320 2 0 {name=l543 sig_type=std_logic lab=VOUT}
+T {copy of MLP1, three more while locked} 1040 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1320 350 0 0 {name=MLP3B W=0.42 L=1.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1340 320 2 0 {name=l543 sig_type=std_logic lab=lk_x}
 C {devices/lab_pin.sym} 1300 350 0 0 {name=l544 sig_type=std_logic lab=lk_p}
 C {devices/lab_pin.sym} 1340 380 2 0 {name=l545 sig_type=std_logic lab=lk_det}
 C {devices/lab_pin.sym} 1340 350 2 0 {name=l546 sig_type=std_logic lab=VOUT}
 T {copy of MLP1} 1260 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1540 350 0 0 {name=MLP2H W=0.42 L=1.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1560 320 2 0 {name=l547 sig_type=std_logic lab=VOUT}
+C {sky130_fd_pr/pfet_01v8.sym} 1540 350 0 0 {name=MLP3C W=0.42 L=1.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1560 320 2 0 {name=l547 sig_type=std_logic lab=lk_x}
 C {devices/lab_pin.sym} 1520 350 0 0 {name=l548 sig_type=std_logic lab=lk_p}
 C {devices/lab_pin.sym} 1560 380 2 0 {name=l549 sig_type=std_logic lab=lk_det}
 C {devices/lab_pin.sym} 1560 350 2 0 {name=l550 sig_type=std_logic lab=VOUT}
 T {copy of MLP1} 1480 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 610 0 0 {name=MLP3A W=0.42 L=1.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 580 2 0 {name=l551 sig_type=std_logic lab=lk_x}
-C {devices/lab_pin.sym} -20 610 0 0 {name=l552 sig_type=std_logic lab=lk_p}
-C {devices/lab_pin.sym} 20 640 2 0 {name=l553 sig_type=std_logic lab=lk_det}
+C {sky130_fd_pr/pfet_01v8.sym} 0 610 0 0 {name=MLX W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 580 2 0 {name=l551 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} -20 610 0 0 {name=l552 sig_type=std_logic lab=READY}
+C {devices/lab_pin.sym} 20 640 2 0 {name=l553 sig_type=std_logic lab=lk_x}
 C {devices/lab_pin.sym} 20 610 2 0 {name=l554 sig_type=std_logic lab=VOUT}
-T {copy of MLP1, on once released} -60 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 220 610 0 0 {name=MLP3B W=0.42 L=1.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 240 580 2 0 {name=l555 sig_type=std_logic lab=lk_x}
-C {devices/lab_pin.sym} 200 610 0 0 {name=l556 sig_type=std_logic lab=lk_p}
-C {devices/lab_pin.sym} 240 640 2 0 {name=l557 sig_type=std_logic lab=lk_det}
-C {devices/lab_pin.sym} 240 610 2 0 {name=l558 sig_type=std_logic lab=VOUT}
-T {copy of MLP1} 160 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 440 610 0 0 {name=MLX W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 460 580 2 0 {name=l559 sig_type=std_logic lab=VOUT}
-C {devices/lab_pin.sym} 420 610 0 0 {name=l560 sig_type=std_logic lab=LOCK}
-C {devices/lab_pin.sym} 460 640 2 0 {name=l561 sig_type=std_logic lab=lk_x}
-C {devices/lab_pin.sym} 460 610 2 0 {name=l562 sig_type=std_logic lab=VOUT}
-T {hysteresis switch} 380 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 610 0 0 {name=MLE3A W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 680 580 2 0 {name=l563 sig_type=std_logic lab=lk_det}
-C {devices/lab_pin.sym} 640 610 0 0 {name=l564 sig_type=std_logic lab=lk_r}
+T {switch, on while ready is low} -60 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 610 0 0 {name=MLE3A W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 240 580 2 0 {name=l555 sig_type=std_logic lab=lk_det}
+C {devices/lab_pin.sym} 200 610 0 0 {name=l556 sig_type=std_logic lab=lk_r}
+C {devices/lab_pin.sym} 240 640 2 0 {name=l557 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 240 610 2 0 {name=l558 sig_type=std_logic lab=VSS}
+T {copy of MLE2, sinks the reference} 160 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 610 0 0 {name=MLE3B W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 460 580 2 0 {name=l559 sig_type=std_logic lab=lk_det}
+C {devices/lab_pin.sym} 420 610 0 0 {name=l560 sig_type=std_logic lab=lk_r}
+C {devices/lab_pin.sym} 460 640 2 0 {name=l561 sig_type=std_logic lab=lk_h}
+C {devices/lab_pin.sym} 460 610 2 0 {name=l562 sig_type=std_logic lab=VSS}
+T {copy of MLE2, only while locked} 380 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 610 0 0 {name=MLH W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 680 580 2 0 {name=l563 sig_type=std_logic lab=lk_h}
+C {devices/lab_pin.sym} 640 610 0 0 {name=l564 sig_type=std_logic lab=LOCK}
 C {devices/lab_pin.sym} 680 640 2 0 {name=l565 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 680 610 2 0 {name=l566 sig_type=std_logic lab=VSS}
-T {copy of MLE2, two sink the reference} 600 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 610 0 0 {name=MLE3B W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 900 580 2 0 {name=l567 sig_type=std_logic lab=lk_det}
-C {devices/lab_pin.sym} 860 610 0 0 {name=l568 sig_type=std_logic lab=lk_r}
-C {devices/lab_pin.sym} 900 640 2 0 {name=l569 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 900 610 2 0 {name=l570 sig_type=std_logic lab=VSS}
-T {copy of MLE2} 820 660 0 0 0.2 0.2 {}
+T {switch, on while lock is high} 600 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 870 0 0 {name=MLI1P W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 840 2 0 {name=l571 sig_type=std_logic lab=VOUT}
-C {devices/lab_pin.sym} -20 870 0 0 {name=l572 sig_type=std_logic lab=lk_det}
-C {devices/lab_pin.sym} 20 900 2 0 {name=l573 sig_type=std_logic lab=LOCK}
-C {devices/lab_pin.sym} 20 870 2 0 {name=l574 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 20 840 2 0 {name=l567 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} -20 870 0 0 {name=l568 sig_type=std_logic lab=lk_det}
+C {devices/lab_pin.sym} 20 900 2 0 {name=l569 sig_type=std_logic lab=LOCK}
+C {devices/lab_pin.sym} 20 870 2 0 {name=l570 sig_type=std_logic lab=VOUT}
 T {lvt, so lock is high from 0.3 V} -60 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 870 0 0 {name=MLI1N W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 240 840 2 0 {name=l575 sig_type=std_logic lab=LOCK}
-C {devices/lab_pin.sym} 200 870 0 0 {name=l576 sig_type=std_logic lab=lk_det}
-C {devices/lab_pin.sym} 240 900 2 0 {name=l577 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 240 870 2 0 {name=l578 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 240 840 2 0 {name=l571 sig_type=std_logic lab=LOCK}
+C {devices/lab_pin.sym} 200 870 0 0 {name=l572 sig_type=std_logic lab=lk_det}
+C {devices/lab_pin.sym} 240 900 2 0 {name=l573 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 240 870 2 0 {name=l574 sig_type=std_logic lab=VSS}
 T {small, light on lk_det} 160 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 870 0 0 {name=MLI2P W=0.42 L=8 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 460 840 2 0 {name=l579 sig_type=std_logic lab=VOUT}
-C {devices/lab_pin.sym} 420 870 0 0 {name=l580 sig_type=std_logic lab=LOCK}
-C {devices/lab_pin.sym} 460 900 2 0 {name=l581 sig_type=std_logic lab=READY}
-C {devices/lab_pin.sym} 460 870 2 0 {name=l582 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 460 840 2 0 {name=l575 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 420 870 0 0 {name=l576 sig_type=std_logic lab=LOCK}
+C {devices/lab_pin.sym} 460 900 2 0 {name=l577 sig_type=std_logic lab=READY}
+C {devices/lab_pin.sym} 460 870 2 0 {name=l578 sig_type=std_logic lab=VOUT}
 T {ready high above the release} 380 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 870 0 0 {name=MLI2N W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 680 840 2 0 {name=l583 sig_type=std_logic lab=READY}
-C {devices/lab_pin.sym} 640 870 0 0 {name=l584 sig_type=std_logic lab=LOCK}
-C {devices/lab_pin.sym} 680 900 2 0 {name=l585 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 680 870 2 0 {name=l586 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 680 840 2 0 {name=l579 sig_type=std_logic lab=READY}
+C {devices/lab_pin.sym} 640 870 0 0 {name=l580 sig_type=std_logic lab=LOCK}
+C {devices/lab_pin.sym} 680 900 2 0 {name=l581 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 680 870 2 0 {name=l582 sig_type=std_logic lab=VSS}
 T {lvt, relocks ready near 0.5 V at ss} 600 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 870 0 0 {name=MLI3P W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 900 840 2 0 {name=l587 sig_type=std_logic lab=VOUT}
-C {devices/lab_pin.sym} 860 870 0 0 {name=l588 sig_type=std_logic lab=READY}
-C {devices/lab_pin.sym} 900 900 2 0 {name=l589 sig_type=std_logic lab=HOLD}
-C {devices/lab_pin.sym} 900 870 2 0 {name=l590 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 900 840 2 0 {name=l583 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 860 870 0 0 {name=l584 sig_type=std_logic lab=READY}
+C {devices/lab_pin.sym} 900 900 2 0 {name=l585 sig_type=std_logic lab=HOLD}
+C {devices/lab_pin.sym} 900 870 2 0 {name=l586 sig_type=std_logic lab=VOUT}
 T {lvt for low VOUT, long against leakage} 820 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 870 0 0 {name=MLI3N W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1120 840 2 0 {name=l591 sig_type=std_logic lab=HOLD}
-C {devices/lab_pin.sym} 1080 870 0 0 {name=l592 sig_type=std_logic lab=READY}
-C {devices/lab_pin.sym} 1120 900 2 0 {name=l593 sig_type=std_logic lab=hold_mid}
-C {devices/lab_pin.sym} 1120 870 2 0 {name=l594 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 840 2 0 {name=l587 sig_type=std_logic lab=HOLD}
+C {devices/lab_pin.sym} 1080 870 0 0 {name=l588 sig_type=std_logic lab=READY}
+C {devices/lab_pin.sym} 1120 900 2 0 {name=l589 sig_type=std_logic lab=hold_mid}
+C {devices/lab_pin.sym} 1120 870 2 0 {name=l590 sig_type=std_logic lab=VSS}
 T {weak, hold falls after the fast tail is on} 1040 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 870 0 0 {name=MLI3M W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1340 840 2 0 {name=l595 sig_type=std_logic lab=hold_mid}
-C {devices/lab_pin.sym} 1300 870 0 0 {name=l596 sig_type=std_logic lab=READY}
-C {devices/lab_pin.sym} 1340 900 2 0 {name=l597 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1340 870 2 0 {name=l598 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1340 840 2 0 {name=l591 sig_type=std_logic lab=hold_mid}
+C {devices/lab_pin.sym} 1300 870 0 0 {name=l592 sig_type=std_logic lab=READY}
+C {devices/lab_pin.sym} 1340 900 2 0 {name=l593 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1340 870 2 0 {name=l594 sig_type=std_logic lab=VSS}
 T {second half of MLI3N} 1260 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 880 1130 0 0 {name=CRD model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 880 1100 2 0 {name=l599 sig_type=std_logic lab=READY}
-C {devices/lab_pin.sym} 880 1160 2 0 {name=l600 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 880 1100 2 0 {name=l595 sig_type=std_logic lab=READY}
+C {devices/lab_pin.sym} 880 1160 2 0 {name=l596 sig_type=std_logic lab=VSS}
 T {100 fF, slows ready with MLI2P} 820 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1130 0 0 {name=CHD model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 1100 2 0 {name=l601 sig_type=std_logic lab=HOLD}
-C {devices/lab_pin.sym} 1100 1160 2 0 {name=l602 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1100 1100 2 0 {name=l597 sig_type=std_logic lab=HOLD}
+C {devices/lab_pin.sym} 1100 1160 2 0 {name=l598 sig_type=std_logic lab=VSS}
 T {1 pF, delays hold with MLI3N} 1040 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 440 1130 0 0 {name=CBL model=cap_mim_m3_1 W=5.25 L=5.25 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 440 1100 2 0 {name=l603 sig_type=std_logic lab=lk_s}
-C {devices/lab_pin.sym} 440 1160 2 0 {name=l604 sig_type=std_logic lab=VSS}
-T {55 fF, balances the PMOS gates on a ramp} 380 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 440 1130 0 0 {name=CBL model=cap_mim_m3_1 W=4.75 L=4.75 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 440 1100 2 0 {name=l599 sig_type=std_logic lab=lk_s}
+C {devices/lab_pin.sym} 440 1160 2 0 {name=l600 sig_type=std_logic lab=VSS}
+T {45 fF, balances the PMOS gates on a ramp} 380 1180 0 0 0.2 0.2 {}
 T {MLP1, MLN1 and MLE1 carry one current. Below the release the PMOS limits it, above it} 1300 60 0 0 0.2 0.2 {}
 T {the native pinches off at the current that MLN2 and MLE2 set. The chain reaches that} 1300 80 0 0 0.2 0.2 {}
 T {current where the PMOS's source-gate voltage less the native's gate-source voltage} 1300 100 0 0 0.2 0.2 {}
 T {equals VOUT, and both move the same way with process and temperature. Eight copies of} 1300 120 0 0 0.2 0.2 {}
-T {MLP1 (ten once released) compare the chain current with two copies of the reference,} 1300 140 0 0 0.2 0.2 {}
-T {so the chain must reach a quarter of the reference to release, with a factor of four} 1300 160 0 0 0.2 0.2 {}
-T {in hand against mismatch once it has saturated. Every mirror is built from repeated} 1300 180 0 0 0.2 0.2 {}
-T {devices of one size, because the kit's bins differ with width. While locked lk_p sits} 1300 200 0 0 0.2 0.2 {}
-T {on lk_s and both move at about half the rate of VOUT. The eleven PMOS gates tie them to} 1300 220 0 0 0.2 0.2 {}
-T {VOUT and CBL ties them to VSS, in about equal measure, so that MLP1 carries no charging} 1300 240 0 0 0.2 0.2 {}
-T {current on a ramp and the release moves little between 1 and 30 mV/us.} 1300 260 0 0 0.2 0.2 {}
+T {MLP1 compare the chain current with two copies of the reference, so the chain must} 1300 140 0 0 0.2 0.2 {}
+T {reach a quarter of the reference to release, with a factor of four in hand against} 1300 160 0 0 0.2 0.2 {}
+T {mismatch once it has saturated. Released, five copies face one, a fifth. Every mirror} 1300 180 0 0 0.2 0.2 {}
+T {is built from repeated devices of one size, because the kit's bins differ with width.} 1300 200 0 0 0.2 0.2 {}
+T {While locked lk_p sits on lk_s and both move at about half the rate of VOUT. The nine} 1300 220 0 0 0.2 0.2 {}
+T {PMOS gates tie them to VOUT and CBL ties them to VSS, in about equal measure, so that} 1300 240 0 0 0.2 0.2 {}
+T {MLP1 carries no charging current on a ramp and the release moves little between 1 and} 1300 260 0 0 0.2 0.2 {}
+T {30 mV/us.} 1300 280 0 0 0.2 0.2 {}
