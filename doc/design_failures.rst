@@ -462,9 +462,9 @@ first cell had one copy against fractional widths of a wide diode. That put 19 o
 samples at tt inside 0.749 to 0.843 V with a release ratio of five to two, and all 20 with eight
 to two. Second, with eleven PMOS gates on lk_p the cell released late on a fast rise (1.06 V at
 30 mV/us at tt, none by 1.2 V at ss), because the gates drag lk_p up with VOUT and MLP1 then
-carries less than the chain. A MIM from lk_s to VSS balances them: 98 fF made the 1 mV/us release
-early at ss (0.679 V), 50 fF left 0.933 V at 30 mV/us at ss 0 C with res and cap low, and 55 fF
-keeps both inside the window. Third, with a standard MLI2N, READY stayed high at ss to the end of
+carries less than the chain. A MIM from lk_s to VSS balances them: 98 fF made the 1 mV/us release early at ss (0.679 V), 50 fF
+left 0.933 V at 30 mV/us at ss 0 C with res and cap low, and 55 fF kept both inside the window.
+With nine gates once a sink and three copies are switched out on release, 45 fF does the same. Third, with a standard MLI2N, READY stayed high at ss to the end of
 the falling ramp although LOCK had risen near 0.5 V, so the bench found no relock. MLI2N is now
-lvt. The pgood bench at ff gives a trip error of 8.1 mV against 1.9 mV with the first cell, and
-the ramp lag at ff (11.3 mV) now misses its limit as it already did at tt and ss.
+lvt. The pgood bench at ff gives a trip error of 8.0 mV against 1.9 mV with the first cell, and the
+ramp lag at ff (11.2 mV) now misses its limit as it already did at tt and ss.

@@ -364,20 +364,22 @@ PMOS's source-gate voltage less the native's gate-source voltage equals VOUT, an
 same way with process and temperature, so that the release stays within about 0.1 V over the
 corners although the current moves by a factor of 130.
 
-Eight copies of MLP1 (MLP2A to MLP2H) pull lk_det up against two copies of MLE2 (MLE3A, MLE3B),
-so the cell releases once the chain carries a quarter of the reference. Once the chain has
-saturated it carries the reference current, four times the threshold, which leaves room for
-the mismatch of the pairs. On release MLX adds two more copies (MLP3A, MLP3B), so the cell
-relocks at a fifth of the reference. Every mirror is built from repeated devices of one size,
+Eight copies of MLP1 (MLP2A to MLP2E, and MLP3A to MLP3C through MLX) pull lk_det up against
+two copies of MLE2 (MLE3A, and MLE3B through MLH), so the cell releases once the chain carries a
+quarter of the reference. Once the chain has saturated it carries the reference current, four
+times the threshold, which leaves room for the mismatch of the pairs. On release MLH drops one
+sink and then MLX drops three copies, so five copies face one sink and the cell relocks at a
+fifth of the reference. Dropping a sink also halves the current of the comparison branch once
+released. Every mirror is built from repeated devices of one size,
 because the kit's bins differ with width by more than the ratios wanted here (at L 0.5 um a
 pfet_01v8 of W 8.4 um carried less than one of W 0.84 um at the same gate drive).
 
-While locked, lk_p sits on lk_s and both move at about half the rate of VOUT. The eleven PMOS
-gates couple them to VOUT and the diode, the native and the 55 fF MIM CBL couple them to VSS.
+While locked, lk_p sits on lk_s and both move at about half the rate of VOUT. The nine PMOS
+gates couple them to VOUT and the diode, the native and the 45 fF MIM CBL couple them to VSS.
 With the two in balance MLP1 carries no charging current on a ramp, so the copies read the
-static chain current, and the release moves by 35 mV at tt between 1 and 30 mV/us. Less
-capacitance on VSS made the release late on a fast ramp (1.06 V at 30 mV/us at tt without
-CBL), and more made it early at ss on the slow one. MLI2N is lvt so that READY falls again near 0.6 V at ss. A standard device of L 2 um there left
+static chain current, and the release moves by 31 mV at tt between 1 and 30 mV/us. Less capacitance on VSS made the
+release late on a fast ramp (1.06 V at 30 mV/us at tt without CBL, with eleven copies), and
+more made it early at ss on the slow one. MLI2N is lvt so that READY falls again near 0.6 V at ss. A standard device of L 2 um there left
 READY high down to 0.3 V at ss, with LOCK already high.
 
 While locked (lock high, ready low), the cell holds:
@@ -414,60 +416,60 @@ held, for the same reason.
      - hysteresis
      - cell's current at 0.6 V (at most 20 nA)
    * - tt 27 C
-     - 0.787 V
-     - 0.822 V
-     - 0.741 V
-     - 46 mV
-     - 0.98 nA
+     - 0.789 V
+     - 0.820 V
+     - 0.727 V
+     - 62 mV
+     - 0.99 nA
    * - ss 0 C
      - 0.726 V
-     - 0.837 V
-     - 0.620 V
-     - 106 mV
+     - 0.827 V
+     - 0.526 V
+     - 200 mV
      - 0.20 nA
    * - ff 70 C
-     - 0.813 V
-     - 0.834 V
-     - 0.782 V
-     - 31 mV
+     - 0.814 V
+     - 0.838 V
+     - 0.778 V
+     - 36 mV
      - 16.5 nA
    * - ss 0 C, res and cap low
-     - 0.758 V
-     - 0.893 V
-     - 0.617 V
-     - 141 mV
+     - 0.756 V
+     - 0.872 V
+     - 0.521 V
+     - 234 mV
      - 0.18 nA
    * - ff 70 C, res and cap high
-     - 0.813 V
-     - 0.817 V
-     - 0.783 V
-     - 30 mV
+     - 0.814 V
+     - 0.825 V
+     - 0.778 V
+     - 35 mV
      - 16.5 nA
    * - ss 70 C
-     - 0.751 V
+     - 0.752 V
      - 0.772 V
-     - 0.711 V
-     - 40 mV
-     - 2.60 nA
-   * - ff 0 C
-     - 0.824 V
-     - 0.872 V
-     - 0.775 V
+     - 0.701 V
      - 50 mV
+     - 2.58 nA
+   * - ff 0 C
+     - 0.827 V
+     - 0.868 V
+     - 0.758 V
+     - 69 mV
      - 0.74 nA
 
-PG stays at or below 0.174 V and VLOAD below 10 mV up to the release at every corner and
+PG stays at or below 0.175 V and VLOAD below 10 mV up to the release at every corner and
 crossing. With 20 mismatch samples at tt (``signoff sim signoff/lentune.toml lockout --corner
-tt``, which runs the samples of lockout_release_mismatch as well) the release lies between 0.756
-and 0.817 V, the release at 30 mV/us between 0.811 and 0.831 V, the relock between 0.715 and
-0.762 V and the hysteresis between 36 and 56 mV. The release at 30 mV/us comes from a third copy
-of the cell in the lockout bench (lockout_release_fast). Its highest figure, 0.893 V at ss 0 C with res and cap low, most likely comes from the balance
+tt``, which runs the samples of lockout_release_mismatch as well) the release lies between 0.746
+and 0.830 V, the release at 30 mV/us between 0.805 and 0.838 V, the relock between 0.689 and
+0.768 V, the hysteresis between 41 and 82 mV and the current at 0.6 V between 0.85 and
+1.07 nA. The release at 30 mV/us comes from a third copy
+of the cell in the lockout bench (lockout_release_fast). Its highest figure, 0.872 V at ss 0 C with res and cap low, most likely comes from the balance
 above, because CBL follows the MIM corner and the gates do not.
 
 The hold inverter's PMOS MLI3P is lvt so that HOLD follows VOUT from a low level, and 2 um long,
-because at W 1 um, L 0.5 um it leaked 25 nA with HOLD low at ff 70 C. Released at 1.0 V the cell
-draws 2.6 nA at tt and 32 nA at ff 70 C (operating point), most of it the chain, the reference
-and the two sinks. The draw and pgood benches with this cell:
+because at W 1 um, L 0.5 um it leaked 25 nA with HOLD low at ff 70 C. Released at 1.0 V the cell draws 1.8 nA at tt and 23 nA at ff 70 C (operating point), most of it
+the chain, the reference and the one sink. The draw and pgood benches with this cell:
 
 .. list-table:: Draw and power-good figures with the lock-out (``signoff sim signoff/lentune.toml pgood draw --corner tt,ss,ff --samples 0``, schematic)
    :header-rows: 1
@@ -477,29 +479,30 @@ and the two sinks. The draw and pgood benches with this cell:
      - ss 0 C
      - ff 70 C
    * - draw at 1.0 V (limit 150 nA)
-     - 35.7 nA
-     - 11.8 nA
-     - 135.5 nA
+     - 34.9 nA
+     - 11.7 nA
+     - 126.1 nA
    * - draw with PG low at 0.98 V
-     - 132.7 nA
-     - 77.1 nA
-     - 284.0 nA
+     - 131.9 nA
+     - 77.0 nA
+     - 274.7 nA
    * - trip error at 30 mV/us (limit 30 mV)
      - 15.5 mV
-     - 15.0 mV
-     - 8.1 mV
+     - 20.4 mV
+     - 8.0 mV
    * - trip error at 1 mV/us
      - -1.7 mV
      - -1.0 mV
      - -3.2 mV
    * - ramp lag (limit 10 mV)
      - 17.2 mV
-     - 16.0 mV
-     - 11.3 mV
+     - 21.4 mV
+     - 11.2 mV
 
 With the cell that used nfet_01v8 diodes the same pgood bench gave a trip error of 1.9 mV and a
-ramp lag of 5.1 mV at ff (15.3 and 17.0 mV at tt), so the lock-out now adds about 6 mV to the
-trip at 30 mV/us at ff, and the ramp lag misses its limit at ff as well as at tt and ss.
+ramp lag of 5.1 mV at ff (15.3 and 17.0 mV at tt), and its draw bench at ff gave 132.6 nA. The
+lock-out now adds about 6 mV to the trip at 30 mV/us at ff, and the ramp lag misses its limit at
+ff as well as at tt and ss. The cause at ff was not traced.
 
 Earlier lock-outs
 ~~~~~~~~~~~~~~~~~
