@@ -364,23 +364,24 @@ PMOS's source-gate voltage less the native's gate-source voltage equals VOUT, an
 same way with process and temperature, so that the release stays within about 0.1 V over the
 corners although the current moves by a factor of 130.
 
-Eight copies of MLP1 (MLP2A to MLP2E, and MLP3A to MLP3C through MLX) pull lk_det up against
-two copies of MLE2 (MLE3A, and MLE3B through MLH), so the cell releases once the chain carries a
+Eight copies of MLP1 (MLP2A to MLP2E, and MLP3A to MLP3C through MLX) pull lk_det up against two
+copies of MLE2 (MLE3A, and MLE3B through MLH), so the cell releases once the chain carries a
 quarter of the reference. Once the chain has saturated it carries the reference current, four
 times the threshold, which leaves room for the mismatch of the pairs. On release MLH drops one
 sink and then MLX drops three copies, so five copies face one sink and the cell relocks at a
 fifth of the reference. Dropping a sink also halves the current of the comparison branch once
-released. Every mirror is built from repeated devices of one size,
-because the kit's bins differ with width by more than the ratios wanted here (at L 0.5 um a
-pfet_01v8 of W 8.4 um carried less than one of W 0.84 um at the same gate drive).
+released. Every mirror is built from repeated devices of one size, because the kit's bins differ
+with width by more than the ratios wanted here (at L 0.5 um a pfet_01v8 of W 8.4 um carried less
+than one of W 0.84 um at the same gate drive).
 
 While locked, lk_p sits on lk_s and both move at about half the rate of VOUT. The nine PMOS
 gates couple them to VOUT and the diode, the native and the 45 fF MIM CBL couple them to VSS.
 With the two in balance MLP1 carries no charging current on a ramp, so the copies read the
-static chain current, and the release moves by 31 mV at tt between 1 and 30 mV/us. Less capacitance on VSS made the
-release late on a fast ramp (1.06 V at 30 mV/us at tt without CBL, with eleven copies), and
-more made it early at ss on the slow one. MLI2N is lvt so that READY falls again near 0.6 V at ss. A standard device of L 2 um there left
-READY high down to 0.3 V at ss, with LOCK already high.
+static chain current, and the release moves by 31 mV at tt between 1 and 30 mV/us. Less
+capacitance on VSS made the release late on a fast ramp (1.06 V at 30 mV/us at tt without CBL,
+with eleven copies), and more made it early at ss on the slow one. MLI2N is lvt so that READY
+falls again near 0.5 V at ss. A standard device of L 2 um there left READY high down to 0.3 V at
+ss, with LOCK already high.
 
 While locked (lock high, ready low), the cell holds:
 
