@@ -355,16 +355,33 @@ Lock-out
 ~~~~~~~~
 
 The lock-out holds PG low and the load switch off until VOUT passes a release level, from VOUT
-alone. It compares the current of a chain (MLP1, a pfet_01v8 diode, then a native
-nfet_03v3_nvt MLN1 with its gate on VSS, then an nfet_01v8 diode MLE1) with a reference branch
-(MLN2 and MLE2, copies of MLN1 and MLE1 from VOUT). The native and its diode settle where the
-native's gate-source voltage is minus the diode's, which sets a reference current of a few
-picoamperes at ss 0 C to a few nanoamperes at ff 70 C. Below the release the PMOS limits the
-chain. The chain reaches the reference current where the PMOS's source-gate voltage less the
-native's gate-source voltage equals VOUT. Both devices move the same way with process and
-temperature, so that difference stays within about 30 mV from ss 0 C to ff 70 C at a fixed
-current (a DC sweep of the two devices alone). MLP2 copies the chain current and MLE3 and MLE4
-sink two fifths of the reference. Once released, MLH cuts MLE4 off, which gives the hysteresis.
+alone. A chain (MLP1, a pfet_01v8 diode, then a native nfet_03v3_nvt MLN1 with its gate on VSS,
+then an nfet_01v8_lvt diode MLE1) is compared with a reference branch (MLN2 and MLE2, copies of
+MLN1 and MLE1 from VOUT). The native and its diode settle near 0.23 V, where the reference
+carries 57 pA at ss 0 C, 0.60 nA at tt and 7.2 nA at ff 70 C (operating point at VOUT 1.0 V).
+Below the release the PMOS limits the chain. The chain reaches the reference current where the
+PMOS's source-gate voltage less the native's gate-source voltage equals VOUT, and both move the
+same way with process and temperature, so that the release stays within about 0.1 V over the
+corners although the current moves by a factor of 130.
+
+Eight copies of MLP1 (MLP2A to MLP2E, and MLP3A to MLP3C through MLX) pull lk_det up against two
+copies of MLE2 (MLE3A, and MLE3B through MLH), so the cell releases once the chain carries a
+quarter of the reference. Once the chain has saturated it carries the reference current, four
+times the threshold, which leaves room for the mismatch of the pairs. On release MLH drops one
+sink and then MLX drops three copies, so five copies face one sink and the cell relocks at a
+fifth of the reference. Dropping a sink also halves the current of the comparison branch once
+released. Every mirror is built from repeated devices of one size, because the kit's bins differ
+with width by more than the ratios wanted here (at L 0.5 um a pfet_01v8 of W 8.4 um carried less
+than one of W 0.84 um at the same gate drive).
+
+While locked, lk_p sits on lk_s and both move at about half the rate of VOUT. The nine PMOS
+gates couple them to VOUT and the diode, the native and the 45 fF MIM CBL couple them to VSS.
+With the two in balance MLP1 carries no charging current on a ramp, so the copies read the
+static chain current, and the release moves by 31 mV at tt between 1 and 30 mV/us. Less
+capacitance on VSS made the release late on a fast ramp (1.06 V at 30 mV/us at tt without CBL,
+with eleven copies), and more made it early at ss on the slow one. MLI2N is lvt so that READY
+falls again near 0.5 V at ss. A standard device of L 2 um there left READY high down to 0.3 V at
+ss, with LOCK already high.
 
 While locked (lock high, ready low), the cell holds:
 
@@ -390,36 +407,117 @@ delay the step of the tail current pulled stage1 down before the mirror had foll
 rose for a few hundred nanoseconds and latched through the hysteresis. The main tail is not
 held, for the same reason.
 
-.. list-table:: Lock-out figures (``signoff sim signoff/lentune.toml lockout --corner C``, schematic, VOUT at 1 mV/us)
+.. list-table:: Lock-out figures (schematic; corners from ``signoff sim signoff/lentune.toml lockout --corner C --samples 0``, crossings from ``signoff sim crossings/lentune.toml lockout --corner C --samples 0``)
+   :header-rows: 1
+
+   * - Corner
+     - release at 1 mV/us (0.7 to 0.92 V)
+     - release at 30 mV/us
+     - relock
+     - hysteresis
+     - cell's current at 0.6 V (at most 20 nA)
+   * - tt 27 C
+     - 0.789 V
+     - 0.820 V
+     - 0.727 V
+     - 62 mV
+     - 0.99 nA
+   * - ss 0 C
+     - 0.726 V
+     - 0.827 V
+     - 0.526 V
+     - 200 mV
+     - 0.20 nA
+   * - ff 70 C
+     - 0.814 V
+     - 0.838 V
+     - 0.778 V
+     - 36 mV
+     - 16.5 nA
+   * - ss 0 C, res and cap low
+     - 0.756 V
+     - 0.872 V
+     - 0.521 V
+     - 234 mV
+     - 0.18 nA
+   * - ff 70 C, res and cap high
+     - 0.814 V
+     - 0.825 V
+     - 0.778 V
+     - 35 mV
+     - 16.5 nA
+   * - ss 70 C
+     - 0.752 V
+     - 0.772 V
+     - 0.701 V
+     - 50 mV
+     - 2.58 nA
+   * - ff 0 C
+     - 0.827 V
+     - 0.868 V
+     - 0.758 V
+     - 69 mV
+     - 0.74 nA
+
+PG stays at or below 0.175 V and VLOAD below 10 mV up to the release at every corner and
+crossing. With 20 mismatch samples at tt (``signoff sim signoff/lentune.toml lockout --corner
+tt``, which runs the samples of lockout_release_mismatch as well) the release lies between 0.746
+and 0.830 V, the release at 30 mV/us between 0.805 and 0.838 V, the relock between 0.689 and
+0.768 V, the hysteresis between 41 and 82 mV and the current at 0.6 V between 0.85 and
+1.07 nA. The release at 30 mV/us comes from a third copy
+of the cell in the lockout bench (lockout_release_fast). Its highest figure, 0.872 V at ss 0 C with res and cap low, most likely comes from the balance
+above, because CBL follows the MIM corner and the gates do not.
+
+The hold inverter's PMOS MLI3P is lvt so that HOLD follows VOUT from a low level, and 2 um long,
+because at W 1 um, L 0.5 um it leaked 25 nA with HOLD low at ff 70 C. Released at 1.0 V the cell draws 1.8 nA at tt and 23 nA at ff 70 C (operating point), most of it
+the chain, the reference and the one sink. The draw and pgood benches with this cell:
+
+.. list-table:: Draw and power-good figures with the lock-out (``signoff sim signoff/lentune.toml pgood draw --corner tt,ss,ff --samples 0``, schematic)
    :header-rows: 1
 
    * - Figure
      - tt 27 C
      - ss 0 C
      - ff 70 C
-   * - release (limit 0.7 to 0.92 V)
-     - 0.852 V
-     - not found, released near 0.60 V
-     - 0.848 V
-   * - relock on the way down
-     - 0.480 V
-     - not found
-     - 0.696 V
-   * - highest PG below the release
-     - 0.109 V
-     - PG followed VOUT from 0.61 V
-     - 0.157 V
-   * - cell's current at 0.6 V
-     - 0.61 nA
-     - not printed
-     - 11.4 nA
+   * - draw at 1.0 V (limit 150 nA)
+     - 34.9 nA
+     - 11.7 nA
+     - 126.1 nA
+   * - draw with PG low at 0.98 V
+     - 131.9 nA
+     - 77.0 nA
+     - 274.7 nA
+   * - trip error at 30 mV/us (limit 30 mV)
+     - 15.5 mV
+     - 20.4 mV
+     - 8.0 mV
+   * - trip error at 1 mV/us
+     - -1.7 mV
+     - -1.0 mV
+     - -3.2 mV
+   * - ramp lag (limit 10 mV)
+     - 17.2 mV
+     - 21.4 mV
+     - 11.2 mV
 
-At ss 0 C the reference is a few picoamperes, and the 10 mV/us rise to 0.6 V leaves lk_p
-behind VOUT, so MLP2 sees too large a source-gate voltage and the lock-out releases at about
-0.60 V. With 20 mismatch samples at tt (``--samples 20``) 17 runs gave a release between 0.797
-and 0.969 V (four above 0.92 V), and in three no release or relock was found. The lock-out is
-therefore open at ss and under mismatch. The relock lies far below the release at tt because
-the chain's nodes discharge slowly at these currents.
+With the cell that used nfet_01v8 diodes the same pgood bench gave a trip error of 1.9 mV and a
+ramp lag of 5.1 mV at ff (15.3 and 17.0 mV at tt), and its draw bench at ff gave 132.6 nA. The
+lock-out now adds about 6 mV to the trip at 30 mV/us at ff, and the ramp lag misses its limit at
+ff as well as at tt and ss. The cause at ff was not traced.
+
+Earlier lock-outs
+~~~~~~~~~~~~~~~~~
+
+The first cell had one PMOS copy against fractional copies of a wide diode (MLE2 at W 4 um
+against MLE3 and MLE4 at W 0.8 um), nfet_01v8 diodes and no balance on lk_p. It released at
+0.852 V at tt and 0.848 V at ff, was refused at ss 0 C, at ss 0 C with res and cap low and at
+ff 0 C, and only 12 of 20 mismatch samples at tt released and relocked. A DC sweep of that cell
+alone (plain ngspice with the kit's corner files) released at 0.722 V at ss 0 C, 0.767 V at tt
+and 0.817 V at ff 0 C, so its threshold was sound. What broke it was the current. The reference
+carried 18 pA at ss 0 C (172 pA at tt and 2.2 nA at ff 70 C, at VOUT 0.6 V), and the gates of
+MLP1, MLP2 and the wide diode MLE1 held lk_p at 0.089 V after the 40 us hold at 0.6 V against
+0.139 V at DC. MLP2 then saw 0.51 V of source-gate voltage and released the cell during the
+rise. The design failure notes record the attempts between that cell and this one.
 
 Connecting the load
 ~~~~~~~~~~~~~~~~~~~
