@@ -182,14 +182,20 @@ now; figures are tt, ss and ff unless a corner is named.
    * - R14
      - While the tag's reference rises, VREF sits under VOUT/2 and PG rises near 0.5 V.
      - major
-     - Lock-out biased from VOUT alone: a pfet_01v8 diode against a native device, released
-       between 0.7 and 0.92 V, holding PG, both switches and the fast tail off.
-     - ``lockout`` with VREF at 0 V and lagging VOUT/2 by 50 mV (rows lockout_release,
-       lockout_pg, lockout_vload, lockout_hysteresis, lockout_draw, 20-sample mismatch)
-     - Release 0.852 V at tt and 0.848 V at ff with PG under 0.16 V below it. At ss the
-       detector's reference is too weak on a 10 mV/us rise and it releases near 0.6 V; under
-       mismatch four of 17 samples release above 0.92 V and three find no release.
-     - open
+     - Lock-out biased from VOUT alone (lentune_lockout): a pfet_01v8 diode chain against a
+       native device, compared by repeated PMOS copies against reference sinks, released between
+       0.7 and 0.92 V, holding PG, both switches and the fast tail off.
+     - ``lockout`` with VREF at 0 V and lagging VOUT/2 by 50 mV, at 1 and 30 mV/us (rows
+       lockout_release, lockout_release_fast, lockout_pg, lockout_vload, lockout_hysteresis,
+       lockout_draw, 20-sample mismatch); the crossings (make crossings)
+     - Release 0.789, 0.726 and 0.814 V at 1 mV/us and 0.820, 0.827 and 0.838 V at 30 mV/us,
+       hysteresis 62, 200 and 36 mV, PG at most 0.175 V and VLOAD at most 10 mV below it, 0.99,
+       0.20 and 16.5 nA at 0.6 V (``signoff sim signoff/lentune.toml lockout --corner C``). Over
+       20 mismatch samples at tt the release lies between 0.746 and 0.830 V. At the four
+       crossings it releases between 0.752 and 0.872 V. The first cell released near 0.6 V at ss
+       because its 18 pA chain lagged the rise (Design failure notes, Lock-out released by its
+       own node lag).
+     - closed
    * - R15
      - The limiter is a shunt regulator with 100 pF on its output whose stability was not shown.
      - minor
