@@ -16,39 +16,39 @@ T {divider} -60 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MDT1 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 2 0 {name=l1 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VOUT}
-C {devices/lab_pin.sym} 20 30 2 0 {name=l3 sig_type=std_logic lab=tap}
+C {devices/lab_pin.sym} 20 30 2 0 {name=l3 sig_type=std_logic lab=dt1_a}
 C {devices/lab_pin.sym} 20 0 2 0 {name=l4 sig_type=std_logic lab=tap}
-T {top unit, own p-well at tap} -60 50 0 0 0.2 0.2 {}
+T {top unit, first of two L 20 um segments, own p-well at tap} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 0 0 0 {name=MDT2 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 240 -30 2 0 {name=l5 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 200 0 0 0 {name=l6 sig_type=std_logic lab=VOUT}
-C {devices/lab_pin.sym} 240 30 2 0 {name=l7 sig_type=std_logic lab=tap}
+C {devices/lab_pin.sym} 240 30 2 0 {name=l7 sig_type=std_logic lab=dt2_a}
 C {devices/lab_pin.sym} 240 0 2 0 {name=l8 sig_type=std_logic lab=tap}
 T {copy of MDT1} 160 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 260 0 0 {name=MDB1 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 230 2 0 {name=l17 sig_type=std_logic lab=tap}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l18 sig_type=std_logic lab=tap}
-C {devices/lab_pin.sym} 20 290 2 0 {name=l19 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 290 2 0 {name=l19 sig_type=std_logic lab=db1_a}
 C {devices/lab_pin.sym} 20 260 2 0 {name=l20 sig_type=std_logic lab=VSS}
-T {bottom unit} -60 310 0 0 0.2 0.2 {}
+T {bottom unit, first of two segments} -60 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 260 0 0 {name=MDB3 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 460 230 2 0 {name=l25 sig_type=std_logic lab=tap_extra}
 C {devices/lab_pin.sym} 420 260 0 0 {name=l26 sig_type=std_logic lab=tap}
-C {devices/lab_pin.sym} 460 290 2 0 {name=l27 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 460 290 2 0 {name=l27 sig_type=std_logic lab=db3_a}
 C {devices/lab_pin.sym} 460 260 2 0 {name=l28 sig_type=std_logic lab=VSS}
-T {switched unit, cut off while PG is high} 380 310 0 0 0.2 0.2 {}
+T {switched unit, two segments, cut off while PG is high} 380 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MDS W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 490 2 0 {name=l33 sig_type=std_logic lab=tap}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l34 sig_type=std_logic lab=pg_n}
 C {devices/lab_pin.sym} 20 550 2 0 {name=l35 sig_type=std_logic lab=tap_extra}
 C {devices/lab_pin.sym} 20 520 2 0 {name=l36 sig_type=std_logic lab=VSS}
 T {joins MDB3 while PG is low} -60 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 520 0 0 {name=MRP W=7 L=3 nf=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.04143 nrs=0.04143 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 520 0 0 {name=MRP W=9 L=3 nf=1 mult=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0.0322 nrs=0.0322 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 240 490 2 0 {name=l37 sig_type=std_logic lab=tap}
 C {devices/lab_pin.sym} 200 520 0 0 {name=l38 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 240 550 2 0 {name=l39 sig_type=std_logic lab=tap}
 C {devices/lab_pin.sym} 240 520 2 0 {name=l40 sig_type=std_logic lab=tap}
-T {gate load to VOUT, sized for a slight lead} 160 570 0 0 0.2 0.2 {}
+T {gate load to VOUT, W 9 um for a slight lead against the segments} 160 570 0 0 0.2 0.2 {}
 C {devices/capa.sym} 440 520 0 0 {name=CW1 m=1 value=6f}
 C {devices/lab_pin.sym} 440 490 2 0 {name=l41 sig_type=std_logic lab=tap}
 C {devices/lab_pin.sym} 440 550 2 0 {name=l42 sig_type=std_logic lab=VSS}
@@ -70,13 +70,13 @@ C {devices/lab_pin.sym} 200 1040 0 0 {name=l61 sig_type=std_logic lab=tap}
 C {devices/lab_pin.sym} 240 1070 2 0 {name=l62 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 240 1040 2 0 {name=l63 sig_type=std_logic lab=VSS}
 T {copy of M1} 160 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 1040 0 0 {name=M3 W=10 L=5 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 1040 0 0 {name=M3 W=6 L=3 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 460 1070 2 0 {name=l64 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 420 1040 0 0 {name=l65 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 460 1010 2 0 {name=l66 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 460 1040 2 0 {name=l67 sig_type=std_logic lab=VOUT}
-T {mirror, area for offset} 380 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 1040 0 0 {name=M4 W=10 L=5 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {mirror, W 6 um for speed, area for offset} 380 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 1040 0 0 {name=M4 W=6 L=3 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 680 1070 2 0 {name=l68 sig_type=std_logic lab=stage1}
 C {devices/lab_pin.sym} 640 1040 0 0 {name=l69 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 680 1010 2 0 {name=l70 sig_type=std_logic lab=VOUT}
@@ -85,9 +85,9 @@ T {copy of M3} 600 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1300 0 0 {name=MT W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1270 2 0 {name=l72 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 1300 0 0 {name=l73 sig_type=std_logic lab=VREF}
-C {devices/lab_pin.sym} 20 1330 2 0 {name=l74 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 1330 2 0 {name=l74 sig_type=std_logic lab=tail_a}
 C {devices/lab_pin.sym} 20 1300 2 0 {name=l75 sig_type=std_logic lab=VSS}
-T {tail, about 8 nA} -60 1350 0 0 0.2 0.2 {}
+T {tail, two L 20 um segments, about 4 nA} -60 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 1300 0 0 {name=MTF W=8 L=2 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 240 1270 2 0 {name=l76 sig_type=std_logic lab=tail_fast}
 C {devices/lab_pin.sym} 200 1300 0 0 {name=l77 sig_type=std_logic lab=VREF}
@@ -108,12 +108,12 @@ C {devices/lab_pin.sym} -20 1560 0 0 {name=l85 sig_type=std_logic lab=stage1}
 C {devices/lab_pin.sym} 20 1530 2 0 {name=l86 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 20 1560 2 0 {name=l87 sig_type=std_logic lab=VOUT}
 T {L 1 um, low leakage at ff} -60 1610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 220 1560 0 0 {name=M6 W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 220 1560 0 0 {name=M6 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 240 1530 2 0 {name=l88 sig_type=std_logic lab=stage2}
 C {devices/lab_pin.sym} 200 1560 0 0 {name=l89 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 240 1590 2 0 {name=l90 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 240 1560 2 0 {name=l91 sig_type=std_logic lab=VSS}
-T {sink from 0 V, 5 V oxide} 160 1610 0 0 0.2 0.2 {}
+T {sink from 0 V, 5 V oxide, L 2 um for a small draw at ff} 160 1610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 1560 0 0 {name=M7C W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 460 1530 2 0 {name=l92 sig_type=std_logic lab=stage2}
 C {devices/lab_pin.sym} 420 1560 0 0 {name=l93 sig_type=std_logic lab=fast}
@@ -135,16 +135,16 @@ T {on while PG is high} 820 1610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 1560 0 0 {name=M8 W=0.42 L=8 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1530 2 0 {name=l104 sig_type=std_logic lab=sink}
 C {devices/lab_pin.sym} 1080 1560 0 0 {name=l105 sig_type=std_logic lab=VREF}
-C {devices/lab_pin.sym} 1120 1590 2 0 {name=l106 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 1590 2 0 {name=l106 sig_type=std_logic lab=sink_a}
 C {devices/lab_pin.sym} 1120 1560 2 0 {name=l107 sig_type=std_logic lab=VSS}
-T {sink for the falling trip} 1040 1610 0 0 0.2 0.2 {}
+T {sink for the falling trip, first of two segments} 1040 1610 0 0 0.2 0.2 {}
 T {outputs} -60 1730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1820 0 0 {name=MI1P W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1820 0 0 {name=MI1P W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1850 2 0 {name=l108 sig_type=std_logic lab=pg_n}
 C {devices/lab_pin.sym} -20 1820 0 0 {name=l109 sig_type=std_logic lab=stage2}
 C {devices/lab_pin.sym} 20 1790 2 0 {name=l110 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 20 1820 2 0 {name=l111 sig_type=std_logic lab=VOUT}
-T {pg_n high from low VOUT} -60 1870 0 0 0.2 0.2 {}
+T {pg_n high from low VOUT, narrow and long against leakage at ff} -60 1870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 1820 0 0 {name=MI1N W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 240 1790 2 0 {name=l112 sig_type=std_logic lab=pg_n}
 C {devices/lab_pin.sym} 200 1820 0 0 {name=l113 sig_type=std_logic lab=stage2}
@@ -506,3 +506,68 @@ T {20 mV of VOUT it outruns MNK4, near rises and the latch pulls done_n low, whi
 T {MSW and turns the precharge bias off until PG falls.} 1600 4000 0 0 0.2 0.2 {}
 T {MI3S slows the fall of fast after PG rises to about 10 us at tt, so that the first} 1600 4020 0 0 0.2 0.2 {}
 T {stage's mirror follows the fast tail down and stage1 does not swing back high.} 1600 4040 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2420 0 0 0 {name=MDT1B W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2440 -30 2 0 {name=lxmdt1bd sig_type=std_logic lab=dt1_a}
+C {devices/lab_pin.sym} 2400 0 0 0 {name=lxmdt1bg sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 2440 30 2 0 {name=lxmdt1bs sig_type=std_logic lab=tap}
+C {devices/lab_pin.sym} 2440 0 2 0 {name=lxmdt1bb sig_type=std_logic lab=tap}
+T {second segment of MDT1} 2360 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3120 0 0 0 {name=MDT2B W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3140 -30 2 0 {name=lxmdt2bd sig_type=std_logic lab=dt2_a}
+C {devices/lab_pin.sym} 3100 0 0 0 {name=lxmdt2bg sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 3140 30 2 0 {name=lxmdt2bs sig_type=std_logic lab=tap}
+C {devices/lab_pin.sym} 3140 0 2 0 {name=lxmdt2bb sig_type=std_logic lab=tap}
+T {second segment of MDT2} 3060 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2420 260 0 0 {name=MDB1B W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2440 230 2 0 {name=lxmdb1bd sig_type=std_logic lab=db1_a}
+C {devices/lab_pin.sym} 2400 260 0 0 {name=lxmdb1bg sig_type=std_logic lab=tap}
+C {devices/lab_pin.sym} 2440 290 2 0 {name=lxmdb1bs sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2440 260 2 0 {name=lxmdb1bb sig_type=std_logic lab=VSS}
+T {second segment of MDB1} 2360 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3120 260 0 0 {name=MDB3B W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3140 230 2 0 {name=lxmdb3bd sig_type=std_logic lab=db3_a}
+C {devices/lab_pin.sym} 3100 260 0 0 {name=lxmdb3bg sig_type=std_logic lab=tap}
+C {devices/lab_pin.sym} 3140 290 2 0 {name=lxmdb3bs sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3140 260 2 0 {name=lxmdb3bb sig_type=std_logic lab=VSS}
+T {second segment of MDB3} 3060 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2420 1300 0 0 {name=MTB W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2440 1270 2 0 {name=lxmtbd sig_type=std_logic lab=tail_a}
+C {devices/lab_pin.sym} 2400 1300 0 0 {name=lxmtbg sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 2440 1330 2 0 {name=lxmtbs sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2440 1300 2 0 {name=lxmtbb sig_type=std_logic lab=VSS}
+T {second segment of MT} 2360 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2420 1560 0 0 {name=M8B W=0.42 L=8 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2440 1530 2 0 {name=lxm8bd sig_type=std_logic lab=sink_a}
+C {devices/lab_pin.sym} 2400 1560 0 0 {name=lxm8bg sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 2440 1590 2 0 {name=lxm8bs sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2440 1560 2 0 {name=lxm8bb sig_type=std_logic lab=VSS}
+T {second segment of M8} 2360 1610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 0 0 0 {name=MDT1S W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 30 2 0 {name=lxmdt1sd sig_type=std_logic lab=dt1_a}
+C {devices/lab_pin.sym} 3380 0 0 0 {name=lxmdt1sg sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 3420 -30 2 0 {name=lxmdt1ss sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 3420 0 2 0 {name=lxmdt1sb sig_type=std_logic lab=VOUT}
+T {shorts MDT1 while PG is low, wide for a small drop} 3340 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3620 0 0 0 {name=MDT2S W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3640 30 2 0 {name=lxmdt2sd sig_type=std_logic lab=dt2_a}
+C {devices/lab_pin.sym} 3600 0 0 0 {name=lxmdt2sg sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 3640 -30 2 0 {name=lxmdt2ss sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 3640 0 2 0 {name=lxmdt2sb sig_type=std_logic lab=VOUT}
+T {shorts MDT2 while PG is low, as MDT1S} 3560 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 260 0 0 {name=MDB1S W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 230 2 0 {name=lxmdb1sd sig_type=std_logic lab=db1_a}
+C {devices/lab_pin.sym} 3380 260 0 0 {name=lxmdb1sg sig_type=std_logic lab=pg_n}
+C {devices/lab_pin.sym} 3420 290 2 0 {name=lxmdb1ss sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3420 260 2 0 {name=lxmdb1sb sig_type=std_logic lab=VSS}
+T {shorts MDB1B while PG is low, as MDT1S} 3340 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3620 260 0 0 {name=MDB3S W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3640 230 2 0 {name=lxmdb3sd sig_type=std_logic lab=db3_a}
+C {devices/lab_pin.sym} 3600 260 0 0 {name=lxmdb3sg sig_type=std_logic lab=pg_n}
+C {devices/lab_pin.sym} 3640 290 2 0 {name=lxmdb3ss sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3640 260 2 0 {name=lxmdb3sb sig_type=std_logic lab=VSS}
+T {shorts MDB3B while PG is low, as MDT1S} 3560 310 0 0 0.2 0.2 {}
+T {Each divider unit is two L 20 um segments in series. While PG is low the switches} 2200 -200 0 0 0.2 0.2 {}
+T {short one segment of every unit, so the divider runs at the current of a single segment} 2200 -180 0 0 0.2 0.2 {}
+T {for the rising trip and at half of it once PG is high, when only the slow falling trip} 2200 -160 0 0 0.2 0.2 {}
+T {and the precharge amplifier use the tap.} 2200 -140 0 0 0.2 0.2 {}

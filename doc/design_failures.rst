@@ -538,3 +538,39 @@ W 4 um instead of 8 um (nominal runs of the pgood and draw decks), the VREF curr
 low at ff fell from 282.8 to 270.7 nA, still above 250 nA. The trip error at 30 mV/us rose from
 15.2 to 17.2 mV at tt, which would leave the tt mismatch run (27.2 mV at worst against 30 mV)
 with under 1 mV of margin. MTF stays at W 8 um.
+
+Longer divider units against the ramp lead
+------------------------------------------
+
+To cut the draw at ff 70 C, every divider unit was first made of three L 20 um segments in
+series, the main tail and the falling-trip sink of two, with the ramp lead MRP unchanged
+(W 7 um). The draw with PG high at ff fell from 134 to 81 nA, but the extra gate area moved the
+tap ahead of VOUT / 2 on the 30 mV/us ramp, the trip error went to -14.5 mV at tt and the
+pre-trip copy of the draw bench (VOUT held 20 mV under the trip) latched PG high at tt and ss,
+because at ss the divider is too slow to pull the lead back before the comparator acts.
+``signoff sim signoff/lentune.toml draw --corner ss`` and a scratch ramp deck were used:
+
+1. Three segments, MRP W 5.5 um: trip error 1.1, 7.1 and 10.9 mV at tt, ss and ff, but PG
+   still latched high in the pre-trip copy at ss (tap 5 mV above VREF at the end of the ramp).
+2. Two segments, MRP W 7 um: -15.4 mV at ss and the same latch at ss.
+3. MRP W 3.5 um with three segments: no latch, but the trip error at ss rose to 30.5 mV.
+
+The divider is therefore switched: each unit has two segments, and while PG is low a switch
+shorts one of them, so that the rising trip sees the divider of one segment as before.
+
+Switched divider variants that toggled PG at ff
+-----------------------------------------------
+
+Two further steps cut the draw at ff while precharging, but the ``connect`` bench at ff then
+counted two PG edges in both copies (``signoff sim signoff/lentune.toml connect --corner ff``):
+
+1. Three segments a unit, three for the main tail, the falling-trip sinks replaced by a 5 V
+   device gated by stage1, and the precharge amplifier at half its tail with CPY 7.8 um square:
+   73.5 nA with PG high at ff. The stronger falling-trip sink let PG fall while VOUT sat at
+   0.907 V, 5 mV above the falling trip, after the trip.
+2. The switched divider with the bottom switch placed between the tap and the second segment
+   and the same half-current amplifier: two edges at ff as well.
+
+With the same three segments but the original VREF-biased sinks the pgood bench at ss failed
+instead, because PG had not fallen 20 us after VOUT dropped to 0.7 V. The cell keeps two
+segments, the original sinks at half their current and the amplifier as it was.

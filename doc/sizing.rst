@@ -333,13 +333,104 @@ Power good and limiter
 The comparator compares a tap of VOUT from a MOS divider with VREF. The divider has two top
 units from VOUT to the tap and one bottom unit to VSS, plus a second bottom unit that MDS
 switches in while PG is low, so the rising trip sits at 2 x VREF by symmetry and the falling
-trip near 0.90 V. Every unit is a diode-connected nfet_01v8_lvt (W 0.42 um, L 20 um) in its own
-p-well. The first stage is an lvt pair (W 4 um, L 2 um) on a PMOS mirror with a tail biased
-from VREF, which takes about 8 nA with PG high and about 100 nA more while PG is low, for speed
-at the rising trip. The fast tail MTF (lvt, W 8 um, L 2 um) sits on 1 Mohm of high-resistance
-poly (five segments of W 0.35 um, L 200 um), so its current is set mostly by VREF less a small
-gate-source voltage across the resistor and moves far less with the corner than the bare lvt
-gate did (562 nA with PG low at ff 70 C before, 281 nA now).
+trip near 0.90 V. Every unit is two diode-connected nfet_01v8_lvt segments (W 0.42 um, L 20 um)
+in series in its own p-well. While PG is low a wide switch shorts one segment of every unit
+(MDT1S and MDT2S from VOUT, MDB1S and MDB3S to VSS), so the rising trip sees the divider of a
+single segment, whose current settles the tap quickly after a ramp. Once PG is high the
+switches open and the divider takes half the current, which is enough for the slow falling
+trip and for the precharge amplifier. A divider of longer units at all times was tried and
+left the tap ahead of VOUT / 2 for too long at ss (Design failure notes, Longer divider units
+against the ramp lead).
+
+The first stage is an lvt pair (W 4 um, L 2 um) on a PMOS mirror (W 6 um, L 3 um) with a tail of
+two L 20 um segments biased from VREF, which takes about 4 nA with PG high and about 100 nA more
+while PG is low, for speed at the rising trip. The fast tail MTF (lvt, W 8 um, L 2 um) sits on
+1 Mohm of high-resistance poly (five segments of W 0.35 um, L 200 um), so its current is set
+mostly by VREF less a small gate-source voltage across the resistor and moves far less with the
+corner than a bare lvt gate does. The falling-trip sink M8 is two L 8 um segments and the 5 V
+sink M6 is at L 2 um, which halves the second stage's current with PG high.
+
+Most of the draw at ff 70 C comes from subthreshold devices biased at a fixed gate voltage
+(VOUT / 2 on the divider, VREF on the tails and sinks), whose current grows about eightfold from
+ss 0 C to ff 70 C. The table gives the shares with PG high at 1.0 V (branch currents of a
+scratch transient of the block at ff, VOUT held through 1 kohm) and the draw bench's figures.
+
+.. list-table:: Draw with PG high at 1.0 V, ff 70 C
+   :header-rows: 1
+
+   * - Branch
+     - before
+     - now
+   * - divider
+     - 45.3 nA
+     - 22.6 nA
+   * - main tail MT
+     - 22.0 nA
+     - 11.0 nA
+   * - second stage sinks (M6, M8)
+     - 15.7 nA
+     - 7.8 nA
+   * - lock-out (24.8 nA of it the hold inverter MLI3P)
+     - 30.1 nA
+     - 30.1 nA
+   * - limiter
+     - 13.3 nA
+     - 13.1 nA
+   * - draw bench, idd_na
+     - 133.0 nA
+     - 88.4 nA
+
+.. list-table:: Draw bench (``signoff sim signoff/lentune.toml draw --corner C``, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt 27 C
+     - ss 0 C
+     - ff 70 C
+   * - PG high at 1.0 V (draw at most 150 nA, draw_ff at most 100 nA)
+     - 18.9 nA
+     - 6.5 nA
+     - 88.4 nA
+   * - comparator's share (at most 80 nA at tt)
+     - 17.0 nA
+     - 6.2 nA
+     - 75.2 nA
+   * - PG low at 0.98 V (draw_pglow_ff aims at 250 nA)
+     - 126.4 nA
+     - 75.4 nA
+     - 270.2 nA
+
+.. list-table:: Trip figures (``signoff sim signoff/lentune.toml pgood --corner C --samples 0``, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt 27 C
+     - ss 0 C
+     - ff 70 C
+   * - trip error at 30 mV/us (pg_trip, -30 to 30 mV)
+     - 12.9 mV
+     - 15.3 mV
+     - -1.9 mV
+   * - trip error at 1 mV/us (pg_trip_slow)
+     - -1.6 mV
+     - -1.1 mV
+     - -2.7 mV
+   * - ramp lag (pg_lag, -10 to 10 mV)
+     - 14.5 mV
+     - 16.5 mV
+     - 0.8 mV
+   * - largest VREF current (pg_vref_current, at most 1 nA)
+     - 2.57 nA
+     - 1.82 nA
+     - 3.86 nA
+   * - falling trip
+     - 0.901 V
+     - 0.889 V
+     - 0.895 V
+   * - highest PG up to VOUT 0.9 V
+     - 0.064 V
+     - 0.089 V
+     - 0.053 V
 
 Nothing in the cell draws DC current from VREF. The ramp term that used to pull the
 reference input down by a few millivolts during a ramp took up to 50 nA from VREF and is gone.
@@ -347,9 +438,12 @@ What remains is the gate capacitance of the devices that VREF biases. We keep th
 small, because its gate carries the current that the moving tail and mirror nodes couple into
 it, and a 3 pF MIM (CVR) on VREF absorbs the charge kicked in at the PG edges. The ramp
 compensation now acts on the divider side: the replica gate MRP on the VOUT side of the tap is
-a little larger than the input gate below it, so that the tap leads VOUT / 2 on a fast ramp. At
-ss the tap is set by its capacitances during a 30 mV/us ramp, and more lead than W = 7 um makes
-the first stage trip falsely near 0.75 V, so the divider-side lead cannot cover the whole delay there.
+a little larger than the gates below it, so that the tap leads VOUT / 2 on a fast ramp. With the
+switched divider MRP is W 9 um, because the shorted bottom segments still load the tap with
+their gates. At ss the tap is set by its capacitances during a 30 mV/us ramp, and a larger lead
+leaves the tap above VREF after a ramp that stops just under the trip, which latched PG high in
+the pre-trip copy of the draw bench, so the divider-side lead cannot cover the whole delay
+there.
 
 Lock-out
 ~~~~~~~~
@@ -468,13 +562,17 @@ high for about 1 us after the trip and PG fell again.
      - 1 / 1
      - 1 / 1
    * - lowest VOUT after the first edge
-     - 0.928 / 0.928 V
-     - 0.962 / 0.950 V
-     - 0.914 / 0.915 V
-   * - final VLOAD (limit 0.9 V)
+     - 0.928 / 0.927 V
+     - 0.961 / 0.950 V
+     - 0.912 / 0.913 V
+   * - final VLOAD before the switched divider
      - 0.983 / 0.969 V
      - 1.044 / 0.985 V
      - 0.831 / 0.088 V
+   * - final VLOAD (limit 0.9 V)
+     - 0.990 / 0.981 V
+     - 1.048 / 0.989 V
+     - 0.862 / 0.115 V
 
 The timing below comes from a copy of the connect deck run directly in ngspice with the
 internal nodes saved, outside the sign-off:
@@ -500,11 +598,17 @@ internal nodes saved, outside the sign-off:
      - 0.937 V
 
 At ff 70 C the constant-current copy cannot charge VLOAD. With 1 uA taken by the load, the
-supply has 1/V - 1 uA to spare (75 nA at 0.93 V), while the limiter and the power-good block
-draw about 134 nA at 1.0 V with PG high. The precharge device regulates VOUT at 0.937 V and
-hands VLOAD nothing. The resistive copy stops at 0.83 V, where the load resistor takes the
-whole surplus. Both stay open until the draw at ff is well under 75 nA (Design failure notes,
-Constant-current connection at ff 70 C).
+supply has 1/V - 1 uA to spare (64 nA at 0.94 V), while the limiter and the power-good block
+draw about 89 nA while precharging at 0.94 V (134 nA at 1.0 V with PG high before the
+switched divider). Of the 89 nA the lock-out takes 31 nA (24 nA of it its hold inverter's lvt
+PMOS with its gate at VOUT), the limiter 7 nA, the divider 14 nA, the main tail 11 nA, the
+second stage 9 nA and the precharge amplifier with the detector 14 nA (branch currents of a
+scratch transient at ff with VOUT held at 0.94 V and VLOAD at 0.5 V). The precharge device
+regulates VOUT near 0.94 V and hands VLOAD nothing. The resistive copy stops at 0.86 V, where
+the load resistor takes the whole surplus (connect figures above). Both stay open until the
+block draws under about 60 nA there, which needs the lock-out's leak removed and a further cut
+of the amplifier and the comparator while precharging (Design failure notes, Switched divider
+variants that toggled PG at ff).
 
 The limiter is a shunt regulator on VOUT. Its knee is a stack of two diodes from VOUT to VSS, M1
 (pfet_01v8, W 1 um, L 2 um) and M2 (nfet_01v8, W 4 um, L 2 um). Two repeated copies of M1 mirror
