@@ -51,8 +51,9 @@ save v(pg) v(t0) v(t1) v(t2) v(t3) v(vload) v(vout) v(vref) v(xdut.g0) v(xdut.g1
 + v(xdut.xpg.xcmp.pc_m) v(xdut.xpg.xcmp.pc_tail) v(xdut.xpg.xcmp.pc_y) v(xdut.xpg.xcmp.pg_n)
 + v(xdut.xpg.xcmp.sink) v(xdut.xpg.xcmp.sink_a) v(xdut.xpg.xcmp.sink_fast) v(xdut.xpg.xcmp.stage1)
 + v(xdut.xpg.xcmp.stage2) v(xdut.xpg.xcmp.tail) v(xdut.xpg.xcmp.tail_a) v(xdut.xpg.xcmp.tail_fast)
-+ v(xdut.xpg.xcmp.tap) v(xdut.xpg.xcmp.tap_extra) v(xdut.xpg.xlock.hold_mid) v(xdut.xpg.xlock.lk_det)
-+ v(xdut.xpg.xlock.lk_h) v(xdut.xpg.xlock.lk_p) v(xdut.xpg.xlock.lk_r) v(xdut.xpg.xlock.lk_s)
++ v(xdut.xpg.xcmp.tap) v(xdut.xpg.xcmp.tap_extra) v(xdut.xpg.xcmp.vref_b) v(xdut.xpg.xlock.hold_mid)
++ v(xdut.xpg.xlock.lk_det) v(xdut.xpg.xlock.lk_h) v(xdut.xpg.xlock.lk_p) v(xdut.xpg.xlock.lk_r)
++ v(xdut.xpg.xlock.lk_s)
 run
 write stress.raw v(pg) v(t0) v(t1) v(t2) v(t3) v(vload) v(vout) v(vref) v(xdut.g0) v(xdut.g1)
 + v(xdut.g2) v(xdut.g3) v(xdut.ready) v(xdut.vplate) v(xdut.xbank.p0_0) v(xdut.xbank.p1_0)
@@ -69,7 +70,7 @@ write stress.raw v(pg) v(t0) v(t1) v(t2) v(t3) v(vload) v(vout) v(vref) v(xdut.g
 + v(xdut.xpg.xcmp.pc_en) v(xdut.xpg.xcmp.pc_m) v(xdut.xpg.xcmp.pc_tail) v(xdut.xpg.xcmp.pc_y)
 + v(xdut.xpg.xcmp.pg_n) v(xdut.xpg.xcmp.sink) v(xdut.xpg.xcmp.sink_a) v(xdut.xpg.xcmp.sink_fast)
 + v(xdut.xpg.xcmp.stage1) v(xdut.xpg.xcmp.stage2) v(xdut.xpg.xcmp.tail) v(xdut.xpg.xcmp.tail_a)
-+ v(xdut.xpg.xcmp.tail_fast) v(xdut.xpg.xcmp.tap) v(xdut.xpg.xcmp.tap_extra)
++ v(xdut.xpg.xcmp.tail_fast) v(xdut.xpg.xcmp.tap) v(xdut.xpg.xcmp.tap_extra) v(xdut.xpg.xcmp.vref_b)
 + v(xdut.xpg.xlock.hold_mid) v(xdut.xpg.xlock.lk_det) v(xdut.xpg.xlock.lk_h) v(xdut.xpg.xlock.lk_p)
 + v(xdut.xpg.xlock.lk_r) v(xdut.xpg.xlock.lk_s)
 

@@ -574,3 +574,37 @@ counted two PG edges in both copies (``signoff sim signoff/lentune.toml connect 
 With the same three segments but the original VREF-biased sinks the pgood bench at ss failed
 instead, because PG had not fallen 20 us after VOUT dropped to 0.7 V. The cell keeps two
 segments, the original sinks at half their current and the amplifier as it was.
+
+Bias gates behind a filter
+--------------------------
+
+The VREF current on the pgood bench was 2.57, 1.82 and 3.86 nA at tt, ss and ff against 1 nA.
+The bias gates were moved to vref_b, a copy of VREF behind 10 Mohm of poly and 3 pF, in three
+steps (``signoff sim signoff/lentune.toml pgood --corner C --samples 0``):
+
+1. Every gate on vref_b, the input pairs M1 and MPB included: 0.44 nA at tt and 0.74 nA at ff,
+   but the trip error at 30 mV/us rose from 13 to 20.4 mV at tt and the ramp lag to 21.2 mV,
+   because the mirror's swing during the ramp lifts M1's gate, which now recovers over 30 us.
+   That leaves too little margin for the mismatch run.
+2. The bias gates alone on vref_b and M1 on VREF with CVR at 3 pF: 0.85 nA at tt but 1.11 nA
+   at ff. The ff peak comes 0.5 us after PG falls on the 30 mV/us ramp down, when the fast tail
+   starts and the tail node drops by 70 mV under M1's gate.
+3. The same with the fast tail started more slowly (MI3P at L 8 um and CEN 10 um square):
+   1.12 nA at ff, no better, because the charge is the same and still reaches VREF within
+   CVR's 3 us.
+
+CVR is now 6 pF on top of step 2 and MRP W 10 um, which gives 0.62, 0.33 and 0.84 nA at tt, ss
+and ff.
+
+Precharge at ff with the lock-out's leak removed
+------------------------------------------------
+
+To see what the connect rows at ff need, the lock-out's hold inverter PMOS MLI3P was made a
+standard-threshold device in a scratch copy of the netlists (not in the cell), and the
+precharge amplifier's tail was halved with two more L 20 um segments and CPY cut to 7.8 um
+square. The block then drew about 56 nA while precharging at 0.94 V at ff, and the ``connect``
+bench at ff ended with VLOAD at 0.88 V (resistive) and 0.38 V (constant current), with one PG
+edge in each copy. The constant-current copy charges 50 pF with only the supply's spare current
+less the draw (about 20 nA here), so it needs the draw near 30 nA to reach 0.9 V within the
+3 ms run. The halved amplifier also let VOUT dip to 0.910 V at tt, 9 mV above the falling
+trip, so it was not kept.

@@ -363,19 +363,19 @@ scratch transient of the block at ff, VOUT held through 1 kohm) and the draw ben
      - now
    * - divider
      - 45.3 nA
-     - 22.6 nA
+     - 21.8 nA
    * - main tail MT
      - 22.0 nA
-     - 11.0 nA
-   * - second stage sinks (M6, M8)
-     - 15.7 nA
-     - 7.8 nA
+     - 10.9 nA
+   * - second stage (M5 into M6, M7 and M8)
+     - 16.8 nA
+     - 8.8 nA
    * - lock-out (24.8 nA of it the hold inverter MLI3P)
      - 30.1 nA
      - 30.1 nA
    * - limiter
      - 13.3 nA
-     - 13.1 nA
+     - 13.3 nA
    * - draw bench, idd_na
      - 133.0 nA
      - 88.4 nA
@@ -408,21 +408,21 @@ scratch transient of the block at ff, VOUT held through 1 kohm) and the draw ben
      - ss 0 C
      - ff 70 C
    * - trip error at 30 mV/us (pg_trip, -30 to 30 mV)
-     - 12.9 mV
-     - 15.3 mV
-     - -1.9 mV
+     - 12.0 mV
+     - 4.4 mV
+     - 5.0 mV
    * - trip error at 1 mV/us (pg_trip_slow)
-     - -1.6 mV
-     - -1.1 mV
-     - -2.7 mV
+     - -1.9 mV
+     - -1.4 mV
+     - -3.1 mV
    * - ramp lag (pg_lag, -10 to 10 mV)
-     - 14.5 mV
-     - 16.5 mV
-     - 0.8 mV
+     - 13.9 mV
+     - 5.8 mV
+     - 8.1 mV
    * - largest VREF current (pg_vref_current, at most 1 nA)
-     - 2.57 nA
-     - 1.82 nA
-     - 3.86 nA
+     - 0.62 nA
+     - 0.33 nA
+     - 0.84 nA
    * - falling trip
      - 0.901 V
      - 0.889 V
@@ -430,16 +430,29 @@ scratch transient of the block at ff, VOUT held through 1 kohm) and the draw ben
    * - highest PG up to VOUT 0.9 V
      - 0.064 V
      - 0.089 V
-     - 0.053 V
+     - 0.054 V
+
+With 20 mismatch samples at tt (``signoff sim signoff/lentune.toml pgood --corner tt --samples 20
+-j 2``) the trip error at 30 mV/us lies between -4.3 and 25.9 mV (5.7 to 27.2 mV before), and
+the VREF current between 0.61 and 0.63 nA.
 
 Nothing in the cell draws DC current from VREF. The ramp term that used to pull the
 reference input down by a few millivolts during a ramp took up to 50 nA from VREF and is gone.
-What remains is the gate capacitance of the devices that VREF biases. We keep the input pair
-small, because its gate carries the current that the moving tail and mirror nodes couple into
-it, and a 3 pF MIM (CVR) on VREF absorbs the charge kicked in at the PG edges. The ramp
+What remains is the gate charge of the devices that VREF biases, which flows whenever a tail
+starts or stops. Only the two input devices, M1 and MPB, sit on VREF itself. Every bias gate
+(MT, MTF, M6, M7, M8, MPD and the precharge tail) hangs on vref_b, a copy of VREF behind 10 Mohm
+of high-resistance poly (fifty 200 kohm segments) with a 3 pF MIM (CVB) to VSS. No DC current
+flows, so vref_b equals VREF, while the charge that the bias gates take comes from CVB and
+reaches the VREF pin only over about 30 us. The input pair is kept small, because its gate
+carries the charge that the moving tail and mirror nodes couple into it, and a 6 pF MIM (CVR)
+on VREF absorbs that charge. With the fast tail biased straight from VREF the largest VREF
+current was 2.57, 1.82 and 3.86 nA at tt, ss and ff, most of it when the fast tail starts after
+PG falls, and it is now 0.62, 0.33 and 0.84 nA (trip table above). Putting the input pair on
+vref_b as well took it lower still but delayed the trip (Design failure notes, Bias gates
+behind a filter). The ramp
 compensation now acts on the divider side: the replica gate MRP on the VOUT side of the tap is
 a little larger than the gates below it, so that the tap leads VOUT / 2 on a fast ramp. With the
-switched divider MRP is W 9 um, because the shorted bottom segments still load the tap with
+switched divider MRP is W 10 um, because the shorted bottom segments still load the tap with
 their gates. At ss the tap is set by its capacitances during a 30 mV/us ramp, and a larger lead
 leaves the tap above VREF after a ramp that stops just under the trip, which latched PG high in
 the pre-trip copy of the draw bench, so the divider-side lead cannot cover the whole delay
