@@ -608,3 +608,14 @@ edge in each copy. The constant-current copy charges 50 pF with only the supply'
 less the draw (about 20 nA here), so it needs the draw near 30 nA to reach 0.9 V within the
 3 ms run. The halved amplifier also let VOUT dip to 0.910 V at tt, 9 mV above the falling
 trip, so it was not kept.
+
+Wider fast-tail device on more poly
+-----------------------------------
+
+To bring the draw with PG low at ff under 250 nA, MTF was widened so that its gate-source
+voltage matters less against the resistor (branch currents of a scratch transient with PG low
+at 0.95 V). W 16 um on 1.2 Mohm gave 85.7, 59.3 and 125.5 nA at tt, ss and ff, and W 64 um on
+1.6 Mohm 71.3, 50.1 and 103.3 nA, against 93.4, 63.7 and 138.2 nA for W 8 um on 1 Mohm. The
+ratio of ff to tt stays near 1.45 in every case, because the ff corner pairs the fast devices
+with low poly resistance, so a tail scaled back to the tt current saves nothing at ff. MTF
+stays at W 8 um on 1 Mohm.
