@@ -603,3 +603,84 @@ With nine gates once a sink and three copies are switched out on release, 45 fF 
 the falling ramp although LOCK had risen near 0.5 V, so the bench found no relock. MLI2N is now
 lvt. The pgood bench at ff gives a trip error of 8.0 mV against 1.9 mV with the first cell, and the
 ramp lag at ff (11.2 mV) now misses its limit as it already did at tt and ss.
+
+Longer divider units against the ramp lead
+------------------------------------------
+
+To cut the draw at ff 70 C, every divider unit was first made of three L 20 um segments in
+series, the main tail and the falling-trip sink of two, with the ramp lead MRP unchanged
+(W 7 um). The draw with PG high at ff fell from 134 to 81 nA, but the extra gate area moved the
+tap ahead of VOUT / 2 on the 30 mV/us ramp, the trip error went to -14.5 mV at tt and the
+pre-trip copy of the draw bench (VOUT held 20 mV under the trip) latched PG high at tt and ss,
+because at ss the divider is too slow to pull the lead back before the comparator acts.
+``signoff sim signoff/lentune.toml draw --corner ss`` and a scratch ramp deck were used:
+
+1. Three segments, MRP W 5.5 um: trip error 1.1, 7.1 and 10.9 mV at tt, ss and ff, but PG
+   still latched high in the pre-trip copy at ss (tap 5 mV above VREF at the end of the ramp).
+2. Two segments, MRP W 7 um: -15.4 mV at ss and the same latch at ss.
+3. MRP W 3.5 um with three segments: no latch, but the trip error at ss rose to 30.5 mV.
+
+The divider is therefore switched: each unit has two segments, and while PG is low a switch
+shorts one of them, so that the rising trip sees the divider of one segment as before.
+
+Switched divider variants that toggled PG at ff
+-----------------------------------------------
+
+Two further steps cut the draw at ff while precharging, but the ``connect`` bench at ff then
+counted two PG edges in both copies (``signoff sim signoff/lentune.toml connect --corner ff``):
+
+1. Three segments a unit, three for the main tail, the falling-trip sinks replaced by a 5 V
+   device gated by stage1, and the precharge amplifier at half its tail with CPY 7.8 um square:
+   73.5 nA with PG high at ff. The stronger falling-trip sink let PG fall while VOUT sat at
+   0.907 V, 5 mV above the falling trip, after the trip.
+2. The switched divider with the bottom switch placed between the tap and the second segment
+   and the same half-current amplifier: two edges at ff as well.
+
+With the same three segments but the original VREF-biased sinks the pgood bench at ss failed
+instead, because PG had not fallen 20 us after VOUT dropped to 0.7 V. The cell keeps two
+segments, the original sinks at half their current and the amplifier as it was.
+
+Bias gates behind a filter
+--------------------------
+
+The VREF current on the pgood bench was 2.57, 1.82 and 3.86 nA at tt, ss and ff against 1 nA.
+The bias gates were moved to vref_b, a copy of VREF behind 10 Mohm of poly and 3 pF, in three
+steps (``signoff sim signoff/lentune.toml pgood --corner C --samples 0``):
+
+1. Every gate on vref_b, the input pairs M1 and MPB included: 0.44 nA at tt and 0.74 nA at ff,
+   but the trip error at 30 mV/us rose from 13 to 20.4 mV at tt and the ramp lag to 21.2 mV,
+   because the mirror's swing during the ramp lifts M1's gate, which now recovers over 30 us.
+   That leaves too little margin for the mismatch run.
+2. The bias gates alone on vref_b and M1 on VREF with CVR at 3 pF: 0.85 nA at tt but 1.11 nA
+   at ff. The ff peak comes 0.5 us after PG falls on the 30 mV/us ramp down, when the fast tail
+   starts and the tail node drops by 70 mV under M1's gate.
+3. The same with the fast tail started more slowly (MI3P at L 8 um and CEN 10 um square):
+   1.12 nA at ff, no better, because the charge is the same and still reaches VREF within
+   CVR's 3 us.
+
+CVR is now 6 pF on top of step 2 and MRP W 10 um, which gives 0.62, 0.33 and 0.84 nA at tt, ss
+and ff.
+
+Precharge at ff with the lock-out's leak removed
+------------------------------------------------
+
+To see what the connect rows at ff need, the lock-out's hold inverter PMOS MLI3P was made a
+standard-threshold device in a scratch copy of the netlists (not in the cell), and the
+precharge amplifier's tail was halved with two more L 20 um segments and CPY cut to 7.8 um
+square. The block then drew about 56 nA while precharging at 0.94 V at ff, and the ``connect``
+bench at ff ended with VLOAD at 0.88 V (resistive) and 0.38 V (constant current), with one PG
+edge in each copy. The constant-current copy charges 50 pF with only the supply's spare current
+less the draw (about 20 nA here), so it needs the draw near 30 nA to reach 0.9 V within the
+3 ms run. The halved amplifier also let VOUT dip to 0.910 V at tt, 9 mV above the falling
+trip, so it was not kept.
+
+Wider fast-tail device on more poly
+-----------------------------------
+
+To bring the draw with PG low at ff under 250 nA, MTF was widened so that its gate-source
+voltage matters less against the resistor (branch currents of a scratch transient with PG low
+at 0.95 V). W 16 um on 1.2 Mohm gave 85.7, 59.3 and 125.5 nA at tt, ss and ff, and W 64 um on
+1.6 Mohm 71.3, 50.1 and 103.3 nA, against 93.4, 63.7 and 138.2 nA for W 8 um on 1 Mohm. The
+ratio of ff to tt stays near 1.45 in every case, because the ff corner pairs the fast devices
+with low poly resistance, so a tail scaled back to the tt current saves nothing at ff. MTF
+stays at W 8 um on 1 Mohm.
