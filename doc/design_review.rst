@@ -138,15 +138,16 @@ now; figures are tt, ss and ff unless a corner is named.
      - The comparator's ramp compensation sank up to 50 nA from VREF, which moves a 1 Mohm
        reference by 50 mV and the trip by 100 mV.
      - major
-     - Ramp lead on the divider side (a wide gate on the VOUT side of the tap); VREF drives gates
-       only.
+     - Ramp lead on the divider side (a wide gate on the VOUT side of the tap); only the input
+       devices' gates sit on VREF, the bias gates on a copy of VREF behind 10 Mohm and 3 pF.
      - ``pgood`` with VREF through 1 Mohm at 30 and 1 mV/us, VREF current printed (rows pg_trip,
        pg_trip_slow, pg_lag, pg_vref_current, pg_trip_mismatch)
-     - The trip holds: 15.4, 19.8 and 1.9 mV at 30 mV/us, -1.7, -1.0 and -3.2 mV at 1 mV/us, 6.8
-       to 27.9 mV over 20 mismatch samples at tt. VREF still carries 2.5, 1.8 and 3.4 nA of gate
-       coupling at PG edges and the lock-out's release, and the ramp lag is 17.1 and 20.8 mV at
-       tt and ss against 10 mV.
-     - open
+     - The trip holds: 11.8, 8.5 and 7.1 mV at 30 mV/us and -1.9, -1.4 and -3.1 mV at 1 mV/us;
+       -4.3 to 25.9 mV over 20 mismatch samples at tt. VREF carries 0.62, 0.33 and 0.84 nA
+       (``signoff sim signoff/lentune.toml pgood --corner C``). The ramp lag is 13.8, 9.8 and
+       10.2 mV against 10 mV, open at tt and ff (Design failure notes, Bias gates behind a
+       filter, Longer divider units against the ramp lead).
+     - VREF current fixed; lag open
    * - R12
      - With 10 pF or more on VLOAD, closing the switch at the trip shares charge with Cout and
        pulls VOUT through the falling trip, so PG toggles.
@@ -158,11 +159,11 @@ now; figures are tt, ss and ff unless a corner is named.
      - Confirmed. Without a precharge PG made 48 and 116 edges at tt, 8 and 100 at ss and 224
        and 201 at ff (resistive, constant current). With the precharge (MPC, regulated to hold
        VOUT near 0.94 V, and a latch that closes the main switch once VLOAD is close to VOUT) PG
-       rises once in every case, the lowest VOUT after the trip is 0.928, 0.950 and 0.914 V, and
-       VLOAD ends at 0.983 and 0.969 V at tt and 1.044 and 0.985 V at ss. At ff 70 C it ends at
-       0.831 and 0.088 V, because the block's own draw (134 nA at 1.0 V) exceeds the 75 nA that
-       the source spares at 0.93 V beside the 1 uA load (``signoff sim signoff/lentune.toml
-       connect --corner C``; Connecting the load).
+       rises once in every case, the lowest VOUT after the trip is 0.927, 0.950 and 0.913 V, and
+       VLOAD ends at 0.989 and 0.980 V at tt and 1.048 and 0.989 V at ss. At ff 70 C it ends at
+       0.869 and 0.130 V, because the block's own draw while precharging (about 80 nA) exceeds
+       the 64 nA that the source spares at 0.94 V beside the 1 uA load (``signoff sim
+       signoff/lentune.toml connect --corner C``; Connecting the load).
      - fixed at tt and ss; open at ff
    * - R13
      - Before the trip the comparator's fast tail and the limiter draw from a pump that gives
@@ -176,8 +177,8 @@ now; figures are tt, ss and ff unless a corner is named.
        bank extracted, with PG under 0.2 mV at the end of each reading (``signoff sim
        signoff/lentune.toml trim --corner C``). The run starts with VREF 0.1 V high so that the
        operating point cannot pick PG high between the trips (Design failure notes, PG latched
-       high in the pre-trip reading). The draw with PG low at ff fell from 562 to 281 nA, over
-       the 250 nA aim (row draw_pglow_ff, open).
+       high in the pre-trip reading). The draw with PG low at ff fell from 562 to 263.7 nA,
+       over the 250 nA aim (row draw_pglow_ff, open).
      - closed; draw_pglow_ff open
    * - R14
      - While the tag's reference rises, VREF sits under VOUT/2 and PG rises near 0.5 V.
@@ -214,10 +215,11 @@ now; figures are tt, ss and ff unless a corner is named.
      - Of -14 dBm at ff, code 9: 11.5 % reflected, 33.5 % in the inductor, 3.0 % in the bank,
        50.6 % in the diodes, 1.2 % delivered. The diodes' reverse current is 6.5 to 12.8 times
        the net current, and the pump's gross output is 0.58 uA with no draw at all. The draw at
-       ff was cut from 181 to 103 nA, then rose to 133 nA with the lock-out; draw_ff stays at
-       200 nA. vout_14dbm at ff reads about 0.45 uA (Pump and match sizing, Power budget at
-       ff 70 C).
-     - open
+       ff was cut from 181 to 103 nA, rose to 133 nA with the first lock-out, and is 81.9 nA
+       with the switched divider and the present lock-out (``signoff sim signoff/lentune.toml
+       draw --corner ff``), so draw_ff is now held at 100 nA. vout_14dbm at ff reads about
+       0.45 uA after three recorded attempts (Pump and match sizing, Power budget at ff 70 C).
+     - draw fixed; vout_14dbm at ff open
    * - R17
      - Two windows 50 cycles apart see only 5 % of a 1,000-cycle mode, so a 1 % drift allowed a
        20 % error.
