@@ -370,15 +370,19 @@ scratch transient of the block at ff, VOUT held through 1 kohm) and the draw ben
    * - second stage (M5 into M6, M7 and M8)
      - 16.8 nA
      - 8.8 nA
-   * - lock-out (24.8 nA of it the hold inverter MLI3P)
+   * - lock-out
      - 30.1 nA
-     - 30.1 nA
+     - 23.0 nA
    * - limiter
      - 13.3 nA
-     - 13.3 nA
+     - 13.1 nA
    * - draw bench, idd_na
      - 133.0 nA
-     - 88.4 nA
+     - 81.9 nA
+
+The branches of the comparator come from a scratch transient of the block at ff, the lock-out's
+from an operating point of the cell alone at VOUT 1.0 V (its detector takes 21 nA of the 23 nA
+there, and the hold inverter MLI3P 0.45 nA), and the limiter's from the draw bench.
 
 .. list-table:: Draw bench (``signoff sim signoff/lentune.toml draw --corner C``, schematic)
    :header-rows: 1
@@ -388,17 +392,17 @@ scratch transient of the block at ff, VOUT held through 1 kohm) and the draw ben
      - ss 0 C
      - ff 70 C
    * - PG high at 1.0 V (draw at most 150 nA, draw_ff at most 100 nA)
-     - 18.9 nA
-     - 6.5 nA
-     - 88.4 nA
+     - 20.0 nA
+     - 6.7 nA
+     - 81.9 nA
    * - comparator's share (at most 80 nA at tt)
-     - 17.0 nA
-     - 6.2 nA
-     - 75.2 nA
+     - 18.1 nA
+     - 6.3 nA
+     - 68.7 nA
    * - PG low at 0.98 V (draw_pglow_ff aims at 250 nA)
-     - 126.4 nA
-     - 75.4 nA
-     - 270.2 nA
+     - 127.5 nA
+     - 75.5 nA
+     - 263.7 nA
 
 .. list-table:: Trip figures (``signoff sim signoff/lentune.toml pgood --corner C --samples 0``, schematic)
    :header-rows: 1
@@ -408,17 +412,17 @@ scratch transient of the block at ff, VOUT held through 1 kohm) and the draw ben
      - ss 0 C
      - ff 70 C
    * - trip error at 30 mV/us (pg_trip, -30 to 30 mV)
-     - 12.0 mV
-     - 4.4 mV
-     - 5.0 mV
+     - 11.8 mV
+     - 8.5 mV
+     - 7.1 mV
    * - trip error at 1 mV/us (pg_trip_slow)
      - -1.9 mV
      - -1.4 mV
      - -3.1 mV
    * - ramp lag (pg_lag, -10 to 10 mV)
-     - 13.9 mV
-     - 5.8 mV
-     - 8.1 mV
+     - 13.8 mV
+     - 9.8 mV
+     - 10.2 mV
    * - largest VREF current (pg_vref_current, at most 1 nA)
      - 0.62 nA
      - 0.33 nA
@@ -431,6 +435,15 @@ scratch transient of the block at ff, VOUT held through 1 kohm) and the draw ben
      - 0.064 V
      - 0.089 V
      - 0.054 V
+   * - switch drop at 0.95 V
+     - 3.0 mV
+     - 5.7 mV
+     - 1.9 mV
+
+The three tables are of the cell with the present lock-out. The lock-out's release at ff moved
+from 0.848 to 0.814 V with it, and the ramp lag at ff from 8.1 to 10.2 mV. Halving the lock-out's
+hold delay (CHD 0.5 pF in a scratch copy, plain ngspice at the three corners' models) left the
+lag at tt and ff as it was, so the lag is the comparator's own.
 
 With 20 mismatch samples at tt (``signoff sim signoff/lentune.toml pgood --corner tt --samples 20
 -j 2``) the trip error at 30 mV/us lies between -4.3 and 25.9 mV (5.7 to 27.2 mV before), and
