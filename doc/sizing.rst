@@ -687,16 +687,16 @@ high for about 1 us after the trip and PG fell again.
      - 1 / 1
    * - lowest VOUT after the first edge
      - 0.928 / 0.927 V
-     - 0.961 / 0.950 V
-     - 0.912 / 0.913 V
+     - 0.962 / 0.950 V
+     - 0.913 / 0.914 V
    * - final VLOAD before the switched divider
      - 0.983 / 0.969 V
      - 1.044 / 0.985 V
      - 0.831 / 0.088 V
    * - final VLOAD (limit 0.9 V)
-     - 0.990 / 0.981 V
+     - 0.989 / 0.980 V
      - 1.048 / 0.989 V
-     - 0.862 / 0.115 V
+     - 0.869 / 0.130 V
 
 The timing below comes from a copy of the connect deck run directly in ngspice with the
 internal nodes saved, outside the sign-off:
