@@ -122,9 +122,6 @@ Configuration `signoff/lentune_bank.toml`:
 
 <!-- end of results -->
 
-The lock-out rows carry no figure because the ss run of their bench is refused (the detector
-releases near 0.6 V there), and a row with a failed run records none; at tt and ff the same
-bench gives a release of 0.852 and 0.848 V (``signoff sim signoff/lentune.toml lockout``).
 Everything unmet is listed, with its reason, in `signoff/pending`.
 
 ## Run time
