@@ -1546,11 +1546,25 @@ Crossings
 ``make crossings`` runs each block's shortest bench once at ss 0 C with res and cap low, ff 70 C
 with res and cap high, ss 70 C and ff 0 C, and the draw bench at VOUT 0.9 and 2.0 V at tt, ss
 and ff; the pgood bench's own ramp already reaches 2.0 V. The figures are in
-``doc/crossings.rst``. The device voltage at 0 dBm reached 1.964 V at ss 0 C with res and cap
-low (VOUT clamped at 1.80 V there) until the limiter's knee was made to spread less (Power good and
-limiter, above), and is 1.881 V now. Two cases miss there and are on the open list: the lock-out's bench is refused at ss 0 C with res and cap low and at ff 0 C, and at 0.9 V, ff 70 C,
-where PG is low, the draw is 210 nA. At 2.0 V the limiter clamps into the bench's 1 kohm source
-and takes 0.2 to 0.44 mA, as it is meant to, so the draw figure there is the clamp current and
-the draw row does not apply. The pump's divider (99.76 % worst), the bank's steps (0.0004 LSB
-worst), the limiter's phase margin (57.4 degrees worst) and the trip (within 15 mV) hold at
-every crossing, on the schematics.
+``doc/crossings.rst``. The pump's divider (99.76 % worst), the bank's steps (0.0004 LSB
+worst), the limiter's phase margin (56.3 degrees worst), the trip (within 12.7 mV), the device
+voltage at 0 dBm (1.881 V worst) and the lock-out's release (0.752 to 0.827 V) hold at every
+crossing, on the schematics, and PG rises once in every connect run.
+
+Three cases were mended after earlier runs of the same target. The device voltage at 0 dBm
+reached 1.964 V at ss 0 C with res and cap low, with VOUT clamped at 1.80 V, until the
+limiter's knee was made to spread less (Power good and limiter, above). The first lock-out's
+bench was refused at ss 0 C with res and cap low and at ff 0 C. At 0.9 V, ff 70 C, with PG
+low, the draw was 210 nA and is 194.7 nA now, under the 200 nA of the draw rows.
+
+One case misses and is on the open list. At ss 0 C with res and cap low the connect bench's
+resistive copy ends with VLOAD at 0.869 V, because the kit's poly load reads low there and
+takes more than the source spares while the precharge holds VOUT near 0.95 V, so VLOAD never
+comes within 20 mV of VOUT and the main switch never closes. At ff 70 C with res and cap high
+the constant-current copy ends at 0.130 V, as the open row connect_vload does at ff 70 C.
+
+At 0.9 V at ss the draw bench's PG-low copy (VOUT 0.88 V, VREF 0.445 V, so 10 mV under the
+trip) ended with PG high, an early trip within the trip's 30 mV tolerance, so its PG-low draw
+there (2.4 nA) is the PG-high one. At 2.0 V the limiter clamps into the bench's 1 kohm source
+and takes 0.25 to 0.33 mA, as it is meant to, so the draw figure there is the clamp current
+and the draw row does not apply.
