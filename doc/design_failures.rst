@@ -684,3 +684,16 @@ at 0.95 V). W 16 um on 1.2 Mohm gave 85.7, 59.3 and 125.5 nA at tt, ss and ff, a
 ratio of ff to tt stays near 1.45 in every case, because the ff corner pairs the fast devices
 with low poly resistance, so a tail scaled back to the tt current saves nothing at ff. MTF
 stays at W 8 um on 1 Mohm.
+
+PG lifted before the lock-out's inverters wake
+----------------------------------------------
+
+With the switched divider and the present lock-out together, the lockout bench at ff 70 C
+found PG at 0.221 V while locked, over the 0.2 V of lockout_pg (the clean-clone sign-off run;
+0.118 and 0.160 V at tt and ss). A scratch copy of the bench with the cell's nodes saved put the
+peak at VOUT 0.28 V on the 10 mV/us rise, where LOCK already follows VOUT but the floor under
+the output inverter sat at 0.15 V, because its pull-downs (MHL and MHL2, standard threshold)
+barely conduct with 0.25 V on their gates, so MI2N could not hold PG down. MPL, an lvt device
+of W 0.42 um and L 2 um from PG to VSS on LOCK, now holds PG low directly while locked, and
+lockout_pg reads 0.089, 0.152 and 0.151 V at tt, ss and ff (``signoff sim signoff/lentune.toml
+lockout --corner C``). Released, it is off, and the draw at ff with PG high stays at 81.9 nA.
