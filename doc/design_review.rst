@@ -26,7 +26,7 @@ but the finding is not closed, and the reason is given under the table.
        the ff result.
      - ``diode`` bench at every corner (DC sweep, V_SB 0 and 1 V); ``model/sizing.py``;
        vout_14dbm at ff
-     - Confirmed. The diode leaks 4.3 uA at -0.2 V at tt and 8.2 uA at ff (diode bench). After trim the macro delivers 1.95 uA at tt and 2.16 uA at ss, but 0.453 uA at ff (trim bench, pump and bank extracted). At ff the diodes' reverse current is 6.5 to 12.8 times the net current (``budget``).
+     - Confirmed. The diode leaks 4.3 uA at -0.2 V at tt and 8.2 uA at ff (diode bench). After trim the macro delivers 1.96 uA at tt and 2.16 uA at ss, but 0.504 uA at ff (trim bench, pump and bank extracted, clean-clone sign-off run; 0.453 uA before the power-good block's ff draw was cut). At ff the diodes' reverse current is 6.5 to 12.8 times the net current (``budget``).
      - open
    * - R2
      - The worst corner is ff 70 C, not ss 0 C, and the plan counted alpha_P twice.
@@ -218,7 +218,7 @@ now; figures are tt, ss and ff unless a corner is named.
        ff was cut from 181 to 103 nA, rose to 133 nA with the first lock-out, and is 81.9 nA
        with the switched divider and the present lock-out (``signoff sim signoff/lentune.toml
        draw --corner ff``), so draw_ff is now held at 100 nA. vout_14dbm at ff reads about
-       0.45 uA after three recorded attempts (Pump and match sizing, Power budget at ff 70 C).
+       0.504 uA after three recorded attempts (Pump and match sizing, Power budget at ff 70 C).
      - draw fixed; vout_14dbm at ff open
    * - R17
      - Two windows 50 cycles apart see only 5 % of a 1,000-cycle mode, so a 1 % drift allowed a
