@@ -142,10 +142,10 @@ now; figures are tt, ss and ff unless a corner is named.
        devices' gates sit on VREF, the bias gates on a copy of VREF behind 10 Mohm and 3 pF.
      - ``pgood`` with VREF through 1 Mohm at 30 and 1 mV/us, VREF current printed (rows pg_trip,
        pg_trip_slow, pg_lag, pg_vref_current, pg_trip_mismatch)
-     - The trip holds: 11.8, 8.5 and 7.1 mV at 30 mV/us and -1.9, -1.4 and -3.1 mV at 1 mV/us;
-       -4.3 to 25.9 mV over 20 mismatch samples at tt. VREF carries 0.62, 0.33 and 0.84 nA
-       (``signoff sim signoff/lentune.toml pgood --corner C``). The ramp lag is 13.8, 9.8 and
-       10.2 mV against 10 mV, open at tt and ff (Design failure notes, Bias gates behind a
+     - The trip holds: 11.8, 6.0 and 7.1 mV at 30 mV/us and -2.0, -1.4 and -3.1 mV at 1 mV/us;
+       -5.0 to 28.1 mV over 20 mismatch samples at tt. VREF carries 0.62, 0.33 and 0.84 nA
+       (clean-clone sign-off run). The ramp lag is 13.8, 7.4 and 10.2 mV against 10 mV, open
+       at tt and ff (Design failure notes, Bias gates behind a
        filter, Longer divider units against the ramp lead).
      - VREF current fixed; lag open
    * - R12
@@ -189,10 +189,10 @@ now; figures are tt, ss and ff unless a corner is named.
      - ``lockout`` with VREF at 0 V and lagging VOUT/2 by 50 mV, at 1 and 30 mV/us (rows
        lockout_release, lockout_release_fast, lockout_pg, lockout_vload, lockout_hysteresis,
        lockout_draw, 20-sample mismatch); the crossings (make crossings)
-     - Release 0.789, 0.726 and 0.814 V at 1 mV/us and 0.820, 0.827 and 0.838 V at 30 mV/us,
-       hysteresis 62, 200 and 36 mV, PG at most 0.175 V and VLOAD at most 10 mV below it, 0.99,
-       0.20 and 16.5 nA at 0.6 V (``signoff sim signoff/lentune.toml lockout --corner C``). Over
-       20 mismatch samples at tt the release lies between 0.746 and 0.830 V. At the four
+     - Release 0.789, 0.726 and 0.814 V at 1 mV/us and 0.820, 0.826 and 0.838 V at 30 mV/us,
+       hysteresis 62, 203 and 36 mV, PG at most 0.089, 0.151 and 0.152 V and VLOAD at most 9 mV
+       below it, and the cell draws 1.73, 0.27 and 18.9 nA at 0.6 V (clean-clone sign-off run).
+       Over 20 mismatch samples at tt the release lies between 0.747 and 0.820 V. At the four
        crossings it releases between 0.752 and 0.872 V. The first cell released near 0.6 V at ss
        because its 18 pA chain lagged the rise (Design failure notes, Lock-out released by its
        own node lag).

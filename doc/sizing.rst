@@ -404,7 +404,7 @@ there, and the hold inverter MLI3P 0.45 nA), and the limiter's from the draw ben
      - 75.5 nA
      - 263.7 nA
 
-.. list-table:: Trip figures (``signoff sim signoff/lentune.toml pgood --corner C --samples 0``, schematic)
+.. list-table:: Trip figures (``make setup test`` in a clean clone, 2026-12-23, schematic)
    :header-rows: 1
 
    * - Figure
@@ -413,15 +413,15 @@ there, and the hold inverter MLI3P 0.45 nA), and the limiter's from the draw ben
      - ff 70 C
    * - trip error at 30 mV/us (pg_trip, -30 to 30 mV)
      - 11.8 mV
-     - 8.5 mV
+     - 6.0 mV
      - 7.1 mV
    * - trip error at 1 mV/us (pg_trip_slow)
-     - -1.9 mV
+     - -2.0 mV
      - -1.4 mV
      - -3.1 mV
    * - ramp lag (pg_lag, -10 to 10 mV)
      - 13.8 mV
-     - 9.8 mV
+     - 7.4 mV
      - 10.2 mV
    * - largest VREF current (pg_vref_current, at most 1 nA)
      - 0.62 nA
@@ -434,7 +434,7 @@ there, and the hold inverter MLI3P 0.45 nA), and the limiter's from the draw ben
    * - highest PG up to VOUT 0.9 V
      - 0.064 V
      - 0.089 V
-     - 0.054 V
+     - 0.053 V
    * - switch drop at 0.95 V
      - 3.0 mV
      - 5.7 mV
@@ -445,9 +445,8 @@ from 0.848 to 0.814 V with it, and the ramp lag at ff from 8.1 to 10.2 mV. Halvi
 hold delay (CHD 0.5 pF in a scratch copy, plain ngspice at the three corners' models) left the
 lag at tt and ff as it was, so the lag is the comparator's own.
 
-With 20 mismatch samples at tt (``signoff sim signoff/lentune.toml pgood --corner tt --samples 20
--j 2``) the trip error at 30 mV/us lies between -4.3 and 25.9 mV (5.7 to 27.2 mV before), and
-the VREF current between 0.61 and 0.63 nA.
+With 20 mismatch samples at tt the trip error at 30 mV/us lies between -5.0 and 28.1 mV in the
+same run (-4.3 to 25.9 mV with the first lock-out, 5.7 to 27.2 mV before the switched divider).
 
 Nothing in the cell draws DC current from VREF. The ramp term that used to pull the
 reference input down by a few millivolts during a ramp took up to 50 nA from VREF and is gone.

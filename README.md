@@ -50,63 +50,64 @@ The macro `lentune` (`spice/lentune.spice`) has these ports:
 
 <!-- results: written by doc/results.py, do not edit by hand -->
 
-Figures from `make setup test (signoff run on each configuration) in a clean clone, 2026-12-22`. Each cell is the worst figure at that corner; mismatch rows give the worst of their samples. Source is the netlist that made the figure: the drawn pump and bank extracted with their capacitance (the other cells as schematics with estimated wire loads), the schematic alone, or the model.
+Figures from `make setup test (signoff run on each configuration) in a clean clone, 2026-12-23`. Each cell is the worst figure at that corner; mismatch rows give the worst of their samples. Source is the netlist that made the figure: the drawn pump and bank extracted with their capacitance (the other cells as schematics with estimated wire loads), the schematic alone, or the model.
 
 Configuration `signoff/lentune.toml`:
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| main_typical | at least 1.2 uA | 1.812 |  |  | extracted bank and rect | met |
-| main_mismatch (10 samples) | at least 1.2 uA | 1.655 |  |  | extracted bank and rect | met |
-| vout_14dbm | at least 1 uA | 1.946 | 2.159 | 0.4532 (unmet) | extracted bank and rect | unmet, pending |
+| main_typical | at least 1.2 uA | 1.826 |  |  | extracted bank and rect | met |
+| main_mismatch (10 samples) | at least 1.2 uA | 1.669 |  |  | extracted bank and rect | met |
+| vout_14dbm | at least 1 uA | 1.96 | 2.164 | 0.504 (unmet) | extracted bank and rect | unmet, pending |
 | s11_14dbm | at most -8 dB | -10.54 | -12.49 | -9.431 | extracted bank and rect | met |
 | trim_cover_low | at least 0 % | 16.75 | 8.234 | 23.56 | extracted bank and rect | met |
 | trim_cover_high | at least 0 % | 17.2 | 31.55 | 5.364 | extracted bank and rect | met |
 | trim_step | at most 3 % | 2.276 | 2.665 | 1.94 | extracted bank and rect | met |
-| limiter_clamp | at most 2 V |  |  | 1.466 | extracted bank and rect | met |
-| pg_trip | -30 to 30 mV | 15.4 | 19.8 | 1.927 | schematic | met |
-| pg_trip_mismatch (20 samples) | -30 to 30 mV | 27.87 |  |  | schematic | met |
-| draw | at most 150 nA | 33.68 |  |  | schematic | met |
+| limiter_clamp | at most 2 V |  |  | 1.465 | extracted bank and rect | met |
+| pg_trip | -30 to 30 mV | 11.84 | 6.013 | 7.099 | schematic | met |
+| pg_trip_mismatch (20 samples) | -30 to 30 mV | 28.07 |  |  | schematic | met |
+| draw | at most 150 nA | 20.04 |  |  | schematic | met |
 | startup | at most 300 us |  |  |  | model | not measured, pending |
 | model_vout | -5 to 5 % |  |  |  | model | not measured, pending |
-| vout_17dbm | at least 1 uA | 0.662 (unmet) |  |  | extracted bank and rect | stretch, unmet |
-| pce_10dbm | at least 10 % | 4.506 (unmet) |  |  | extracted bank and rect | stretch, unmet |
+| vout_17dbm | at least 1 uA | 0.676 (unmet) |  |  | extracted bank and rect | stretch, unmet |
+| pce_10dbm | at least 10 % | 4.52 (unmet) |  |  | extracted bank and rect | stretch, unmet |
 | main_pg | at least 0.9 V | 1 | 1 | 1 | extracted bank and rect | met |
-| main_corners | at least 1.2 uA | 1.812 | 1.29 | 0.639 (unmet) | extracted bank and rect | stretch, unmet |
-| draw_corners | at most 150 nA | 33.68 | 11.58 | 132.6 | schematic | met |
-| held_error | -1 to 1 % | 0.1079 | 0.4348 | 0.2688 | extracted bank and rect | met |
-| pretrip | at least 0 uA | 1.951 | 2.119 | 0.3352 | extracted bank and rect | met |
-| pretrip_pg | -0.1 to 0.2 V | 0.9801 (unmet) | 0.9864 (unmet) | 0.0001283 | extracted bank and rect | unmet, pending |
-| rise | at least 0 uA | 1.145 | 0.5236 | 0.2866 | extracted bank and rect | met |
-| rise_pg | -0.1 to 0.2 V | 4.431e-06 | 3.57e-06 | 8.02e-06 | extracted bank and rect | met |
+| main_corners | at least 1.2 uA | 1.826 | 1.296 | 0.6897 (unmet) | extracted bank and rect | stretch, unmet |
+| draw_corners | at most 150 nA | 20.04 | 6.665 | 81.87 | schematic | met |
+| held_error | -1 to 1 % | 0.1072 | 0.4337 | 0.2376 | extracted bank and rect | met |
+| pretrip | at least 0 uA | 1.853 | 2.121 | 0.3315 | extracted bank and rect | met |
+| pretrip_pg | -0.1 to 0.2 V | 3.817e-06 | 5.158e-06 | 5.272e-05 | extracted bank and rect | met |
+| rise | at least 0 uA | 1.131 | 0.5232 | 0.1369 | extracted bank and rect | met |
+| rise_pg | -0.1 to 0.2 V | 3.022e-06 | 1.998e-06 | 4.027e-05 | extracted bank and rect | met |
 | held_pg | at least 0.9 V | 1 | 1 | 1 | extracted bank and rect | met |
 | bank_loss | at least 10 | 25.63 | 1599 | 21.27 | extracted bank and rect | met |
-| limiter_budget | at most 1.9 V | 1.636 | 1.766 | 1.466 | extracted bank and rect | met |
-| device_stress | at most 1.95 V | 1.77 | 1.902 | 1.59 | extracted bank and rect | met |
-| off_plate | at least 0 V | 0.3008 | 0.4858 | 0.1654 | extracted bank and rect | met |
-| draw_ff | at most 200 nA |  |  | 132.6 | schematic | met |
-| draw_agree | -5 to 5 % | 0 | -0.0001726 | 0 | schematic | met |
+| limiter_budget | at most 1.9 V | 1.597 | 1.688 | 1.465 | extracted bank and rect | met |
+| device_stress | at most 1.95 V | 1.73 | 1.822 | 1.59 | extracted bank and rect | met |
+| off_plate | at least 0 V | 0.2599 | 0.406 | 0.1652 | extracted bank and rect | met |
+| draw_ff | at most 100 nA |  |  | 81.87 | schematic | met |
+| draw_agree | -5 to 5 % | -0.01447 | -0.1343 | -0.001356 | schematic | met |
 | draw_pg | at least 0.9 V | 1 | 1 | 0.9999 | schematic | met |
-| pg_trip_slow | -30 to 30 mV | -1.688 | -1.018 | -3.172 | schematic | met |
-| pg_lag | -10 to 10 mV | 17.08 (unmet) | 20.82 (unmet) | 5.099 | schematic | unmet, pending |
+| pg_trip_slow | -30 to 30 mV | -1.951 | -1.389 | -3.11 | schematic | met |
+| pg_lag | -10 to 10 mV | 13.79 (unmet) | 7.402 | 10.21 (unmet) | schematic | unmet, pending |
 | diode_forward | at least 0 uA | 11.26 | 8.073 | 14.64 | schematic | met |
 | diode_reverse | at least 0 uA | 4.348 | 1.871 | 8.241 | schematic | met |
-| pg_vref_current | at most 1 nA | 2.532 (unmet) | 1.784 (unmet) | 3.375 (unmet) | schematic | unmet, pending |
-| limiter_share | at most 40 nA | 1.33 |  |  | schematic | met |
-| limiter_share_ff | at most 80 nA |  | 0.1302 | 16.33 | schematic | met |
-| comparator_corners | at most 80 nA | 32.35 | 11.45 | 116.2 (unmet) | schematic | stretch, unmet |
-| comparator_share | at most 80 nA | 32.35 |  |  | schematic | met |
-| draw_pglow | at most 600 nA | 130.7 | 76.88 | 281.1 | schematic | met |
-| limiter_margin | at least 45 deg | 60.95 | 57.58 | 66.23 | schematic | met |
-| lockout_release | 0.7 to 0.92 V |  |  |  | schematic | not measured, pending |
-| lockout_release_mismatch (20 samples) | 0.7 to 0.92 V |  |  |  | schematic | not measured, pending |
-| lockout_pg | -0.1 to 0.2 V |  |  |  | schematic | not measured, pending |
-| lockout_vload | -0.1 to 0.1 V |  |  |  | schematic | not measured, pending |
-| lockout_hysteresis | at least 10 mV |  |  |  | schematic | not measured, pending |
-| lockout_draw | at most 20 nA |  |  |  | schematic | not measured, pending |
-| draw_pglow_ff | at most 250 nA |  |  | 281.1 (unmet) | schematic | unmet, pending |
-| connect_edges | 1 to 1 | 116 (unmet) | 100 (unmet) | 224 (unmet) | schematic | unmet, pending |
-| connect_vload | at least 0.9 V | 0.5047 (unmet) | 0.9522 | 0.06477 (unmet) | schematic | unmet, pending |
+| pg_vref_current | at most 1 nA | 0.6205 | 0.3332 | 0.8421 | schematic | met |
+| limiter_share | at most 40 nA | 1.908 |  |  | schematic | met |
+| limiter_share_ff | at most 80 nA |  | 0.3612 | 13.14 | schematic | met |
+| comparator_corners | at most 80 nA | 18.13 | 6.304 | 68.73 | schematic | stretch, met |
+| comparator_share | at most 80 nA | 18.13 |  |  | schematic | met |
+| draw_pglow | at most 600 nA | 127.5 | 75.49 | 263.7 | schematic | met |
+| limiter_margin | at least 45 deg | 58.96 | 55.21 | 64.85 | schematic | met |
+| lockout_release | 0.7 to 0.92 V | 0.7887 | 0.7262 | 0.8136 | schematic | met |
+| lockout_release_mismatch (20 samples) | 0.7 to 0.92 V | 0.7466 |  |  | schematic | met |
+| lockout_pg | -0.1 to 0.2 V | 0.08854 | 0.1508 | 0.1523 | schematic | met |
+| lockout_vload | -0.1 to 0.1 V | 0.0003783 | 0.0001484 | 0.009006 | schematic | met |
+| lockout_release_fast | 0.7 to 0.92 V | 0.8203 | 0.8261 | 0.8383 | schematic | met |
+| lockout_hysteresis | at least 10 mV | 62.35 | 202.8 | 35.8 | schematic | met |
+| lockout_draw | at most 20 nA | 1.732 | 0.2694 | 18.86 | schematic | met |
+| draw_pglow_ff | at most 250 nA |  |  | 263.7 (unmet) | schematic | unmet, pending |
+| connect_edges | 1 to 1 | 1 | 1 | 1 | schematic | met |
+| connect_vload | at least 0.9 V | 0.9797 | 0.9893 | 0.1295 (unmet) | schematic | unmet, pending |
 
 Configuration `signoff/lentune_rect.toml`:
 
