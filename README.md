@@ -132,8 +132,8 @@ extracted it takes 11.9 s of CPU time, models included (the main deck at tt, one
 thread, run directly with ngspice while other runs shared the machine), against 7.6 s on the
 schematic. In the run above the trim bench took 25, 22 and 30 units at tt, ss and ff, and no
 reading needed more than two extensions (trim.extensions_max), so a reading's worst case so
-far is a 1,200-cycle run. `.ci/run` in a clean clone with an empty HOME took 410 s of wall time
-on 8 cores, 389 s of it in the macro's sign-off run.
+far is a 1,200-cycle run. `.ci/run` in a clean clone with an empty HOME took 551 s of wall time
+on 8 cores, 521 s of it in the macro's sign-off run.
 
 ## Running it
 
