@@ -621,8 +621,16 @@ the chain, the reference and the one sink. The draw and pgood benches with this 
 
 With the cell that used nfet_01v8 diodes the same pgood bench gave a trip error of 1.9 mV and a
 ramp lag of 5.1 mV at ff (15.3 and 17.0 mV at tt), and its draw bench at ff gave 132.6 nA. The
-lock-out now adds about 6 mV to the trip at 30 mV/us at ff, and the ramp lag misses its limit at
-ff as well as at tt and ss. The cause at ff was not traced.
+lock-out added about 6 mV to the trip at 30 mV/us at ff, and the ramp lag missed its limit at
+ff as well as at tt and ss.
+
+These two tables were run with the comparator before its switched divider and with the
+comparator's own PG pull-down alone. With the present comparator (Power good and limiter,
+above) the clean-clone sign-off run of 2026-12-23 gives a release of 0.789, 0.726 and 0.814 V,
+0.820, 0.826 and 0.838 V at 30 mV/us, a cell current at 0.6 V of 1.73, 0.27 and 18.9 nA and PG
+at most 0.089, 0.151 and 0.152 V below the release at tt, ss and ff, and over its 20 mismatch
+samples a release between 0.747 and 0.820 V. PG had reached 0.221 V at ff before MPL held it
+(Design failure notes, PG lifted before the lock-out's inverters wake).
 
 Earlier lock-outs
 ~~~~~~~~~~~~~~~~~
