@@ -12,12 +12,12 @@ lentune pgood: VOUT ramped through 50 kohm, rising and falling trips, VREF 0.475
 *   the falling trip
 *   up to 2.25 V for the device voltage check
 * Right after the slow rising trip the load is precharged with VOUT held near
-* 0.93 V, so PG can chatter there. The main switch closes only once VLOAD has
-* caught up, which takes up to 250 us at ss with 1 uA of load, hence the long
-* hold at 1.2 V. The falling trip and the switch drop are taken on the way down
-* from 1.2 V, where the source carries the load. At the end the load and the cell's own current
-* drop about 0.14 V across rsrc, so the source goes to 2.14 V to bring VOUT to
-* about 2.0 V.
+* 0.94 V. The main switch closes only once VLOAD has caught up, which takes up
+* to 250 us at ss with 1 uA of load, hence the long hold at 1.2 V. The falling
+* trip and the switch drop are taken on the way down from 1.2 V, where the
+* source carries the load. At the end the load and the cell's own current drop
+* about 0.14 V across rsrc, so the source goes to 2.14 V to bring VOUT to about
+* 2.0 V.
 vsrc src 0 pwl(0 0 40u 1.2 50u 1.2 66.67u 0.7 86.67u 0.7 93.33u 0.9 193.33u 1.0
 + 200u 1.2 515u 1.2 521u 1.02 681u 0.86 727u 2.14 760u 2.14)
 rsrc src vout 50k
@@ -114,7 +114,8 @@ meas tran vload_095 find v(vload) at=$&t_095
 let switch_drop_mv = 1000 * (vout_095 - vload_095)
 echo "switch_drop_mv = $&switch_drop_mv"
 
-* largest voltage across any two terminals of a 1.8 V device, VOUT up to 2.0 V
+* largest voltage between pairs of the comparator's nets below, VOUT up to 2.0 V;
+* printed only, and the precharge, detector and lock-out nets are not in the list
 meas tran vout_top max v(vout)
 define larger(a, b) a + pos(b - a) * (b - a)
 let vo = v(vout)

@@ -612,7 +612,7 @@ series, the main tail and the falling-trip sink of two, with the ramp lead MRP u
 (W 7 um). The draw with PG high at ff fell from 134 to 81 nA, but the extra gate area moved the
 tap ahead of VOUT / 2 on the 30 mV/us ramp, the trip error went to -14.5 mV at tt and the
 pre-trip copy of the draw bench (VOUT held 20 mV under the trip) latched PG high at tt and ss,
-because at ss the divider is too slow to pull the lead back before the comparator acts.
+because at ss the divider does not bring the tap back to VOUT / 2 before the rising trip.
 ``signoff sim signoff/lentune.toml draw --corner ss`` and a scratch ramp deck were used:
 
 1. Three segments, MRP W 5.5 um: trip error 1.1, 7.1 and 10.9 mV at tt, ss and ff, but PG
