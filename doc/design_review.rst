@@ -257,3 +257,25 @@ now; figures are tt, ss and ff unless a corner is named.
 
 Three of these cases (R17, R12 and R18) were also found in a separate reading of the plan and
 are entered once, above.
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 7 22 22 20 7
+
+   * -
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+     - Status
+   * - R28
+     - PG rises at the trip, before VLOAD is connected.
+     - major
+     - README port table and opening paragraph say so.
+     - Pump and match sizing, Connecting the load
+     - MSW closes 156 to 1054 us after it at tt, never at ff.
+     - documented

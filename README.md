@@ -5,7 +5,8 @@ at a 50 ohm antenna port passes an external inductor (Q 8) and drives a 16-stage
 of native NMOS diodes (nfet_03v3_nvt, L 0.5 um). The pump charges a 100 pF MIM capacitor on
 VOUT and must deliver 1 uA at 1.0 V from -14 dBm. A 4-bit MIM bank at the RF node completes
 the match and is trimmed in production, a limiter holds VOUT below 2.0 V, and a nanowatt
-power-good comparator connects the tag's load to VLOAD once VOUT has passed 0.95 V.
+power-good comparator raises PG once VOUT has passed 0.95 V and then connects the tag's load to
+VLOAD.
 
 ```
  antenna 50R   external 50 nH, Q 8            lentune
@@ -40,8 +41,8 @@ The macro `lentune` (`spice/lentune.spice`) has these ports:
 |---|---|---|---|
 | RF | inout | 0 V DC, over 1 V peak at 0 dBm | RF node at the far end of the external inductor |
 | VOUT | output | 0.9 to 2.0 V | rectified rail with Cout, limiter and comparator |
-| VLOAD | output | VOUT when PG | switched supply for the tag's load |
-| PG | output | VOUT or VSS | power good |
+| VLOAD | output | VOUT once connected | switched supply for the tag's load, precharged after PG rises and connected once it is within about 20 mV of VOUT (156 to 1054 us after the trip at tt with 1 uA and 50 pF; never at ff 70 C; precharge timing of the connect deck, Pump and match sizing, Connecting the load) |
+| PG | output | VOUT or VSS | power good: rises at the comparator's trip, before VLOAD has caught up |
 | VREF | input | 0.475 V | reference for the power-good trip (2 x VREF rising) |
 | TRIM3..TRIM0 | input | VOUT or VSS | static trim code |
 | VSS | ground | 0 V | substrate and return |
