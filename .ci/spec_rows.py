@@ -8,8 +8,9 @@ each binding row is met or stands on the open list as NAME:spec:ROW.
 
 It judges only the table's status of each row. A status "on the schematic" counts as it reads
 for a configuration of kind models, and as a miss for any other kind, where the row needs its
-cells drawn. It does not judge what signoff's own judging adds: a row's corners against the configuration's corners, the out_of_reach records, or an
-open-list row under which nothing fails.
+cells drawn. It does not judge what signoff's own judging adds: a row's corners against the
+configuration's corners, the out_of_reach records, or an open-list row under which nothing
+fails.
 
 Exit 0: every binding row is met or open. Exit 1: a binding row is missed and not on the open
 list. Exit 2: the table, the configuration or the open list can't be read.
@@ -109,10 +110,11 @@ def judge(name, kind, rows, table, keys):
             raise Unreadable(f"the spec table has the row {row['name']} twice")
         seen.add(row["name"])
         stretch = status.endswith(STRETCH)
-        word = status.removesuffix(STRETCH).removesuffix(SCHEMATIC)
+        base = status.removesuffix(STRETCH)
+        word = base.removesuffix(SCHEMATIC)
         if word not in STATUSES or stretch != bool(row.get("stretch")):
             raise Unreadable(f"row {row['name']}: unknown status {status!r}")
-        drawn = kind == "models" or not status.removesuffix(STRETCH).endswith(SCHEMATIC)
+        drawn = kind == "models" or word == base
         if stretch:
             lines.append(f"stretch {row['name']}: {status}")
         elif word in PASSING and drawn:
