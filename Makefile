@@ -35,7 +35,7 @@ build/layout/%.gds: layout/%.tcl
 	  || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "$< wrote no $@"; tail -20 $(@D)/$*.log; exit 1; }
 
-main: netlists
+main: netlists layout
 	signoff sim signoff/lentune.toml main --corner tt
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
