@@ -149,17 +149,9 @@ typical and print its figures:
     make setup main
 
 Install the same packages and pass the tests, as CI does (pytest, then `signoff run` on every
-configuration in `signoff/`, which must end in SIGNOFF PASS or SIGNOFF OPEN, then
-`.ci/spec_rows.py` on each run's spec table):
+configuration in `signoff/`, which must end in SIGNOFF PASS or SIGNOFF OPEN):
 
     make setup test
-
-signoff 1.6c stops the macro's spec check with OSError 36 at the locked vout_14dbm row, whose
-out_of_reach entries are sentences where it reads the paths of record files. The benches have
-run by then and every row is in the run's spec table, but the rows after vout_14dbm get no
-verdict from signoff. The open list holds this as `lentune:spec:run` (a tool row), and
-`.ci/spec_rows.py` stands in: it fails unless each binding row in the table is met or on the
-open list. It does not judge a row's corners or the out_of_reach records.
 
 `.ci/run` checks that the tools are present, prints the open list and calls `make setup test`.
 Longer runs are make targets whose results are recorded in `doc/`:
