@@ -5,16 +5,16 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := lentune_rect lentune_bank lentune_limiter lentune_pgood lentune_lockout lentune_cout lentune_trimdrv
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlists layout test signoff main sizing rise budget crossings compare clean
+.PHONY: all setup netlists layout test signoff main sizing rise budget crossings compare datasheet clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
 all: netlists layout
 
-# Python packages that the model, the benches' scripts and the tests import
+# Python packages that the model, the benches' scripts, the plots and the tests import
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy scikit-rf pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy scikit-rf matplotlib pytest
 
 netlists: $(NETLISTS)
 
@@ -75,6 +75,13 @@ compare: netlists layout
 # each block's shortest bench at the crossings of the ranges, into doc/crossings.rst
 crossings: netlists layout
 	$(PYTHON) crossings/run.py
+
+# the datasheet's characteristics from the last sign-off run and make crossings
+datasheet:
+	$(PYTHON) doc/characteristics.py --signoff build/signoff/lentune --crossings build/crossings \
+	  --run "$(DATASHEET_RUN)" "make crossings"
+
+DATASHEET_RUN ?= signoff run signoff/lentune.toml
 
 # diode fits and the minimum-available-power sizing at tt, ss and ff
 sizing:
