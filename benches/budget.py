@@ -14,9 +14,9 @@ from model import measure  # noqa: E402
 from held import FREQ, PIN_DBM, STAGES, TAP, VOUT, BenchError, tester  # noqa: E402
 from trim import match_params  # noqa: E402
 
-# one unbroken run from the ideal ladder, of which the last 200 cycles are kept
+# one unbroken run from the ideal ladder, of which the last 300 cycles are kept
 CYCLES = 2400
-KEPT = 200
+KEPT = 300
 
 # The model reports the channel current as a magnitude, so the sign is taken
 # from the diode's own voltage (gate and drain are the anode)

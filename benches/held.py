@@ -27,9 +27,10 @@ WINDOW_CYCLES = 50
 # long and without a break, from the end state of the last try.
 EXTENSION_CAP = 3
 
-# Window means of a settled record step by a few pA in ngspice, so steps
-# below this are taken as noise (A)
-NOISE_FLOOR = 50e-12
+# Window means of a settled record wander by a few parts in 10^4 of the
+# reading in ngspice, so smaller steps are taken as noise. A fixed floor of
+# 50 pA failed the trim bench at tt on that wander.
+NOISE_SHARE = 5e-4
 
 # the bank's off plates are biased from ladder node 10
 TAP = 10
@@ -139,12 +140,16 @@ def parse_state(log, nodes):
 
 
 class Reading:
-    def __init__(self, wave, settling, pg, extensions):
+    """A held reading: the mean of the last two of its six windows, which grow with the run."""
+
+    def __init__(self, wave, pg, extensions, window=WINDOW_CYCLES):
         self.wave = wave
-        self.settling = settling
+        self.window = window
+        self.settling = measure.remaining_error(wave["time"], wave["i_hold"], FREQ, window,
+                                                relative_floor=NOISE_SHARE)
         self.pg = pg
         self.extensions = extensions
-        self.current = measure.mean_current(wave["time"], wave["i_hold"], FREQ, 2 * WINDOW_CYCLES)
+        self.current = measure.mean_current(wave["time"], wave["i_hold"], FREQ, 2 * window)
 
     @property
     def error_pct(self):
@@ -171,7 +176,7 @@ def sign_known(allowed):
         error = reading.settling.error
         if math.isinf(error):
             means = reading.settling.means
-            error = abs(means[2] - means[1]) * SIGN_HORIZON / WINDOW_CYCLES
+            error = abs(means[-1] - means[-2]) * SIGN_HORIZON / reading.window
         return abs(error) <= max(allowed, SIGN_SHARE * abs(reading.current))
     return settled
 
@@ -217,19 +222,18 @@ class Tester:
         """
         for extension in range(EXTENSION_CAP + 1):
             run = "%s_%d" % (name, extension)
-            deck = macro_deck(code, state, self.nodes, cycles, run + ".txt", kept=READING_CYCLES, **levels)
+            deck = macro_deck(code, state, self.nodes, cycles, run + ".txt", **levels)
             log = self.corner.ngspice(run, deck)
             self.cycles += cycles
             state, pg = parse_state(log, self.nodes)
             wave = measure.read_wrdata(self.corner.folder / (run + ".txt"), ["v_port", "i_port", "i_hold"])
-            settling = measure.remaining_error(wave["time"], wave["i_hold"], FREQ, WINDOW_CYCLES, NOISE_FLOOR)
-            reading = Reading(wave, settling, pg, extension)
+            reading = Reading(wave, pg, extension, window=WINDOW_CYCLES * cycles // READING_CYCLES)
             if settled(reading):
                 self.extensions.append(extension)
                 return reading, state, cycles
             cycles *= 2
         raise BenchError("%s: remaining error %.3g nA after %d extensions"
-                         % (name, settling.error * 1e9, EXTENSION_CAP))
+                         % (name, reading.settling.error * 1e9, EXTENSION_CAP))
 
     def report(self, label, reading):
         print("# %s: %.4g uA, remaining error %.3g nA (ratio %.3g), PG %.3g V, %d extensions"

@@ -211,51 +211,99 @@ def drift_pct(time, current, freq, first=(200, 250), second=(250, 300)):
 
 @dataclass
 class Settling:
-    """Decay of a held reading: window means, their step ratio and the error left in the reading."""
+    """Decay of a held reading: window means, the slow mode's step ratio and the error left in the reading."""
     means: tuple
     ratio: float
     error: float
 
 
-def remaining_error(time, current, freq, window=50, floor=0.0):
+# whole windows that the decay is fitted to
+WINDOWS = 6
+
+# A fit explains the record when the rms of its residual over the window means
+# is at most this share of the smaller of the last two steps, or the noise floor.
+EXPLAINED = 0.05
+
+
+def _fit_modes(means, roots):
+    """Least-squares a and the amplitudes of m_i = a + sum b_k r_k^i; returns them and the rms residual."""
+    index = np.arange(len(means))
+    basis = np.column_stack([np.ones(len(means))] + [np.power(root, index) for root in roots])
+    solution, *_ = np.linalg.lstsq(basis, means, rcond=None)
+    residual = means - basis @ solution
+    return solution, float(np.sqrt(np.mean(residual ** 2)))
+
+
+def _one_mode(steps):
+    earlier, later = steps[:-1], steps[1:]
+    if not np.any(earlier):
+        return None
+    return [float(np.dot(earlier, later) / np.dot(earlier, earlier))]
+
+
+def _two_modes(steps):
+    # Prony: two modes make the steps obey d(i+2) = p d(i+1) + q d(i)
+    matrix = np.column_stack([steps[1:-1], steps[:-2]])
+    (p, q), *_ = np.linalg.lstsq(matrix, steps[2:], rcond=None)
+    roots = np.roots([1.0, -p, -q])
+    if np.any(np.abs(roots.imag) > 1e-12 * max(1.0, np.max(np.abs(roots)))):
+        return None
+    return sorted((float(root) for root in roots.real), reverse=True)
+
+
+def remaining_error(time, current, freq, window=50, floor=0.0, relative_floor=0.0):
     """Estimate how far the mean of the last two windows lies from the settled value.
 
-    Three whole-cycle windows end the record, with means m1, m2 and m3. One
-    exponential mode gives m_i = a + B r^i, so the step ratio
-    r = (m3 - m2) / (m2 - m1) is exp(-window / tau), and the reading (the mean
-    of the last two windows) lies -(m3 - m2) (1 + r) / (2 (1 - r)) from the
-    settled value a. With r = 0.95 (tau of 1,000 cycles at a window of 50)
-    that is 20 times the last step. Steps of opposite sign come from a mode
-    faster than one window, and the larger step then bounds the error. A ratio
-    of 1 or more shows no decay, and the error is infinite.
+    The last WINDOWS whole-cycle windows of the record give means m_i. They
+    are fitted with one mode, m_i = a + b r^i, and where that does not explain
+    them, with a slow and a fast mode, m_i = a + b r_s^i + c r_f^i (Prony's
+    method on the steps, then least squares for a, b and c). The error is the
+    reading less a. A slow mode must decay (0 < r_s < 1); a fast one may
+    alternate, as a ripple across the windows does. Where no fit explains the
+    record, or a mode does not decay, the error is infinite.
 
-    Steps no larger than floor are taken as numerical noise. The error is then
-    bounded with the slowest mode that the pump's ladder has, tau of 1,000
-    cycles, and its sign is unknown, so it is given as positive.
+    With a fast mode across the windows the last step can have either sign
+    while the slow mode still moves, so no single step bounds the error.
+
+    Steps no larger than the noise floor, the larger of floor and
+    relative_floor times the reading, are taken as numerical noise. When the
+    last two are, the error is bounded with the slowest mode that the pump's
+    ladder has, tau of 1,000 cycles, and its sign is unknown, so it is given
+    as positive.
     """
     time, current = _check_record(time, current)
     _check_frequency(freq)
     window = _check_cycles(window)
-    if not floor >= 0:
-        raise MeasurementError("noise floor %r must be at least 0" % (floor,))
+    if not (floor >= 0 and relative_floor >= 0):
+        raise MeasurementError("noise floor %r, %r must be at least 0" % (floor, relative_floor))
     period = 1.0 / freq
     stop = time[-1]
-    if stop - 3 * window * period < time[0] - EDGE_TOLERANCE * window * period:
-        raise MeasurementError("%d cycles needed for three windows, the record holds %.1f"
-                               % (3 * window, (stop - time[0]) * freq))
-    means = tuple(window_mean(time, current, stop - (3 - k) * window * period,
-                              stop - (2 - k) * window * period) for k in range(3))
-    first, last = means[1] - means[0], means[2] - means[1]
+    if stop - WINDOWS * window * period < time[0] - EDGE_TOLERANCE * window * period:
+        raise MeasurementError("%d cycles needed for %d windows, the record holds %.1f"
+                               % (WINDOWS * window, WINDOWS, (stop - time[0]) * freq))
+    means = np.array([window_mean(time, current, stop - (WINDOWS - k) * window * period,
+                                  stop - (WINDOWS - k - 1) * window * period) for k in range(WINDOWS)])
+    steps = np.diff(means)
+    reading = (means[-2] + means[-1]) / 2
+    noise = max(floor, relative_floor * abs(reading))
 
-    if abs(first) <= floor and abs(last) <= floor:
+    if abs(steps[-1]) <= noise and abs(steps[-2]) <= noise:
         slowest = math.exp(-window / SLOWEST_MODE_CYCLES)
-        return Settling(means, math.nan, max(floor, abs(last)) * (1 + slowest) / (2 * (1 - slowest)))
-    if first * last <= 0:
-        return Settling(means, math.nan, math.copysign(max(abs(first), abs(last)), -last))
-    ratio = last / first
-    if ratio >= 1:
-        return Settling(means, ratio, math.copysign(math.inf, -last))
-    return Settling(means, ratio, -last * (1 + ratio) / (2 * (1 - ratio)))
+        return Settling(tuple(means), math.nan,
+                        max(noise, abs(steps[-1])) * (1 + slowest) / (2 * (1 - slowest)))
+
+    tolerance = max(noise, EXPLAINED * min(abs(steps[-1]), abs(steps[-2])))
+    for roots in (_one_mode(steps), _two_modes(steps)):
+        if roots is None:
+            continue
+        (settled, *_), residual = _fit_modes(means, roots)
+        if residual > tolerance:
+            continue
+        slow = roots[0]
+        if slow >= 1 or any(root <= -1 - 1e-9 for root in roots):
+            return Settling(tuple(means), slow, math.copysign(math.inf, -steps[-1]))
+        return Settling(tuple(means), slow if slow > 0 else math.nan, reading - settled)
+    return Settling(tuple(means), math.nan, math.copysign(math.inf, -steps[-1]))
 
 
 def main(argv=None):

@@ -294,7 +294,7 @@ def test_remaining_error_twenty_times_drift():
     time, current = settling_record(0.85e-6, 0.3e-6, 1000, seed=31)
     estimate = remaining_error(time, current, FREQ)
     assert estimate.ratio == pytest.approx(np.exp(-0.05), rel=1e-3)
-    last_step = estimate.means[2] - estimate.means[1]
+    last_step = estimate.means[-1] - estimate.means[-2]
     assert estimate.error / -last_step == pytest.approx(20.0, rel=0.02)
 
 
@@ -309,22 +309,77 @@ def test_remaining_error_too_slow():
     assert remaining_error(time, growing, FREQ).error == -np.inf
 
 
-def test_remaining_error_fast_mode_and_floor():
+def two_mode_record(slow, fast, tau_fast, ripple=False, seed=40, cycles=300):
+    """1 uA settling with a slow mode of 1,000 cycles under a fast one.
+
+    With ripple the fast mode alternates across 50-cycle windows, a damped
+    cosine of 100 cycles.
+    """
+    time, current = settling_record(1e-6, slow, 1000, seed=seed, cycles=cycles)
+    cycle = time * FREQ
+    shape = np.cos(np.pi * cycle / 50) if ripple else 1.0
+    return time, current + fast * np.exp(-cycle / tau_fast) * shape
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("fast, tau_fast, ripple", [(1e-6, 30, False), (0.3e-6, 150, True)])
+def test_remaining_error_slow_under_fast(sign, fast, tau_fast, ripple):
+    # The fast mode runs against the slow one, so the last two steps differ in
+    # sign and the larger is under half the error left
+    time, current = two_mode_record(-sign * 50e-9, sign * fast, tau_fast, ripple)
+    estimate = remaining_error(time, current, FREQ)
+    steps = np.diff(estimate.means)
+    assert steps[-1] * steps[-2] < 0 or steps[-1] * steps[0] < 0
+    assert max(abs(steps[-1]), abs(steps[-2])) < abs(estimate.error) / 2
+    reading = mean_current(time, current, FREQ, 100)
+    assert estimate.error == pytest.approx(reading - 1e-6, rel=0.01)
+    assert np.sign(estimate.error) == -sign
+    assert estimate.ratio == pytest.approx(np.exp(-0.05), rel=1e-3)
+
+
+def test_remaining_error_known_value():
+    # slow mode of -50 nA at tau 1,000 cycles: its mean over cycles 200 to 300
+    # is -50 nA x 10 (exp(-0.2) - exp(-0.3)) = -38.85 nA
+    time, current = two_mode_record(-50e-9, 1e-6, 30)
+    expected = -50e-9 * 10 * (np.exp(-0.2) - np.exp(-0.3)) + 1e-6 * 0.3 * (np.exp(-200 / 30) - np.exp(-10))
+    assert remaining_error(time, current, FREQ).error == pytest.approx(expected, rel=1e-4)
+
+
+def test_remaining_error_unexplained():
+    # a kink that no sum of two decaying modes follows
+    time = uneven_grid(300, seed=41)
+    cycle = time * FREQ
+    kinked = 1e-6 + 20e-9 * np.abs(cycle - 160) / 160
+    assert np.isinf(remaining_error(time, kinked, FREQ).error)
+
+
+def test_remaining_error_windows_grow():
+    # a 600-cycle extension read with 100-cycle windows
+    time, current = settling_record(0.8e-6, 0.2e-6, 400, seed=42, cycles=600)
+    estimate = remaining_error(time, current, FREQ, window=100)
+    reading = mean_current(time, current, FREQ, 200)
+    assert estimate.error == pytest.approx(reading - 0.8e-6, rel=0.01)
+    assert estimate.ratio == pytest.approx(np.exp(-0.25), rel=1e-3)
+
+
+def test_remaining_error_ripple_and_floor():
     time = uneven_grid(300, seed=33)
     cycle = time * FREQ
-    ringing = 1e-6 + 2e-9 * np.cos(2 * np.pi * cycle / 100)
+    ringing = 1e-6 + 2e-9 * np.sin(2 * np.pi * cycle / 100)
     estimate = remaining_error(time, ringing, FREQ)
     assert np.isnan(estimate.ratio)
-    assert 0 < abs(estimate.error) <= 5e-9
+    assert abs(estimate.error) <= 1e-12
     flat = np.full_like(time, 1e-6)
     assert remaining_error(time, flat, FREQ).error == 0
     quiet = remaining_error(time, flat, FREQ, floor=1e-12)
     assert quiet.error == pytest.approx(20.0 * 1e-12, rel=0.03)
+    relative = remaining_error(time, flat, FREQ, relative_floor=5e-4)
+    assert relative.error == pytest.approx(20.0 * 5e-4 * 1e-6, rel=0.03)
 
 
 def test_remaining_error_bad_input():
-    time, current = settling_record(1e-6, 1e-7, 100, seed=34, cycles=140)
-    with pytest.raises(MeasurementError, match="150 cycles"):
+    time, current = settling_record(1e-6, 1e-7, 100, seed=34, cycles=290)
+    with pytest.raises(MeasurementError, match="300 cycles"):
         remaining_error(time, current, FREQ)
     time, current = settling_record(1e-6, 1e-7, 100, seed=35)
     current[800] = np.nan
@@ -334,3 +389,7 @@ def test_remaining_error_bad_input():
         remaining_error(time, current[:-1], FREQ)
     with pytest.raises(MeasurementError):
         remaining_error(time, np.ones_like(time), FREQ, floor=-1.0)
+    with pytest.raises(MeasurementError):
+        remaining_error(time, np.ones_like(time), FREQ, relative_floor=-1e-4)
+    with pytest.raises(MeasurementError):
+        remaining_error(time, np.ones_like(time), FREQ, window=0)
