@@ -27,9 +27,8 @@ WINDOW_CYCLES = 50
 # long and without a break, from the end state of the last try.
 EXTENSION_CAP = 3
 
-# Window means of a settled record wander by a few parts in 10^4 of the
-# reading in ngspice, so smaller steps are taken as noise. A fixed floor of
-# 50 pA failed the trim bench at tt on that wander.
+# Window means of a settled record wander in ngspice by amounts that grow
+# with the reading, so steps under this share of it are taken as noise.
 NOISE_SHARE = 5e-4
 
 # the bank's off plates are biased from ladder node 10

@@ -120,8 +120,13 @@ def pump_alone(corner, blocks, harvester, vout, code):
 
 def held_point(tester, blocks, harvester, vout, code, allowed):
     state = ladder_state(blocks, harvester, vout, code)
-    # PG high is the only stable state above the rising trip, PG low below the falling trip
-    pg_low = vout < blocks.rising_trip
+    # Between the release and the rising trip the comparator has two stable
+    # states, and the run starts with VREF lifted so that it takes PG low, as
+    # on the way up. Below the release the lock-out holds PG low and above the
+    # trip only PG high is stable, so VREF is not lifted there, since the
+    # lifted level decays through the comparator's reference filter for
+    # thousands of cycles.
+    pg_low = blocks.thresholds.release <= vout < blocks.rising_trip
     reading, end, _ = tester.held("vout%04d" % round(vout * 1000), code, state, within(allowed),
                                   vout=vout, pg_low=pg_low)
     ready = end.get("xdut.ready", math.nan)

@@ -11,9 +11,6 @@ import numpy as np
 from skrf.network import z2s
 from scipy.interpolate import CubicSpline
 
-# slowest mode of the pump's DC ladder, in RF cycles
-SLOWEST_MODE_CYCLES = 1000
-
 # uniform resampling density for the fundamental
 POINTS_PER_CYCLE = 256
 
@@ -265,11 +262,10 @@ def remaining_error(time, current, freq, window=50, floor=0.0, relative_floor=0.
     With a fast mode across the windows the last step can have either sign
     while the slow mode still moves, so no single step bounds the error.
 
-    Steps no larger than the noise floor, the larger of floor and
-    relative_floor times the reading, are taken as numerical noise. When the
-    last two are, the error is bounded with the slowest mode that the pump's
-    ladder has, tau of 1,000 cycles, and its sign is unknown, so it is given
-    as positive.
+    Every fit that explains the record counts, and the largest error of them
+    is taken. Steps under the noise floor, the larger of floor and
+    relative_floor times the reading, are the solver's own wander, so a
+    residual no larger than the floor explains the record.
     """
     time, current = _check_record(time, current)
     _check_frequency(freq)
@@ -285,14 +281,14 @@ def remaining_error(time, current, freq, window=50, floor=0.0, relative_floor=0.
                                   stop - (WINDOWS - k - 1) * window * period) for k in range(WINDOWS)])
     steps = np.diff(means)
     reading = (means[-2] + means[-1]) / 2
-    noise = max(floor, relative_floor * abs(reading))
+    # one part in 10^9 is rounding in the window means themselves
+    noise = max(floor, relative_floor * abs(reading), 1e-9 * abs(reading))
 
-    if abs(steps[-1]) <= noise and abs(steps[-2]) <= noise:
-        slowest = math.exp(-window / SLOWEST_MODE_CYCLES)
-        return Settling(tuple(means), math.nan,
-                        max(noise, abs(steps[-1])) * (1 + slowest) / (2 * (1 - slowest)))
-
+    # Every fit that explains the record is a candidate, and the one that
+    # leaves the largest error is taken, so a slow mode that a one-mode fit
+    # hides within the noise is still counted.
     tolerance = max(noise, EXPLAINED * min(abs(steps[-1]), abs(steps[-2])))
+    found = None
     for roots in (_one_mode(steps), _two_modes(steps)):
         if roots is None:
             continue
@@ -302,7 +298,11 @@ def remaining_error(time, current, freq, window=50, floor=0.0, relative_floor=0.
         slow = roots[0]
         if slow >= 1 or any(root <= -1 - 1e-9 for root in roots):
             return Settling(tuple(means), slow, math.copysign(math.inf, -steps[-1]))
-        return Settling(tuple(means), slow if slow > 0 else math.nan, reading - settled)
+        candidate = Settling(tuple(means), slow if slow > 0 else math.nan, reading - settled)
+        if found is None or abs(candidate.error) > abs(found.error):
+            found = candidate
+    if found is not None:
+        return found
     return Settling(tuple(means), math.nan, math.copysign(math.inf, -steps[-1]))
 
 

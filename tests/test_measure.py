@@ -370,11 +370,14 @@ def test_remaining_error_ripple_and_floor():
     assert np.isnan(estimate.ratio)
     assert abs(estimate.error) <= 1e-12
     flat = np.full_like(time, 1e-6)
-    assert remaining_error(time, flat, FREQ).error == 0
-    quiet = remaining_error(time, flat, FREQ, floor=1e-12)
-    assert quiet.error == pytest.approx(20.0 * 1e-12, rel=0.03)
-    relative = remaining_error(time, flat, FREQ, relative_floor=5e-4)
-    assert relative.error == pytest.approx(20.0 * 5e-4 * 1e-6, rel=0.03)
+    assert abs(remaining_error(time, flat, FREQ).error) < 1e-18
+
+    # wander of 1e-4 of the reading, which no two modes follow, is noise under
+    # a floor of 5e-4 of the reading and unexplained without one
+    wander = 1e-6 * (1 + 1e-4 * np.abs(cycle - 160) / 160)
+    assert np.isinf(remaining_error(time, wander, FREQ).error)
+    assert abs(remaining_error(time, wander, FREQ, relative_floor=5e-4).error) <= 2e-10
+    assert abs(remaining_error(time, wander, FREQ, floor=0.5e-9).error) <= 2e-10
 
 
 def test_remaining_error_bad_input():
