@@ -11,9 +11,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import measure, trim  # noqa: E402
 from model.harvester import Harvester, Match  # noqa: E402
-from model.pump import ModelError, shockley_fits, solve, tabulate  # noqa: E402
+from model.pump import FittedDiode, ModelError, shockley_fits, solve, tabulate  # noqa: E402
 from model.diode import V_MAX, V_MIN  # noqa: E402
-from held import (FREQ, LADDER, PIN_DBM, READING_CYCLES, STAGES, WINDOW_CYCLES, EXTENSION_CAP,  # noqa: E402
+from held import (FREQ, LADDER, PIN_DBM, READING_CYCLES, WINDOW_CYCLES, EXTENSION_CAP,  # noqa: E402
                   NOISE_SHARE, BenchError, Corner, within)
 from trim import CONFIRM_ERROR, Trimmer, match_params  # noqa: E402
 from model_blocks import BlockError, Blocks  # noqa: E402
@@ -35,6 +35,9 @@ STARTUP_POINTS = [0.1, 0.5, 0.85]
 PUMP_SETTLED = 0.005
 
 FIT_LEVELS = [0.0, 0.25, 0.5, 0.75, 1.0, 1.25, 1.5]
+
+# source levels of the fitted diode that the pump term is also run with, for the record
+FITTED_LEVELS = [round(-0.4 + 0.1 * k, 2) for k in range(25)]
 
 
 def build(blocks, p_av):
@@ -194,6 +197,10 @@ def main():
     print("pump_alone_ua = %.5g" % (pump_current * 1e6))
     print("pump_model_ua = %.5g" % (model_pump * 1e6))
     print("pump_error_pct = %.4g" % (100 * (model_pump - pump_current) / pump_current))
+    fitted = FittedDiode(shockley_fits(blocks.diode, FITTED_LEVELS, V_MIN, V_MAX))
+    fitted_pump, _, _ = solve(fitted, blocks.ladder, amplitude, v_model)
+    print("# pump term with Shockley fits per source level in place of the measured diode: %.5g uA, %+.1f %%"
+          % (fitted_pump * 1e6, 100 * (fitted_pump - pump_current) / pump_current))
     sys.stdout.flush()
 
     # the macro: trim from the model's code where the point lies above the release

@@ -697,3 +697,57 @@ barely conduct with 0.25 V on their gates, so MI2N could not hold PG down. MPL, 
 of W 0.42 um and L 2 um from PG to VSS on LOCK, now holds PG low directly while locked, and
 lockout_pg reads 0.089, 0.152 and 0.151 V at tt, ss and ff (``signoff sim signoff/lentune.toml
 lockout --corner C``). Released, it is off, and the draw at ff with PG high stays at 81.9 nA.
+
+Opposite-sign steps in the settling estimate
+--------------------------------------------
+
+The remaining error of a held reading was first estimated from three windows of 50 cycles, and
+where the two steps between them had opposite signs the larger step was taken as the error. A
+fast mode across the windows flips the sign of the last step while the ladder's slow mode still
+moves, so that bound can be several times too small (design review R30, a code 10 reading at ff
+that confirmed 25 nA lower than its 7.8 nA estimate). The estimate now fits six windows that
+grow with each extension with one mode, and where that does not explain them with a slow and a
+fast mode, and takes the slow mode's remaining amplitude. A record that no fit explains gives an
+infinite error. On a synthetic slow mode under a fast one in both orders of sign the estimate
+lands within 1 % of the known error, where the larger step is under half of it
+(``tests/test_measure.py``).
+
+Settling estimate at its noise floor
+------------------------------------
+
+The first version of the new estimate bounded a reading whose last two steps lay under the
+noise floor (5e-4 of the reading) by that floor carried on with a mode of 1,000 cycles, which is
+exactly 1.0 % of the reading, the limit of the chosen-code rule. In the first ``model`` run at ff
+the held point at 0.575 V read 951.0 nA with an estimate of 9.51 nA and so missed the rule by a
+hair, and three extensions, each restarting the match, then wandered by a few nA and ended with
+an infinite error. The floor now enters only as the tolerance of the fits, and the largest error
+of the fits that explain the record is taken, so the same record gives -0.15 nA.
+
+VREF lift below the release
+---------------------------
+
+The held runs that start with PG low lift VREF by 0.1 V and bring it down in 30 ns, so that the
+comparator takes PG low between its two trips. Below the lock-out's release the comparator's
+reference filter then decays from the lifted level for thousands of cycles (vref_b went from
+0.574 to 0.559 V over the 4,200 cycles of three extensions in the first ``model`` run at ff),
+and with the bank's off plates drifting at code 0 the current wandered by a few nA. The point at 0.535 V read 1.0201 uA
+with the lift and 1.0345 uA without it. The model bench now lifts VREF only between the release
+and the rising trip, since below the release the lock-out holds PG low and above the trip only
+PG high is stable.
+
+Draw block through 1 kohm
+-------------------------
+
+The first draw staircase fed the limiter and the power-good block through 1 kohm, as the draw
+bench does, but at 1.8 V the limiter takes about 160 uA and the rail sat 0.16 V below its level.
+The staircase now feeds them through 10 ohm, reads the rail's own mean at each level, and
+refuses a level that sits more than 10 mV off. The limiter's share also grows tenfold per 0.1 V
+near 1.5 V, so the draw is interpolated in log current on levels 0.1 V apart or closer.
+
+Pump solver crawled
+-------------------
+
+Newton's method on each cathode voltage at first took the derivative of the diode current by
+its own voltage alone. While a diode conducts forward its cathode is also its source, so a
+rising cathode adds body bias as well, and without that term the steps fell short and the
+pump's table took 170 s a corner. With the body term the table takes about 20 s.

@@ -103,6 +103,30 @@ class ShockleyDiode:
                 np.zeros_like(voltage))
 
 
+class FittedDiode:
+    """Shockley fits at several source levels, ln I_S and n phi_t linear in V_SB between them.
+
+    This is the thesis's diode with the body effect added, the view that the
+    fit window documents; the model itself runs on the measured characteristic.
+    """
+
+    def __init__(self, fits):
+        if len(fits) < 2:
+            raise ModelError("a fitted diode needs fits at two source levels")
+        self.levels = np.array([level for level, _ in fits])
+        self.log_i_s = np.log([fit.i_s for _, fit in fits])
+        self.n_phi_t = np.array([fit.n_phi_t for _, fit in fits])
+
+    def current_and_slopes(self, voltage, low):
+        voltage = np.asarray(voltage, dtype=float)
+        i_s = np.exp(np.interp(low, self.levels, self.log_i_s))
+        n_phi_t = np.interp(low, self.levels, self.n_phi_t)
+        return i_s * np.expm1(voltage / n_phi_t), i_s / n_phi_t * np.exp(voltage / n_phi_t), np.zeros_like(voltage)
+
+    def current(self, voltage, low):
+        return self.current_and_slopes(voltage, low)[0]
+
+
 class Ladder:
     """Each ladder node's RF transfer h_k = v_k / v_RF, against the node's own DC level.
 

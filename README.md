@@ -174,9 +174,9 @@ Longer runs are make targets whose results are recorded in `doc/`:
 | cells/ | xschem schematics of the six leaf cells |
 | layout/ | Magic Tcl scripts of the drawn pump and bank |
 | spice/ | the macro |
-| benches/ | ngspice decks and the command benches (trim, rise, budget) |
+| benches/ | ngspice decks and the command benches (trim, model, rise, budget) |
 | crossings/ | the configuration and runner of the crossing runs |
-| model/ | trim procedure, waveform measurements, diode fit and sizing |
+| model/ | trim procedure, waveform measurements, diode fit, sizing and the analytical model of pump and match |
 | signoff/ | the macro's and the two drawn cells' configurations, the locked limits and the open list |
 | tests/ | pytest for the model and bench code, with its inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | design review, sizing record, trim, design failure notes, layout pictures |
+| doc/ | design review, sizing record, trim, model, design failure notes, layout pictures |
