@@ -21,8 +21,8 @@ Block runs
 ----------
 
 Each run uses the corner's ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so the pump and the bank
-are the extracted layouts wherever the locked rows use them. Together they take about 40 s a
-corner, most of it the draw run.
+are the extracted layouts wherever the locked rows use them. Together they take about 30 s a
+corner, most of it the draw run, and building the pump's table takes about 20 s more.
 
 .. list-table::
    :header-rows: 1
@@ -152,22 +152,22 @@ and the sizing, and the bench prints I_S and n phi_t against V_SB:
    * - 0 V
      - 6.94 uA
      - 201.6 mV
-     - SS0IS
-     - SS0N
+     - 2.29 uA
+     - 128.3 mV
      - 18.96 uA
      - 340.8 mV
    * - 0.5 V
      - 2.69 uA
      - 134.3 mV
-     - SS5IS
-     - SS5N
+     - 0.634 uA
+     - 86.0 mV
      - 10.09 uA
      - 245.3 mV
    * - 1.0 V
      - 1.05 uA
      - 98.1 mV
-     - SS10IS
-     - SS10N
+     - 0.163 uA
+     - 63.8 mV
      - 5.14 uA
      - 177.9 mV
 
