@@ -172,8 +172,8 @@ and the sizing, and the bench prints I_S and n phi_t against V_SB:
      - 177.9 mV
 
 Run with fits at every 0.1 V of source level in place of the measured characteristic, the same
-pump term misses the drawn pump by FITTT, FITSS and FITFF % at tt, ss and ff, against
-PUMPTT, PUMPSS and PUMPFF % with the measured characteristic (model bench, lines
+pump term misses the drawn pump by +2.4, +51.1 and -54.4 % at tt, ss and ff, against
++0.34, +0.21 and -0.03 % with the measured characteristic (model bench, lines
 "pump term with Shockley fits").
 
 Figures
@@ -191,49 +191,49 @@ build/sim-model-CORNER``, with the pump and the bank extracted.
      - ss 0 C
      - ff 70 C
    * - model's best code, trim code the search picked from it
-     - CODETT
-     - CODESS
-     - CODEFF
+     - 3, 3
+     - 0, 0
+     - 8, search skipped
    * - model VOUT into 1 uA (state)
-     - VMTT
-     - VMSS
-     - VMFF
+     - 1.4867 V (code 3, PG high)
+     - 1.5788 V (code 0, PG high)
+     - 0.5547 V (code 0, PG low)
    * - transistors' VOUT into 1 uA, from the held points
-     - VTTT
-     - VTSS
-     - VTFF
+     - 1.4885 V (held at 1.4667 and 1.5067 V)
+     - 1.5721 V (held at 1.5588 and 1.5988 V)
+     - 0.5534 V (held at 0.5347 and 0.5747 V)
    * - model.vout_error_pct
-     - ERRTT
-     - ERRSS
-     - ERRFF
+     - -0.12 %
+     - +0.42 %
+     - +0.22 %
    * - slope of I_net at the point
-     - SLTT
-     - SLSS
-     - SLFF
+     - -4.51 uA/V
+     - -4.52 uA/V
+     - -1.88 uA/V
    * - pump alone: drawn pump, model's pump term, model.pump_error_pct
-     - PATT
-     - PASS
-     - PAFF
+     - 1.4912, 1.4962 uA, +0.34 %
+     - 1.4314, 1.4343 uA, +0.21 %
+     - 1.0366, 1.0363 uA, -0.03 %
    * - model.startup_us
-     - STTT
-     - STSS
-     - STFF
+     - 35.7 us
+     - 34.8 us
+     - 78.7 us
    * - I_net at 0.1 V, model and held
-     - I1TT
-     - I1SS
-     - I1FF
+     - 3.103, 3.113 uA
+     - 3.487, 3.481 uA
+     - 1.994, 1.987 uA
    * - I_net at 0.5 V, model and held
-     - I5TT
-     - I5SS
-     - I5FF
+     - 2.515, 2.513 uA
+     - 2.868, 2.879 uA
+     - 1.104, 1.100 uA
    * - I_net at 0.85 V, model and held
-     - I8TT
-     - I8SS
-     - I8FF
+     - 1.976, 2.005 uA
+     - 2.320, 2.317 uA
+     - 0.503, 0.526 uA
    * - trim readings from the model's code, units
-     - UNTT
-     - UNSS
-     - UNFF
+     - 6 readings, 43 units
+     - 4 readings, 31 units
+     - none, 10 units
 
 At ff the model's point lies below the lock-out's release, with the bank at code 0 and PG low,
 so the search is skipped and the held points print READY and PG, both low (design review R24).
@@ -253,10 +253,27 @@ dV = dI / |dI_net/dV|. The row allows 5 % of VOUT, which is this much current:
      - 5 % of VOUT
      - current allowed
    * - tt
-     - BUDTT
+     - 1.487 V
+     - -4.51 uA/V
+     - 74 mV
+     - 335 nA
+   * - ss
+     - 1.579 V
+     - -4.52 uA/V
+     - 79 mV
+     - 357 nA
+   * - ff
+     - 0.555 V
+     - -1.88 uA/V
+     - 28 mV
+     - 52 nA
 
 The ff point is the tight one: there 5 % is 28 mV and about 52 nA, 5 % of the load. The pump
-term alone (pump_error_pct) uses a small part of each.
+term's own error (pump_error_pct) is 5.1, 3.0 and 0.3 nA at tt, ss and ff, or 1.1, 0.7 and
+0.2 mV, a small part of each. The rest of the model's error at the point comes from the match,
+the bank and the draw, and it ends at -1.8, +6.6 and +1.2 mV (model.vout_error_pct times VOUT).
+The start-up points agree within 0.5 % at 0.1 and 0.5 V at every corner. At 0.85 V, just above
+the release, the model reads 1.5 % low at tt, 0.1 % high at ss and 4.5 % low at ff.
 
 Tests
 -----
