@@ -710,7 +710,9 @@ grow with each extension with one mode, and where that does not explain them wit
 fast mode, and takes the slow mode's remaining amplitude. A record that no fit explains gives an
 infinite error. On a synthetic slow mode under a fast one in both orders of sign the estimate
 lands within 1 % of the known error, where the larger step is under half of it
-(``tests/test_measure.py``).
+(``tests/test_measure.py``). With it the trim bench at ff reads code 10 at 0.4996 uA and picks
+code 8 at 0.5050 uA, its neighbours within 0.93 % of settled, and at tt picks code 3 at
+1.9613 uA (``signoff sim signoff/lentune.toml trim --corner ff``, and ``tt``).
 
 Settling estimate at its noise floor
 ------------------------------------
