@@ -1,6 +1,8 @@
 """Draws the datasheet's curves from the recorded runs in doc/records/ into doc/*.png."""
 
 import argparse
+import math
+import re
 import sys
 from pathlib import Path
 
@@ -21,8 +23,25 @@ class RecordError(Exception):
     pass
 
 
-def read_record(path):
-    """A record's table as {corner: {column: array}}; lines starting with # are comments."""
+def is_number(word):
+    try:
+        float(word)
+    except ValueError:
+        return word == "-"
+    return True
+
+
+NAME = re.compile(r"^[a-z][a-z0-9_]*$")
+SECTION = re.compile(r"^#?\s*(?:corner\s+)?(tt|ss|ff)\b")
+
+
+def read_record(path, corner=None):
+    """The tables of a record as {corner: {column: array}}.
+
+    A header is a line of lower-case names with a "corner" column or, where the
+    corner is given by a line that starts with it (or by the caller), without one.
+    Other lines are prose. A "-" field is an empty value.
+    """
     path = Path(path)
     if not path.is_file():
         raise RecordError("%s is missing" % path)
@@ -30,28 +49,33 @@ def read_record(path):
     rows = {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
-        if not words or words[0].startswith("#"):
+        if not words:
             continue
-        if words[0] == "corner":
-            if header is not None and words != header:
-                raise RecordError("%s:%d: a second header differs from the first" % (path, number))
+        if header and len(words) == len(header) and all(is_number(word) for word in words[header[0] == "corner":]):
+            where = words[0] if header[0] == "corner" else corner
+            if where not in CORNERS:
+                raise RecordError("%s:%d: a row with no corner" % (path, number))
+            values = [math.nan if word == "-" else float(word) for word in words[header[0] == "corner":]]
+            rows.setdefault(where, {}).setdefault(tuple(header), []).append(values)
+            continue
+        if header and (is_number(words[0]) or (header[0] == "corner" and words[0] in CORNERS)):
+            raise RecordError("%s:%d: a row that does not fit its header" % (path, number))
+        if len(words) > 1 and all(NAME.match(word) for word in words) and any("_" in word for word in words):
             header = words
             continue
-        if header is None:
-            raise RecordError("%s:%d: data before the header" % (path, number))
-        if len(words) != len(header):
-            raise RecordError("%s:%d: %d fields under %d columns" % (path, number, len(words), len(header)))
-        try:
-            values = [float(word) for word in words[1:]]
-        except ValueError:
-            raise RecordError("%s:%d: a field is not a number" % (path, number)) from None
-        rows.setdefault(words[0], []).append(values)
+        header = None
+        section = SECTION.match(line)
+        if section:
+            corner = section.group(1)
     if not rows:
-        raise RecordError("%s holds no data" % path)
+        raise RecordError("%s holds no table" % path)
     table = {}
-    for corner, values in rows.items():
-        data = np.array(values)
-        table[corner] = {name: data[:, index] for index, name in enumerate(header[1:])}
+    for where, tables in rows.items():
+        columns = table.setdefault(where, {})
+        for names, values in tables.items():
+            data = np.array(values)
+            for index, name in enumerate(names[names[0] == "corner":]):
+                columns[name] = data[:, index]
     return table
 
 
@@ -110,3 +134,94 @@ def connect_curve():
         axis.set_ylabel("V")
         axis.legend(fontsize=6)
     save(fig, "connect")
+
+
+def trim_curve():
+    measured, model = RECORDS / "trimcurve.txt", RECORDS / "model_trimcurve.txt"
+    transistors, predicted = read_record(measured), read_record(model)
+    fig, (left, right) = figure("trim_curve", "trimcurve.txt and model_trimcurve.txt", 2)
+    for corner in CORNERS:
+        colour = COLOURS[corner]
+        left.plot(column(transistors, corner, "code", measured), column(transistors, corner, "iout_ua", measured),
+                  "o-", color=colour, ms=3, lw=0.9, label=corner + " transistors")
+        left.plot(column(predicted, corner, "code", model), column(predicted, corner, "iout_ua", model),
+                  "--", color=colour, lw=0.9, label=corner + " model")
+        right.plot(column(transistors, corner, "code", measured), column(transistors, corner, "s11_db", measured),
+                   "o-", color=colour, ms=3, lw=0.9, label=corner)
+    left.set_ylabel("delivered current at 1.0 V (uA)")
+    right.set_ylabel("S11 (dB)")
+    for axis in (left, right):
+        axis.set_xlabel("trim code")
+        axis.legend(fontsize=5)
+    save(fig, "trim_curve")
+
+
+def sweep():
+    path = RECORDS / "sweep.txt"
+    table = read_record(path)
+    fig, (left, right) = figure("sweep", "sweep.txt", 2)
+    for corner in CORNERS:
+        power = column(table, corner, "pin_dbm", path)
+        left.plot(power, column(table, corner, "iout_ua", path), "o-", color=COLOURS[corner], ms=3, lw=0.9,
+                  label=corner)
+        right.plot(power, column(table, corner, "pce_pct", path), "o-", color=COLOURS[corner], ms=3, lw=0.9,
+                   label=corner)
+    left.axhline(1.0, color="0.6", lw=0.6, ls=":")
+    left.set_yscale("log")
+    left.set_ylabel("delivered current at 1.0 V (uA)")
+    right.set_ylabel("conversion efficiency (%)")
+    for axis in (left, right):
+        axis.set_xlabel("available input power (dBm)")
+        axis.legend(fontsize=6)
+    save(fig, "sweep")
+
+
+def clamp():
+    path = RECORDS / "clamp.txt"
+    table = read_record(path)
+    fig, axes = figure("clamp", "clamp.txt")
+    for corner in CORNERS:
+        axes[0].plot(column(table, corner, "pin_dbm", path), column(table, corner, "vout_v", path), "o-",
+                     color=COLOURS[corner], ms=3, lw=0.9, label=corner)
+    axes[0].axhline(2.0, color="0.6", lw=0.6, ls=":")
+    axes[0].set_xlabel("available input power (dBm)")
+    axes[0].set_ylabel("VOUT, load off (V)")
+    axes[0].legend(fontsize=6)
+    save(fig, "clamp")
+
+
+def startup():
+    measured, model = RECORDS / "startup.txt", RECORDS / "model_startup.txt"
+    transient, predicted = read_record(measured, corner="tt"), read_record(model)
+    fig, axes = figure("startup", "startup.txt and model_startup.txt")
+    axes[0].plot(column(transient, "tt", "time_us", measured), column(transient, "tt", "vout_v", measured),
+                 color=COLOURS["tt"], lw=1.0, label="transistors, one transient")
+    axes[0].plot(column(predicted, "tt", "time_us", model), column(predicted, "tt", "vout_v", model), "--",
+                 color="k", lw=0.9, label="model")
+    axes[0].set_xlabel("time (us)")
+    axes[0].set_ylabel("VOUT (V)")
+    axes[0].set_title("tt, -14 dBm, load off", fontsize=8)
+    axes[0].legend(fontsize=6)
+    save(fig, "startup")
+
+
+PLOTS = {"pg_trip": pg_curve, "connect": connect_curve, "trim_curve": trim_curve, "sweep": sweep,
+         "clamp": clamp, "startup": startup}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("names", nargs="*", help="plots to draw (default: every one)")
+    args = parser.parse_args(argv)
+    unknown = [name for name in args.names if name not in PLOTS]
+    if unknown:
+        raise RecordError("no plot named %s" % ", ".join(unknown))
+    for name in args.names or PLOTS:
+        PLOTS[name]()
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except RecordError as error:
+        sys.exit("plots: %s" % error)
