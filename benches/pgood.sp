@@ -34,17 +34,19 @@ xdut vout vref pg vload 0 ready lentune_power_good
 
 .control
 set num_threads=1
-save v(vout) v(pg) v(vload) v(vref) v(vref_in)
+save v(vout) v(pg) v(vload) v(vref) v(vref_in) v(xdut.xcmp.cmp) v(xdut.xcmp.done_n)
 save v(xdut.xcmp.clamp) v(xdut.xcmp.fast) v(xdut.xcmp.floor) v(xdut.xcmp.mirror) v(xdut.xcmp.pg_n)
 save v(xdut.xcmp.sink) v(xdut.xcmp.sink_fast) v(xdut.xcmp.stage1) v(xdut.xcmp.stage2) v(xdut.xcmp.tail) v(xdut.xcmp.tail_fast)
 save v(xdut.xcmp.tap) v(xdut.xcmp.tap_extra)
 tran 20n 760u
 
-* crossings of PG through VOUT / 2; the -1 stays if a measure fails. The
-* rising trip is sought from VOUT = 0.3 V on, because below that no device
-* conducts and PG against VOUT / 2 is set by leakage alone; pg_low_max_v covers
-* that range.
-let pg_rel = v(pg) - v(vout) / 2
+* The trips are taken on the comparator's own output cmp, since the PG pin
+* waits for the load switch as well. Crossings of cmp through VOUT / 2; the
+* -1 stays if a measure fails. The rising trip is sought from VOUT = 0.3 V on,
+* because below that no device conducts and cmp against VOUT / 2 is set by
+* leakage alone; pg_low_max_v covers that range on the pin.
+let cmp_v = v(xdut.xcmp.cmp)
+let pg_rel = cmp_v - v(vout) / 2
 let t_fast = -1
 let t_slow = -1
 let t_fall = -1
@@ -67,8 +69,9 @@ if t_fast > 50u | t_slow > 193u | t_fall > 681u
   echo pgood: a crossing fell outside its ramp
   quit 1
 end
-meas tran pg_hold find v(pg) at=86u
-if pg_hold > 0.1
+meas tran pg_hold find cmp_v at=86u
+meas tran pg_pin_hold find v(pg) at=86u
+if pg_hold > 0.1 | pg_pin_hold > 0.1
   echo pgood: PG did not fall before the slow ramp
   quit 1
 end
@@ -91,6 +94,21 @@ meas tran pg_low_max_v max v(pg) from=0 to=$&t_090
 meas tran vload_low_max_v max v(vload) from=0 to=$&t_090
 echo "pg_low_max_v = $&pg_low_max_v"
 echo "vload_low_max_v = $&vload_low_max_v"
+
+* the pin after the slow rising trip: it waits for the load switch to close
+let pg_pin_rel = v(pg) - v(vout) / 2
+let t_pin = -1
+meas tran t_pin when pg_pin_rel=0 rise=1 td=$&t_slow
+if t_pin < 0 | t_pin > t_fall
+  echo pgood: the PG pin did not rise after the slow trip
+  quit 1
+end
+let pg_pin_delay_us = 1e6 * (t_pin - t_slow)
+meas tran vload_at_pin_v find v(vload) at=$&t_pin
+meas tran vout_at_pin_v find v(vout) at=$&t_pin
+echo "pg_pin_delay_us = $&pg_pin_delay_us"
+echo "vload_at_pin_v = $&vload_at_pin_v"
+echo "vout_at_pin_v = $&vout_at_pin_v"
 
 * current drawn from the reference over the whole run, as a magnitude
 let iref_abs = abs(1e9 * (v(vref_in) - v(vref)) / 1e6)
@@ -115,12 +133,15 @@ let switch_drop_mv = 1000 * (vout_095 - vload_095)
 echo "switch_drop_mv = $&switch_drop_mv"
 
 * largest voltage between pairs of the comparator's nets below, VOUT up to 2.0 V;
-* printed only, and the precharge, detector and lock-out nets are not in the list
+* printed only, and the precharge, detector and lock-out nets other than done_n
+* are not in the list
 meas tran vout_top max v(vout)
 define larger(a, b) a + pos(b - a) * (b - a)
 let vo = v(vout)
 let vr = v(vref)
 let pgv = v(pg)
+let net_cmp = cmp_v
+let net_done_n = v(xdut.xcmp.done_n)
 let vl = v(vload)
 let net_clamp = v(xdut.xcmp.clamp)
 let net_fast = v(xdut.xcmp.fast)
@@ -140,6 +161,13 @@ let worst = abs(pgv - vo)
 let worst = larger(worst, abs(pgv - net_fast))
 let worst = larger(worst, abs(pgv - net_floor))
 let worst = larger(worst, abs(pgv - net_pg_n))
+let worst = larger(worst, abs(pgv - net_done_n))
+let worst = larger(worst, abs(net_cmp - vo))
+let worst = larger(worst, abs(net_cmp - net_fast))
+let worst = larger(worst, abs(net_cmp - net_floor))
+let worst = larger(worst, abs(net_cmp - net_pg_n))
+let worst = larger(worst, abs(net_done_n - net_floor))
+let worst = larger(worst, abs(vo - net_done_n))
 let worst = larger(worst, abs(vl - vo))
 let worst = larger(worst, abs(vl - net_pg_n))
 let worst = larger(worst, abs(vo - net_clamp))

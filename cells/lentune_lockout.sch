@@ -175,3 +175,44 @@ T {While locked lk_p sits on lk_s and both move at about half the rate of VOUT. 
 T {PMOS gates tie them to VOUT and CBL ties them to VSS, in about equal measure, so that} 1300 240 0 0 0.2 0.2 {}
 T {MLP1 carries no charging current on a ramp and the release moves little between 1 and} 1300 260 0 0 0.2 0.2 {}
 T {30 mV/us.} 1300 280 0 0 0.2 0.2 {}
+T {wire loads} -60 1310 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 1400 0 0 {name=CW1 m=1 value=4f}
+C {devices/lab_pin.sym} 0 1370 2 0 {name=lcw1a sig_type=std_logic lab=lk_p}
+C {devices/lab_pin.sym} 0 1430 2 0 {name=lcw1b sig_type=std_logic lab=VSS}
+T {est. 40 um met1} 20 1390 0 0 0.2 0.2 {}
+C {devices/capa.sym} 220 1400 0 0 {name=CW2 m=1 value=2f}
+C {devices/lab_pin.sym} 220 1370 2 0 {name=lcw2a sig_type=std_logic lab=lk_s}
+C {devices/lab_pin.sym} 220 1430 2 0 {name=lcw2b sig_type=std_logic lab=VSS}
+T {est. 20 um met1} 240 1390 0 0 0.2 0.2 {}
+C {devices/capa.sym} 440 1400 0 0 {name=CW3 m=1 value=3f}
+C {devices/lab_pin.sym} 440 1370 2 0 {name=lcw3a sig_type=std_logic lab=lk_r}
+C {devices/lab_pin.sym} 440 1430 2 0 {name=lcw3b sig_type=std_logic lab=VSS}
+T {est. 30 um met1} 460 1390 0 0 0.2 0.2 {}
+C {devices/capa.sym} 660 1400 0 0 {name=CW4 m=1 value=4f}
+C {devices/lab_pin.sym} 660 1370 2 0 {name=lcw4a sig_type=std_logic lab=lk_det}
+C {devices/lab_pin.sym} 660 1430 2 0 {name=lcw4b sig_type=std_logic lab=VSS}
+T {est. 40 um met1} 680 1390 0 0 0.2 0.2 {}
+C {devices/capa.sym} 880 1400 0 0 {name=CW5 m=1 value=1f}
+C {devices/lab_pin.sym} 880 1370 2 0 {name=lcw5a sig_type=std_logic lab=lk_x}
+C {devices/lab_pin.sym} 880 1430 2 0 {name=lcw5b sig_type=std_logic lab=VSS}
+T {est. 10 um met1} 900 1390 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1100 1400 0 0 {name=CW6 m=1 value=1f}
+C {devices/lab_pin.sym} 1100 1370 2 0 {name=lcw6a sig_type=std_logic lab=lk_h}
+C {devices/lab_pin.sym} 1100 1430 2 0 {name=lcw6b sig_type=std_logic lab=VSS}
+T {est. 10 um met1} 1120 1390 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1320 1400 0 0 {name=CW7 m=1 value=1f}
+C {devices/lab_pin.sym} 1320 1370 2 0 {name=lcw7a sig_type=std_logic lab=hold_mid}
+C {devices/lab_pin.sym} 1320 1430 2 0 {name=lcw7b sig_type=std_logic lab=VSS}
+T {est. 10 um met1} 1340 1390 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1540 1400 0 0 {name=CW8 m=1 value=15f}
+C {devices/lab_pin.sym} 1540 1370 2 0 {name=lcw8a sig_type=std_logic lab=READY}
+C {devices/lab_pin.sym} 1540 1430 2 0 {name=lcw8b sig_type=std_logic lab=VSS}
+T {est. 150 um met2, to the trim driver and the comparator} 1560 1390 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 1560 0 0 {name=CW9 m=1 value=6f}
+C {devices/lab_pin.sym} 0 1530 2 0 {name=lcw9a sig_type=std_logic lab=LOCK}
+C {devices/lab_pin.sym} 0 1590 2 0 {name=lcw9b sig_type=std_logic lab=VSS}
+T {est. 60 um met2} 20 1550 0 0 0.2 0.2 {}
+C {devices/capa.sym} 220 1560 0 0 {name=CW10 m=1 value=6f}
+C {devices/lab_pin.sym} 220 1530 2 0 {name=lcw10a sig_type=std_logic lab=HOLD}
+C {devices/lab_pin.sym} 220 1590 2 0 {name=lcw10b sig_type=std_logic lab=VSS}
+T {est. 60 um met2} 240 1550 0 0 0.2 0.2 {}

@@ -116,3 +116,68 @@ C {devices/lab_pin.sym} 2120 270 2 0 {name=l70 sig_type=std_logic lab=G3}
 C {devices/lab_pin.sym} 2080 300 0 0 {name=l71 sig_type=std_logic lab=nand3}
 C {devices/lab_pin.sym} 2120 330 2 0 {name=l72 sig_type=std_logic lab=VSS}
 T {bit gate = TRIM and READY, from VOUT} -300 -80 0 0 0.3 0.3 {}
+T {wire loads} -60 510 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 600 0 0 {name=CW1 m=1 value=1f}
+C {devices/lab_pin.sym} 0 570 2 0 {name=lcw1a sig_type=std_logic lab=nand0}
+C {devices/lab_pin.sym} 0 630 2 0 {name=lcw1b sig_type=std_logic lab=VSS}
+T {est. 10 um met1} 20 590 0 0 0.2 0.2 {}
+C {devices/capa.sym} 220 600 0 0 {name=CW2 m=1 value=1f}
+C {devices/lab_pin.sym} 220 570 2 0 {name=lcw2a sig_type=std_logic lab=nand1}
+C {devices/lab_pin.sym} 220 630 2 0 {name=lcw2b sig_type=std_logic lab=VSS}
+T {est. 10 um met1} 240 590 0 0 0.2 0.2 {}
+C {devices/capa.sym} 440 600 0 0 {name=CW3 m=1 value=1f}
+C {devices/lab_pin.sym} 440 570 2 0 {name=lcw3a sig_type=std_logic lab=nand2}
+C {devices/lab_pin.sym} 440 630 2 0 {name=lcw3b sig_type=std_logic lab=VSS}
+T {est. 10 um met1} 460 590 0 0 0.2 0.2 {}
+C {devices/capa.sym} 660 600 0 0 {name=CW4 m=1 value=1f}
+C {devices/lab_pin.sym} 660 570 2 0 {name=lcw4a sig_type=std_logic lab=nand3}
+C {devices/lab_pin.sym} 660 630 2 0 {name=lcw4b sig_type=std_logic lab=VSS}
+T {est. 10 um met1} 680 590 0 0 0.2 0.2 {}
+C {devices/capa.sym} 880 600 0 0 {name=CW5 m=1 value=1f}
+C {devices/lab_pin.sym} 880 570 2 0 {name=lcw5a sig_type=std_logic lab=stack0}
+C {devices/lab_pin.sym} 880 630 2 0 {name=lcw5b sig_type=std_logic lab=VSS}
+T {est. 5 um met1} 900 590 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1100 600 0 0 {name=CW6 m=1 value=1f}
+C {devices/lab_pin.sym} 1100 570 2 0 {name=lcw6a sig_type=std_logic lab=stack1}
+C {devices/lab_pin.sym} 1100 630 2 0 {name=lcw6b sig_type=std_logic lab=VSS}
+T {est. 5 um met1} 1120 590 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1320 600 0 0 {name=CW7 m=1 value=1f}
+C {devices/lab_pin.sym} 1320 570 2 0 {name=lcw7a sig_type=std_logic lab=stack2}
+C {devices/lab_pin.sym} 1320 630 2 0 {name=lcw7b sig_type=std_logic lab=VSS}
+T {est. 5 um met1} 1340 590 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1540 600 0 0 {name=CW8 m=1 value=1f}
+C {devices/lab_pin.sym} 1540 570 2 0 {name=lcw8a sig_type=std_logic lab=stack3}
+C {devices/lab_pin.sym} 1540 630 2 0 {name=lcw8b sig_type=std_logic lab=VSS}
+T {est. 5 um met1} 1560 590 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 760 0 0 {name=CW9 m=1 value=5f}
+C {devices/lab_pin.sym} 0 730 2 0 {name=lcw9a sig_type=std_logic lab=G0}
+C {devices/lab_pin.sym} 0 790 2 0 {name=lcw9b sig_type=std_logic lab=VSS}
+T {est. 50 um met2 to the bank} 20 750 0 0 0.2 0.2 {}
+C {devices/capa.sym} 220 760 0 0 {name=CW10 m=1 value=5f}
+C {devices/lab_pin.sym} 220 730 2 0 {name=lcw10a sig_type=std_logic lab=G1}
+C {devices/lab_pin.sym} 220 790 2 0 {name=lcw10b sig_type=std_logic lab=VSS}
+T {est. 50 um met2 to the bank} 240 750 0 0 0.2 0.2 {}
+C {devices/capa.sym} 440 760 0 0 {name=CW11 m=1 value=5f}
+C {devices/lab_pin.sym} 440 730 2 0 {name=lcw11a sig_type=std_logic lab=G2}
+C {devices/lab_pin.sym} 440 790 2 0 {name=lcw11b sig_type=std_logic lab=VSS}
+T {est. 50 um met2 to the bank} 460 750 0 0 0.2 0.2 {}
+C {devices/capa.sym} 660 760 0 0 {name=CW12 m=1 value=5f}
+C {devices/lab_pin.sym} 660 730 2 0 {name=lcw12a sig_type=std_logic lab=G3}
+C {devices/lab_pin.sym} 660 790 2 0 {name=lcw12b sig_type=std_logic lab=VSS}
+T {est. 50 um met2 to the bank} 680 750 0 0 0.2 0.2 {}
+C {devices/capa.sym} 880 760 0 0 {name=CW13 m=1 value=3f}
+C {devices/lab_pin.sym} 880 730 2 0 {name=lcw13a sig_type=std_logic lab=TRIM0}
+C {devices/lab_pin.sym} 880 790 2 0 {name=lcw13b sig_type=std_logic lab=VSS}
+T {est. 30 um met2 from the strap} 900 750 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1100 760 0 0 {name=CW14 m=1 value=3f}
+C {devices/lab_pin.sym} 1100 730 2 0 {name=lcw14a sig_type=std_logic lab=TRIM1}
+C {devices/lab_pin.sym} 1100 790 2 0 {name=lcw14b sig_type=std_logic lab=VSS}
+T {est. 30 um met2 from the strap} 1120 750 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1320 760 0 0 {name=CW15 m=1 value=3f}
+C {devices/lab_pin.sym} 1320 730 2 0 {name=lcw15a sig_type=std_logic lab=TRIM2}
+C {devices/lab_pin.sym} 1320 790 2 0 {name=lcw15b sig_type=std_logic lab=VSS}
+T {est. 30 um met2 from the strap} 1340 750 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1540 760 0 0 {name=CW16 m=1 value=3f}
+C {devices/lab_pin.sym} 1540 730 2 0 {name=lcw16a sig_type=std_logic lab=TRIM3}
+C {devices/lab_pin.sym} 1540 790 2 0 {name=lcw16b sig_type=std_logic lab=VSS}
+T {est. 30 um met2 from the strap} 1560 750 0 0 0.2 0.2 {}
