@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := lentune_rect lentune_bank lentune_limiter lentune_pgood lentune_lockout lentune_cout lentune_trimdrv
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlists layout test signoff main sizing rise budget crossings compare clean
+.PHONY: all setup netlists layout test signoff main sizing rise budget crossings compare pgcurve connectcurve clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
@@ -75,6 +75,27 @@ compare: netlists layout
 # each block's shortest bench at the crossings of the ranges, into doc/crossings.rst
 crossings: netlists layout
 	$(PYTHON) crossings/run.py
+
+# PG, the comparator's output, VLOAD and VOUT through both trips, into doc/records/pgcurve.txt;
+# a missed row leaves signoff non-zero, so records.py judges the run by its waveform and figures
+pgcurve: netlists
+	@mkdir -p build/pgcurve
+	for corner in tt ss ff; do \
+	  rm -rf build/pgcurve/$$corner; \
+	  signoff sim signoff/lentune.toml pgcurve --corner $$corner --schematic --out build/pgcurve/$$corner \
+	    >build/pgcurve-$$corner.log 2>&1; \
+	done
+	$(PYTHON) doc/records.py pgcurve
+
+# the load connection against time, both loads, into doc/records/connectcurve.txt
+connectcurve: netlists
+	@mkdir -p build/connectcurve
+	for corner in tt ss ff; do \
+	  rm -rf build/connectcurve/$$corner; \
+	  signoff sim signoff/lentune.toml connect --corner $$corner --schematic --out build/connectcurve/$$corner \
+	    >build/connectcurve-$$corner.log 2>&1; \
+	done
+	$(PYTHON) doc/records.py connectcurve
 
 # diode fits and the minimum-available-power sizing at tt, ss and ff
 sizing:

@@ -87,6 +87,7 @@ let cmp_r = v(xpg_r.xcmp.cmp)
 let cmp_c = v(xpg_c.xcmp.cmp)
 let gate_r = v(xpg_r.xcmp.done_n)
 let gate_c = v(xpg_c.xcmp.done_n)
+wrdata connect_curve.txt v(vout_r) v(vload_r) v(pg_r) cmp_r v(vout_c) v(vload_c) v(pg_c) cmp_c
 let points = length(time)
 let step_us = 1e6 * (time[1] - time[0])
 foreach copy r c

@@ -697,3 +697,39 @@ barely conduct with 0.25 V on their gates, so MI2N could not hold PG down. MPL, 
 of W 0.42 um and L 2 um from PG to VSS on LOCK, now holds PG low directly while locked, and
 lockout_pg reads 0.089, 0.152 and 0.151 V at tt, ss and ff (``signoff sim signoff/lentune.toml
 lockout --corner C``). Released, it is off, and the draw at ff with PG high stays at 81.9 nA.
+
+PG before the load was connected
+--------------------------------
+
+PG rose at the comparator's trip, while VLOAD was still being precharged, so a tag's logic on
+VLOAD could leave reset on a rail anywhere between 0 and 0.9 V. The comparator's output is now
+an inner net, cmp, which drives the hysteresis, the fast tail, the precharge and the detector's
+reset as PG did, and the trip rows are measured on it. The PG pin is a NOR of pg_n and done_n
+(MOP1, MOP2, MON1 and MON2, pull-downs on floor as MI2N), so it rises only once the latch has
+closed MSW and falls with cmp. MOL, a copy of MPL on the pin, holds it low while locked.
+
+With the pin waiting for the switch, sample 16 of the pgood bench's mismatch run at tt never
+raised PG, because MSW never closed there: VOUT was held at 1.2 V, the precharge path left
+VLOAD a few millivolts below VOUT, and the detector's threshold in that sample lay closer than
+that. The same sample had read a switch drop of 13.5 mV before, through the precharge path
+(``signoff sim signoff/lentune.toml pgood --corner tt``). The detector's nominal threshold is
+about nVt ln 2, so the offsets of MSN against MLC and of the sink mirror MNK1, MNK2 and MNK4
+decide it. Two sizes were run:
+
+1. All five at W 2 um, L 4 um, four times the area: all 20 samples closed the switch (drop 2.7
+   to 3.2 mV), but in the connect bench at tt the constant-current copy closed MSW with VLOAD
+   at 0.659 V and VOUT at 0.864 V, PG rose twice and VLOAD ended at 0.148 V. MLC and MSN hang on
+   pc_m, the gate of the precharge amplifier's mirror, and doubled its capacitance.
+2. The sink mirror MNK1, MNK2 and MNK4 alone at W 2 um, L 4 um, MLC and MSN as before: all 20
+   samples closed the switch (drop 2.7 to 3.2 mV), and the connect bench at tt gave one edge in
+   each copy with VLOAD at 0.999 and 0.998 V. This is the cell now.
+
+Parameter in a behavioural source
+---------------------------------
+
+The connect bench's source was first written as ``i = {1u + idraw} / max(v(vout), 0.5)``.
+ngspice pastes the braced value into the expression without parentheses, so the source gave
+1 uA plus idraw / V, nearly a constant 1.02 uA at tt, and the constant-current copy stalled
+with VLOAD near 0.5 V (scratch copy of the deck with the nodes written out). The brace is now
+inside parentheses, and a third copy held at 1.0 V prints the source's current there
+(source_at_1v_na, 1020.0 nA at tt against a draw of 20.0 nA).
