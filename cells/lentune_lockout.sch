@@ -109,18 +109,18 @@ C {devices/lab_pin.sym} 640 610 0 0 {name=l564 sig_type=std_logic lab=LOCK}
 C {devices/lab_pin.sym} 680 640 2 0 {name=l565 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 680 610 2 0 {name=l566 sig_type=std_logic lab=VSS}
 T {switch, on while lock is high} 600 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 870 0 0 {name=MLI1P W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 870 0 0 {name=MLI1P W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 840 2 0 {name=l567 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} -20 870 0 0 {name=l568 sig_type=std_logic lab=lk_det}
 C {devices/lab_pin.sym} 20 900 2 0 {name=l569 sig_type=std_logic lab=LOCK}
 C {devices/lab_pin.sym} 20 870 2 0 {name=l570 sig_type=std_logic lab=VOUT}
 T {lvt, so lock is high from 0.3 V} -60 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 870 0 0 {name=MLI1N W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 870 0 0 {name=MLI1N W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 240 840 2 0 {name=l571 sig_type=std_logic lab=LOCK}
 C {devices/lab_pin.sym} 200 870 0 0 {name=l572 sig_type=std_logic lab=lk_det}
 C {devices/lab_pin.sym} 240 900 2 0 {name=l573 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 240 870 2 0 {name=l574 sig_type=std_logic lab=VSS}
-T {short, light on lk_det for the relock at ss} 160 920 0 0 0.2 0.2 {}
+T {small, light on lk_det} 160 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 870 0 0 {name=MLI2P W=0.42 L=8 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 460 840 2 0 {name=l575 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 420 870 0 0 {name=l576 sig_type=std_logic lab=LOCK}

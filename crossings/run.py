@@ -1,6 +1,8 @@
 """Runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.rst."""
 
+import argparse
 import csv
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -36,9 +38,33 @@ def run(job):
     return job, done.returncode, rows, summary
 
 
+def recorded():
+    """The rows of the present record, keyed by bench and corner, with the date of the full run."""
+    path = ROOT / "doc" / "crossings.rst"
+    text = path.read_text() if path.is_file() else ""
+    rows = dict(((bench, where), (figures, judged)) for bench, where, figures, judged in
+                re.findall(r"^   \* - (\S+)\n     - (.+)\n     - (.+)\n     - (.+)$", text, re.M))
+    first = re.search(r"\), on (\d{4}-\d\d-\d\d)\.", text)
+    return rows, first.group(1) if first else None
+
+
 def main():
-    with ThreadPoolExecutor(WORKERS) as pool:
-        results = list(pool.map(run, RUNS))
+    parser = argparse.ArgumentParser()
+    parser.add_argument("benches", nargs="*", help="run these benches only and keep the other rows of the record")
+    parser.add_argument("--workers", type=int, default=WORKERS)
+    args = parser.parse_args()
+    unknown = set(args.benches) - {bench for bench, _, _ in RUNS}
+    if unknown:
+        print("crossings: no such bench: %s" % ", ".join(sorted(unknown)))
+        return 1
+    chosen = [job for job in RUNS if not args.benches or job[0] in args.benches]
+    kept, first_date = recorded() if args.benches else ({}, None)
+    if args.benches and first_date is None:
+        print("crossings: doc/crossings.rst holds no full run to keep rows from")
+        return 1
+
+    with ThreadPoolExecutor(args.workers) as pool:
+        fresh = dict(zip(chosen, pool.map(run, chosen)))
 
     lines = ["Crossings",
              "=========",
@@ -47,9 +73,12 @@ def main():
              "",
              "Each block's shortest bench was run once, outside CI, at the crossings of the specification's",
              "ranges and at the rail's ends, by ``signoff sim %s BENCH --corner C`` (with ``--at vdd=V`` for" % CONFIG,
-             "the rail's ends), on %s. The rows are the project's own limits; a figure that is missed is" % date.today(),
-             "listed in ``signoff/pending`` or mended, as the design notes say.",
-             "",
+             "the rail's ends), on %s. The rows are the project's own limits; a figure that is missed is" % (first_date or date.today()),
+             "listed in ``signoff/pending`` or mended, as the design notes say."]
+    if args.benches:
+        lines.append("The %s rows were run again on %s, by ``python3 crossings/run.py %s``."
+                     % (" and ".join(args.benches), date.today(), " ".join(args.benches)))
+    lines += ["",
              ".. list-table::",
              "   :header-rows: 1",
              "",
@@ -58,15 +87,20 @@ def main():
              "     - Figures",
              "     - Rows"]
     failed = 0
-    for (bench, corner, extra), code, rows, summary in results:
+    for job in RUNS:
+        bench, corner, extra = job
         where = corner + "".join(" " + word for word in extra if "=" in word)
-        figures = summary[0].split(":", 1)[1].strip() if summary else "no figures (exit %d)" % code
-        judged = ", ".join("%s %s %s" % (row["row"], row["value"], row["unit"]) for row in rows) or "none"
-        if not summary or "=" not in figures:
+        if job in fresh:
+            _, code, rows, summary = fresh[job]
+            figures = summary[0].split(":", 1)[1].strip() if summary else "no figures (exit %d)" % code
+            judged = ", ".join("%s %s %s" % (row["row"], row["value"], row["unit"]) for row in rows) or "none"
+        else:
+            figures, judged = kept.get((bench, where), ("not in the record", "none"))
+        if "=" not in figures:
             failed += 1
         lines += ["   * - %s" % bench, "     - %s" % where, "     - %s" % figures, "     - %s" % judged]
     (ROOT / "doc" / "crossings.rst").write_text("\n".join(lines) + "\n")
-    print("crossings: %d runs, %d without figures; see doc/crossings.rst and build/crossings/" % (len(results), failed))
+    print("crossings: %d runs, %d rows without figures; see doc/crossings.rst and build/crossings/" % (len(fresh), failed))
     return 1 if failed else 0
 
 

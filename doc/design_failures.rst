@@ -733,3 +733,67 @@ ngspice pastes the braced value into the expression without parentheses, so the 
 with VLOAD near 0.5 V (scratch copy of the deck with the nodes written out). The brace is now
 inside parentheses, and a third copy held at 1.0 V prints the source's current there
 (source_at_1v_na, 1020.0 nA at tt against a draw of 20.0 nA).
+
+Lock-out relock lost at ss with wire loads
+------------------------------------------
+
+With estimated wire loads on every net of the lock-out and the trim driver (0.1 fF per um of
+route, 1 to 15 fF a net), the lockout bench at ss 0 C found no relock by 0.3 V on the falling
+ramp, while release, locked PG and VLOAD, fast release and locked draw stayed inside their rows
+(``signoff sim signoff/lentune.toml lockout --corner ss``: release 0.727 V, fast release
+0.859 V, PG at most 0.133 V). The same cell without the lock-out's wire loads relocked at
+0.520 V (scratch copy of the deck). At ss 0 C the chain carries picoamperes, and 4 fF on lk_det
+falling at 2 mV/us needs 8 pA, so lk_det falls behind VOUT and LOCK rises only below 0.45 V,
+too weakly to pull READY down before the ramp ends. The bench now takes the relock last and
+lists it as a measure that may fail, so the other rows are still judged there. Three attempts,
+each a scratch copy of the deck at ss:
+
+1. MLI1P and MLI1N at L 0.5 um instead of 1 um, which takes gate charge off lk_det and
+   strengthens LOCK's pull-up: relock at 0.479 V (hysteresis 248 mV), release unchanged. But
+   the draw bench at ff 70 C rose from 81.9 to 94.0 nA (``make connectcurve``, draw copy),
+   since the shorter lvt MLI1P leaks with lk_det at VOUT, and in the same netlist the connect
+   bench at tt closed MSW at the trip with VLOAD at 14 mV, so PG rose three times. Not kept.
+2. MLI1N alone at L 0.5 um: no relock.
+3. MOL, the pin's lock pull-down, removed to lighten LOCK: no relock.
+
+lockout_hysteresis at ss stays open with its figure.
+
+Trip spread at tt
+-----------------
+
+The rising trip at 30 mV/us over the 20 mismatch samples at tt has a mean of 11.5 mV and a
+sigma of 8.3 mV, so mean plus three sigma is 36.5 mV against 30 mV (pg_trip_3sigma,
+``signoff sim signoff/lentune.toml pgood --corner tt``). The spread is static: the ramp lag
+varies by only 0.7 mV sigma across the samples, while the trip at 1 mV/us has a sigma of 8.0 mV.
+A scratch copy of the pgood deck, cut at 200 us and run with ``--schematic`` over the same 20
+samples, printed each device's threshold at the slow trip. A least-squares fit of the slow trip
+error against the threshold differences of the input pair (M2 less M1), the mirror (M4 less
+M3) and the divider (active top units less active bottom units) leaves 0.2 mV of residual:
+2.0 times the pair's difference, -1.3 times the mirror's and 1.0 times the divider's. With
+sigmas of 2.9, 4.3 and 1.7 mV for those differences, the pair gives 5.8 mV of the spread, the
+mirror 5.4 mV and the divider 1.7 mV. The mirror's pfet_01v8_lvt devices, at 18 um2 each,
+spread more than the pair's nfet_01v8_lvt devices at 8 um2. Three sizes were run on the same
+scratch deck, against 11.5 mV, 8.3 mV and 36.4 mV there for the cell as it is:
+
+1. Mirror M3 and M4 at W 12 um, L 6 um (four times the area): sigma 6.8 mV, but the mean rose
+   to 18.1 mV, so mean plus three sigma is 38.5 mV, and the worst sample reached 32.4 mV.
+2. Pair M1 and M2 at W 8 um, L 4 um (four times the area): sigma 5.9 mV, mean 19.7 mV, 37.4 mV,
+   worst sample 30.7 mV.
+3. Pair at W 8 um, L 2 um and mirror at W 12 um, L 3 um (twice the area each): sigma 6.1 mV,
+   mean 17.8 mV, 35.9 mV, worst sample 30.4 mV.
+
+Every larger device adds gate charge to the tap or the mirror, which adds ramp lag at 30 mV/us,
+so the mean grows by about as much as the spread shrinks, and each variant pushes the worst
+sample past the locked 30 mV of pg_trip_mismatch. None was kept. Cutting the spread needs the
+lag cut first, and pg_trip_3sigma stays open with its figure.
+
+Detector node floating below the trip
+-------------------------------------
+
+In one netlist of the lock-out attempts above, the connect bench at tt closed MSW 0.5 us after
+the trip with VLOAD at 14 mV, and PG rose three times (``make connectcurve``). Below the trip
+the precharge amplifier's tail is off, so MLC and the sink mirror carry nothing and near, the
+detector's output, floats, coupled to VOUT through MU1's gate on the rising ramp. When cmp rose,
+the latch took whatever near held. MNH, an nfet_01v8 of W 0.42 um and L 0.5 um on pg_n, now
+holds near at VSS until cmp rises, so the latch can only set once MSN's current has overtaken
+the sink.
