@@ -402,9 +402,9 @@ there, and the hold inverter MLI3P 0.45 nA), and the limiter's from the draw ben
    * - PG low at 0.98 V (draw_pglow_ff aims at 250 nA)
      - 127.5 nA
      - 75.5 nA
-     - 263.7 nA
+     - 263.8 nA
 
-.. list-table:: Trip figures (``make setup test`` in a clean clone, 2026-12-23, schematic)
+.. list-table:: Trip figures on the comparator's output cmp (``signoff sim signoff/lentune.toml pgood --corner tt`` and ``--corner ss,ff --samples 0``, schematic, with the lock-out's wire loads)
    :header-rows: 1
 
    * - Figure
@@ -412,17 +412,17 @@ there, and the hold inverter MLI3P 0.45 nA), and the limiter's from the draw ben
      - ss 0 C
      - ff 70 C
    * - trip error at 30 mV/us (pg_trip, -30 to 30 mV)
-     - 11.8 mV
-     - 6.0 mV
-     - 7.1 mV
+     - 11.3 mV
+     - 3.7 mV
+     - 6.9 mV
    * - trip error at 1 mV/us (pg_trip_slow)
-     - -2.0 mV
+     - -1.9 mV
      - -1.4 mV
      - -3.1 mV
    * - ramp lag (pg_lag, -10 to 10 mV)
-     - 13.8 mV
-     - 7.4 mV
-     - 10.2 mV
+     - 13.3 mV
+     - 5.1 mV
+     - 10.0 mV
    * - largest VREF current (pg_vref_current, at most 1 nA)
      - 0.62 nA
      - 0.33 nA
@@ -431,22 +431,26 @@ there, and the hold inverter MLI3P 0.45 nA), and the limiter's from the draw ben
      - 0.901 V
      - 0.889 V
      - 0.895 V
-   * - highest PG up to VOUT 0.9 V
-     - 0.064 V
-     - 0.089 V
-     - 0.053 V
+   * - highest PG pin up to VOUT 0.9 V
+     - 0.041 V
+     - 0.051 V
+     - 0.020 V
    * - switch drop at 0.95 V
      - 3.0 mV
      - 5.7 mV
      - 1.9 mV
 
-The three tables are of the cell with the present lock-out. The lock-out's release at ff moved
-from 0.848 to 0.814 V with it, and the ramp lag at ff from 8.1 to 10.2 mV. Halving the lock-out's
-hold delay (CHD 0.5 pF in a scratch copy, plain ngspice at the three corners' models) left the
-lag at tt and ff as it was, so the lag is the comparator's own.
+The lock-out's release at ff moved from 0.848 to 0.814 V when the present lock-out came in, and
+the ramp lag at ff from 8.1 to 10.2 mV. Halving the lock-out's hold delay (CHD 0.5 pF in a
+scratch copy, plain ngspice at the three corners' models) left the lag at tt and ff as it was,
+so the lag is the comparator's own. The lock-out's wire loads and the PG pin's driver took it
+to 13.3, 5.1 and 10.0 mV.
 
-With 20 mismatch samples at tt the trip error at 30 mV/us lies between -5.0 and 28.1 mV in the
-same run (-4.3 to 25.9 mV with the first lock-out, 5.7 to 27.2 mV before the switched divider).
+With 20 mismatch samples at tt the trip error at 30 mV/us lies between -3.9 and 28.6 mV in the
+same run, with a mean of 11.5 mV and a sigma of 8.3 mV (pg_trip_3sigma, 36.5 mV against 30 mV).
+A fit over the samples puts 5.8 mV of the sigma on the input pair, 5.4 mV on the mirror and
+1.7 mV on the divider (Design failure notes, Trip spread at tt). Every sample closes MSW on
+the way up, with a switch drop of 2.7 to 3.2 mV at 0.95 V.
 
 Nothing in the cell draws DC current from VREF. The ramp term that used to pull the
 reference input down by a few millivolts during a ramp took up to 50 nA from VREF and is gone.
@@ -536,23 +540,23 @@ held, for the same reason.
      - hysteresis
      - cell's current at 0.6 V (at most 20 nA)
    * - tt 27 C
-     - 0.789 V
-     - 0.820 V
-     - 0.727 V
-     - 62 mV
-     - 0.99 nA
+     - 0.792 V
+     - 0.825 V
+     - 0.717 V
+     - 75 mV
+     - 1.75 nA
    * - ss 0 C
-     - 0.726 V
-     - 0.827 V
-     - 0.526 V
-     - 200 mV
-     - 0.20 nA
+     - 0.727 V
+     - 0.859 V
+     - none by 0.3 V
+     - not measured
+     - 0.27 nA
    * - ff 70 C
      - 0.814 V
-     - 0.838 V
-     - 0.778 V
-     - 36 mV
-     - 16.5 nA
+     - 0.842 V
+     - 0.776 V
+     - 38 mV
+     - 18.9 nA
    * - ss 0 C, res and cap low
      - 0.756 V
      - 0.872 V
@@ -578,12 +582,21 @@ held, for the same reason.
      - 69 mV
      - 0.74 nA
 
-PG stays at or below 0.175 V and VLOAD below 10 mV up to the release at every corner and
-crossing. With 20 mismatch samples at tt (``signoff sim signoff/lentune.toml lockout --corner
-tt``, which runs the samples of lockout_release_mismatch as well) the release lies between 0.746
-and 0.830 V, the release at 30 mV/us between 0.805 and 0.838 V, the relock between 0.689 and
-0.768 V, the hysteresis between 41 and 82 mV and the current at 0.6 V between 0.85 and
-1.07 nA. The release at 30 mV/us comes from a third copy
+The lock-out and the trim driver carry estimated wire loads on every net but the rails, at
+about 0.1 fF per um of route: 1 to 4 fF on the lock-out's inner nets, 6 fF on LOCK and HOLD,
+15 fF on READY, which runs to the trim driver and the comparator, and 1 to 5 fF on the trim
+driver's nets. The corner rows above are with those loads. At ss 0 C the chain carries
+picoamperes, and the 4 fF on lk_det, falling at 2 mV/us, delays it enough that LOCK rises only
+below 0.45 V and READY is still at 0.45 V when VOUT reaches 0.3 V, so the bench finds no relock
+there (it was 0.520 V without the loads). The lockout bench takes the relock last and lists it as
+a measure that may fail, so the other rows are still judged at ss, and lockout_hysteresis at ss
+is open (Design failure notes, Lock-out relock lost at ss with wire loads).
+
+PG stays at or below 0.133 V and VLOAD below 10 mV up to the release at every corner. With 20
+mismatch samples at tt (``signoff sim signoff/lentune.toml lockout --corner tt``, which runs
+the samples of lockout_release_mismatch as well) the release lies between 0.770 and 0.808 V, the
+release at 30 mV/us between 0.820 and 0.839 V, the relock between 0.689 and 0.744 V, the
+hysteresis between 45 and 103 mV and the current at 0.6 V between 1.56 and 2.10 nA. The release at 30 mV/us comes from a third copy
 of the cell in the lockout bench (lockout_release_fast). Its highest figure, 0.872 V at ss 0 C with res and cap low, most likely comes from the balance
 above, because CBL follows the MIM corner and the gates do not.
 
@@ -653,93 +666,100 @@ VLOAD can carry 50 pF besides the tag's 1 uA. Closing the main switch MSW on an 
 the trip shares the charge of Cout with the load, and without a precharge the ``connect``
 bench showed PG rising 8 to 224 times while the load charged (1.5 ms runs at the three
 corners). The cell therefore precharges VLOAD through its own device and closes MSW only once
-VLOAD has caught up. PG rises once, at the trip, and stays high.
+VLOAD has caught up.
+
+The comparator's decision is an inner net, cmp. It drives the hysteresis, the fast tail, the
+precharge amplifier and the detector's reset, and the trip rows are measured on it. The PG pin
+is a NOR of pg_n and done_n (MOP1 and MOP2 in series from VOUT, MON1 and MON2 to floor), so it
+rises only once cmp is high and the latch has closed MSW, and it falls with cmp at the falling
+trip. MOL holds the pin at VSS while the lock-out holds LOCK high, as MPL holds cmp.
 
 The precharge path is MPC (pfet_01v8_lvt, W 8 um, L 1 um) in series with MPS, a pfet_01v8
 switch like MSW (W 4 um, L 0.15 um) driven from pg_n, so that the lock-out and the comparator
 hold it open below the trip as they hold MSW. MPC's gate pc_y is the output of a small amplifier:
 
 * MPA and MPB (lvt, L 1 um) compare the tap with VREF. MPB is 1.2 times as wide as MPA, and with
-  PG high the tap crosses VREF at the falling trip, so the amplifier turns MPC on above about
+  cmp high the tap crosses VREF at the falling trip, so the amplifier turns MPC on above about
   0.94 V and off below it. VOUT is held there while the load takes whatever the supply can
   spare, and the falling trip near 0.90 V is never reached.
 * The tail is two copies of MT's device in series (about 4 nA at tt). It is switched on by
-  MPE1 (PG) and MPE2 (done_n), so it draws nothing below the trip or once the switch is closed.
+  MPE1 (cmp) and MPE2 (done_n), so it draws nothing below the trip or once the switch is closed.
 * CPY (11 um square, about 0.24 pF) from pc_y to VSS is the dominant pole. MPC's own
   transconductance loads VOUT, so the loop has a single pole at pc_y against Cout.
 
 The detector compares VLOAD with VOUT by ratio. MLC copies one unit of the amplifier's mirror
-diode into the sink diode MNK1 and MNK2, and MNK4 sinks half of that from near. MSN is another
+diode into the sink diodes MNK1 and MNK2, and MNK4 sinks half of that from near. MSN is another
 unit with its source and n-well on VLOAD, so its current falls by e for every nVt that VLOAD
-lies below VOUT, and near rises once the gap is below about nVt ln 2. With the devices'
-offsets MSW closed 11 to 22 mV below VOUT (table below). near sets a static latch, reset by
-PG, whose output done_n drives MSW's gate and turns the amplifier off. CO4 holds done_n at
-VOUT while VOUT is too low for the latch to work.
+lies below VOUT, and near rises once the gap is below about nVt ln 2. The sink mirror is made
+of W 2 um, L 4 um devices, four times the area of MLC and MSN, because with unit devices one
+of the 20 mismatch samples at tt never closed MSW with VOUT held at 1.2 V. MLC and MSN stay at
+unit size, since they load pc_m, the gate of the amplifier's mirror (Design failure notes, PG
+before the load was connected). near sets a static latch, reset by cmp, whose output done_n
+drives MSW's gate and turns the amplifier off. MNH holds near at VSS while cmp is low, since
+the detector carries no current below the trip. CO4 holds done_n at VOUT while VOUT is too low
+for the latch to work.
 
-When PG rises, the fast tail stops. MI3S, a diode-connected lvt device in series with MI3N,
+When cmp rises, the fast tail stops. MI3S, a diode-connected lvt device in series with MI3N,
 lets fast fall to 0.4 V in about 10 us at tt, 30 us at ss and 3 us at ff instead of 1.5 us,
 so that the first stage's mirror follows the tail current down. Without it stage1 swung back
 high for about 1 us after the trip and PG fell again.
 
-.. list-table:: Connect figures (``signoff sim signoff/lentune.toml connect --corner C``, schematic, 3 ms), resistive / constant-current copy
+The connect bench feeds VOUT from a source of constant power that stands for a part that just
+meets the specification: at 1.0 V it gives 1.0 uA for the load plus the block's own draw at
+1.0 V with PG high, which a first run of the same deck reads from a copy of the limiter and the
+power-good block held there (20.0, 6.7 and 81.9 nA at tt, ss and ff). Copy r carries a 1 Mohm
+bench resistor and copy c a 1 uA sink, each with 50 pF. The bench prints the time that PG
+spends above VOUT / 2 while VLOAD is under 0.9 V (connect_pg_early), and when PG rose against
+the comparator's trip and the switch's closing.
+
+.. list-table:: Connect figures (``make connectcurve``, which runs ``signoff sim signoff/lentune.toml connect --corner C --schematic``, 3 ms), resistive / constant-current copy
    :header-rows: 1
 
    * - Figure
      - tt 27 C
      - ss 0 C
      - ff 70 C
+   * - source at 1.0 V
+     - 1020.0 nA
+     - 1006.7 nA
+     - 1081.9 nA
    * - PG edges (limit 1)
      - 1 / 1
      - 1 / 1
      - 1 / 1
-   * - lowest VOUT after the first edge
-     - 0.928 / 0.927 V
-     - 0.962 / 0.950 V
-     - 0.913 / 0.914 V
-   * - final VLOAD before the switched divider
-     - 0.983 / 0.969 V
-     - 1.044 / 0.985 V
-     - 0.831 / 0.088 V
+   * - PG high with VLOAD under 0.9 V (limit 0)
+     - 0 / 0 us
+     - 0 / 0 us
+     - 0 / 0 us
+   * - comparator's trip
+     - 59.5 / 59.5 us
+     - 67.5 / 67.5 us
+     - 51.5 / 51.5 us
+   * - PG rises after the trip
+     - 143 / 513 us
+     - 182 / 592 us
+     - 116 / 509 us
+   * - PG rises after MSW closes
+     - 0.5 / 0.5 us
+     - 0.5 / 0.5 us
+     - 0 / 0.5 us
+   * - VLOAD and VOUT when PG rises
+     - 0.967 and 0.969 / 0.952 and 0.957 V
+     - 1.013 and 1.021 / 0.970 and 0.981 V
+     - 0.946 and 0.950 / 0.940 and 0.940 V
+   * - lowest VOUT after PG rises
+     - 0.969 / 0.956 V
+     - 1.002 / 0.978 V
+     - 0.949 / 0.940 V
    * - final VLOAD (limit 0.9 V)
-     - 0.989 / 0.980 V
-     - 1.048 / 0.989 V
-     - 0.869 / 0.130 V
+     - 0.999 / 0.998 V
+     - 0.998 / 0.996 V
+     - 0.999 / 0.998 V
 
-The timing below comes from a copy of the connect deck run directly in ngspice with the
-internal nodes saved, outside the sign-off:
-
-.. list-table:: Precharge timing, resistive / constant-current copy
-   :header-rows: 1
-
-   * - Figure
-     - tt 27 C
-     - ss 0 C
-     - ff 70 C
-   * - MSW closes after the trip
-     - 156 / 1054 us
-     - 186 / 749 us
-     - never
-   * - VOUT less VLOAD when MSW closes
-     - 15.5 / 18.6 mV
-     - 11.1 / 21.7 mV
-     -
-   * - VOUT while precharging, constant-current copy (median)
-     - 0.944 V
-     - 0.959 V
-     - 0.937 V
-
-At ff 70 C the constant-current copy cannot charge VLOAD. With 1 uA taken by the load, the
-supply has 1/V - 1 uA to spare (64 nA at 0.94 V), while the limiter and the power-good block
-draw about 89 nA while precharging at 0.94 V (134 nA at 1.0 V with PG high before the
-switched divider). Of the 89 nA the lock-out takes 31 nA (24 nA of it its hold inverter's lvt
-PMOS with its gate at VOUT), the limiter 7 nA, the divider 14 nA, the main tail 11 nA, the
-second stage 9 nA and the precharge amplifier with the detector 14 nA (branch currents of a
-scratch transient at ff with VOUT held at 0.94 V and VLOAD at 0.5 V). The precharge device
-regulates VOUT near 0.94 V and hands VLOAD nothing. The resistive copy stops at 0.86 V, where
-the load resistor takes the whole surplus (connect figures above). Both stay open until the
-block draws under about 60 nA there, which needs the lock-out's leak removed and a further cut
-of the amplifier and the comparator while precharging (Design failure notes, Switched divider
-variants that toggled PG at ff).
+The samples are 0.5 us apart, so "0.5 us" means the sample after. The run is recorded in
+doc/records/connectcurve.txt, thinned to one row every 20 us. At the four crossings of the
+ranges the same bench gives one edge in each copy, no time with PG early and a final VLOAD of
+at least 0.996 V (Crossings).
 
 The limiter is a shunt regulator on VOUT. Its knee is a stack of two diodes from VOUT to VSS, M1
 (pfet_01v8, W 1 um, L 2 um) and M2 (nfet_01v8, W 4 um, L 2 um). Two repeated copies of M1 mirror
