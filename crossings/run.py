@@ -25,6 +25,11 @@ def label(bench, corner, extra):
     return "_".join([bench, corner] + [word.split("=")[-1] for word in extra if "=" in word])
 
 
+def key(job):
+    bench, corner, extra = job
+    return bench, corner, tuple(extra)
+
+
 def run(job):
     bench, corner, extra = job
     out = ROOT / "build" / "crossings" / label(bench, corner, extra)
@@ -64,7 +69,7 @@ def main():
         return 1
 
     with ThreadPoolExecutor(args.workers) as pool:
-        fresh = dict(zip(chosen, pool.map(run, chosen)))
+        fresh = {key(job): result for job, result in zip(chosen, pool.map(run, chosen))}
 
     lines = ["Crossings",
              "=========",
@@ -90,8 +95,8 @@ def main():
     for job in RUNS:
         bench, corner, extra = job
         where = corner + "".join(" " + word for word in extra if "=" in word)
-        if job in fresh:
-            _, code, rows, summary = fresh[job]
+        if key(job) in fresh:
+            _, code, rows, summary = fresh[key(job)]
             figures = summary[0].split(":", 1)[1].strip() if summary else "no figures (exit %d)" % code
             judged = ", ".join("%s %s %s" % (row["row"], row["value"], row["unit"]) for row in rows) or "none"
         else:

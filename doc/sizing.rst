@@ -558,29 +558,29 @@ held, for the same reason.
      - 38 mV
      - 18.9 nA
    * - ss 0 C, res and cap low
-     - 0.756 V
-     - 0.872 V
-     - 0.521 V
-     - 234 mV
-     - 0.18 nA
+     - 0.754 V
+     - 0.892 V
+     - none by 0.3 V
+     - not measured
+     - 0.26 nA
    * - ff 70 C, res and cap high
      - 0.814 V
-     - 0.825 V
-     - 0.778 V
-     - 35 mV
-     - 16.5 nA
-   * - ss 70 C
-     - 0.752 V
-     - 0.772 V
-     - 0.701 V
-     - 50 mV
-     - 2.58 nA
-   * - ff 0 C
      - 0.827 V
-     - 0.868 V
-     - 0.758 V
-     - 69 mV
-     - 0.74 nA
+     - 0.776 V
+     - 38 mV
+     - 18.9 nA
+   * - ss 70 C
+     - 0.754 V
+     - 0.777 V
+     - 0.695 V
+     - 59 mV
+     - 4.99 nA
+   * - ff 0 C
+     - 0.830 V
+     - 0.872 V
+     - 0.747 V
+     - 83 mV
+     - 1.04 nA
 
 The lock-out and the trim driver carry estimated wire loads on every net but the rails, at
 about 0.1 fF per um of route: 1 to 4 fF on the lock-out's inner nets, 6 fF on LOCK and HOLD,
@@ -588,16 +588,18 @@ about 0.1 fF per um of route: 1 to 4 fF on the lock-out's inner nets, 6 fF on LO
 driver's nets. The corner rows above are with those loads. At ss 0 C the chain carries
 picoamperes, and the 4 fF on lk_det, falling at 2 mV/us, delays it enough that LOCK rises only
 below 0.45 V and READY is still at 0.45 V when VOUT reaches 0.3 V, so the bench finds no relock
-there (it was 0.520 V without the loads). The lockout bench takes the relock last and lists it as
-a measure that may fail, so the other rows are still judged at ss, and lockout_hysteresis at ss
-is open (Design failure notes, Lock-out relock lost at ss with wire loads).
+there (it was 0.520 V without the loads), nor at ss 0 C with res and cap low. The lockout bench
+takes the relock last and lists it as a measure that may fail, so the other rows are still
+judged at ss, and lockout_hysteresis at ss is open (Design failure notes, Lock-out relock lost
+at ss with wire loads).
 
-PG stays at or below 0.133 V and VLOAD below 10 mV up to the release at every corner. With 20
+PG stays at or below 0.133 V and VLOAD below 12 mV up to the release at every corner and
+crossing. With 20
 mismatch samples at tt (``signoff sim signoff/lentune.toml lockout --corner tt``, which runs
 the samples of lockout_release_mismatch as well) the release lies between 0.770 and 0.808 V, the
 release at 30 mV/us between 0.820 and 0.839 V, the relock between 0.689 and 0.744 V, the
 hysteresis between 45 and 103 mV and the current at 0.6 V between 1.56 and 2.10 nA. The release at 30 mV/us comes from a third copy
-of the cell in the lockout bench (lockout_release_fast). Its highest figure, 0.872 V at ss 0 C with res and cap low, most likely comes from the balance
+of the cell in the lockout bench (lockout_release_fast). Its highest figure, 0.892 V at ss 0 C with res and cap low, most likely comes from the balance
 above, because CBL follows the MIM corner and the gates do not.
 
 The hold inverter's PMOS MLI3P is lvt so that HOLD follows VOUT from a low level, and 2 um long,
