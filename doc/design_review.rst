@@ -261,6 +261,9 @@ are entered once, above.
 Third review
 ------------
 
+The third review read the landed macro against the plan. Its cases and their results follow.
+Status "open" means the row stays in ``signoff/pending`` with its figure and attempts.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 18 7 22 22 20 7
@@ -272,10 +275,102 @@ Third review
      - Test or run
      - Result
      - Status
-   * - R28
-     - PG rises at the trip, before VLOAD is connected.
+   * - R20
+     - The connect bench's 1.0 uA source left a 1 uA load short by the macro's own draw (82 nA
+       at ff), so VLOAD could not reach 0.9 V.
      - major
-     - README port table and opening paragraph say so.
-     - Pump and match sizing, Connecting the load
-     - MSW closes 156 to 1054 us after it at tt, never at ff.
-     - documented
+     - Source gives 1.0 uA plus the draw at 1.0 V measured in the same deck; 1 Mohm bench
+       resistor; 50 pF on both loads.
+     - connect_vload, connect_edges at every corner; make crossings (connect)
+     - Source 1020.0, 1006.7 and 1081.9 nA at tt, ss and ff. VLOAD ends at 0.996 V or more at
+       every corner and crossing with one PG edge (connect bench, make crossings).
+     - closed
+   * - R21
+     - The trip passes its 20 samples but mean plus three sigma is 37.0 mV.
+     - major
+     - Find the devices that set the spread and cut it and the lag.
+     - pg_trip_3sigma (20 samples, statistic 3sigma)
+     - 36.5 mV (mean 11.5, sigma 8.3 mV). Input pair 5.8 mV, mirror 5.4 mV, divider 1.7 mV of
+       the sigma. Three larger pair and mirror sizes gave 35.9 to 38.5 mV (Design failure notes,
+       Trip spread at tt).
+     - open
+   * - R22
+     - vout_14dbm is pending as a whole, so tt and ss could fall unseen.
+     - major
+     - Project row on trim.iout_ua at tt and ss.
+     - vout_14dbm_met
+     - RESULT_R22
+     - closed
+   * - R23
+     - The lock-out and the trim driver carried no wire loads.
+     - minor
+     - Estimated wire loads on every net of both cells.
+     - lockout rows at every corner, 20 samples, make crossings (lockout)
+     - Release 0.792, 0.727 and 0.814 V at tt, ss and ff, samples 0.770 to 0.808 V (lockout
+       bench). At ss 0 C the lock-out no longer relocks by 0.3 V, so the hysteresis is not
+       measured there. Three attempts are recorded (Design failure notes, Lock-out relock lost at
+       ss with wire loads).
+     - open
+   * - R24
+     - At ff the model's point lies below the release, in the locked state.
+     - major
+     - The model carries the bank code and PG state that VOUT gives.
+     - model_vout at every corner
+     - RESULT_R24
+     - closed
+   * - R25
+     - The trim range misses the power peak at ss.
+     - minor
+     - Show each corner's peak on a 16-code trim curve; the range is not moved.
+     - make trimcurve
+     - RESULT_R25
+     - closed
+   * - R26
+     - The per-stage Shockley fits cannot reach the 5 % row.
+     - critical
+     - Each diode taken over the RF cycle with the body bias of its instantaneous source; pump
+       term checked alone within 2 %.
+     - model_pump and model_vout at every corner
+     - RESULT_R26
+     - closed
+   * - R27
+     - The extracted cover at ff rests on Magic's double count of the MIM plates.
+     - major
+     - Cover and step judged less the double count, at least 2 % at both ends; fixed capacitor
+       raised.
+     - RUN_R27
+     - RESULT_R27
+     - closed
+   * - R28
+     - PG rose at the trip, up to a millisecond before VLOAD was usable, and never at ff.
+     - major
+     - PG rises once the main switch has closed and falls with the comparator's output, on which
+       the trip rows are measured.
+     - connect_pg_early, connect_edges at every corner and crossing; pg_trip on the comparator's
+       output
+     - RESULT_R28
+     - closed
+   * - R29
+     - The datasheet's corner span understated the trip and the release.
+     - minor
+     - Min and max over every run made.
+     - Datasheet, Electrical characteristics (make datasheet)
+     - RESULT_R29
+     - closed
+   * - R30
+     - Opposite-sign steps hid a slow mode in the settling estimate.
+     - major
+     - Fit a slow and a fast mode to six window means and take the largest error of the fits
+       that explain the record.
+     - held_error; the model bench's held points; tests with a fast mode over a slow one in both
+       orders of sign
+     - RESULT_R30
+     - closed
+   * - L1
+     - The locked out_of_reach entries of vout_14dbm were sentences, which signoff reads as
+       record paths, so its spec check stopped.
+     - major
+     - The lock names the three records.
+     - signoff lock; the spec check
+     - Every row is judged again.
+     - closed
