@@ -56,10 +56,10 @@ class Corner:
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.runs = 0
 
-    def ngspice(self, name, body):
+    def ngspice(self, name, body, netlist=None):
         deck = self.folder / (name + ".sp")
         deck.write_text("* lentune held run: %s\n.include %s\n.include %s\n%s\n.end\n"
-                        % (name, self.header, self.netlist, body))
+                        % (name, self.header, netlist or self.netlist, body))
         self.runs += 1
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
                               capture_output=True, text=True)
@@ -78,10 +78,10 @@ def straps(code):
     return "\n".join(lines)
 
 
-def tester(code, vout=VOUT, vref=0.475, from_above=False):
+def tester(code, vout=VOUT, vref=0.475, from_above=False, pin_dbm=PIN_DBM):
     """The tester around the macro: -14 dBm through the match, VOUT held, VREF, trim straps."""
     reference = f"pwl(0 {vref + VREF_LIFT:.6g} 20n {vref + VREF_LIFT:.6g} 50n {vref:.6g})" if from_above else f"{vref}"
-    return f""".param pin_dbm = {PIN_DBM}
+    return f""".param pin_dbm = {pin_dbm}
 .param pavail = {{1m * pwr(10, pin_dbm / 10)}}
 .param vamp = {{sqrt(8 * 50 * pavail)}}
 .include {ROOT}/benches/match.inc
@@ -93,7 +93,7 @@ rref vref_in vref 10k
 {straps(code)}"""
 
 
-def macro_deck(code, state, nodes, cycles, out, vout=VOUT, vref=0.475, kept=None, pg_low=False):
+def macro_deck(code, state, nodes, cycles, out, vout=VOUT, vref=0.475, kept=None, pg_low=False, pin_dbm=PIN_DBM):
     """A held run from the node voltages in state; it reports every node of nodes over its last cycle."""
     period = 1 / FREQ
     ic = "\n".join(".ic v(%s)=%.10g" % (node, value) for node, value in state.items())
@@ -102,7 +102,7 @@ def macro_deck(code, state, nodes, cycles, out, vout=VOUT, vref=0.475, kept=None
                            % (k, node, (cycles - 1) * period, cycles * period, k, k)
                            for k, node in enumerate(nodes))
     return f""".include {ROOT}/spice/lentune.spice
-{tester(code, vout, vref, from_above=pg_low)}
+{tester(code, vout, vref, from_above=pg_low, pin_dbm=pin_dbm)}
 xdut rf vout vload pg vref t3 t2 t1 t0 0 lentune
 
 .ic v(vout)={vout}
@@ -210,12 +210,12 @@ class Tester:
         window = wave["time"] <= 300 / FREQ * (1 + 1e-9)
         return measure.mean_current(wave["time"][window], wave["i_hold"][window], FREQ, 100)
 
-    def held(self, name, code, state, settled, cycles=READING_CYCLES, **levels):
-        """Runs from state until settled(reading) holds.
+    def held(self, name, code, state, settled, cycles=READING_CYCLES, cap=EXTENSION_CAP, **levels):
+        """Runs from state until settled(reading) holds, doubling its length at most cap times.
 
         Returns the reading, its end state and its length in cycles.
         """
-        for extension in range(EXTENSION_CAP + 1):
+        for extension in range(cap + 1):
             run = "%s_%d" % (name, extension)
             deck = macro_deck(code, state, self.nodes, cycles, run + ".txt", kept=READING_CYCLES, **levels)
             log = self.corner.ngspice(run, deck)
@@ -229,7 +229,7 @@ class Tester:
                 return reading, state, cycles
             cycles *= 2
         raise BenchError("%s: remaining error %.3g nA after %d extensions"
-                         % (name, settling.error * 1e9, EXTENSION_CAP))
+                         % (name, settling.error * 1e9, cap))
 
     def report(self, label, reading):
         print("# %s: %.4g uA, remaining error %.3g nA (ratio %.3g), PG %.3g V, %d extensions"

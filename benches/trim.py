@@ -7,10 +7,14 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model import measure, trim  # noqa: E402
-from held import CENTRE, FREQ, READING_CYCLES, VOUT, BenchError, Corner, Tester, sign_known, within  # noqa: E402
+from model import measure, plates, trim  # noqa: E402
+from held import (CENTRE, FREQ, LADDER, READING_CYCLES, VOUT, BenchError, Corner, Tester, sign_known,  # noqa: E402
+                  within)
 
 CODES = 16
+
+# the cells simulated extracted, whose MIM plates Magic counts twice
+DRAWN = ("lentune_bank", "lentune_rect")
 
 # remaining error allowed in a search reading (A), and in the chosen code and
 # its neighbours (share of the reading)
@@ -97,6 +101,24 @@ def bank_deck(vplate):
     return "\n".join(lines)
 
 
+def pump_deck(state):
+    """The pump alone at the held reading's ladder voltages, each node biased through a choke."""
+    lines = ["vrf rf 0 dc 0 ac 1", f"vout vout 0 {VOUT}", "xrect rf vout vplate 0 lentune_rect"]
+    for k, node in enumerate(LADDER, start=1):
+        inner = "vplate" if node == "xdut.vplate" else "xrect." + node.rsplit(".", 1)[1]
+        lines += [f"vbias{k} bias{k} 0 {state[node]:.10g}", f"lbias{k} bias{k} {inner} 1"]
+    lines += [".control", "set num_threads=1", f"ac lin 1 {FREQ:.10g} {FREQ:.10g}",
+              f"let cap = imag(-i(vrf)) / (2 * pi * {FREQ:.10g})", "echo \"pump = $&cap\"", ".endc"]
+    return "\n".join(lines)
+
+
+def parse_pump(log):
+    found = re.findall(r"^pump = (\S+)", log, re.M)
+    if len(found) != 1:
+        raise BenchError("the pump's AC run gave %d capacitances" % len(found))
+    return spice_number(found[0])
+
+
 def parse_bank(log):
     bank = {}
     for found in re.finditer(r"^bank (\d+) = (\S+) (\S+)", log, re.M):
@@ -148,6 +170,16 @@ def main():
     capacitance = {k: bank[k].imag / omega + c_pump for k in range(CODES)}
     c_res = resonance_capacitance(reactance, y_pump.real)
 
+    # the same figures less Magic's double count of the MIM plates, in the bank and in the pump
+    text, _ = plates.remove_double_count(Path(corner.netlist).read_text(), DRAWN)
+    true_netlist = corner.folder / "plates.spice"
+    true_netlist.write_text(text)
+    vplate = tester.states[code]["xdut.vplate"]
+    bank_true = parse_bank(corner.ngspice("bank_true", bank_deck(vplate), netlist=true_netlist))
+    pump_double = (parse_pump(corner.ngspice("pump", pump_deck(tester.states[code])))
+                   - parse_pump(corner.ngspice("pump_true", pump_deck(tester.states[code]), netlist=true_netlist)))
+    capacitance_true = {k: bank_true[k].imag / omega + c_pump - pump_double for k in range(CODES)}
+
     print("code = %d" % code)
     print("readings = %d" % result.count)
     print("iout_ua = %.5g" % (iout * 1e6))
@@ -167,6 +199,12 @@ def main():
     print("cover_high_pct = %.4g" % (100 * (capacitance[CODES - 1] - c_res) / c_res))
     for k in range(CODES - 1):
         print("step_pct = %.4g" % (100 * (capacitance[k + 1] - capacitance[k]) / c_res))
+    print("bank_double_ff = %.4g" % (1e15 * (bank[CODES - 1].imag - bank_true[CODES - 1].imag) / omega))
+    print("pump_double_ff = %.4g" % (1e15 * pump_double))
+    print("cover_low_true_pct = %.4g" % (100 * (c_res - capacitance_true[0]) / c_res))
+    print("cover_high_true_pct = %.4g" % (100 * (capacitance_true[CODES - 1] - c_res) / c_res))
+    for k in range(CODES - 1):
+        print("step_true_pct = %.4g" % (100 * (capacitance_true[k + 1] - capacitance_true[k]) / c_res))
     # the main bench's ideal ladder start against a settled start, both at the centre code
     print("ideal_start_ua = %.5g" % (ideal_start * 1e6))
     print("settled_ua = %.5g" % (settled * 1e6))
@@ -179,6 +217,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, trim.TrimError, measure.MeasurementError, KeyError) as error:
+    except (BenchError, trim.TrimError, measure.MeasurementError, plates.PlateError, KeyError, OSError) as error:
         print("trim bench: %s" % error, file=sys.stderr)
         sys.exit(1)

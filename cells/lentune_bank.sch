@@ -12,7 +12,7 @@ C {devices/iopin.sym} -200 160 0 0 {name=p5 lab=TRIM2}
 C {devices/iopin.sym} -200 200 0 0 {name=p6 lab=TRIM1}
 C {devices/iopin.sym} -200 240 0 0 {name=p7 lab=TRIM0}
 C {devices/iopin.sym} -200 280 0 0 {name=p8 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 500 0 0 {name=Cfix model=cap_mim_m3_1 W=9.32 L=9.32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 500 0 0 {name=Cfix model=cap_mim_m3_1 W=9.72 L=9.72 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 470 2 0 {name=l15 sig_type=std_logic lab=RF}
 C {devices/lab_pin.sym} 0 530 2 0 {name=l16 sig_type=std_logic lab=VSS}
 T {fixed part: centre code 7 at typical} 20 540 0 0 0.2 0.2 {}

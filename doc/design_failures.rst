@@ -697,3 +697,13 @@ barely conduct with 0.25 V on their gates, so MI2N could not hold PG down. MPL, 
 of W 0.42 um and L 2 um from PG to VSS on LOCK, now holds PG low directly while locked, and
 lockout_pg reads 0.089, 0.152 and 0.151 V at tt, ss and ff (``signoff sim signoff/lentune.toml
 lockout --corner C``). Released, it is off, and the draw at ff with PG high stays at 81.9 nA.
+
+Cover at ff resting on the double count
+---------------------------------------
+
+With the 9.32 um fixed MIM the sign-off run read 5.36% of cover at the high end at ff, but 4.8
+points of it came from Magic's double count of the bank's MIM plates, so the layout reached only
+about 0.6% above resonance, below the 2% that the trim budget asks. The trim bench now also
+gives cover and step less the double count, and the fixed MIM is 9.72 um, which gives 2.82% at
+the high end at ff and 8.17% at the low end at ss less the double count (Pump and match sizing,
+Fixed MIM against the double count).

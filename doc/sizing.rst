@@ -882,8 +882,8 @@ Drawn trim bank
 ---------------
 
 The bank is drawn by ``layout/lentune_bank.tcl`` with the PDK's Magic device generators, and
-``make layout`` writes ``build/layout/lentune_bank.gds``. The cell is 115.1 um by 29.6 um
-(3408 um2 by the LVS figure). Its 15 unit cells and two dummies stand in one row of 17 slots at
+``make layout`` writes ``build/layout/lentune_bank.gds``. The cell is 115.3 um by 29.7 um
+(3421 um2 by the LVS figure). Its 15 unit cells and two dummies stand in one row of 17 slots at
 a 6.0 um pitch, with the fixed MIM at the right end. Every slot is the same column, from top to
 bottom:
 
@@ -1442,6 +1442,83 @@ The schematic column has the 10.12 um fixed MIM and no wire loads. On the extrac
 steps from code 0 to 7 are 2.275 to 2.276% at tt and the steps from code 7 to 15 are 2.252%.
 Without the double count the cover at the high end at ff would be about 4.8 points smaller
 (2.7%), and the low end at ss about 2.8 points larger.
+
+Fixed MIM against the double count
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the sign-off run with the 9.32 um fixed MIM the extracted cover at the high end at ff read
+5.36%, but 29 fF of the bank's capacitance at code 15, 4.8 points of the match capacitance, is
+the double count, so the layout itself reached only about 0.6% above resonance. The trim bench
+now also gives cover and step less the double count (Trim, Cover and step without the double
+count), and the rows ask for 2% at both ends. The fixed MIM is now 9.72 um, 7.6 um2 more
+plate than 9.32 um or about 15 fF at nominal. The extracted bank now runs from 451.2 to 661.4 fF at tt (433.3 to 631.6 fF
+less the double count), 509.3 to 757.6 fF at ss and 398.3 to 573.8 fF at ff.
+
+.. list-table:: ``trim`` with the 9.72 um fixed MIM (``signoff sim signoff/lentune.toml trim --corner tt``, and ss, ff)
+   :header-rows: 1
+
+   * - Figure
+     - tt 27 C
+     - ss 0 C
+     - ff 70 C
+   * - code
+     - 1
+     - 0
+     - 8
+   * - iout_ua
+     - 1.981
+     - 2.149
+     - 0.530
+   * - s11_db
+     - -9.31
+     - -16.16
+     - -10.22
+   * - cover_low_pct, extracted
+     - 14.29
+     - 5.30
+     - 21.22
+   * - cover_high_pct, extracted
+     - 19.66
+     - 34.49
+     - 7.69
+   * - cover_low_true_pct
+     - 17.19
+     - 8.17
+     - 24.16
+   * - cover_high_true_pct
+     - 14.85
+     - 29.72
+     - 2.82
+   * - step_pct, largest
+     - 2.276
+     - 2.665
+     - 1.940
+   * - step_true_pct, largest
+     - 2.148
+     - 2.539
+     - 1.811
+   * - pretrip_ua
+     - 1.883
+     - 2.107
+     - 0.344
+   * - bank_loss_ratio
+     - 75.76
+     - 1602
+     - 21.25
+
+The double count removed from the bank at code 15 is 29.7 to 29.8 fF, and the pump's input
+capacitance changes by less than 0.2 fF without it. At tt the search now picks code 1 (1.981 uA, against code 3
+and 1.96 uA before), where the reflection is -9.31 dB against -10.54 dB, still inside the -8 dB
+row. Less the double count the layout's resonance at tt lies near code 8. At ff the current at the chosen code rose
+from 0.504 to 0.530 uA and the reflection from -9.43 to -10.22 dB, because code 8 now sits nearer
+the ff peak. At ss the search still ends at code 0, now 5.3 points of extracted cover (8.2 less
+the double count) away from resonance, with 2.149 uA against 2.164 uA before. The range moved
+away from the ss peak, not toward it. ``signoff run signoff/lentune_bank.toml`` passes with
+``bank_dnl`` at 0.0055, 0.0049 and 0.0063 LSB and the LSB unchanged at 14.01, 16.55 and 11.70 fF.
+
+The rise bench at ff (``signoff sim signoff/lentune.toml rise --corner ff``, code 15) gives
+0.094 uA at 0.80 V, its lowest point, against 0.137 uA before, with 0.287 and 0.246 uA at 0.85
+and 0.90 V. The row still holds.
 
 The other testbenches that load the bank were run once with its layout key in place. The main
 testbench at tt (``signoff sim signoff/lentune.toml main --corner tt``, code 7) delivers

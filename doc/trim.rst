@@ -53,3 +53,26 @@ decays from 20 to 3,000 cycles in both directions, on a straight ramp and a grow
 must give an infinite error, on ringing faster than a window, and on short and garbled records.
 
 The worst case seen so far is two extensions. The figures and run times are in the README.
+
+Cover and step without the double count
+---------------------------------------
+
+Magic's extraction puts a capacitor between the two plates of every MIM on top of the device,
+although the kit's model already holds the plate capacitance (Pump and match sizing, Extracted
+against schematic). The trim bench's cover and step figures use the extracted bank and pump as
+they are, so they rest partly on that double count, which adds 30 fF to the bank at code 15.
+The bench therefore also gives the same figures on the extracted netlists less the double count
+(``cover_low_true_pct``, ``cover_high_true_pct`` and ``step_true_pct``), and the project rows
+``trim_cover_low_true``, ``trim_cover_high_true`` and ``trim_step_true`` ask for at least 2 % of
+cover at both ends and steps of at most 3 % at every corner.
+
+``model/plates.py`` lowers the capacitor between each MIM's plate nets in the extracted bank
+and pump by what Magic puts between the plates of a lone MIM of the same size. Lone MIMs of
+2.87 to 15.8 um square extracted with the sign-off's settings give 84.03 aF/um2 over the plate
+(Magic's metal4-over-metal3 overlap) plus 28.5 aF/um of edge, less 57 aF, within 5 aF of every
+size. That is 1.39 fF on a unit, 0.96 fF on a divider, 8.99 fF on the fixed MIM and 22.7 fF on
+each of the pump's MIMs. The bench runs the bank's AC sweep again on the corrected netlist, and
+an AC run of the pump alone with its ladder nodes held at the chosen code's settled voltages on
+both netlists gives the change in the pump's input capacitance. That change is under 0.02 fF,
+because each coupling capacitor is 140 times the capacitance behind it. The pump's conductance
+and the resonance capacitance are the large-signal run's.

@@ -115,7 +115,7 @@ foreach {bit plate} $slots {
 
 # fixed MIM, top plate on RF, bottom plate on the divider row's VSS strip
 set x_fixed [expr {$right + 10.0}]
-place fixed sky130_fd_pr__cap_mim_m3_1 $x_fixed 24.9 w 9.32 l 9.32
+place fixed sky130_fd_pr__cap_mim_m3_1 $x_fixed 24.9 w 9.72 l 9.72
 
 # buses and straps
 foreach name $buses {
