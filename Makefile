@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := lentune_rect lentune_bank lentune_limiter lentune_pgood lentune_lockout lentune_cout lentune_trimdrv
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlists layout test signoff main sizing rise budget crossings compare clean
+.PHONY: all setup netlists layout test signoff main sizing rise budget crossings compare trimcurve sweep clamp startup clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
@@ -75,6 +75,37 @@ compare: netlists layout
 # each block's shortest bench at the crossings of the ranges, into doc/crossings.rst
 crossings: netlists layout
 	$(PYTHON) crossings/run.py
+
+# Long sweeps for the datasheet, one signoff sim a corner, recorded in doc/records/ by
+# doc/sweeps.py. Each corner's run is its own target, so one corner can go first
+# (make build/long/trimcurve-tt.log) and make -j3 runs the rest side by side.
+LONG := build/long
+LONG_DEPS := benches/held.py model/measure.py signoff/lentune.toml $(NETLISTS) $(LAYOUTS)
+
+$(LONG)/%.log: $(LONG_DEPS) benches/trimcurve.py benches/sweep.py benches/clamp.py
+	@mkdir -p $(LONG)
+	bench=$$(echo $* | cut -d- -f1); corner=$$(echo $* | cut -d- -f2); \
+	signoff sim signoff/lentune.toml $$bench --corner $$corner --out $(LONG)/$* >$@.run 2>&1 \
+	  && cp $(LONG)/$*/spec/$$bench/$$corner/command.log $@ \
+	  || { tail -20 $@.run; exit 1; }
+
+trimcurve: $(LONG)/trimcurve-tt.log $(LONG)/trimcurve-ss.log $(LONG)/trimcurve-ff.log
+	$(PYTHON) doc/sweeps.py trimcurve --logs $^ $(if $(MODEL_CURVE),--model $(MODEL_CURVE))
+
+sweep: $(LONG)/sweep-tt.log $(LONG)/sweep-ss.log $(LONG)/sweep-ff.log
+	$(PYTHON) doc/sweeps.py sweep --logs $^
+
+clamp: $(LONG)/clamp-tt.log $(LONG)/clamp-ss.log $(LONG)/clamp-ff.log
+	$(PYTHON) doc/sweeps.py clamp --logs $^
+
+# one transient of the whole macro from empty at tt, hours on one thread
+$(LONG)/startup.log: $(LONG_DEPS) benches/startup.sp
+	@mkdir -p $(LONG)
+	signoff sim signoff/lentune.toml startup_long --corner tt --out $(LONG)/startup >$@.run 2>&1; \
+	  cp $(LONG)/startup/spec/startup_long/tt/run.log $@ || { tail -20 $@.run; exit 1; }
+
+startup: $(LONG)/startup.log
+	$(PYTHON) doc/sweeps.py startup --logs $<
 
 # diode fits and the minimum-available-power sizing at tt, ss and ff
 sizing:

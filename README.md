@@ -164,6 +164,13 @@ Longer runs are make targets whose results are recorded in `doc/`:
 | `make budget` | where the power goes at ff 70 C (`BUDGET_CODE`, `BUDGET_VOUT`) | doc/sizing.rst |
 | `make crossings` | each block's shortest bench at the crossings of the ranges | doc/crossings.rst |
 | `make compare` | the locked rows on the schematics beside the last sign-off run | doc/extracted.rst |
+| `make trimcurve` | all 16 codes at VOUT 1.0 V and -14 dBm, held and settled, at tt, ss and ff | doc/records/trimcurve.txt |
+| `make sweep` | delivered current and efficiency from -20 to -4 dBm at each corner's trim code | doc/records/sweep.txt |
+| `make clamp` | settled VOUT with the load off from -10 to +2 dBm at each corner's trim code | doc/records/clamp.txt |
+| `make startup` | one transient from an empty macro to VOUT 0.9 V at tt, -14 dBm, load off | doc/records/startup.txt |
+
+The last four run one `signoff sim` a corner (`build/long/BENCH-CORNER.log`), so `make -j3`
+runs the corners side by side and one corner can be run first on its own.
 
 `$PYTHON_EXE doc/layout_png.py CELL` draws `doc/CELL.png` from the built layout.
 
