@@ -223,8 +223,10 @@ def startup(log):
              "thread with reltol 1e-5, vntol 1e-10 and abstol 1e-15. VOUT is the mean over the 20 RF cycles",
              "before each checkpoint (every 225 cycles, 0.25 us).",
              ""]
+    half = re.findall(r"^t05_us = (\S+)$", text, re.M)
     if finish is not None:
-        lines.append("VOUT reached 0.9 V at %.2f us." % finish)
+        lines.append("VOUT reached 0.9 V at %.2f us%s." % (
+            finish, " and had passed 0.5 V at %.2f us" % float(half[0]) if len(half) == 1 else ""))
     else:
         lines.append("The run stopped at %.2f us with VOUT at %.4f V, short of 0.9 V." % (last["time_s"] * 1e6,
                                                                                          last["vout_v"]))
