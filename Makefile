@@ -82,12 +82,21 @@ crossings: netlists layout
 LONG := build/long
 LONG_DEPS := benches/held.py model/measure.py signoff/lentune.toml $(NETLISTS) $(LAYOUTS)
 
-$(LONG)/%.log: $(LONG_DEPS) benches/trimcurve.py benches/sweep.py benches/clamp.py
+define long_run
 	@mkdir -p $(LONG)
-	bench=$$(echo $* | cut -d- -f1); corner=$$(echo $* | cut -d- -f2); \
-	signoff sim signoff/lentune.toml $$bench --corner $$corner --out $(LONG)/$* >$@.run 2>&1 \
-	  && cp $(LONG)/$*/spec/$$bench/$$corner/command.log $@ \
+	signoff sim signoff/lentune.toml $(1) --corner $* --out $(LONG)/$(1)-$* >$@.run 2>&1 \
+	  && cp $(LONG)/$(1)-$*/spec/$(1)/$*/command.log $@ \
 	  || { tail -20 $@.run; exit 1; }
+endef
+
+$(LONG)/trimcurve-%.log: $(LONG_DEPS) benches/trimcurve.py
+	$(call long_run,trimcurve)
+
+$(LONG)/sweep-%.log: $(LONG_DEPS) benches/sweep.py
+	$(call long_run,sweep)
+
+$(LONG)/clamp-%.log: $(LONG_DEPS) benches/clamp.py benches/sweep.py
+	$(call long_run,clamp)
 
 trimcurve: $(LONG)/trimcurve-tt.log $(LONG)/trimcurve-ss.log $(LONG)/trimcurve-ff.log
 	$(PYTHON) doc/sweeps.py trimcurve --logs $^ $(if $(MODEL_CURVE),--model $(MODEL_CURVE))

@@ -16,10 +16,10 @@ POWERS = [-10, -8, -6, -4, -2, 0, 2]
 # That level is found from held readings by a bracketing search, since VOUT's own time
 # constant on 100 pF is tens of microseconds below the clamp.
 FIRST_GUESS = 1.3
-FIRST_STEP = 0.1
-BRACKET = 0.005
+FIRST_STEP = 0.05
+BRACKET = 0.01
 ALLOWED = 2e-9
-READINGS_CAP = 10
+READINGS_CAP = 14
 EXTENSION_CAP = 4
 
 
@@ -55,40 +55,34 @@ class Clamp:
         return reading.current
 
     def settled_vout(self, dbm, guess):
-        """Illinois search on held readings; returns VOUT and the bracket's width."""
+        """Steps out from guess until the current changes sign, then halves the bracket.
+
+        Returns VOUT interpolated inside the last bracket, and the bracket's width. Halving
+        rather than interpolating, because the current falls off a cliff at the limiter's knee.
+        """
         points = [(guess, self.current(dbm, guess, "pin%+03d_1" % dbm))]
         step = FIRST_STEP
-        count = 1
         while points[-1][1] * points[0][1] > 0:
-            if count >= READINGS_CAP:
-                raise BenchError("%+d dBm: no zero crossing within %d readings" % (dbm, count))
+            if len(points) >= READINGS_CAP:
+                raise BenchError("%+d dBm: no zero crossing within %d readings" % (dbm, len(points)))
             vout = points[-1][0] + (step if points[-1][1] > 0 else -step)
             step *= 2
-            count += 1
-            points.append((vout, self.current(dbm, vout, "pin%+03d_%d" % (dbm, count))))
+            points.append((vout, self.current(dbm, vout, "pin%+03d_%d" % (dbm, len(points) + 1))))
+        # the macro delivers less at a higher VOUT, so low holds the positive end
         low, high = sorted(points[-2:])
-        kept = None
         while high[0] - low[0] > BRACKET:
-            if count >= READINGS_CAP:
+            if len(points) >= READINGS_CAP:
                 raise BenchError("%+d dBm: bracket still %.1f mV after %d readings"
-                                 % (dbm, 1e3 * (high[0] - low[0]), count))
-            vout = zero_crossing(low, high)
-            vout = min(max(vout, low[0] + BRACKET / 4), high[0] - BRACKET / 4)
-            count += 1
-            current = self.current(dbm, vout, "pin%+03d_%d" % (dbm, count))
-            # the macro delivers less at a higher VOUT, so low holds the positive end
-            if current > 0:
-                low = (vout, current)
-                if kept == "low":
-                    high = (high[0], high[1] / 2)
-                kept = "low"
-            else:
-                high = (vout, current)
-                if kept == "high":
-                    low = (low[0], low[1] / 2)
-                kept = "high"
+                                 % (dbm, 1e3 * (high[0] - low[0]), len(points)))
+            vout = (low[0] + high[0]) / 2
+            current = self.current(dbm, vout, "pin%+03d_%d" % (dbm, len(points) + 1))
+            points.append((vout, current))
             if current == 0:
                 return vout, 0.0
+            if current > 0:
+                low = (vout, current)
+            else:
+                high = (vout, current)
         return zero_crossing(low, high), high[0] - low[0]
 
 
@@ -102,7 +96,7 @@ def main():
     for dbm in POWERS:
         vout, width = clamp.settled_vout(dbm, guess)
         results.append((dbm, vout, width))
-        guess = vout + 0.02
+        guess = vout
         print("# %+d dBm: VOUT %.4f V (bracket %.1f mV)" % (dbm, vout, 1e3 * width))
 
     print("# code %d" % code)

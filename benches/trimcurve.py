@@ -16,6 +16,11 @@ SHARE = 0.01
 FLOOR = 2e-9
 EXTENSION_CAP = 4
 
+# The trim driver's gates carry eight switches on bit 3 and slew for hundreds of cycles at ss.
+# Restored from the last code, a gate that must turn on starts at 0 V and the reading sees the
+# old code, with no decay to flag it, so the driver starts from the operating point instead.
+DRIVER = ("xdut.g0", "xdut.g1", "xdut.g2", "xdut.g3", "xdut.xdrv.")
+
 
 def main():
     tester = Tester(Corner())
@@ -25,6 +30,7 @@ def main():
     order = list(range(CENTRE, CODES)) + list(range(CENTRE - 1, -1, -1))
     for code in order:
         start = states[code + 1] if code < CENTRE else states.get(code - 1, states[CENTRE])
+        start = {node: value for node, value in start.items() if not node.startswith(DRIVER)}
         reading, states[code], _ = tester.held("code%02d" % code, code, start,
                                                within(lambda current: max(SHARE * abs(current), FLOOR)),
                                                cap=EXTENSION_CAP)

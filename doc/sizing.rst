@@ -1623,6 +1623,16 @@ at tt, 0.65 and 0.7 V at ss and 0.8 and 0.85 V at ff), and the net current stays
 every point. The least current lies at 0.9 V at every corner, so CI's row ``rise`` holds
 0.8, 0.85 and 0.9 V at each corner.
 
+One transient of the whole macro from empty shows the same rise at tt (``make startup``,
+``signoff sim signoff/lentune.toml startup_long --corner tt``, recorded in
+``doc/records/startup.txt``). It runs at -14 dBm with the load off and the trim straps at code 1,
+the tt trim code, with the pump and the bank extracted. VOUT passes 0.5 V at 17.85 us and 0.9 V
+at 36.17 us, and READY rises near 32 us at 0.82 V. From 0.1 to 0.8 V the rise averages 2.4 uA
+into the 100 pF, as the held points above give. The solver runs at reltol 1e-5, vntol 1e-10
+and abstol 1e-15, because at the default tolerances the bank's weakly held switch gates drifted
+to 0.7 V while VOUT was below 0.55 V and slowed the rise. The run is 108.5 units of 300 cycles,
+and it took 55 minutes on one thread while other runs shared the machine.
+
 
 Crossings
 ---------

@@ -174,7 +174,8 @@ def sweep(logs):
              "Current delivered into VOUT held at 1.0 V and conversion efficiency (delivered power over the",
              "available power) against the available input power at 900 MHz, at each corner's -14 dBm trim",
              "code, drawn pump and bank extracted. Each reading is held and settled (remaining error under",
-             "1 % of the reading or 2 nA), from the end state of the neighbouring power.",
+             "1 % of the reading or 2 nA), from the end state of the neighbouring power. A negative current",
+             "means that the pump's diodes leak more from the held rail than they rectify at that power.",
              ""]
     for corner in CORNERS:
         text = log_text(logs[corner])

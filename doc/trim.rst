@@ -76,3 +76,24 @@ an AC run of the pump alone with its ladder nodes held at the chosen code's sett
 both netlists gives the change in the pump's input capacitance. That change is under 0.02 fF,
 because each coupling capacitor is 140 times the capacitance behind it. The pump's conductance
 and the resonance capacitance are the large-signal run's.
+
+Trim curve
+----------
+
+``make trimcurve`` reads all 16 codes at each corner with the trim bench's held readings (VOUT
+at 1.0 V, -14 dBm, the same remaining-error rule as the chosen code, with a 2 nA floor for the
+detuned codes) and records them with their reflection in ``doc/records/trimcurve.txt``. The
+readings run from the centre code up to code 15 and then from the centre down to code 0, each
+starting from its neighbour's end state. The record gives where each corner's power peak lies
+against the range, and it has a column for the model's curve, which ``doc/sweeps.py`` fills from
+a file of corner, code and current (``MODEL_CURVE=FILE make trimcurve``).
+
+The trim driver's gate on bit 3 carries eight switches and their hold devices, and at ss it takes
+longer than a 300-cycle reading to rise. Restored from the previous code, such a gate starts at
+0 V, and the reading then shows the old code with no decay for the settling estimate to find. In
+the first ss curve code 8 read 1.903 uA between 1.402 uA at code 7 and 1.129 uA at code 9, with
+the gate at 0.52 V at the end of the reading. The curve bench now lets the driver's nodes start
+from the operating point at each code change. At tt and ff every gate was within 11 mV of its
+rail at the end of each code's first run, so those two corners were not run again. The trim bench
+restores the driver's nodes in the same way; its readings above code 7 at ss lie far below the
+chosen code's and did not move its choice.
