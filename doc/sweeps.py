@@ -64,15 +64,27 @@ def peak(rows):
     return best, best + (low - high) / (2 * curvature)
 
 
+def beyond(currents):
+    """Vertex of the parabola through the first three readings, in codes from the first, or None."""
+    first, second, third = currents[:3]
+    curvature = first - 2 * second + third
+    if not curvature < 0:
+        return None
+    return (3 * first - 4 * second + third) / (2 * curvature)
+
+
 def peak_text(rows):
     best, vertex = peak(rows)
     currents = [row["iout_ua"] for row in rows]
-    if best == 0:
-        return ("at code 0, the end of the range, with %.4g uA still rising from code 1 (%.4g uA), "
-                "so the peak lies below the range" % (currents[0], currents[1]))
-    if best == CODES - 1:
-        return ("at code 15, the end of the range, with %.4g uA still rising from code 14 (%.4g uA), "
-                "so the peak lies above the range" % (currents[-1], currents[-2]))
+    for end, inward, side in ((0, 1, "below"), (CODES - 1, -1, "above")):
+        if best != end:
+            continue
+        text = ("at code %d, the end of the range, with %.4g uA still rising from code %d (%.4g uA), so the "
+                "peak lies %s the range" % (end, currents[end], end + inward, currents[end + inward], side))
+        outward = beyond(currents if end == 0 else currents[::-1])
+        if outward is not None and outward < 0:
+            text += "; a parabola through the last three codes puts it %.1f codes beyond code %d" % (-outward, end)
+        return text
     return "inside the range, largest reading %.4g uA at code %d, parabola vertex at code %.2f" % (
         currents[best], best, vertex)
 
@@ -162,7 +174,9 @@ def trimcurve(logs, model_path=None):
                 corner, code, row["iout_ua"], row["s11_db"], row["error_na"], row["pg_v"], round(row["extensions"]),
                 "-" if predicted is None else "%.4f" % predicted))
         lines.append("")
-        peaks.append("%s: power peak %s." % (CORNER_TEXT[corner], peak_text(rows)))
+        matched = min(rows, key=lambda row: row["s11_db"])
+        peaks.append("%s: power peak %s. Least reflection %.1f dB at code %d." % (
+            CORNER_TEXT[corner], peak_text(rows), matched["s11_db"], round(matched["code"])))
     lines += ["Where each corner's power peak lies against the range of codes 0 to 15:"] + peaks
     return "\n".join(lines) + "\n"
 

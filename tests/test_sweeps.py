@@ -101,3 +101,12 @@ def test_model_column(tmp_path):
     path.write_text("corner,code,iout_ua\ntt,three,1.95\n")
     with pytest.raises(RecordError):
         sweeps.read_model(path)
+
+
+def test_peak_beyond_either_end():
+    # a parabola with its vertex 2.5 codes below code 0
+    falling = [3.0 - 0.01 * (code + 2.5) ** 2 for code in range(16)]
+    assert sweeps.beyond(falling) == pytest.approx(-2.5)
+    assert "2.5 codes beyond code 0" in sweeps.peak_text(rows_of(falling))
+    assert "2.5 codes beyond code 15" in sweeps.peak_text(rows_of(falling[::-1]))
+    assert sweeps.beyond([1.0, 2.0, 3.0]) is None
