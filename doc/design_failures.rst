@@ -707,3 +707,12 @@ about 0.6% above resonance, below the 2% that the trim budget asks. The trim ben
 gives cover and step less the double count, and the fixed MIM is 9.72 um, which gives 2.82% at
 the high end at ff and 8.17% at the low end at ss less the double count (Pump and match sizing,
 Fixed MIM against the double count).
+
+The larger fixed MIM moves code 7 further from the ss power peak, which lies below code 0. The
+main bench at ss (ideal ladder start, code 7, ``signoff sim signoff/lentune.toml main --corner
+ss``) now reads 1.179 uA against 1.296 uA before, below the 1.2 uA of the stretch row
+``main_corners``, which held at ss before. The settled trim curve reads 1.402 uA at code 7 at ss
+and the trim bench 2.149 uA at its code, so the part itself is far from short there, but the
+row no longer holds at ss. A fixed MIM between 9.32 and 9.72 um would trade the 2.82% of cover
+at the high end at ff, less the double count, against that row, at about 0.55 points of cover
+for each 0.1 um by estimate from the two sizes; it was not tried.

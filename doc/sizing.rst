@@ -1450,9 +1450,10 @@ In the sign-off run with the 9.32 um fixed MIM the extracted cover at the high e
 5.36%, but 29 fF of the bank's capacitance at code 15, 4.8 points of the match capacitance, is
 the double count, so the layout itself reached only about 0.6% above resonance. The trim bench
 now also gives cover and step less the double count (Trim, Cover and step without the double
-count), and the rows ask for 2% at both ends. The fixed MIM is now 9.72 um, 7.6 um2 more
-plate than 9.32 um or about 15 fF at nominal. The extracted bank now runs from 451.2 to 661.4 fF at tt (433.3 to 631.6 fF
-less the double count), 509.3 to 757.6 fF at ss and 398.3 to 573.8 fF at ff.
+count), and the rows ask for 2% at both ends. The fixed MIM is now 9.72 um, 7.6 um2 more plate
+than 9.32 um or about 15 fF at nominal. The extracted bank now runs from 451.2 to 661.4 fF at
+tt (433.3 to 631.6 fF less the double count), 509.3 to 757.6 fF at ss and 398.3 to 573.8 fF at
+ff.
 
 .. list-table:: ``trim`` with the 9.72 um fixed MIM (``signoff sim signoff/lentune.toml trim --corner tt``, and ss, ff)
    :header-rows: 1
@@ -1507,18 +1508,64 @@ less the double count), 509.3 to 757.6 fF at ss and 398.3 to 573.8 fF at ff.
      - 21.25
 
 The double count removed from the bank at code 15 is 29.7 to 29.8 fF, and the pump's input
-capacitance changes by less than 0.2 fF without it. At tt the search now picks code 1 (1.981 uA, against code 3
+capacitance changes by less than 0.2 fF without it. Less the double count the layout's
+resonance at tt lies near code 8. At tt the search now picks code 1 (1.981 uA, against code 3
 and 1.96 uA before), where the reflection is -9.31 dB against -10.54 dB, still inside the -8 dB
-row. Less the double count the layout's resonance at tt lies near code 8. At ff the current at the chosen code rose
-from 0.504 to 0.530 uA and the reflection from -9.43 to -10.22 dB, because code 8 now sits nearer
-the ff peak. At ss the search still ends at code 0, now 5.3 points of extracted cover (8.2 less
-the double count) away from resonance, with 2.149 uA against 2.164 uA before. The range moved
-away from the ss peak, not toward it. ``signoff run signoff/lentune_bank.toml`` passes with
-``bank_dnl`` at 0.0055, 0.0049 and 0.0063 LSB and the LSB unchanged at 14.01, 16.55 and 11.70 fF.
+row. At ff it picks code 8 on a reading of 0.530 uA, against 0.504 uA at code 8 before, and the
+reflection is -10.22 dB against -9.43 dB. The settled trim curve reads 0.510 uA at code 8 and
+0.521 uA at its peak, code 7 (Trim, Trim curve). At ss the search still ends at code 0, now 5.3
+points of extracted cover (8.2 less the double count) from resonance, with 2.149 uA against
+2.164 uA before. The range moved away from the ss peak, not toward it.
+``signoff run signoff/lentune_bank.toml`` passes with ``bank_dnl`` at 0.0055, 0.0049 and 0.0063
+LSB and the LSB unchanged at 14.01, 16.55 and 11.70 fF.
 
-The rise bench at ff (``signoff sim signoff/lentune.toml rise --corner ff``, code 15) gives
-0.094 uA at 0.80 V, its lowest point, against 0.137 uA before, with 0.287 and 0.246 uA at 0.85
-and 0.90 V. The row still holds.
+The other benches that load the bank were run again with the 9.72 um fixed MIM
+(``signoff sim signoff/lentune.toml BENCH --corner C``). Every row that held still holds
+except the stretch row ``main_corners`` at ss, where the main bench at code 7 now reads
+1.179 uA against 1.296 uA and the 1.2 uA aim (Design failure notes, Cover at ff resting on the
+double count).
+
+.. list-table:: Other benches with the 9.72 um fixed MIM (before, from the last sign-off run)
+   :header-rows: 1
+
+   * - Figure
+     - tt 27 C
+     - ss 0 C
+     - ff 70 C
+   * - main.iout_ua, code 7
+     - 1.776 (1.826)
+     - 1.179 (1.296)
+     - 0.706 (0.690)
+   * - main.iout_ua, worst of 10 mismatch samples
+     - 1.621 (1.669)
+     -
+     -
+   * - main.iout_ua at -17 dBm (stretch)
+     - 0.644 (0.676)
+     -
+     -
+   * - main.pce_pct at -10 dBm (stretch)
+     - 4.437 (4.52)
+     -
+     -
+   * - rise.inet_ua, lowest point
+     - 1.041 (1.131)
+     - 0.462 (0.523)
+     - 0.094 (0.137)
+   * - limit.vout_max_v
+     - 1.597 (1.597)
+     - 1.688 (1.688)
+     - 1.465 (1.465)
+   * - limit.vdev_max_v
+     - 1.729 (1.73)
+     - 1.819 (1.822)
+     - 1.590 (1.59)
+   * - limit.offplate_min_v
+     - 0.262 (0.260)
+     - 0.425 (0.406)
+     - 0.160 (0.165)
+
+The lowest rise point at ff is 0.094 uA at 0.80 V, with 0.287 and 0.246 uA at 0.85 and 0.90 V.
 
 The other testbenches that load the bank were run once with its layout key in place. The main
 testbench at tt (``signoff sim signoff/lentune.toml main --corner tt``, code 7) delivers

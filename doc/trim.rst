@@ -97,3 +97,18 @@ from the operating point at each code change. At tt and ff every gate was within
 rail at the end of each code's first run, so those two corners were not run again. The trim bench
 restores the driver's nodes in the same way; its readings above code 7 at ss lie far below the
 chosen code's and did not move its choice.
+
+In the recorded curves the power peaks inside the range at tt (largest reading 2.003 uA at code
+2, the parabola's vertex at 2.2) and at ff (0.521 uA at code 7, vertex at 6.8), while the least
+reflection lies at code 7 at tt and code 12 at ff, so the power peak sits about five codes, or
+11 % of the match capacitance, below the L-match resonance. At ss the curve still rises at
+code 0 (2.173 uA against 2.111 uA at code 1), and a parabola through codes 0 to 2 puts its peak
+2.4 codes below the range, with the least reflection at code 2. The range is not moved toward
+it, since the ss part already delivers more than twice the row there and the cover at the high
+end at ff, less the double count, is 2.8 % (Cover and step without the double count).
+
+The curve's settled readings also show how far a search reading can sit from its settled value
+(the design review's R30). At ff the trim bench chose code 8 on a reading of 0.5295 uA whose
+remaining error came from opposite-sign steps (3.4 nA), while the curve reads code 8 at
+0.5102 uA and code 7 at 0.5211 uA after 1,200 cycles, and the power sweep reads code 8 at
+0.5117 uA at -14 dBm.
