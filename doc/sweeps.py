@@ -211,8 +211,10 @@ def clamp(logs):
              "",
              "The limiter's clamp: settled VOUT with the load off against the available input power at",
              "900 MHz, at each corner's -14 dBm trim code, drawn pump and bank extracted. VOUT is where the",
-             "current that the macro delivers into VOUT held at a level crosses zero, found from held, settled",
-             "readings by a bracketing search and interpolated inside the last bracket (width given).",
+             "current that the macro delivers into VOUT held at a level crosses zero, found from held readings",
+             "by a bracketing search that halves the bracket, and interpolated inside the last bracket (width",
+             "given). Each reading runs until its sign is known (remaining error under 2 nA or a quarter of",
+             "the reading). At 0 dBm the limit bench's free-running VOUT is 1.597, 1.688 and 1.465 V.",
              ""]
     for corner in CORNERS:
         text = log_text(logs[corner])
