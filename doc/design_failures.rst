@@ -853,3 +853,34 @@ detector's output, floats, coupled to VOUT through MU1's gate on the rising ramp
 the latch took whatever near held. MNH, an nfet_01v8 of W 0.42 um and L 0.5 um on pg_n, now
 holds near at VSS until cmp rises, so the latch can only set once MSN's current has overtaken
 the sink.
+
+Cover at ff resting on the double count
+---------------------------------------
+
+With the 9.32 um fixed MIM the sign-off run read 5.36% of cover at the high end at ff, but 4.8
+points of it came from Magic's double count of the bank's MIM plates, so the layout reached only
+about 0.6% above resonance, below the 2% that the trim budget asks. The trim bench now also
+gives cover and step less the double count, and the fixed MIM is 9.72 um, which gives 2.82% at
+the high end at ff and 8.17% at the low end at ss less the double count (Pump and match sizing,
+Fixed MIM against the double count).
+
+The larger fixed MIM moves code 7 further from the ss power peak, which lies below code 0. The
+main bench at ss (ideal ladder start, code 7, ``signoff sim signoff/lentune.toml main --corner
+ss``) now reads 1.179 uA against 1.296 uA before, below the 1.2 uA of the stretch row
+``main_corners``, which held at ss before. The settled trim curve reads 1.402 uA at code 7 at ss
+and the trim bench 2.149 uA at its code, so the part itself is far from short there, but the
+row no longer holds at ss. A fixed MIM between 9.32 and 9.72 um would trade the 2.82% of cover
+at the high end at ff, less the double count, against that row, at about 0.55 points of cover
+for each 0.1 um by estimate from the two sizes; it was not tried.
+
+Centre code at ss after the fixed capacitor grew
+------------------------------------------------
+
+Raising the bank's fixed MIM from 9.32 to 9.72 um, for the cover at the high end at ff without
+the plate double count, moved code 7 further above the ss power peak. The main bench, which runs
+at code 7 from the ideal ladder start, then read 1.179 uA at ss against 1.296 uA before
+(``signoff sim signoff/lentune.toml main --corner ss``), below the 1.2 uA of the printed row
+main_corners. That row gates nothing, because away from tt the ideal ladder start misreads the
+settled current, and the settled readings at the trimmed code still give 2.149 uA at ss
+(vout_14dbm_met). By estimate each 0.1 um of the fixed MIM trades about 0.55 points of the ff
+high-end cover against this figure, so no size between 9.32 and 9.72 um was run.

@@ -912,8 +912,8 @@ Drawn trim bank
 ---------------
 
 The bank is drawn by ``layout/lentune_bank.tcl`` with the PDK's Magic device generators, and
-``make layout`` writes ``build/layout/lentune_bank.gds``. The cell is 115.1 um by 29.6 um
-(3408 um2 by the LVS figure). Its 15 unit cells and two dummies stand in one row of 17 slots at
+``make layout`` writes ``build/layout/lentune_bank.gds``. The cell is 115.3 um by 29.7 um
+(3421 um2 by the LVS figure). Its 15 unit cells and two dummies stand in one row of 17 slots at
 a 6.0 um pitch, with the fixed MIM at the right end. Every slot is the same column, from top to
 bottom:
 
@@ -1473,6 +1473,130 @@ steps from code 0 to 7 are 2.275 to 2.276% at tt and the steps from code 7 to 15
 Without the double count the cover at the high end at ff would be about 4.8 points smaller
 (2.7%), and the low end at ss about 2.8 points larger.
 
+Fixed MIM against the double count
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the sign-off run with the 9.32 um fixed MIM the extracted cover at the high end at ff read
+5.36%, but 29 fF of the bank's capacitance at code 15, 4.8 points of the match capacitance, is
+the double count, so the layout itself reached only about 0.6% above resonance. The trim bench
+now also gives cover and step less the double count (Trim, Cover and step without the double
+count), and the rows ask for 2% at both ends. The fixed MIM is now 9.72 um, 7.6 um2 more plate
+than 9.32 um or about 15 fF at nominal. The extracted bank now runs from 451.2 to 661.4 fF at
+tt (433.3 to 631.6 fF less the double count), 509.3 to 757.6 fF at ss and 398.3 to 573.8 fF at
+ff.
+
+.. list-table:: ``trim`` with the 9.72 um fixed MIM (``signoff sim signoff/lentune.toml trim --corner tt``, and ss, ff)
+   :header-rows: 1
+
+   * - Figure
+     - tt 27 C
+     - ss 0 C
+     - ff 70 C
+   * - code
+     - 1
+     - 0
+     - 8
+   * - iout_ua
+     - 1.981
+     - 2.149
+     - 0.530
+   * - s11_db
+     - -9.31
+     - -16.16
+     - -10.22
+   * - cover_low_pct, extracted
+     - 14.29
+     - 5.30
+     - 21.22
+   * - cover_high_pct, extracted
+     - 19.66
+     - 34.49
+     - 7.69
+   * - cover_low_true_pct
+     - 17.19
+     - 8.17
+     - 24.16
+   * - cover_high_true_pct
+     - 14.85
+     - 29.72
+     - 2.82
+   * - step_pct, largest
+     - 2.276
+     - 2.665
+     - 1.940
+   * - step_true_pct, largest
+     - 2.148
+     - 2.539
+     - 1.811
+   * - pretrip_ua
+     - 1.883
+     - 2.107
+     - 0.344
+   * - bank_loss_ratio
+     - 75.76
+     - 1602
+     - 21.25
+
+The double count removed from the bank at code 15 is 29.7 to 29.8 fF, and the pump's input
+capacitance changes by less than 0.2 fF without it. Less the double count the layout's
+resonance at tt lies near code 8. At tt the search now picks code 1 (1.981 uA, against code 3
+and 1.96 uA before), where the reflection is -9.31 dB against -10.54 dB, still inside the -8 dB
+row. At ff it picks code 8 on a reading of 0.530 uA, against 0.504 uA at code 8 before, and the
+reflection is -10.22 dB against -9.43 dB. The settled trim curve reads 0.510 uA at code 8 and
+0.521 uA at its peak, code 7 (Trim, Trim curve). At ss the search still ends at code 0, now 5.3
+points of extracted cover (8.2 less the double count) from resonance, with 2.149 uA against
+2.164 uA before. The range moved away from the ss peak, not toward it.
+``signoff run signoff/lentune_bank.toml`` passes with ``bank_dnl`` at 0.0055, 0.0049 and 0.0063
+LSB and the LSB unchanged at 14.01, 16.55 and 11.70 fF.
+
+The other benches that load the bank were run again with the 9.72 um fixed MIM
+(``signoff sim signoff/lentune.toml BENCH --corner C``). Every row that held still holds
+except the stretch row ``main_corners`` at ss, where the main bench at code 7 now reads
+1.179 uA against 1.296 uA and the 1.2 uA aim (Design failure notes, Cover at ff resting on the
+double count).
+
+.. list-table:: Other benches with the 9.72 um fixed MIM (before, from the last sign-off run)
+   :header-rows: 1
+
+   * - Figure
+     - tt 27 C
+     - ss 0 C
+     - ff 70 C
+   * - main.iout_ua, code 7
+     - 1.776 (1.826)
+     - 1.179 (1.296)
+     - 0.706 (0.690)
+   * - main.iout_ua, worst of 10 mismatch samples
+     - 1.621 (1.669)
+     -
+     -
+   * - main.iout_ua at -17 dBm (stretch)
+     - 0.644 (0.676)
+     -
+     -
+   * - main.pce_pct at -10 dBm (stretch)
+     - 4.437 (4.52)
+     -
+     -
+   * - rise.inet_ua, lowest point
+     - 1.041 (1.131)
+     - 0.462 (0.523)
+     - 0.094 (0.137)
+   * - limit.vout_max_v
+     - 1.597 (1.597)
+     - 1.688 (1.688)
+     - 1.465 (1.465)
+   * - limit.vdev_max_v
+     - 1.729 (1.73)
+     - 1.819 (1.822)
+     - 1.590 (1.59)
+   * - limit.offplate_min_v
+     - 0.262 (0.260)
+     - 0.425 (0.406)
+     - 0.160 (0.165)
+
+The lowest rise point at ff is 0.094 uA at 0.80 V, with 0.287 and 0.246 uA at 0.85 and 0.90 V.
+
 The other testbenches that load the bank were run once with its layout key in place. The main
 testbench at tt (``signoff sim signoff/lentune.toml main --corner tt``, code 7) delivers
 1.714 uA with S11 at -17.1 dB, and 1.468 uA in its worst mismatch sample. The 0 dBm testbench
@@ -1575,6 +1699,16 @@ The bank closes where each corner's lock-out releases in this held run (between 
 at tt, 0.65 and 0.7 V at ss and 0.8 and 0.85 V at ff), and the net current stays positive at
 every point. The least current lies at 0.9 V at every corner, so CI's row ``rise`` holds
 0.8, 0.85 and 0.9 V at each corner.
+
+One transient of the whole macro from empty shows the same rise at tt (``make startup``,
+``signoff sim signoff/lentune.toml startup_long --corner tt``, recorded in
+``doc/records/startup.txt``). It runs at -14 dBm with the load off and the trim straps at code 1,
+the tt trim code, with the pump and the bank extracted. VOUT passes 0.5 V at 17.85 us and 0.9 V
+at 36.17 us, and READY rises near 32 us at 0.82 V. From 0.1 to 0.8 V the rise averages 2.4 uA
+into the 100 pF, as the held points above give. The solver runs at reltol 1e-5, vntol 1e-10
+and abstol 1e-15, because at the default tolerances the bank's weakly held switch gates drifted
+to 0.7 V while VOUT was below 0.55 V and slowed the rise. The run is 108.5 units of 300 cycles,
+and it took 55 minutes on one thread while other runs shared the machine.
 
 
 Crossings

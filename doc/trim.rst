@@ -71,3 +71,62 @@ infinite error, on ripple across the windows, on a 600-cycle extension read with
 windows, and on short and garbled records.
 
 The worst case seen so far is two extensions. The figures and run times are in the README.
+
+Cover and step without the double count
+---------------------------------------
+
+Magic's extraction puts a capacitor between the two plates of every MIM on top of the device,
+although the kit's model already holds the plate capacitance (Pump and match sizing, Extracted
+against schematic). The trim bench's cover and step figures use the extracted bank and pump as
+they are, so they rest partly on that double count, which adds 30 fF to the bank at code 15.
+The bench therefore also gives the same figures on the extracted netlists less the double count
+(``cover_low_true_pct``, ``cover_high_true_pct`` and ``step_true_pct``), and the project rows
+``trim_cover_low_true``, ``trim_cover_high_true`` and ``trim_step_true`` ask for at least 2 % of
+cover at both ends and steps of at most 3 % at every corner.
+
+``model/plates.py`` lowers the capacitor between each MIM's plate nets in the extracted bank
+and pump by what Magic puts between the plates of a lone MIM of the same size. Lone MIMs of
+2.87 to 15.8 um square extracted with the sign-off's settings give 84.03 aF/um2 over the plate
+(Magic's metal4-over-metal3 overlap) plus 28.5 aF/um of edge, less 57 aF, within 5 aF of every
+size. That is 1.39 fF on a unit, 0.96 fF on a divider, 8.99 fF on the fixed MIM and 22.7 fF on
+each of the pump's MIMs. The bench runs the bank's AC sweep again on the corrected netlist, and
+an AC run of the pump alone with its ladder nodes held at the chosen code's settled voltages on
+both netlists gives the change in the pump's input capacitance. That change is under 0.02 fF,
+because each coupling capacitor is 140 times the capacitance behind it. The pump's conductance
+and the resonance capacitance are the large-signal run's.
+
+Trim curve
+----------
+
+``make trimcurve`` reads all 16 codes at each corner with the trim bench's held readings (VOUT
+at 1.0 V, -14 dBm, the same remaining-error rule as the chosen code, with a 2 nA floor for the
+detuned codes) and records them with their reflection in ``doc/records/trimcurve.txt``. The
+readings run from the centre code up to code 15 and then from the centre down to code 0, each
+starting from its neighbour's end state. The record gives where each corner's power peak lies
+against the range, and it has a column for the model's curve, which ``doc/sweeps.py`` fills from
+a file of corner, code and current (``MODEL_CURVE=FILE make trimcurve``).
+
+The trim driver's gate on bit 3 carries eight switches and their hold devices, and at ss it takes
+longer than a 300-cycle reading to rise. Restored from the previous code, such a gate starts at
+0 V, and the reading then shows the old code with no decay for the settling estimate to find. In
+the first ss curve code 8 read 1.903 uA between 1.402 uA at code 7 and 1.129 uA at code 9, with
+the gate at 0.52 V at the end of the reading. The curve bench now lets the driver's nodes start
+from the operating point at each code change. At tt and ff every gate was within 11 mV of its
+rail at the end of each code's first run, so those two corners were not run again. The trim bench
+restores the driver's nodes in the same way; its readings above code 7 at ss lie far below the
+chosen code's and did not move its choice.
+
+In the recorded curves the power peaks inside the range at tt (largest reading 2.003 uA at code
+2, the parabola's vertex at 2.2) and at ff (0.521 uA at code 7, vertex at 6.8), while the least
+reflection lies at code 7 at tt and code 12 at ff, so the power peak sits about five codes, or
+11 % of the match capacitance, below the L-match resonance. At ss the curve still rises at
+code 0 (2.173 uA against 2.111 uA at code 1), and a parabola through codes 0 to 2 puts its peak
+2.4 codes below the range, with the least reflection at code 2. The range is not moved toward
+it, since the ss part already delivers more than twice the row there and the cover at the high
+end at ff, less the double count, is 2.8 % (Cover and step without the double count).
+
+The curve's settled readings also show how far a search reading can sit from its settled value
+(the design review's R30). At ff the trim bench chose code 8 on a reading of 0.5295 uA whose
+remaining error came from opposite-sign steps (3.4 nA), while the curve reads code 8 at
+0.5102 uA and code 7 at 0.5211 uA after 1,200 cycles, and the power sweep reads code 8 at
+0.5117 uA at -14 dBm.
