@@ -217,6 +217,8 @@ def staircase():
 
 
 def draw_deck(code=7):
+    # The state is the comparator's own output, cmp, which sets the draw. The PG pin waits
+    # for the load switch, which closes up to a few hundred microseconds later at ss.
     points, reads = staircase()
     stair = " ".join("%.6g %.6g" % point for point in points)
     rise = (RAMP_START / RAMP_RATE, RAMP_START)
@@ -239,16 +241,16 @@ def draw_deck(code=7):
              "vref_b vref_b_in 0 0.475", "rref_b vref_b_in vref_b 10k",
              straps,
              ".control", "set num_threads=1",
-             "save i(vstair) v(vout_a) v(pg_a) v(ready_a) v(vout_b) v(pg_b) v(ready_b)",
+             "save i(vstair) v(vout_a) v(xpg_a.xcmp.cmp) v(ready_a) v(vout_b) v(xpg_b.xcmp.cmp) v(ready_b)",
              f"tran 100n {stop + 1e-6:.6g}",
              "let idraw = -i(vstair)"]
     for index, (stage, level, start, finish) in enumerate(reads):
         lines += [f"let d{index} = -1", f"let p{index} = -1", f"let v{index} = -1",
                   f"meas tran d{index} avg idraw from={start:.6g} to={finish:.6g}",
                   f"meas tran v{index} avg v(vout_a) from={start:.6g} to={finish:.6g}",
-                  f"meas tran p{index} find v(pg_a) at={finish:.6g}",
+                  f"meas tran p{index} find v(xpg_a.xcmp.cmp) at={finish:.6g}",
                   f"echo \"draw {stage} {level} = $&d{index} $&p{index} $&v{index}\""]
-    lines += ["let rel = v(ready_b) - v(vout_b) / 2", "let pgb = v(pg_b) - v(vout_b) / 2",
+    lines += ["let rel = v(ready_b) - v(vout_b) / 2", "let pgb = v(xpg_b.xcmp.cmp) - v(vout_b) / 2",
               "let t_rel = -1", "let t_rise = -1", "let t_fall = -1",
               f"meas tran t_rel when rel=0 rise=1 td={rise[0] * 0.9:.6g}",
               f"meas tran t_rise when pgb=0 rise=1 td={rise[0]:.6g}",
@@ -287,11 +289,11 @@ def parse_draw(log):
             raise BlockError("the rail sat at %.4g V for the %.2f V level" % (held, level))
         if stage == "up":
             if pg > 0.2:
-                raise BlockError("PG is %.3g V at %.2f V on the way up, expected low" % (pg, level))
+                raise BlockError("cmp is %.3g V at %.2f V on the way up, expected low" % (pg, level))
             low.append((held, current))
         else:
             if pg < 0.9 * level:
-                raise BlockError("PG is %.3g V at %.2f V after the trip, expected high" % (pg, level))
+                raise BlockError("cmp is %.3g V at %.2f V after the trip, expected high" % (pg, level))
             high.append((held, current))
     edges = re.search(r"^edges = (\S+) (\S+) (\S+)\s*$", log, re.M)
     if not edges:
