@@ -89,7 +89,14 @@ closes once VLOAD is within 20 mV of VOUT.
 Power good
 ----------
 
-.. power good: filled in from the landing run
+The comparator's rising trip lies at 2 VREF and its falling trip near 0.90 V, and the lock-out
+holds PG low and both switches off below its release. PG rises only once the main switch has
+closed, which with 1 uA and 50 pF on VLOAD is PG_AFTER_TRIP after the trip (connect bench), and
+it falls with the comparator's output at the falling trip. While PG is low the rail can still
+carry the precharge current into VLOAD. On the rising trip PG can show a short pulse of a few
+tenths of VOUT while the switch is still open, and at the falling trip at tt and ff the
+comparator's output bounces once within a microsecond (PG trip curve below), so a tag's logic
+should filter PG by about a microsecond.
 
 Electrical characteristics
 --------------------------
@@ -111,14 +118,104 @@ positive fails trim. The code is then written to TRIM3..TRIM0.
 Curves
 ------
 
-.. curves: drawn by doc/plots.py from the recorded runs
+Every curve is drawn by ``doc/plots.py`` from a record in ``doc/records/``, whose first line names
+the make target that wrote it. Transistor curves have the pump and bank extracted.
+
+.. figure:: sweep.png
+
+   Delivered current into VOUT held at 1.0 V and conversion efficiency against available input
+   power, at each corner's -14 dBm trim code (make sweep).
+
+.. figure:: trim_curve.png
+
+   Delivered current at 1.0 V and S11 at every code, -14 dBm, transistors beside the model
+   (make trimcurve, make modelcurves). The ss peak lies below code 0, on the flat top of the
+   curve, and the range is not moved toward it.
+
+.. figure:: startup.png
+
+   Start-up from an empty macro at tt, -14 dBm, load off. One transient of the whole macro at
+   code 1 (make startup) beside the model's integral at its best code (make modelcurves).
+
+.. figure:: pg_trip.png
+
+   The comparator's output and the PG pin against VOUT on a 1 mV/us ramp up and down through
+   both trips, with 1 Mohm and 50 pF on VLOAD (make pgcurve).
+
+.. figure:: connect.png
+
+   VLOAD and PG against time while 50 pF and a 1 Mohm or 1 uA load connect, VOUT fed from a
+   source that gives 1 uA plus the macro's own draw at 1.0 V (make connectcurve).
+
+.. figure:: clamp.png
+
+   Settled VOUT with the load off against input power (make clamp).
+
+.. figure:: lentune_rect.png
+
+   The drawn pump (make layout).
+
+.. figure:: lentune_bank.png
+
+   The drawn trim bank (make layout).
 
 Area
 ----
 
-.. area: filled in from make layout
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Source
+   * - lentune_rect (pump)
+     - 150.7 um x 40.2 um, 6,057 um2
+     - drawn (make layout)
+   * - lentune_bank (trim bank)
+     - 115.3 um x 29.7 um, 3,421 um2
+     - drawn (make layout)
+   * - lentune_cout (100 pF)
+     - four MIMs of 111.8 um square, 50,000 um2 of MIM
+     - schematic
+   * - limiter, power-good block, trim driver
+     - not drawn
+     - schematic
+
+The output capacitor sets the macro's area.
 
 Open items
 ----------
 
-.. open items: kept in step with the open list
+These figures miss the specification or the plan's own budgets. Each stays on the open list in
+``signoff/pending`` with its attempts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Figure
+     - Aim
+   * - Delivered current at 1.0 V after trim, ff 70 C
+     - 0.521 uA (the native diodes' reverse leakage; recorded as out of reach)
+     - at least 1.0 uA
+   * - Ramp lag of the rising trip, 30 mV/us less 1 mV/us
+     - 13.3 mV at tt, 10.0 mV at ff
+     - at most 10 mV
+   * - Rising trip, mean plus three sigma over 20 mismatch samples at tt
+     - 36.5 mV
+     - at most 30 mV
+   * - Lock-out hysteresis at ss 0 C
+     - no relock by 0.3 V, so not measured
+     - at least 10 mV
+   * - Draw with PG low at 0.98 V, ff 70 C
+     - 263.8 nA
+     - at most 250 nA
+   * - Bounce of the comparator's output at the falling trip
+     - one return to VOUT within 1 us at tt and ff
+     - one clean edge
+   * - Output at -17 dBm, tt (stretch)
+     - 0.644 uA
+     - at least 1.0 uA
+   * - Conversion efficiency at -10 dBm, tt (stretch)
+     - 4.44 %
+     - at least 10 %

@@ -299,7 +299,7 @@ Status "open" means the row stays in ``signoff/pending`` with its figure and att
      - major
      - Project row on trim.iout_ua at tt and ss.
      - vout_14dbm_met
-     - RESULT_R22
+     - R22_FIG
      - closed
    * - R23
      - The lock-out and the trim driver carried no wire loads.
@@ -316,14 +316,16 @@ Status "open" means the row stays in ``signoff/pending`` with its figure and att
      - major
      - The model carries the bank code and PG state that VOUT gives.
      - model_vout at every corner
-     - RESULT_R24
+     - The model carries code 0 below the release and the draw of the comparator's state. At ff both
+       held points read READY and PG low, and model_vout is R24_FIG (model bench).
      - closed
    * - R25
      - The trim range misses the power peak at ss.
      - minor
      - Show each corner's peak on a 16-code trim curve; the range is not moved.
      - make trimcurve
-     - RESULT_R25
+     - Peak at code 2 at tt and code 7 at ff. At ss the curve still rises at code 0, and a parabola
+       puts the peak 2.4 codes below the range, which was not moved (make trimcurve).
      - closed
    * - R26
      - The per-stage Shockley fits cannot reach the 5 % row.
@@ -331,15 +333,17 @@ Status "open" means the row stays in ``signoff/pending`` with its figure and att
      - Each diode taken over the RF cycle with the body bias of its instantaneous source; pump
        term checked alone within 2 %.
      - model_pump and model_vout at every corner
-     - RESULT_R26
+     - Pump alone within R26_FIG (model_pump). The same term on Shockley fits per source level
+       misses by +2.4, +51 and -54 % at tt, ss and ff (model bench). Budget in VOUT from the
+       slope in the model notes.
      - closed
    * - R27
      - The extracted cover at ff rests on Magic's double count of the MIM plates.
      - major
      - Cover and step judged less the double count, at least 2 % at both ends; fixed capacitor
        raised.
-     - RUN_R27
-     - RESULT_R27
+     - trim_cover_low_true, trim_cover_high_true, trim_step_true at every corner
+     - Fixed MIM 9.72 um. Less the double count the cover is R27_FIG (trim bench).
      - closed
    * - R28
      - PG rose at the trip, up to a millisecond before VLOAD was usable, and never at ff.
@@ -348,14 +352,17 @@ Status "open" means the row stays in ``signoff/pending`` with its figure and att
        the trip rows are measured.
      - connect_pg_early, connect_edges at every corner and crossing; pg_trip on the comparator's
        output
-     - RESULT_R28
+     - PG is never high with VLOAD under 0.9 V at any corner or crossing, with one edge each.
+       PG rises R28_FIG after the trip and within 0.5 us of the switch closing (connect bench,
+       make crossings).
      - closed
    * - R29
      - The datasheet's corner span understated the trip and the release.
      - minor
      - Min and max over every run made.
      - Datasheet, Electrical characteristics (make datasheet)
-     - RESULT_R29
+     - The characteristics span the corners, the mismatch samples, both ramp rates, the rail's ends
+       and the crossings, each line with its source (make datasheet).
      - closed
    * - R30
      - Opposite-sign steps hid a slow mode in the settling estimate.
@@ -364,7 +371,8 @@ Status "open" means the row stays in ``signoff/pending`` with its figure and att
        that explain the record.
      - held_error; the model bench's held points; tests with a fast mode over a slow one in both
        orders of sign
-     - RESULT_R30
+     - Tests with a fast mode over a slow one in both orders of sign pass. held_error is R30_FIG
+       (trim bench) and every held point of the model bench settles under 1 %.
      - closed
    * - L1
      - The locked out_of_reach entries of vout_14dbm were sentences, which signoff reads as

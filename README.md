@@ -5,8 +5,9 @@ at a 50 ohm antenna port passes an external inductor (Q 8) and drives a 16-stage
 of native NMOS diodes (nfet_03v3_nvt, L 0.5 um). The pump charges a 100 pF MIM capacitor on
 VOUT and must deliver 1 uA at 1.0 V from -14 dBm. A 4-bit MIM bank at the RF node completes
 the match and is trimmed in production, a limiter holds VOUT below 2.0 V, and a nanowatt
-power-good comparator raises PG once VOUT has passed 0.95 V and then connects the tag's load to
-VLOAD.
+power-good comparator connects the tag's load to VLOAD once VOUT has passed 0.95 V. PG rises
+only once the load switch has closed, so a tag's logic on VLOAD can leave reset on it. The
+datasheet is `doc/datasheet.rst`.
 
 ```
  antenna 50R   external 50 nH, Q 8            lentune
@@ -41,8 +42,8 @@ The macro `lentune` (`spice/lentune.spice`) has these ports:
 |---|---|---|---|
 | RF | inout | 0 V DC, over 1 V peak at 0 dBm | RF node at the far end of the external inductor |
 | VOUT | output | 0.9 to 2.0 V | rectified rail with Cout, limiter and comparator |
-| VLOAD | output | VOUT once connected | switched supply for the tag's load, precharged after PG rises and connected once it is within about 20 mV of VOUT (156 to 1054 us after the trip at tt with 1 uA and 50 pF; never at ff 70 C; precharge timing of the connect deck, Pump and match sizing, Connecting the load) |
-| PG | output | VOUT or VSS | power good: rises at the comparator's trip, before VLOAD has caught up |
+| VLOAD | output | VOUT once connected | switched supply for the tag's load, precharged from the comparator's trip and connected once it is within 20 mV of VOUT (see PG) |
+| PG | output | VOUT or VSS | power good: rises once the load switch has closed, PG_FIGURES; falls with the comparator at the falling trip near 0.90 V |
 | VREF | input | 0.475 V | reference for the power-good trip (2 x VREF rising) |
 | TRIM3..TRIM0 | input | VOUT or VSS | static trim code |
 | VSS | ground | 0 V | substrate and return |
@@ -168,11 +169,17 @@ Longer runs are make targets whose results are recorded in `doc/`:
 | `make sweep` | delivered current and efficiency from -20 to -4 dBm at each corner's trim code | doc/records/sweep.txt |
 | `make clamp` | settled VOUT with the load off from -10 to +2 dBm at each corner's trim code | doc/records/clamp.txt |
 | `make startup` | one transient from an empty macro to VOUT 0.9 V at tt, -14 dBm, load off | doc/records/startup.txt |
+| `make modelcurves` | the model's trim curve and start-up at each corner, from its block runs | doc/records/model_trimcurve.txt, model_startup.txt |
+| `make pgcurve` | PG, the comparator's output and VLOAD on a slow ramp through both trips | doc/records/pgcurve.txt |
+| `make connectcurve` | the load connection against time at each corner, both loads | doc/records/connectcurve.txt |
+| `make datasheet` | the datasheet's characteristics from the last sign-off run and make crossings | doc/datasheet.rst |
 
-The last four run one `signoff sim` a corner (`build/long/BENCH-CORNER.log`), so `make -j3`
-runs the corners side by side and one corner can be run first on its own.
+`make trimcurve`, `sweep`, `clamp` and `startup` run one `signoff sim` a corner
+(`build/long/BENCH-CORNER.log`), so `make -j3` runs the corners side by side and one corner
+can be run first on its own.
 
-`$PYTHON_EXE doc/layout_png.py CELL` draws `doc/CELL.png` from the built layout.
+`$PYTHON_EXE doc/layout_png.py CELL` draws `doc/CELL.png` from the built layout, and
+`python3 doc/plots.py` draws the datasheet's curves from the records.
 
 ## Layout of the repository
 
@@ -186,4 +193,4 @@ runs the corners side by side and one corner can be run first on its own.
 | model/ | trim procedure, waveform measurements, diode fit, sizing and the analytical model of pump and match |
 | signoff/ | the macro's and the two drawn cells' configurations, the locked limits and the open list |
 | tests/ | pytest for the model and bench code, with its inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | design review, sizing record, trim, model, design failure notes, layout pictures |
+| doc/ | datasheet and its curves, design review, sizing record, trim, model, design failure notes, records of the long runs |
