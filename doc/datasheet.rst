@@ -80,9 +80,10 @@ Operation
 ---------
 
 From an empty rail the pump charges Cout with the bank at code 0, because the trim driver holds
-every switch off until the lock-out's READY rises between 0.73 and 0.84 V. The trimmed code then
-takes over. The comparator compares a tap of VOUT with VREF, so its rising trip lies at 0.95 V for
-VREF at 0.475 V. At the trip the comparator's decision starts the precharge of VLOAD, which hands
+every switch off until the lock-out's READY rises, between 0.73 and 0.83 V on a slow rise (up
+to 0.89 V on a fast one, Electrical characteristics). The trimmed code then takes over. The
+comparator compares a tap of VOUT with VREF, so its rising trip lies at 0.95 V for VREF at
+0.475 V. At the trip the comparator's decision starts the precharge of VLOAD, which hands
 the load whatever current the pump can spare while VOUT stays above about 0.93 V. The main switch
 closes once VLOAD is within 20 mV of VOUT.
 
@@ -91,7 +92,7 @@ Power good
 
 The comparator's rising trip lies at 2 VREF and its falling trip near 0.90 V, and the lock-out
 holds PG low and both switches off below its release. PG rises only once the main switch has
-closed, which with 1 uA and 50 pF on VLOAD is PG_AFTER_TRIP after the trip (connect bench), and
+closed, which with 1 uA and 50 pF on VLOAD is 116 to 592 us after the trip (connect bench), and
 it falls with the comparator's output at the falling trip. While PG is low the rail can still
 carry the precharge current into VLOAD. On the rising trip PG can show a short pulse of a few
 tenths of VOUT while the switch is still open, and at the falling trip at tt and ff the
@@ -102,6 +103,232 @@ Electrical characteristics
 --------------------------
 
 .. characteristics: written by doc/characteristics.py, do not edit by hand
+
+Every figure is the minimum, typical (tt, 27 C) and maximum over the runs named below: the
+three corners, every mismatch sample and both ramp rates from ``make setup test (signoff run signoff/lentune.toml) in a clean clone, 2026-12-24``, and the
+crossings from ``make crossings, 2026-12-24``. Source is the netlist that made it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Delivered current into VOUT at 1.0 V, after trim
+     - -14 dBm, 900 MHz
+     - 0.5208
+     - 1.984
+     - 2.139
+     - uA
+     - extracted
+   * - Input reflection at the antenna port, after trim
+     - -14 dBm
+     - -16.27
+     - -10.73
+     - -9.465
+     - dB
+     - extracted
+   * - Trim code chosen
+     - -14 dBm
+     - 0
+     - 2
+     - 7
+     - 
+     - extracted
+   * - Trim cover below resonance, code 0
+     - extracted, less the plate double count
+     - 8.1
+     - 17.09
+     - 24.57
+     - %
+     - extracted
+   * - Trim cover above resonance, code 15
+     - extracted, less the plate double count
+     - 2.414
+     - 14.95
+     - 29.79
+     - %
+     - extracted
+   * - Trim step, adjacent codes
+     - extracted, less the plate double count
+     - 1.788
+     - 2.136
+     - 2.539
+     - %
+     - extracted
+   * - Delivered current, centre code, ladder start
+     - -14 dBm, VOUT 1.0 V
+     - 0.6807
+     - 1.775
+     - 1.785
+     - uA
+     - extracted
+   * - Conversion efficiency, centre code
+     - -14 dBm, VOUT 1.0 V
+     - 1.71
+     - 4.458
+     - 4.483
+     - %
+     - extracted
+   * - Net current just below the trip, PG low
+     - VOUT 0.98 V, trim code
+     - 0.3244
+     - 1.87
+     - 2.102
+     - uA
+     - extracted
+   * - VOUT clamp, load off
+     - 0 dBm
+     - 1.427
+     - 1.597
+     - 1.721
+     - V
+     - extracted
+   * - Largest voltage on a 1.8 V device
+     - 0 dBm
+     - 1.587
+     - 1.724
+     - 1.878
+     - V
+     - extracted
+   * - Limiter loop phase margin
+     - 0 dBm operating point
+     - 55.21
+     - 58.96
+     - 64.85
+     - deg
+     - schematic
+   * - Rising trip error against 2 VREF
+     - 30 mV/us
+     - -3.915
+     - 11.3
+     - 28.6
+     - mV
+     - schematic
+   * - Rising trip error against 2 VREF
+     - 1 mV/us
+     - -17.48
+     - -1.949
+     - 13.99
+     - mV
+     - schematic
+   * - Ramp lag of the rising trip
+     - 30 mV/us less 1 mV/us
+     - -1.75
+     - 13.25
+     - 14.83
+     - mV
+     - schematic
+   * - Falling trip
+     - 1 mV/us
+     - 0.886
+     - 0.9006
+     - 0.917
+     - V
+     - schematic
+   * - Load switch drop
+     - 1 uA, VOUT 0.95 V
+     - 1.451
+     - 2.962
+     - 7.645
+     - mV
+     - schematic
+   * - VREF input current
+     - 1 Mohm source, ramps included
+     - 0.3331
+     - 0.6206
+     - 0.8418
+     - nA
+     - schematic
+   * - Lock-out release
+     - 1 mV/us
+     - 0.7273
+     - 0.7918
+     - 0.8299
+     - V
+     - schematic
+   * - Lock-out release
+     - 30 mV/us from 0 V
+     - 0.7772
+     - 0.8251
+     - 0.8924
+     - V
+     - schematic
+   * - Lock-out hysteresis
+     - no relock by 0.3 V at ss 0 C, so not measured there
+     - 37.73
+     - 74.92
+     - 102.6
+     - mV
+     - schematic
+   * - Current while locked
+     - VOUT 0.6 V
+     - 0.2607
+     - 1.751
+     - 18.88
+     - nA
+     - schematic
+   * - Limiter and power-good draw, PG high
+     - VOUT 1.0 V
+     - 6.64
+     - 20.05
+     - 81.9
+     - nA
+     - schematic
+   * - Limiter and power-good draw
+     - VOUT 0.9 V, after 1.0 V
+     - 55.76
+     - 95.32
+     - 194.8
+     - nA
+     - schematic
+   * - Limiter current, clamping
+     - VOUT 2.0 V
+     - 2.546e+05
+     - 3.002e+05
+     - 3.255e+05
+     - nA
+     - schematic
+   * - Limiter and power-good draw, PG low
+     - VOUT 0.98 V
+     - 75.49
+     - 127.5
+     - 263.8
+     - nA
+     - schematic
+   * - VLOAD at the end of the connection
+     - 1 Mohm or 1 uA, with 50 pF, 3 ms
+     - 0.9959
+     - 0.9978
+     - 0.9985
+     - V
+     - schematic
+   * - PG rising edges during the connection
+     - 1 Mohm or 1 uA, with 50 pF
+     - 1
+     - 1
+     - 1
+     - 
+     - schematic
+   * - Start-up from empty to 0.9 V
+     - -14 dBm, load off
+     - 34.88
+     - 34.91
+     - 74.14
+     - us
+     - model
+   * - Model VOUT against the transistors
+     - -14 dBm, 1 uA
+     - -0.1503
+     - -0.1503
+     - 0.3728
+     - %
+     - model
+
 .. end of characteristics
 
 Trim procedure

@@ -26,7 +26,7 @@ but the finding is not closed, and the reason is given under the table.
        the ff result.
      - ``diode`` bench at every corner (DC sweep, V_SB 0 and 1 V); ``model/sizing.py``;
        vout_14dbm at ff
-     - Confirmed. The diode leaks 4.3 uA at -0.2 V at tt and 8.2 uA at ff (diode bench). After trim the macro delivers 1.96 uA at tt and 2.16 uA at ss, but 0.504 uA at ff (trim bench, pump and bank extracted, clean-clone sign-off run; 0.453 uA before the power-good block's ff draw was cut). At ff the diodes' reverse current is 6.5 to 12.8 times the net current (``budget``).
+     - Confirmed. The diode leaks 4.3 uA at -0.2 V at tt and 8.2 uA at ff (diode bench). After trim the macro delivers 1.98 uA at tt and 2.14 uA at ss, but 0.521 uA at ff (trim bench, pump and bank extracted, clean-clone sign-off run; 0.453 uA before the power-good block's ff draw was cut). At ff the diodes' reverse current is 6.5 to 12.8 times the net current (``budget``).
      - open
    * - R2
      - The worst corner is ff 70 C, not ss 0 C, and the plan counted alpha_P twice.
@@ -160,11 +160,10 @@ now; figures are tt, ss and ff unless a corner is named.
        and 201 at ff (resistive, constant current). With the precharge (MPC, regulated to hold
        VOUT near 0.94 V, and a latch that closes the main switch once VLOAD is close to VOUT) PG
        rises once in every case, the lowest VOUT after the trip is 0.927, 0.950 and 0.913 V, and
-       VLOAD ends at 0.989 and 0.980 V at tt and 1.048 and 0.989 V at ss. At ff 70 C it ends at
-       0.869 and 0.130 V, because the block's own draw while precharging (about 80 nA) exceeds
-       the 64 nA that the source spares at 0.94 V beside the 1 uA load (``signoff sim
-       signoff/lentune.toml connect --corner C``; Connecting the load).
-     - fixed at tt and ss; open at ff
+       VLOAD ends at 0.989 and 0.980 V at tt and 1.048 and 0.989 V at ss. The ff case was a
+       source that left the load short by the block's own draw, and it is closed under R20
+       (``signoff sim signoff/lentune.toml connect --corner C``; Connecting the load).
+     - closed
    * - R13
      - Before the trip the comparator's fast tail and the limiter draw from a pump that gives
        about 0.6 uA at ff, so start-up can stall below the trip.
@@ -217,8 +216,8 @@ now; figures are tt, ss and ff unless a corner is named.
        the net current, and the pump's gross output is 0.58 uA with no draw at all. The draw at
        ff was cut from 181 to 103 nA, rose to 133 nA with the first lock-out, and is 81.9 nA
        with the switched divider and the present lock-out (``signoff sim signoff/lentune.toml
-       draw --corner ff``), so draw_ff is now held at 100 nA. vout_14dbm at ff reads about
-       0.504 uA after three recorded attempts (Pump and match sizing, Power budget at ff 70 C).
+       draw --corner ff``), so draw_ff is now held at 100 nA. vout_14dbm at ff reads
+       0.521 uA after three recorded attempts (Pump and match sizing, Power budget at ff 70 C).
      - draw fixed; vout_14dbm at ff open
    * - R17
      - Two windows 50 cycles apart see only 5 % of a 1,000-cycle mode, so a 1 % drift allowed a
@@ -299,7 +298,7 @@ Status "open" means the row stays in ``signoff/pending`` with its figure and att
      - major
      - Project row on trim.iout_ua at tt and ss.
      - vout_14dbm_met
-     - R22_FIG
+     - 1.984 and 2.139 uA at tt and ss (trim bench, sign-off run)
      - closed
    * - R23
      - The lock-out and the trim driver carried no wire loads.
@@ -317,7 +316,7 @@ Status "open" means the row stays in ``signoff/pending`` with its figure and att
      - The model carries the bank code and PG state that VOUT gives.
      - model_vout at every corner
      - The model carries code 0 below the release and the draw of the comparator's state. At ff both
-       held points read READY and PG low, and model_vout is R24_FIG (model bench).
+       held points read READY and PG low, and model_vout is +0.14 % (model VOUT 0.590 V against 0.589 V) (model bench).
      - closed
    * - R25
      - The trim range misses the power peak at ss.
@@ -333,7 +332,7 @@ Status "open" means the row stays in ``signoff/pending`` with its figure and att
      - Each diode taken over the RF cycle with the body bias of its instantaneous source; pump
        term checked alone within 2 %.
      - model_pump and model_vout at every corner
-     - Pump alone within R26_FIG (model_pump). The same term on Shockley fits per source level
+     - Pump alone within +0.32, +0.19 and -0.07 % at tt, ss and ff (model_pump). The same term on Shockley fits per source level
        misses by +2.4, +51 and -54 % at tt, ss and ff (model bench). Budget in VOUT from the
        slope in the model notes.
      - closed
@@ -343,7 +342,8 @@ Status "open" means the row stays in ``signoff/pending`` with its figure and att
      - Cover and step judged less the double count, at least 2 % at both ends; fixed capacitor
        raised.
      - trim_cover_low_true, trim_cover_high_true, trim_step_true at every corner
-     - Fixed MIM 9.72 um. Less the double count the cover is R27_FIG (trim bench).
+     - Fixed MIM 9.72 um. Less the double count the cover is 8.10 % at the low end (ss) and 2.41 % at the high end (ff) at least, and the largest step is
+       2.54 % (trim bench).
      - closed
    * - R28
      - PG rose at the trip, up to a millisecond before VLOAD was usable, and never at ff.
@@ -353,7 +353,7 @@ Status "open" means the row stays in ``signoff/pending`` with its figure and att
      - connect_pg_early, connect_edges at every corner and crossing; pg_trip on the comparator's
        output
      - PG is never high with VLOAD under 0.9 V at any corner or crossing, with one edge each.
-       PG rises R28_FIG after the trip and within 0.5 us of the switch closing (connect bench,
+       PG rises 116 to 592 us after the trip and within 0.5 us of the switch closing (connect bench,
        make crossings).
      - closed
    * - R29
@@ -371,7 +371,7 @@ Status "open" means the row stays in ``signoff/pending`` with its figure and att
        that explain the record.
      - held_error; the model bench's held points; tests with a fast mode over a slow one in both
        orders of sign
-     - Tests with a fast mode over a slow one in both orders of sign pass. held_error is R30_FIG
+     - Tests with a fast mode over a slow one in both orders of sign pass. held_error is 0.37 % at most
        (trim bench) and every held point of the model bench settles under 1 %.
      - closed
    * - L1

@@ -179,8 +179,8 @@ pump term misses the drawn pump by +2.4, +51.1 and -54.4 % at tt, ss and ff, aga
 Figures
 -------
 
-All figures are from ``signoff sim signoff/lentune.toml model --corner CORNER --out
-build/sim-model-CORNER``, with the pump and the bank extracted.
+All figures are from the model bench in the clean-clone sign-off run (``make setup test``), with
+the pump and the bank extracted.
 
 .. list-table::
    :header-rows: 1
@@ -191,48 +191,48 @@ build/sim-model-CORNER``, with the pump and the bank extracted.
      - ss 0 C
      - ff 70 C
    * - model's best code, trim code the search picked from it
-     - 3, 3
+     - 2, 2
      - 0, 0
-     - 8, search skipped
+     - 7, search skipped
    * - model VOUT into 1 uA (state)
-     - 1.4867 V (code 3, PG high)
-     - 1.5788 V (code 0, PG high)
-     - 0.5547 V (code 0, PG low)
+     - 1.4889 V (code 2, PG high)
+     - 1.5787 V (code 0, PG high)
+     - 0.5896 V (code 0, PG low)
    * - transistors' VOUT into 1 uA, from the held points
-     - 1.4885 V (held at 1.4667 and 1.5067 V)
-     - 1.5721 V (held at 1.5588 and 1.5988 V)
-     - 0.5534 V (held at 0.5347 and 0.5747 V)
+     - 1.4912 V (held at 1.4689 and 1.5089 V)
+     - 1.5729 V (held at 1.5587 and 1.5987 V)
+     - 0.5888 V (held at 0.5696 and 0.6096 V)
    * - model.vout_error_pct
-     - -0.12 %
-     - +0.42 %
-     - +0.22 %
+     - -0.15 %
+     - +0.37 %
+     - +0.14 %
    * - slope of I_net at the point
-     - -4.51 uA/V
-     - -4.52 uA/V
-     - -1.88 uA/V
+     - -4.58 uA/V
+     - -4.50 uA/V
+     - -1.79 uA/V
    * - pump alone: drawn pump, model's pump term, model.pump_error_pct
-     - 1.4912, 1.4962 uA, +0.34 %
-     - 1.4314, 1.4343 uA, +0.21 %
-     - 1.0366, 1.0363 uA, -0.03 %
+     - 1.4924, 1.4971 uA, +0.32 %
+     - 1.4264, 1.4291 uA, +0.19 %
+     - 1.0379, 1.0371 uA, -0.07 %
    * - model.startup_us
-     - 35.7 us
-     - 34.8 us
-     - 78.7 us
+     - 34.9 us
+     - 34.9 us
+     - 74.1 us
    * - I_net at 0.1 V, model and held
-     - 3.103, 3.113 uA
-     - 3.487, 3.481 uA
-     - 1.994, 1.987 uA
+     - 3.153, 3.148 uA
+     - 3.476, 3.467 uA
+     - 2.042, 2.035 uA
    * - I_net at 0.5 V, model and held
-     - 2.515, 2.513 uA
-     - 2.868, 2.879 uA
-     - 1.104, 1.100 uA
+     - 2.575, 2.573 uA
+     - 2.859, 2.867 uA
+     - 1.166, 1.162 uA
    * - I_net at 0.85 V, model and held
-     - 1.976, 2.005 uA
-     - 2.320, 2.317 uA
-     - 0.503, 0.526 uA
+     - 2.025, 2.040 uA
+     - 2.317, 2.315 uA
+     - 0.527, 0.547 uA
    * - trim readings from the model's code, units
-     - 6 readings, 43 units
-     - 4 readings, 31 units
+     - 5 readings, 28 units
+     - 4 readings, 35 units
      - none, 10 units
 
 At ff the model's point lies below the lock-out's release, with the bank at code 0 and PG low,
@@ -253,27 +253,27 @@ dV = dI / |dI_net/dV|. The row allows 5 % of VOUT, which is this much current:
      - 5 % of VOUT
      - current allowed
    * - tt
-     - 1.487 V
-     - -4.51 uA/V
-     - 74 mV
-     - 335 nA
+     - 1.491 V
+     - -4.58 uA/V
+     - 75 mV
+     - 341 nA
    * - ss
-     - 1.579 V
-     - -4.52 uA/V
+     - 1.573 V
+     - -4.50 uA/V
      - 79 mV
-     - 357 nA
+     - 354 nA
    * - ff
-     - 0.555 V
-     - -1.88 uA/V
-     - 28 mV
-     - 52 nA
+     - 0.589 V
+     - -1.79 uA/V
+     - 29 mV
+     - 53 nA
 
-The ff point is the tight one: there 5 % is 28 mV and about 52 nA, 5 % of the load. The pump
-term's own error (pump_error_pct) is 5.1, 3.0 and 0.3 nA at tt, ss and ff, or 1.1, 0.7 and
-0.2 mV, a small part of each. The rest of the model's error at the point comes from the match,
-the bank and the draw, and it ends at -1.8, +6.6 and +1.2 mV (model.vout_error_pct times VOUT).
-The start-up points agree within 0.5 % at 0.1 and 0.5 V at every corner. At 0.85 V, just above
-the release, the model reads 1.5 % low at tt, 0.1 % high at ss and 4.5 % low at ff.
+The ff point is the tight one: there 5 % is 29 mV and about 53 nA, 5 % of the load. The pump
+term's own error (pump_error_pct) is 4.7, 2.7 and 0.8 nA at tt, ss and ff, or 1.0, 0.6 and
+0.4 mV, a small part of each. The rest of the model's error at the point comes from the match,
+the bank and the draw, and it ends at -2.2, +5.9 and +0.8 mV (model.vout_error_pct times VOUT).
+The start-up points agree within 0.4 % at 0.1 and 0.5 V at every corner. At 0.85 V, just above
+the release, the model reads 0.7 % low at tt, 0.1 % high at ss and 3.7 % low at ff.
 
 Tests
 -----

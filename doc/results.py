@@ -74,7 +74,8 @@ def read_values(path):
     values = defaultdict(lambda: defaultdict(list))
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
-            corner = record["where"].split("/")[0].split(" ")[0]
+            # "tt", "tt sample 3", "tt pin_dbm=-17" or "tt, 3sigma of 20 samples"
+            corner = re.split(r"[ ,/]", record["where"])[0]
             values[record["row"]][corner].append(float(record["value"]))
     return values
 

@@ -1539,13 +1539,11 @@ ff.
 
 The double count removed from the bank at code 15 is 29.7 to 29.8 fF, and the pump's input
 capacitance changes by less than 0.2 fF without it. Less the double count the layout's
-resonance at tt lies near code 8. At tt the search now picks code 1 (1.981 uA, against code 3
-and 1.96 uA before), where the reflection is -9.31 dB against -10.54 dB, still inside the -8 dB
-row. At ff it picks code 8 on a reading of 0.530 uA, against 0.504 uA at code 8 before, and the
-reflection is -10.22 dB against -9.43 dB. The settled trim curve reads 0.510 uA at code 8 and
-0.521 uA at its peak, code 7 (Trim, Trim curve). At ss the search still ends at code 0, now 5.3
-points of extracted cover (8.2 less the double count) from resonance, with 2.149 uA against
-2.164 uA before. The range moved away from the ss peak, not toward it.
+resonance at tt lies near code 8. In the sign-off run the search picks code 2 at tt (1.984 uA,
+S11 -10.73 dB) and code 7 at ff (0.521 uA, against 0.504 uA at code 8 with the smaller
+capacitor, S11 -9.47 dB), the peak of the settled trim curve (Trim, Trim curve). At ss it still
+ends at code 0, now 5.2 points of extracted cover (8.1 less the double count) from resonance,
+with 2.139 uA against 2.164 uA before. The range moved away from the ss peak, not toward it.
 ``signoff run signoff/lentune_bank.toml`` passes with ``bank_dnl`` at 0.0055, 0.0049 and 0.0063
 LSB and the LSB unchanged at 14.01, 16.55 and 11.70 fF.
 
@@ -1718,21 +1716,21 @@ Crossings
 with res and cap high, ss 70 C and ff 0 C, and the draw bench at VOUT 0.9 and 2.0 V at tt, ss
 and ff; the pgood bench's own ramp already reaches 2.0 V. The figures are in
 ``doc/crossings.rst``. The pump's divider (99.76 % worst), the bank's steps (0.0004 LSB
-worst), the limiter's phase margin (56.3 degrees worst), the trip (within 12.7 mV), the device
-voltage at 0 dBm (1.881 V worst) and the lock-out's release (0.752 to 0.827 V) hold at every
-crossing, on the schematics, and PG rises once in every connect run.
+worst), the limiter's phase margin (56.3 degrees worst), the trip (within 11.4 mV), the device
+voltage at 0 dBm (1.878 V worst) and the lock-out's release (0.754 to 0.830 V at 1 mV/us, up to
+0.892 V on the fast ramp) hold at every crossing, on the schematics. In every connect run PG
+rises once, never while VLOAD is under 0.9 V, and VLOAD ends at 0.996 V or more.
+
+At ss 0 C with res and cap low the lock-out finds no relock by 0.3 V, as at the ss corner, so
+its hysteresis is not measured there (open list, lockout_hysteresis). The ramp lag reaches
+13.3 mV at ff 0 C, within the tolerance of the trip itself but beyond the 10 mV of the open
+row pg_lag.
 
 Three cases were mended after earlier runs of the same target. The device voltage at 0 dBm
 reached 1.964 V at ss 0 C with res and cap low, with VOUT clamped at 1.80 V, until the
 limiter's knee was made to spread less (Power good and limiter, above). The first lock-out's
 bench was refused at ss 0 C with res and cap low and at ff 0 C. At 0.9 V, ff 70 C, with PG
 low, the draw was 210 nA and is 194.7 nA now, under the 200 nA of the draw rows.
-
-One case misses and is on the open list. At ss 0 C with res and cap low the connect bench's
-resistive copy ends with VLOAD at 0.869 V, because the kit's poly load reads low there and
-takes more than the source spares while the precharge holds VOUT near 0.95 V, so VLOAD never
-comes within 20 mV of VOUT and the main switch never closes. At ff 70 C with res and cap high
-the constant-current copy ends at 0.130 V, as the open row connect_vload does at ff 70 C.
 
 At 0.9 V at ss the draw bench's PG-low copy (VOUT 0.88 V, VREF 0.445 V, so 10 mV under the
 trip) ended with PG high, an early trip within the trip's 30 mV tolerance, so its PG-low draw

@@ -70,7 +70,8 @@ record that no two modes explain, on a straight ramp and a growing mode that mus
 infinite error, on ripple across the windows, on a 600-cycle extension read with 100-cycle
 windows, and on short and garbled records.
 
-The worst case seen so far is two extensions. The figures and run times are in the README.
+The worst case in the sign-off run is three extensions, at ss. The figures and run times are
+in the README.
 
 Cover and step without the double count
 ---------------------------------------
@@ -125,8 +126,6 @@ code 0 (2.173 uA against 2.111 uA at code 1), and a parabola through codes 0 to 
 it, since the ss part already delivers more than twice the row there and the cover at the high
 end at ff, less the double count, is 2.8 % (Cover and step without the double count).
 
-The curve's settled readings also show how far a search reading can sit from its settled value
-(the design review's R30). At ff the trim bench chose code 8 on a reading of 0.5295 uA whose
-remaining error came from opposite-sign steps (3.4 nA), while the curve reads code 8 at
-0.5102 uA and code 7 at 0.5211 uA after 1,200 cycles, and the power sweep reads code 8 at
-0.5117 uA at -14 dBm.
+The curve's settled readings also show how close a search reading sits to its settled value.
+With the two-mode estimate the trim bench chooses code 7 at ff on 0.5208 uA, where the curve,
+after 1,200 cycles, reads 0.5211 uA (sign-off run; make trimcurve).

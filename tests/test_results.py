@@ -64,3 +64,15 @@ def test_pending_patterns():
     assert results.is_pending("pg_lag", {"pg_lag"})
     assert not results.is_pending("pg_lag_slow", {"pg_lag"})
     assert not results.is_pending("draw", {"lockout_*"})
+
+
+def test_statistic_rows_keep_their_corner(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text('row,where,value,unit,netlist\n'
+                      'spread,"tt, 3sigma of 20 samples",-13.4,mV,schematic\n'
+                      'spread,"tt, 3sigma of 20 samples",36.5,mV,schematic\n'
+                      'trip,tt sample 2,5.0,mV,schematic\n')
+    read = results.read_values(values)
+    assert read["spread"]["tt"] == [-13.4, 36.5]
+    assert read["trip"]["tt"] == [5.0]
+    assert results.worst(TWO_SIDED, read["spread"]["tt"]) == 36.5

@@ -43,7 +43,7 @@ The macro `lentune` (`spice/lentune.spice`) has these ports:
 | RF | inout | 0 V DC, over 1 V peak at 0 dBm | RF node at the far end of the external inductor |
 | VOUT | output | 0.9 to 2.0 V | rectified rail with Cout, limiter and comparator |
 | VLOAD | output | VOUT once connected | switched supply for the tag's load, precharged from the comparator's trip and connected once it is within 20 mV of VOUT (see PG) |
-| PG | output | VOUT or VSS | power good: rises once the load switch has closed, PG_FIGURES; falls with the comparator at the falling trip near 0.90 V |
+| PG | output | VOUT or VSS | power good: rises once the load switch has closed, 116 to 592 us after the comparator's trip with 1 uA and 50 pF on VLOAD and within 0.5 us of the switch closing (connect bench); falls with the comparator at the falling trip near 0.90 V |
 | VREF | input | 0.475 V | reference for the power-good trip (2 x VREF rising) |
 | TRIM3..TRIM0 | input | VOUT or VSS | static trim code |
 | VSS | ground | 0 V | substrate and return |
@@ -52,64 +52,71 @@ The macro `lentune` (`spice/lentune.spice`) has these ports:
 
 <!-- results: written by doc/results.py, do not edit by hand -->
 
-Figures from `make setup test (signoff run on each configuration) in a clean clone, 2026-12-23`. Each cell is the worst figure at that corner; mismatch rows give the worst of their samples. Source is the netlist that made the figure: the drawn pump and bank extracted with their capacitance (the other cells as schematics with estimated wire loads), the schematic alone, or the model.
+Figures from `make setup test (signoff run on each configuration) in a clean clone, 2026-12-24`. Each cell is the worst figure at that corner; mismatch rows give the worst of their samples. Source is the netlist that made the figure: the drawn pump and bank extracted with their capacitance (the other cells as schematics with estimated wire loads), the schematic alone, or the model.
 
 Configuration `signoff/lentune.toml`:
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| main_typical | at least 1.2 uA | 1.826 |  |  | extracted bank and rect | met |
-| main_mismatch (10 samples) | at least 1.2 uA | 1.669 |  |  | extracted bank and rect | met |
-| vout_14dbm | at least 1 uA | 1.96 | 2.164 | 0.504 (unmet) | extracted bank and rect | unmet, pending |
-| s11_14dbm | at most -8 dB | -10.54 | -12.49 | -9.431 | extracted bank and rect | met |
-| trim_cover_low | at least 0 % | 16.75 | 8.234 | 23.56 | extracted bank and rect | met |
-| trim_cover_high | at least 0 % | 17.2 | 31.55 | 5.364 | extracted bank and rect | met |
+| main_typical | at least 1.2 uA | 1.775 |  |  | extracted bank and rect | met |
+| main_mismatch (10 samples) | at least 1.2 uA | 1.62 |  |  | extracted bank and rect | met |
+| vout_14dbm | at least 1 uA | 1.984 | 2.139 | 0.5208 (unmet) | extracted bank and rect | unmet, pending |
+| s11_14dbm | at most -8 dB | -10.73 | -16.27 | -9.465 | extracted bank and rect | met |
+| trim_cover_low | at least 0 % | 14.19 | 5.228 | 21.63 | extracted bank and rect | met |
+| trim_cover_high | at least 0 % | 19.76 | 34.56 | 7.284 | extracted bank and rect | met |
 | trim_step | at most 3 % | 2.276 | 2.665 | 1.94 | extracted bank and rect | met |
 | limiter_clamp | at most 2 V |  |  | 1.465 | extracted bank and rect | met |
-| pg_trip | -30 to 30 mV | 11.84 | 6.013 | 7.099 | schematic | met |
-| pg_trip_mismatch (20 samples) | -30 to 30 mV | 28.07 |  |  | schematic | met |
-| draw | at most 150 nA | 20.04 |  |  | schematic | met |
-| startup | at most 300 us |  |  |  | model | not measured, pending |
-| model_vout | -5 to 5 % |  |  |  | model | not measured, pending |
-| vout_17dbm | at least 1 uA | 0.676 (unmet) |  |  | extracted bank and rect | stretch, unmet |
-| pce_10dbm | at least 10 % | 4.52 (unmet) |  |  | extracted bank and rect | stretch, unmet |
+| pg_trip | -30 to 30 mV | 11.3 | 3.659 | 6.902 | schematic | met |
+| pg_trip_mismatch (20 samples) | -30 to 30 mV | 28.6 |  |  | schematic | met |
+| draw | at most 150 nA | 20.05 |  |  | schematic | met |
+| startup | at most 300 us | 34.91 |  |  | model | met |
+| model_vout | -5 to 5 % | -0.1503 | 0.3728 | 0.1437 | model | met |
+| vout_17dbm | at least 1 uA | 0.6441 (unmet) |  |  | extracted bank and rect | stretch, unmet |
+| pce_10dbm | at least 10 % | 4.437 (unmet) |  |  | extracted bank and rect | stretch, unmet |
+| vout_14dbm_met | at least 1 uA | 1.984 | 2.139 |  | extracted bank and rect | met |
 | main_pg | at least 0.9 V | 1 | 1 | 1 | extracted bank and rect | met |
-| main_corners | at least 1.2 uA | 1.826 | 1.296 | 0.6897 (unmet) | extracted bank and rect | stretch, unmet |
-| draw_corners | at most 150 nA | 20.04 | 6.665 | 81.87 | schematic | met |
-| held_error | -1 to 1 % | 0.1072 | 0.4337 | 0.2376 | extracted bank and rect | met |
-| pretrip | at least 0 uA | 1.853 | 2.121 | 0.3315 | extracted bank and rect | met |
-| pretrip_pg | -0.1 to 0.2 V | 3.817e-06 | 5.158e-06 | 5.272e-05 | extracted bank and rect | met |
-| rise | at least 0 uA | 1.131 | 0.5232 | 0.1369 | extracted bank and rect | met |
-| rise_pg | -0.1 to 0.2 V | 3.022e-06 | 1.998e-06 | 4.027e-05 | extracted bank and rect | met |
+| main_corners | at least 1.2 uA | 1.775 | 1.179 (unmet) | 0.7054 (unmet) | extracted bank and rect | stretch, unmet |
+| draw_corners | at most 150 nA | 20.05 | 6.669 | 81.86 | schematic | met |
+| held_error | -1 to 1 % | 0.3683 | 0.2154 | 0.171 | extracted bank and rect | met |
+| pretrip | at least 0 uA | 1.87 | 2.102 | 0.3244 | extracted bank and rect | met |
+| pretrip_pg | -0.1 to 0.2 V | 4.406e-06 | 4.88e-06 | 5.233e-05 | extracted bank and rect | met |
+| rise | at least 0 uA | 1.041 | 0.5055 | 0.2226 | extracted bank and rect | met |
+| rise_pg | -0.1 to 0.2 V | 2.9e-06 | 5.953e-07 | 9.301e-06 | extracted bank and rect | met |
 | held_pg | at least 0.9 V | 1 | 1 | 1 | extracted bank and rect | met |
-| bank_loss | at least 10 | 25.63 | 1599 | 21.27 | extracted bank and rect | met |
+| bank_loss | at least 10 | 38.35 | 1623 | 24.21 | extracted bank and rect | met |
+| trim_cover_low_true | at least 2 % | 17.09 | 8.1 | 24.57 | extracted bank and rect | met |
+| trim_cover_high_true | at least 2 % | 14.95 | 29.79 | 2.414 | extracted bank and rect | met |
+| trim_step_true | at most 3 % | 2.148 | 2.539 | 1.811 | extracted bank and rect | met |
 | limiter_budget | at most 1.9 V | 1.597 | 1.688 | 1.465 | extracted bank and rect | met |
-| device_stress | at most 1.95 V | 1.73 | 1.822 | 1.59 | extracted bank and rect | met |
-| off_plate | at least 0 V | 0.2599 | 0.406 | 0.1652 | extracted bank and rect | met |
-| draw_ff | at most 100 nA |  |  | 81.87 | schematic | met |
-| draw_agree | -5 to 5 % | -0.01447 | -0.1343 | -0.001356 | schematic | met |
+| device_stress | at most 1.95 V | 1.724 | 1.814 | 1.587 | extracted bank and rect | met |
+| off_plate | at least 0 V | 0.2571 | 0.4211 | 0.1597 | extracted bank and rect | met |
+| draw_ff | at most 100 nA |  |  | 81.86 | schematic | met |
+| draw_agree | -5 to 5 % | -0.01317 | -0.1524 | -0.001307 | schematic | met |
 | draw_pg | at least 0.9 V | 1 | 1 | 0.9999 | schematic | met |
-| pg_trip_slow | -30 to 30 mV | -1.951 | -1.389 | -3.11 | schematic | met |
-| pg_lag | -10 to 10 mV | 13.79 (unmet) | 7.402 | 10.21 (unmet) | schematic | unmet, pending |
+| pg_trip_slow | -30 to 30 mV | -1.949 | -1.421 | -3.104 | schematic | met |
+| pg_lag | -10 to 10 mV | 13.25 (unmet) | 5.08 | 10.01 (unmet) | schematic | unmet, pending |
 | diode_forward | at least 0 uA | 11.26 | 8.073 | 14.64 | schematic | met |
 | diode_reverse | at least 0 uA | 4.348 | 1.871 | 8.241 | schematic | met |
-| pg_vref_current | at most 1 nA | 0.6205 | 0.3332 | 0.8421 | schematic | met |
+| pg_trip_3sigma (20 samples) | -30 to 30 mV | 36.47 (unmet) |  |  | schematic | unmet, pending |
+| pg_vref_current | at most 1 nA | 0.6206 | 0.3331 | 0.8418 | schematic | met |
 | limiter_share | at most 40 nA | 1.908 |  |  | schematic | met |
 | limiter_share_ff | at most 80 nA |  | 0.3612 | 13.14 | schematic | met |
-| comparator_corners | at most 80 nA | 18.13 | 6.304 | 68.73 | schematic | stretch, met |
-| comparator_share | at most 80 nA | 18.13 |  |  | schematic | met |
-| draw_pglow | at most 600 nA | 127.5 | 75.49 | 263.7 | schematic | met |
+| comparator_corners | at most 80 nA | 18.14 | 6.308 | 68.72 | schematic | stretch, met |
+| comparator_share | at most 80 nA | 18.14 |  |  | schematic | met |
+| draw_pglow | at most 600 nA | 127.5 | 75.49 | 263.8 | schematic | met |
 | limiter_margin | at least 45 deg | 58.96 | 55.21 | 64.85 | schematic | met |
-| lockout_release | 0.7 to 0.92 V | 0.7887 | 0.7262 | 0.8136 | schematic | met |
-| lockout_release_mismatch (20 samples) | 0.7 to 0.92 V | 0.7466 |  |  | schematic | met |
-| lockout_pg | -0.1 to 0.2 V | 0.08854 | 0.1508 | 0.1523 | schematic | met |
-| lockout_vload | -0.1 to 0.1 V | 0.0003783 | 0.0001484 | 0.009006 | schematic | met |
-| lockout_release_fast | 0.7 to 0.92 V | 0.8203 | 0.8261 | 0.8383 | schematic | met |
-| lockout_hysteresis | at least 10 mV | 62.35 | 202.8 | 35.8 | schematic | met |
-| lockout_draw | at most 20 nA | 1.732 | 0.2694 | 18.86 | schematic | met |
-| draw_pglow_ff | at most 250 nA |  |  | 263.7 (unmet) | schematic | unmet, pending |
+| lockout_release | 0.7 to 0.92 V | 0.7918 | 0.7273 | 0.8143 | schematic | met |
+| lockout_release_mismatch (20 samples) | 0.7 to 0.92 V | 0.77 |  |  | schematic | met |
+| lockout_pg | -0.1 to 0.2 V | 0.06508 | 0.1326 | 0.03511 | schematic | met |
+| lockout_vload | -0.1 to 0.1 V | 0.0004275 | 0.0001853 | 0.009021 | schematic | met |
+| lockout_release_fast | 0.7 to 0.92 V | 0.8251 | 0.8592 | 0.8422 | schematic | met |
+| lockout_hysteresis | at least 10 mV |  |  |  | schematic | not measured, pending |
+| lockout_draw | at most 20 nA | 1.751 | 0.2748 | 18.86 | schematic | met |
+| draw_pglow_ff | at most 250 nA |  |  | 263.8 (unmet) | schematic | unmet, pending |
 | connect_edges | 1 to 1 | 1 | 1 | 1 | schematic | met |
-| connect_vload | at least 0.9 V | 0.9797 | 0.9893 | 0.1295 (unmet) | schematic | unmet, pending |
+| connect_vload | at least 0.9 V | 0.9978 | 0.9959 | 0.9985 | schematic | met |
+| model_pump | -2 to 2 % | 0.3155 | 0.1934 | -0.07141 | model | met |
+| connect_pg_early | at most 0 us | 0 | 0 | 0 | schematic | met |
 
 Configuration `signoff/lentune_rect.toml`:
 
@@ -127,15 +134,37 @@ Configuration `signoff/lentune_bank.toml`:
 
 Everything unmet is listed, with its reason, in `signoff/pending`.
 
+## Model against transistors
+
+The model (`model/`, notes in `doc/model.rst`) takes its parameters from block runs that the
+`model` bench makes at each corner, and is compared with the extracted macro in the same run.
+Figures from the sign-off run above:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| model's best code / trim search's code from it | 2 / 2 | 0 / 0 | 7 / no search (point below the release) |
+| VOUT into 1 uA, model | 1.4889 V | 1.5787 V | 0.5896 V |
+| VOUT into 1 uA, transistors (held points) | 1.4912 V | 1.5729 V | 0.5888 V |
+| model_vout | -0.15 % | +0.37 % | +0.14 % |
+| pump alone, drawn / model | 1.4924 / 1.4971 uA | 1.4264 / 1.4291 uA | 1.0379 / 1.0371 uA |
+| net current at 0.1, 0.5, 0.85 V, model | 3.153, 2.575, 2.025 uA | 3.476, 2.859, 2.317 uA | 2.042, 1.166, 0.527 uA |
+| net current at 0.1, 0.5, 0.85 V, transistors | 3.148, 2.573, 2.040 uA | 3.467, 2.867, 2.315 uA | 2.035, 1.162, 0.547 uA |
+| start-up to 0.9 V, model | 34.9 us | 34.9 us | 74.1 us |
+
+One transient of the whole macro from empty at tt (`make startup`, at code 1) reaches 0.9 V in
+36.17 us.
+
 ## Run time
 
 One 300-cycle transient of the whole macro is the unit of cost. With the pump and the bank
 extracted it takes 11.9 s of CPU time, models included (the main deck at tt, one ngspice
 thread, run directly with ngspice while other runs shared the machine), against 7.6 s on the
-schematic. In the run above the trim bench took 25, 22 and 30 units at tt, ss and ff, and no
-reading needed more than two extensions (trim.extensions_max), so a reading's worst case so
-far is a 1,200-cycle run. `.ci/run` in a clean clone with an empty HOME took 551 s of wall time
-on 8 cores, 521 s of it in the macro's sign-off run.
+schematic. In the run above the trim bench took 25, 36 and 28 units at tt, ss and ff, and the
+model bench 28, 35 and 10 units. One reading at ss needed three extensions, the cap
+(trim.extensions_max), so a reading's worst case is a 2,400-cycle run. `.ci/run` in a clean
+clone with an empty HOME took 2,004 s of wall time on 8 cores, while `make crossings` and the
+schematic runs of `make compare` shared the machine. Of that, the macro's spec check took
+1,157 s and its fault check, which reruns the model bench at tt on the patched Cout, 808 s.
 
 ## Running it
 
