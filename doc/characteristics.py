@@ -49,6 +49,10 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 WHERE = re.compile(r"^([a-z]+(?:_[a-z]+)*?)(?:_([a-z]+(?:_[a-z]+)*)_(-?[0-9.]+))?$")
 SAMPLE = re.compile(r"_sample_[0-9]+$")
 
+# where signoff keeps what a deck, a post script and a command bench print; a command bench's
+# own ngspice logs beside them are not read
+FIGURE_LOGS = ("run.log", "post.log", "command.log")
+
 
 class CharacteristicsError(Exception):
     pass
@@ -88,7 +92,7 @@ def collect(folders):
         if not spec.is_dir():
             raise CharacteristicsError("%s has no spec folder" % folder)
         for log in sorted(spec.glob("*/*/*.log")):
-            if log.name.endswith(".cmd"):
+            if log.name not in FIGURE_LOGS:
                 continue
             bench, where = log.parent.parent.name, log.parent.name
             figures = runs.setdefault((bench,) + split_where(where), {})
