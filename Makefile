@@ -103,26 +103,26 @@ datasheet:
 
 DATASHEET_RUN ?= signoff run signoff/lentune.toml
 
-# PG, the comparator's output, VLOAD and VOUT through both trips, into doc/records/pgcurve.txt;
-# a missed row leaves signoff non-zero, so records.py judges the run by its waveform and figures
-pgcurve: netlists
-	@mkdir -p build/pgcurve
+# a schematic bench at tt, ss and ff, one after another, then its record by doc/records.py
+# (bench, record); a missed row leaves signoff non-zero, so records.py judges the run by its
+# waveform and figures
+define schematic_curve
+	@mkdir -p build/$(2)
 	for corner in tt ss ff; do \
-	  rm -rf build/pgcurve/$$corner; \
-	  signoff sim signoff/lentune.toml pgcurve --corner $$corner --schematic --out build/pgcurve/$$corner \
-	    >build/pgcurve-$$corner.log 2>&1; \
+	  rm -rf build/$(2)/$$corner; \
+	  signoff sim signoff/lentune.toml $(1) --corner $$corner --schematic --out build/$(2)/$$corner \
+	    >build/$(2)-$$corner.log 2>&1; \
 	done
-	$(PYTHON) doc/records.py pgcurve
+	$(PYTHON) doc/records.py $(2)
+endef
+
+# PG, the comparator's output, VLOAD and VOUT through both trips, into doc/records/pgcurve.txt
+pgcurve: netlists
+	$(call schematic_curve,pgcurve,pgcurve)
 
 # the load connection against time, both loads, into doc/records/connectcurve.txt
 connectcurve: netlists
-	@mkdir -p build/connectcurve
-	for corner in tt ss ff; do \
-	  rm -rf build/connectcurve/$$corner; \
-	  signoff sim signoff/lentune.toml connect --corner $$corner --schematic --out build/connectcurve/$$corner \
-	    >build/connectcurve-$$corner.log 2>&1; \
-	done
-	$(PYTHON) doc/records.py connectcurve
+	$(call schematic_curve,connect,connectcurve)
 
 # Long sweeps for the datasheet, one signoff sim a corner, recorded in doc/records/ by
 # doc/sweeps.py. Each corner's run is its own target, so one corner can go first
