@@ -79,7 +79,8 @@ tran 500n 1m
 
 * A copy is connected when, at 1 ms, PG is above 0.7 VOUT and the switch's gate
 * done_n is below VOUT / 2. The first sample where each held is printed as
-* well, or -1 where it never did. The samples are taken every 0.5 us and a
+* well, or -1 where it never did, and connect_latest_us is the latest of both
+* over the copies that are connected. The samples are taken every 0.5 us and a
 * loop runs over them, so no measure can come back empty.
 linearize
 let points = length(time)
@@ -104,6 +105,7 @@ let gate_mc = v(xm_mc.xpg.xcmp.done_n)
 let gate_hr = v(xm_hr.xpg.xcmp.done_n)
 let gate_hc = v(xm_hc.xpg.xcmp.done_n)
 let missed = 0
+let latest = -1
 foreach copy ar ac br bc lr lc mr mc hr hc
   let vout_v = vout_$copy
   let pg_v = v(pg_$copy)
@@ -145,6 +147,14 @@ foreach copy ar ac br bc lr lc mr mc hr hc
     end
   end
   let missed = missed + 1 - ok
+  if ok = 1
+    if pg_us > latest
+      let latest = pg_us
+    end
+    if close_us > latest
+      let latest = close_us
+    end
+  end
   echo "vout_end_v_$copy = $&vout_end"
   echo "pg_end_v_$copy = $&pg_end"
   echo "done_n_end_v_$copy = $&gate_end"
@@ -152,5 +162,6 @@ foreach copy ar ac br bc lr lc mr mc hr hc
   echo "close_us_$copy = $&close_us"
 end
 echo "copies_unconnected = $&missed"
+echo "connect_latest_us = $&latest"
 .endc
 .end

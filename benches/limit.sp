@@ -43,17 +43,19 @@ save v(pg) v(t0) v(t1) v(t2) v(t3) v(vload) v(vout) v(vref) v(xdut.g0) v(xdut.g1
 + v(xdut.xbank.p3_6) v(xdut.xbank.p3_7) v(xdut.xdrv.nand0) v(xdut.xdrv.nand1) v(xdut.xdrv.nand2)
 + v(xdut.xdrv.nand3) v(xdut.xdrv.stack0) v(xdut.xdrv.stack1) v(xdut.xdrv.stack2) v(xdut.xdrv.stack3)
 + v(xdut.xlim.gate) v(xdut.xlim.knee) v(xdut.xpg.hold) v(xdut.xpg.lock) v(xdut.xpg.xcmp.clamp)
-+ v(xdut.xpg.xcmp.cmp) v(xdut.xpg.xcmp.db1_a) v(xdut.xpg.xcmp.db3_a) v(xdut.xpg.xcmp.done) v(xdut.xpg.xcmp.done_n)
++ v(xdut.xpg.xcmp.cmp) v(xdut.xpg.xcmp.db1_a) v(xdut.xpg.xcmp.db3_a) v(xdut.xpg.xcmp.det_bias)
++ v(xdut.xpg.xcmp.det_bias2) v(xdut.xpg.xcmp.det_bias3) v(xdut.xpg.xcmp.det_bias4)
++ v(xdut.xpg.xcmp.det_en) v(xdut.xpg.xcmp.det_m) v(xdut.xpg.xcmp.done) v(xdut.xpg.xcmp.done_n)
 + v(xdut.xpg.xcmp.dt1_a) v(xdut.xpg.xcmp.dt2_a) v(xdut.xpg.xcmp.fast) v(xdut.xpg.xcmp.fast_dis)
 + v(xdut.xpg.xcmp.fast_gnd) v(xdut.xpg.xcmp.fast_src) v(xdut.xpg.xcmp.floor)
 + v(xdut.xpg.xcmp.latch_n) v(xdut.xpg.xcmp.latch_p) v(xdut.xpg.xcmp.mirror) v(xdut.xpg.xcmp.near)
 + v(xdut.xpg.xcmp.near_ref) v(xdut.xpg.xcmp.pc_bias) v(xdut.xpg.xcmp.pc_bias2) v(xdut.xpg.xcmp.pc_d)
 + v(xdut.xpg.xcmp.pc_en) v(xdut.xpg.xcmp.pc_m) v(xdut.xpg.xcmp.pc_tail) v(xdut.xpg.xcmp.pc_y)
-+ v(xdut.xpg.xcmp.pg_mid) v(xdut.xpg.xcmp.pg_n) v(xdut.xpg.xcmp.sink) v(xdut.xpg.xcmp.sink_a) v(xdut.xpg.xcmp.sink_fast)
-+ v(xdut.xpg.xcmp.stage1) v(xdut.xpg.xcmp.stage2) v(xdut.xpg.xcmp.tail) v(xdut.xpg.xcmp.tail_a)
-+ v(xdut.xpg.xcmp.tail_fast) v(xdut.xpg.xcmp.tap) v(xdut.xpg.xcmp.tap_extra) v(xdut.xpg.xcmp.vref_b)
-+ v(xdut.xpg.xlock.hold_mid) v(xdut.xpg.xlock.lk_det) v(xdut.xpg.xlock.lk_h) v(xdut.xpg.xlock.lk_p)
-+ v(xdut.xpg.xlock.lk_r) v(xdut.xpg.xlock.lk_s) v(xdut.xpg.xlock.lk_x)
++ v(xdut.xpg.xcmp.pg_mid) v(xdut.xpg.xcmp.pg_n) v(xdut.xpg.xcmp.sink) v(xdut.xpg.xcmp.sink_a)
++ v(xdut.xpg.xcmp.sink_fast) v(xdut.xpg.xcmp.stage1) v(xdut.xpg.xcmp.stage2) v(xdut.xpg.xcmp.tail)
++ v(xdut.xpg.xcmp.tail_a) v(xdut.xpg.xcmp.tail_fast) v(xdut.xpg.xcmp.tap) v(xdut.xpg.xcmp.tap_extra)
++ v(xdut.xpg.xcmp.vref_b) v(xdut.xpg.xlock.hold_mid) v(xdut.xpg.xlock.lk_det) v(xdut.xpg.xlock.lk_h)
++ v(xdut.xpg.xlock.lk_p) v(xdut.xpg.xlock.lk_r) v(xdut.xpg.xlock.lk_s) v(xdut.xpg.xlock.lk_x)
 run
 write stress.raw v(pg) v(t0) v(t1) v(t2) v(t3) v(vload) v(vout) v(vref) v(xdut.g0) v(xdut.g1)
 + v(xdut.g2) v(xdut.g3) v(xdut.ready) v(xdut.vplate) v(xdut.xbank.p0_0) v(xdut.xbank.p1_0)
@@ -62,17 +64,20 @@ write stress.raw v(pg) v(t0) v(t1) v(t2) v(t3) v(vload) v(vout) v(vref) v(xdut.g
 + v(xdut.xbank.p3_5) v(xdut.xbank.p3_6) v(xdut.xbank.p3_7) v(xdut.xdrv.nand0) v(xdut.xdrv.nand1)
 + v(xdut.xdrv.nand2) v(xdut.xdrv.nand3) v(xdut.xdrv.stack0) v(xdut.xdrv.stack1) v(xdut.xdrv.stack2)
 + v(xdut.xdrv.stack3) v(xdut.xlim.gate) v(xdut.xlim.knee) v(xdut.xpg.hold) v(xdut.xpg.lock)
-+ v(xdut.xpg.xcmp.clamp) v(xdut.xpg.xcmp.cmp) v(xdut.xpg.xcmp.db1_a) v(xdut.xpg.xcmp.db3_a) v(xdut.xpg.xcmp.done)
++ v(xdut.xpg.xcmp.clamp) v(xdut.xpg.xcmp.cmp) v(xdut.xpg.xcmp.db1_a) v(xdut.xpg.xcmp.db3_a)
++ v(xdut.xpg.xcmp.det_bias) v(xdut.xpg.xcmp.det_bias2) v(xdut.xpg.xcmp.det_bias3)
++ v(xdut.xpg.xcmp.det_bias4) v(xdut.xpg.xcmp.det_en) v(xdut.xpg.xcmp.det_m) v(xdut.xpg.xcmp.done)
 + v(xdut.xpg.xcmp.done_n) v(xdut.xpg.xcmp.dt1_a) v(xdut.xpg.xcmp.dt2_a) v(xdut.xpg.xcmp.fast)
 + v(xdut.xpg.xcmp.fast_dis) v(xdut.xpg.xcmp.fast_gnd) v(xdut.xpg.xcmp.fast_src)
 + v(xdut.xpg.xcmp.floor) v(xdut.xpg.xcmp.latch_n) v(xdut.xpg.xcmp.latch_p) v(xdut.xpg.xcmp.mirror)
 + v(xdut.xpg.xcmp.near) v(xdut.xpg.xcmp.near_ref) v(xdut.xpg.xcmp.pc_bias) v(xdut.xpg.xcmp.pc_bias2)
 + v(xdut.xpg.xcmp.pc_d) v(xdut.xpg.xcmp.pc_en) v(xdut.xpg.xcmp.pc_m) v(xdut.xpg.xcmp.pc_tail)
-+ v(xdut.xpg.xcmp.pc_y) v(xdut.xpg.xcmp.pg_mid) v(xdut.xpg.xcmp.pg_n) v(xdut.xpg.xcmp.sink) v(xdut.xpg.xcmp.sink_a)
-+ v(xdut.xpg.xcmp.sink_fast) v(xdut.xpg.xcmp.stage1) v(xdut.xpg.xcmp.stage2) v(xdut.xpg.xcmp.tail)
-+ v(xdut.xpg.xcmp.tail_a) v(xdut.xpg.xcmp.tail_fast) v(xdut.xpg.xcmp.tap) v(xdut.xpg.xcmp.tap_extra)
-+ v(xdut.xpg.xcmp.vref_b) v(xdut.xpg.xlock.hold_mid) v(xdut.xpg.xlock.lk_det) v(xdut.xpg.xlock.lk_h)
-+ v(xdut.xpg.xlock.lk_p) v(xdut.xpg.xlock.lk_r) v(xdut.xpg.xlock.lk_s) v(xdut.xpg.xlock.lk_x)
++ v(xdut.xpg.xcmp.pc_y) v(xdut.xpg.xcmp.pg_mid) v(xdut.xpg.xcmp.pg_n) v(xdut.xpg.xcmp.sink)
++ v(xdut.xpg.xcmp.sink_a) v(xdut.xpg.xcmp.sink_fast) v(xdut.xpg.xcmp.stage1) v(xdut.xpg.xcmp.stage2)
++ v(xdut.xpg.xcmp.tail) v(xdut.xpg.xcmp.tail_a) v(xdut.xpg.xcmp.tail_fast) v(xdut.xpg.xcmp.tap)
++ v(xdut.xpg.xcmp.tap_extra) v(xdut.xpg.xcmp.vref_b) v(xdut.xpg.xlock.hold_mid)
++ v(xdut.xpg.xlock.lk_det) v(xdut.xpg.xlock.lk_h) v(xdut.xpg.xlock.lk_p) v(xdut.xpg.xlock.lk_r)
++ v(xdut.xpg.xlock.lk_s) v(xdut.xpg.xlock.lk_x)
 
 * settled window 2 to 3 us
 meas tran vout_top max v(vout) from=2u to=3u

@@ -40,6 +40,8 @@ LINES = [
     ("Limiter and power-good draw, PG low", "VOUT 0.98 V", "draw", "idd_pglow_na", "nA", None),
     ("VLOAD at the end of the connection", "1 Mohm or 1 uA, with 50 pF, 3 ms", "connect", "vload_final_v", "V", None),
     ("PG rising edges during the connection", "1 Mohm or 1 uA, with 50 pF", "connect", "pg_edges", "", None),
+    ("Switch closed and PG high, from the field's start", "VOUT at the clamp or held at 1.4 to 2.0 V", "connect_strong",
+     "connect_latest_us", "us", None),
     ("Start-up from empty to 0.9 V", "-14 dBm, load off", "model", "startup_us", "us", None),
     ("Model VOUT against the transistors", "-14 dBm, 1 uA", "model", "vout_error_pct", "%", None),
 ]

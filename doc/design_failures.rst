@@ -850,9 +850,10 @@ In one netlist of the lock-out attempts above, the connect bench at tt closed MS
 the trip with VLOAD at 14 mV, and PG rose three times (``make connectcurve``). Below the trip
 the precharge amplifier's tail is off, so MLC and the sink mirror carry nothing and near, the
 detector's output, floats, coupled to VOUT through MU1's gate on the rising ramp. When cmp rose,
-the latch took whatever near held. MNH, an nfet_01v8 of W 0.42 um and L 0.5 um on pg_n, now
-holds near at VSS until cmp rises, so the latch can only set once MSN's current has overtaken
-the sink.
+the latch took whatever near held. MNH, an nfet_01v8 of W 0.42 um and L 0.5 um on pg_n, was
+added to hold near low until cmp rises, so the latch can only set once MSN's current has
+overtaken the sink (its source later moved to floor, Load switch left open with VOUT at the
+clamp).
 
 Cover at ff resting on the double count
 ---------------------------------------
@@ -884,3 +885,27 @@ main_corners. That row gates nothing, because away from tt the ideal ladder star
 settled current, and the settled readings at the trimmed code still give 2.149 uA at ss
 (vout_14dbm_met). By estimate each 0.1 um of the fixed MIM trades about 0.55 points of the ff
 high-end cover against this figure, so no size between 9.32 and 9.72 um was run.
+
+Load switch left open with VOUT at the clamp
+--------------------------------------------
+
+In a strong field the limiter holds VOUT at 1.45 to 1.70 V. With VOUT at the clamp at ff 70 C,
+with the rail held at 2.0 V at ss, and held at 1.7 or 2.0 V at tt, MSW never closed and PG
+stayed low (``signoff sim signoff/lentune.toml connect_strong --corner C``: 2, 2 and 4 of its
+ten copies unconnected after 1 ms at ff, ss and tt). The detector's mirror took its current from
+the precharge amplifier's diode MLB1 and MLB2. With the tap far above VREF the amplifier's tail
+runs through MPA alone, so that diode, and with it MLC and MSN, carried almost nothing, while
+MNH, gated by pg_n resting on the floor that the clamp lifts (0.227 V at VOUT 1.454 V at ff),
+pulled near down. The connect bench never saw it, because its source holds VOUT near 0.93 to
+1.0 V, where the amplifier is balanced.
+
+The detector now has a bias of its own, MLD on a tail of MT's device switched by cmp and done_n
+as the amplifier's is, and MNH's source is on floor, where pg_n rests once cmp is high. Two
+sizes of that tail were run:
+
+1. Two L 20 um segments (4.5, 1.6 and 11 nA at tt, ss and ff, from an operating point of the
+   pair alone): connect_strong held at every corner, but the detector then took twice that from
+   VOUT while VLOAD charged, and with 1 uA on VLOAD PG rose 684 us after the trip at ff against
+   509 us before (``signoff sim signoff/lentune.toml connect --corner ff``).
+2. Four segments, half the current: connect_strong holds at every corner, and with 1 uA on
+   VLOAD PG rises 539, 582 and 571 us after the trip at tt, ss and ff (connect bench). Kept.
