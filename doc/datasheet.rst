@@ -92,8 +92,10 @@ Power good
 
 The comparator's rising trip lies at 2 VREF and its falling trip near 0.90 V, and the lock-out
 holds PG low and both switches off below its release. PG rises only once the main switch has
-closed, which with 1 uA and 50 pF on VLOAD is 116 to 592 us after the trip (connect bench), and
-it falls with the comparator's output at the falling trip. While PG is low the rail can still
+closed, which with 1 uA and 50 pF on VLOAD is 113 to 582 us after the trip (connect bench), and
+it falls with the comparator's output at the falling trip. In a strong field, with VOUT at the
+limiter's clamp or the rail held at up to 2.0 V, the switch closes and PG rises within 211 us
+of the start (connect_strong bench). While PG is low the rail can still
 carry the precharge current into VLOAD. On the rising trip PG can show a short pulse of a few
 tenths of VOUT while the switch is still open, and at the falling trip at tt and ff the
 comparator's output bounces once within a microsecond (PG trip curve below), so a tag's logic
@@ -105,8 +107,8 @@ Electrical characteristics
 .. characteristics: written by doc/characteristics.py, do not edit by hand
 
 Every figure is the minimum, typical (tt, 27 C) and maximum over the runs named below: the
-three corners, every mismatch sample and both ramp rates from ``make setup test (signoff run signoff/lentune.toml) in a clean clone, 2026-12-24``, and the
-crossings from ``make crossings, 2026-12-24``. Source is the netlist that made it.
+three corners, every mismatch sample and both ramp rates from ``signoff run signoff/lentune.toml, 2026-12-24``, and the
+crossings from ``make crossings``. Source is the netlist that made it.
 
 .. list-table::
    :header-rows: 1
@@ -204,30 +206,30 @@ crossings from ``make crossings, 2026-12-24``. Source is the netlist that made i
      - schematic
    * - Rising trip error against 2 VREF
      - 30 mV/us
-     - -3.915
-     - 11.3
-     - 28.6
+     - -3.997
+     - 11.2
+     - 25.89
      - mV
      - schematic
    * - Rising trip error against 2 VREF
      - 1 mV/us
-     - -17.48
-     - -1.949
-     - 13.99
+     - -16.64
+     - -2
+     - 11.32
      - mV
      - schematic
    * - Ramp lag of the rising trip
      - 30 mV/us less 1 mV/us
-     - -1.75
-     - 13.25
-     - 14.83
+     - -1.879
+     - 13.19
+     - 14.91
      - mV
      - schematic
    * - Falling trip
      - 1 mV/us
-     - 0.886
+     - 0.887
      - 0.9006
-     - 0.917
+     - 0.9156
      - V
      - schematic
    * - Load switch drop
@@ -239,16 +241,16 @@ crossings from ``make crossings, 2026-12-24``. Source is the netlist that made i
      - schematic
    * - VREF input current
      - 1 Mohm source, ramps included
-     - 0.3331
-     - 0.6206
-     - 0.8418
+     - 0.3571
+     - 0.6184
+     - 0.8331
      - nA
      - schematic
    * - Lock-out release
      - 1 mV/us
      - 0.7273
      - 0.7918
-     - 0.8299
+     - 0.8323
      - V
      - schematic
    * - Lock-out release
@@ -262,21 +264,21 @@ crossings from ``make crossings, 2026-12-24``. Source is the netlist that made i
      - no relock by 0.3 V at ss 0 C, so not measured there
      - 37.73
      - 74.92
-     - 102.6
+     - 86.33
      - mV
      - schematic
    * - Current while locked
      - VOUT 0.6 V
-     - 0.2607
-     - 1.751
+     - 0.2833
+     - 1.746
      - 18.88
      - nA
      - schematic
    * - Limiter and power-good draw, PG high
      - VOUT 1.0 V
-     - 6.64
+     - 6.646
      - 20.05
-     - 81.9
+     - 81.91
      - nA
      - schematic
    * - Limiter and power-good draw
@@ -290,7 +292,7 @@ crossings from ``make crossings, 2026-12-24``. Source is the netlist that made i
      - VOUT 2.0 V
      - 2.546e+05
      - 3.002e+05
-     - 3.255e+05
+     - 3.256e+05
      - nA
      - schematic
    * - Limiter and power-good draw, PG low
@@ -314,6 +316,13 @@ crossings from ``make crossings, 2026-12-24``. Source is the netlist that made i
      - 1
      - 
      - schematic
+   * - Switch closed and PG high, from the field's start
+     - VOUT at the clamp or held at 1.4 to 2.0 V
+     - 23
+     - 39
+     - 210.5
+     - us
+     - schematic
    * - Start-up from empty to 0.9 V
      - -14 dBm, load off
      - 34.88
@@ -323,9 +332,9 @@ crossings from ``make crossings, 2026-12-24``. Source is the netlist that made i
      - model
    * - Model VOUT against the transistors
      - -14 dBm, 1 uA
-     - -0.1503
-     - -0.1503
-     - 0.3728
+     - -0.1504
+     - -0.1504
+     - 0.3735
      - %
      - model
 
@@ -426,10 +435,10 @@ These figures miss the specification or the plan's own budgets. Each stays on th
      - 0.521 uA (the native diodes' reverse leakage; recorded as out of reach)
      - at least 1.0 uA
    * - Ramp lag of the rising trip, 30 mV/us less 1 mV/us
-     - 13.3 mV at tt, 10.0 mV at ff
+     - 13.2 mV at tt (9.99 mV at ff)
      - at most 10 mV
    * - Rising trip, mean plus three sigma over 20 mismatch samples at tt
-     - 36.5 mV
+     - 35.6 mV
      - at most 30 mV
    * - Lock-out hysteresis at ss 0 C
      - no relock by 0.3 V, so not measured

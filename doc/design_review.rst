@@ -289,8 +289,8 @@ Status "open" means the row stays in ``signoff/pending`` with its figure and att
      - major
      - Find the devices that set the spread and cut it and the lag.
      - pg_trip_3sigma (20 samples, statistic 3sigma)
-     - 36.5 mV (mean 11.5, sigma 8.3 mV). Input pair 5.8 mV, mirror 5.4 mV, divider 1.7 mV of
-       the sigma. Three larger pair and mirror sizes gave 35.9 to 38.5 mV (Design failure notes,
+     - 35.6 mV (mean 11.2, sigma 8.1 mV). Input pair 5.8 mV, mirror 5.4 mV, divider 1.7 mV of
+       the sigma in an earlier draw. Three larger pair and mirror sizes gave 35.9 to 38.5 mV (Design failure notes,
        Trip spread at tt).
      - open
    * - R22
@@ -353,8 +353,8 @@ Status "open" means the row stays in ``signoff/pending`` with its figure and att
      - connect_pg_early, connect_edges at every corner and crossing; pg_trip on the comparator's
        output
      - PG is never high with VLOAD under 0.9 V at any corner or crossing, with one edge each.
-       PG rises 116 to 592 us after the trip and within 0.5 us of the switch closing (connect bench,
-       make crossings).
+       PG rises 113 to 582 us after the trip at the corners (643 us at the ss cold crossing) and
+       within 0.5 us of the switch closing (connect bench, make crossings).
      - closed
    * - R29
      - The datasheet's corner span understated the trip and the release.
@@ -373,6 +373,13 @@ Status "open" means the row stays in ``signoff/pending`` with its figure and att
        orders of sign
      - Tests with a fast mode over a slow one in both orders of sign pass. held_error is 0.37 % at most
        (trim bench) and every held point of the model bench settles under 1 %.
+     - closed
+   * - R31
+     - With VOUT at the clamp or held high, MSW never closed.
+     - major
+     - Detector on its own tail; MNH's source on floor.
+     - connect_strong, every corner and crossing
+     - Every copy connects within 211 us.
      - closed
    * - L1
      - The locked out_of_reach entries of vout_14dbm were sentences, which signoff reads as

@@ -404,7 +404,7 @@ there, and the hold inverter MLI3P 0.45 nA), and the limiter's from the draw ben
      - 75.5 nA
      - 263.8 nA
 
-.. list-table:: Trip figures on the comparator's output cmp (``signoff sim signoff/lentune.toml pgood --corner tt`` and ``--corner ss,ff --samples 0``, schematic, with the lock-out's wire loads)
+.. list-table:: Trip figures on the comparator's output cmp (``signoff run signoff/lentune.toml``, pgood bench at tt, ss and ff, schematic, with the lock-out's wire loads)
    :header-rows: 1
 
    * - Figure
@@ -412,28 +412,28 @@ there, and the hold inverter MLI3P 0.45 nA), and the limiter's from the draw ben
      - ss 0 C
      - ff 70 C
    * - trip error at 30 mV/us (pg_trip, -30 to 30 mV)
-     - 11.3 mV
-     - 3.7 mV
+     - 11.2 mV
+     - 3.4 mV
      - 6.9 mV
    * - trip error at 1 mV/us (pg_trip_slow)
-     - -1.9 mV
-     - -1.4 mV
+     - -2.0 mV
+     - -1.5 mV
      - -3.1 mV
    * - ramp lag (pg_lag, -10 to 10 mV)
-     - 13.3 mV
-     - 5.1 mV
+     - 13.2 mV
+     - 4.9 mV
      - 10.0 mV
    * - largest VREF current (pg_vref_current, at most 1 nA)
      - 0.62 nA
-     - 0.33 nA
-     - 0.84 nA
+     - 0.36 nA
+     - 0.83 nA
    * - falling trip
      - 0.901 V
      - 0.889 V
      - 0.895 V
    * - highest PG pin up to VOUT 0.9 V
-     - 0.041 V
-     - 0.051 V
+     - 0.043 V
+     - 0.053 V
      - 0.020 V
    * - switch drop at 0.95 V
      - 3.0 mV
@@ -444,12 +444,13 @@ The lock-out's release at ff moved from 0.848 to 0.814 V when the present lock-o
 the ramp lag at ff from 8.1 to 10.2 mV. Halving the lock-out's hold delay (CHD 0.5 pF in a
 scratch copy, plain ngspice at the three corners' models) left the lag at tt and ff as it was,
 so the lag is the comparator's own. The lock-out's wire loads and the PG pin's driver took it
-to 13.3, 5.1 and 10.0 mV.
+to 13.3, 5.1 and 10.0 mV, and the cell as it is now gives 13.2, 4.9 and 10.0 mV.
 
-With 20 mismatch samples at tt the trip error at 30 mV/us lies between -3.9 and 28.6 mV in the
-same run, with a mean of 11.5 mV and a sigma of 8.3 mV (pg_trip_3sigma, 36.5 mV against 30 mV).
-A fit over the samples puts 5.8 mV of the sigma on the input pair, 5.4 mV on the mirror and
-1.7 mV on the divider (Design failure notes, Trip spread at tt). Every sample closes MSW on
+With 20 mismatch samples at tt the trip error at 30 mV/us lies between -4.0 and 25.9 mV in the
+same run, with a mean of 11.2 mV and a sigma of 8.1 mV (pg_trip_3sigma, 35.6 mV against 30 mV).
+A fit over the samples of the cell before the detector's own bias was added (mean 11.5 mV, sigma
+8.3 mV) put 5.8 mV of the sigma on the input pair, 5.4 mV on the mirror and 1.7 mV on the
+divider (Design failure notes, Trip spread at tt). Every sample closes MSW on
 the way up, with a switch drop of 2.7 to 3.2 mV at 0.95 V.
 
 On a slow ramp through both trips (``make pgcurve``, 1 mV/us through 50 kohm, VLOAD with
@@ -697,17 +698,22 @@ hold it open below the trip as they hold MSW. MPC's gate pc_y is the output of a
 * CPY (11 um square, about 0.24 pF) from pc_y to VSS is the dominant pole. MPC's own
   transconductance loads VOUT, so the loop has a single pole at pc_y against Cout.
 
-The detector compares VLOAD with VOUT by ratio. MLC copies one unit of the amplifier's mirror
-diode into the sink diodes MNK1 and MNK2, and MNK4 sinks half of that from near. MSN is another
-unit with its source and n-well on VLOAD, so its current falls by e for every nVt that VLOAD
-lies below VOUT, and near rises once the gap is below about nVt ln 2. The sink mirror is made
-of W 2 um, L 4 um devices, four times the area of MLC and MSN, because with unit devices one
-of the 20 mismatch samples at tt never closed MSW with VOUT held at 1.2 V. MLC and MSN stay at
-unit size, since they load pc_m, the gate of the amplifier's mirror (Design failure notes, PG
-before the load was connected). near sets a static latch, reset by cmp, whose output done_n
-drives MSW's gate and turns the amplifier off. MNH holds near at VSS while cmp is low, since
-the detector carries no current below the trip. CO4 holds done_n at VOUT while VOUT is too low
-for the latch to work.
+The detector compares VLOAD with VOUT by ratio, on a bias of its own. MLD, a unit diode
+(pfet_01v8_lvt, W 1 um, L 2 um) from VOUT, carries the current of four L 20 um segments of MT's
+device in series (MKT1 to MKT4, about 2.2 nA at tt, 0.8 nA at ss and 5.5 nA at ff, half of MT),
+switched on by MDE1 (cmp) and MDE2 (done_n) as the amplifier's tail is. MLC copies MLD into the
+sink diodes MNK1 and MNK2, and MNK4 sinks half of that from near. MSN is another unit with its
+source and n-well on VLOAD, so its current falls by e for every nVt that VLOAD lies below VOUT,
+and near rises once the gap is below about nVt ln 2. Its current does not depend on the
+amplifier's balance, which is far off whenever the tap is well above VREF: in a strong field
+the limiter holds VOUT at 1.45 to 1.70 V, and the rail may sit anywhere up to 2.0 V. The four
+segments keep the detector's share of the spare current small while VLOAD charges. The sink
+mirror is made of W 2 um, L 4 um devices, four times the area of MLC and MSN, because with unit
+devices one of the 20 mismatch samples at tt never closed MSW with VOUT held at 1.2 V. near
+sets a static latch, reset by cmp, whose output done_n drives MSW's gate and turns both tails
+off. MNH holds near low while cmp is low, since the detector carries no current below the trip;
+its source is on floor, where pg_n rests once cmp is high, so that it is off then however far
+the floor is lifted. CO4 holds done_n at VOUT while VOUT is too low for the latch to work.
 
 When cmp rises, the fast tail stops. MI3S, a diode-connected lvt device in series with MI3N,
 lets fast fall to 0.4 V in about 10 us at tt, 30 us at ss and 3 us at ff instead of 1.5 us,
@@ -746,21 +752,21 @@ the comparator's trip and the switch's closing.
      - 67.5 / 67.5 us
      - 51.5 / 51.5 us
    * - PG rises after the trip
-     - 143 / 513 us
-     - 182 / 592 us
-     - 116 / 509 us
+     - 132 / 539 us
+     - 177 / 582 us
+     - 113 / 571 us
    * - PG rises after MSW closes
+     - 0 / 0 us
      - 0.5 / 0.5 us
-     - 0.5 / 0.5 us
-     - 0 / 0.5 us
+     - 0 / 0 us
    * - VLOAD and VOUT when PG rises
-     - 0.967 and 0.969 / 0.952 and 0.957 V
-     - 1.013 and 1.021 / 0.970 and 0.981 V
-     - 0.946 and 0.950 / 0.940 and 0.940 V
+     - 0.960 and 0.963 / 0.943 and 0.955 V
+     - 1.008 and 1.020 / 0.963 and 0.977 V
+     - 0.942 and 0.944 / 0.928 and 0.940 V
    * - lowest VOUT after PG rises
-     - 0.969 / 0.956 V
-     - 1.002 / 0.978 V
-     - 0.949 / 0.940 V
+     - 0.963 / 0.951 V
+     - 1.002 / 0.974 V
+     - 0.944 / 0.936 V
    * - final VLOAD (limit 0.9 V)
      - 0.999 / 0.998 V
      - 0.998 / 0.996 V
@@ -770,6 +776,16 @@ The samples are 0.5 us apart, so "0.5 us" means the sample after. The run is rec
 doc/records/connectcurve.txt, thinned to one row every 20 us. At the four crossings of the
 ranges the same bench gives one edge in each copy, no time with PG early and a final VLOAD of
 at least 0.996 V (Crossings).
+
+The ``connect_strong`` bench runs the macro less its pump (limiter, power good, trim driver and
+bank at code 15, Cout) in a strong field, where the amplifier is far off balance. Four copies
+are fed from empty by a source whose current falls linearly from 20 or 100 uA at 0 V to zero
+at 4 V, so that the limiter holds VOUT at its clamp (1.45 to 1.74 V over the corners and
+crossings), and six sit on a rail that rises at 0.1 V/us to 1.4, 1.7 or 2.0 V and stays there,
+each with 50 pF and a 1 Mohm or 1 uA load. Row connect_strong asks that every copy have MSW
+closed and PG high 1 ms after the start. The latest copy connects 39, 210.5 and 23 us after
+the start at tt, ss and ff, and 23 to 190.5 us at the crossings (``signoff run
+signoff/lentune.toml``, make crossings).
 
 The limiter is a shunt regulator on VOUT. Its knee is a stack of two diodes from VOUT to VSS, M1
 (pfet_01v8, W 1 um, L 2 um) and M2 (nfet_01v8, W 4 um, L 2 um). Two repeated copies of M1 mirror

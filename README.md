@@ -43,7 +43,7 @@ The macro `lentune` (`spice/lentune.spice`) has these ports:
 | RF | inout | 0 V DC, over 1 V peak at 0 dBm | RF node at the far end of the external inductor |
 | VOUT | output | 0.9 to 2.0 V | rectified rail with Cout, limiter and comparator |
 | VLOAD | output | VOUT once connected | switched supply for the tag's load, precharged from the comparator's trip and connected once it is within 20 mV of VOUT (see PG) |
-| PG | output | VOUT or VSS | power good: rises once the load switch has closed, 116 to 592 us after the comparator's trip with 1 uA and 50 pF on VLOAD and within 0.5 us of the switch closing (connect bench); falls with the comparator at the falling trip near 0.90 V |
+| PG | output | VOUT or VSS | power good: rises once the load switch has closed, 113 to 582 us after the comparator's trip with 1 uA and 50 pF on VLOAD and within 0.5 us of the switch closing (connect bench), and within 211 us of the start with VOUT at the limiter's clamp in a strong field or held at up to 2.0 V (connect_strong bench); falls with the comparator at the falling trip near 0.90 V |
 | VREF | input | 0.475 V | reference for the power-good trip (2 x VREF rising) |
 | TRIM3..TRIM0 | input | VOUT or VSS | static trim code |
 | VSS | ground | 0 V | substrate and return |
@@ -52,7 +52,7 @@ The macro `lentune` (`spice/lentune.spice`) has these ports:
 
 <!-- results: written by doc/results.py, do not edit by hand -->
 
-Figures from `make setup test (signoff run on each configuration) in a clean clone, 2026-12-24`. Each cell is the worst figure at that corner; mismatch rows give the worst of their samples. Source is the netlist that made the figure: the drawn pump and bank extracted with their capacitance (the other cells as schematics with estimated wire loads), the schematic alone, or the model.
+Figures from `signoff run on each configuration, 2026-12-24`. Each cell is the worst figure at that corner; mismatch rows give the worst of their samples. Source is the netlist that made the figure: the drawn pump and bank extracted with their capacitance (the other cells as schematics with estimated wire loads), the schematic alone, or the model.
 
 Configuration `signoff/lentune.toml`:
 
@@ -66,22 +66,22 @@ Configuration `signoff/lentune.toml`:
 | trim_cover_high | at least 0 % | 19.76 | 34.56 | 7.284 | extracted bank and rect | met |
 | trim_step | at most 3 % | 2.276 | 2.665 | 1.94 | extracted bank and rect | met |
 | limiter_clamp | at most 2 V |  |  | 1.465 | extracted bank and rect | met |
-| pg_trip | -30 to 30 mV | 11.3 | 3.659 | 6.902 | schematic | met |
-| pg_trip_mismatch (20 samples) | -30 to 30 mV | 28.6 |  |  | schematic | met |
+| pg_trip | -30 to 30 mV | 11.2 | 3.392 | 6.859 | schematic | met |
+| pg_trip_mismatch (20 samples) | -30 to 30 mV | 25.89 |  |  | schematic | met |
 | draw | at most 150 nA | 20.05 |  |  | schematic | met |
 | startup | at most 300 us | 34.91 |  |  | model | met |
-| model_vout | -5 to 5 % | -0.1503 | 0.3728 | 0.1437 | model | met |
+| model_vout | -5 to 5 % | -0.1504 | 0.3735 | 0.1432 | model | met |
 | vout_17dbm | at least 1 uA | 0.6441 (unmet) |  |  | extracted bank and rect | stretch, unmet |
 | pce_10dbm | at least 10 % | 4.437 (unmet) |  |  | extracted bank and rect | stretch, unmet |
 | vout_14dbm_met | at least 1 uA | 1.984 | 2.139 |  | extracted bank and rect | met |
 | main_pg | at least 0.9 V | 1 | 1 | 1 | extracted bank and rect | met |
 | main_corners | at least 1.2 uA | 1.775 | 1.179 (unmet) | 0.7054 (unmet) | extracted bank and rect | stretch, unmet |
-| draw_corners | at most 150 nA | 20.05 | 6.669 | 81.86 | schematic | met |
+| draw_corners | at most 150 nA | 20.05 | 6.675 | 81.87 | schematic | met |
 | held_error | -1 to 1 % | 0.3683 | 0.2154 | 0.171 | extracted bank and rect | met |
 | pretrip | at least 0 uA | 1.87 | 2.102 | 0.3244 | extracted bank and rect | met |
-| pretrip_pg | -0.1 to 0.2 V | 4.406e-06 | 4.88e-06 | 5.233e-05 | extracted bank and rect | met |
+| pretrip_pg | -0.1 to 0.2 V | 4.734e-06 | 5.174e-06 | 5.976e-05 | extracted bank and rect | met |
 | rise | at least 0 uA | 1.041 | 0.5055 | 0.2226 | extracted bank and rect | met |
-| rise_pg | -0.1 to 0.2 V | 2.9e-06 | 5.953e-07 | 9.301e-06 | extracted bank and rect | met |
+| rise_pg | -0.1 to 0.2 V | 3.061e-06 | 6.992e-07 | 1.05e-05 | extracted bank and rect | met |
 | held_pg | at least 0.9 V | 1 | 1 | 1 | extracted bank and rect | met |
 | bank_loss | at least 10 | 38.35 | 1623 | 24.21 | extracted bank and rect | met |
 | trim_cover_low_true | at least 2 % | 17.09 | 8.1 | 24.57 | extracted bank and rect | met |
@@ -89,46 +89,47 @@ Configuration `signoff/lentune.toml`:
 | trim_step_true | at most 3 % | 2.148 | 2.539 | 1.811 | extracted bank and rect | met |
 | limiter_budget | at most 1.9 V | 1.597 | 1.688 | 1.465 | extracted bank and rect | met |
 | device_stress | at most 1.95 V | 1.724 | 1.814 | 1.587 | extracted bank and rect | met |
-| off_plate | at least 0 V | 0.2571 | 0.4211 | 0.1597 | extracted bank and rect | met |
-| draw_ff | at most 100 nA |  |  | 81.86 | schematic | met |
-| draw_agree | -5 to 5 % | -0.01317 | -0.1524 | -0.001307 | schematic | met |
+| off_plate | at least 0 V | 0.2577 | 0.4211 | 0.1594 | extracted bank and rect | met |
+| draw_ff | at most 100 nA |  |  | 81.87 | schematic | met |
+| draw_agree | -5 to 5 % | -0.01147 | -0.1269 | -0.001283 | schematic | met |
 | draw_pg | at least 0.9 V | 1 | 1 | 0.9999 | schematic | met |
-| pg_trip_slow | -30 to 30 mV | -1.949 | -1.421 | -3.104 | schematic | met |
-| pg_lag | -10 to 10 mV | 13.25 (unmet) | 5.08 | 10.01 (unmet) | schematic | unmet, pending |
+| pg_trip_slow | -30 to 30 mV | -2 | -1.505 | -3.13 | schematic | met |
+| pg_lag | -10 to 10 mV | 13.19 (unmet) | 4.897 | 9.989 | schematic | unmet, pending |
 | diode_forward | at least 0 uA | 11.26 | 8.073 | 14.64 | schematic | met |
 | diode_reverse | at least 0 uA | 4.348 | 1.871 | 8.241 | schematic | met |
-| pg_trip_3sigma (20 samples) | -30 to 30 mV | 36.47 (unmet) |  |  | schematic | unmet, pending |
-| pg_vref_current | at most 1 nA | 0.6206 | 0.3331 | 0.8418 | schematic | met |
+| pg_trip_3sigma (20 samples) | -30 to 30 mV | 35.56 (unmet) |  |  | schematic | unmet, pending |
+| pg_vref_current | at most 1 nA | 0.6184 | 0.3571 | 0.8331 | schematic | met |
 | limiter_share | at most 40 nA | 1.908 |  |  | schematic | met |
 | limiter_share_ff | at most 80 nA |  | 0.3612 | 13.14 | schematic | met |
-| comparator_corners | at most 80 nA | 18.14 | 6.308 | 68.72 | schematic | stretch, met |
+| comparator_corners | at most 80 nA | 18.14 | 6.314 | 68.73 | schematic | stretch, met |
 | comparator_share | at most 80 nA | 18.14 |  |  | schematic | met |
 | draw_pglow | at most 600 nA | 127.5 | 75.49 | 263.8 | schematic | met |
 | limiter_margin | at least 45 deg | 58.96 | 55.21 | 64.85 | schematic | met |
 | lockout_release | 0.7 to 0.92 V | 0.7918 | 0.7273 | 0.8143 | schematic | met |
-| lockout_release_mismatch (20 samples) | 0.7 to 0.92 V | 0.77 |  |  | schematic | met |
-| lockout_pg | -0.1 to 0.2 V | 0.06508 | 0.1326 | 0.03511 | schematic | met |
-| lockout_vload | -0.1 to 0.1 V | 0.0004275 | 0.0001853 | 0.009021 | schematic | met |
-| lockout_release_fast | 0.7 to 0.92 V | 0.8251 | 0.8592 | 0.8422 | schematic | met |
+| lockout_release_mismatch (20 samples) | 0.7 to 0.92 V | 0.7538 |  |  | schematic | met |
+| lockout_pg | -0.1 to 0.2 V | 0.06402 | 0.1278 | 0.03465 | schematic | met |
+| lockout_vload | -0.1 to 0.1 V | 0.0004262 | 0.0001741 | 0.009021 | schematic | met |
+| lockout_release_fast | 0.7 to 0.92 V | 0.8251 | 0.8592 | 0.8423 | schematic | met |
 | lockout_hysteresis | at least 10 mV |  |  |  | schematic | not measured, pending |
-| lockout_draw | at most 20 nA | 1.751 | 0.2748 | 18.86 | schematic | met |
+| lockout_draw | at most 20 nA | 1.746 | 0.2978 | 18.86 | schematic | met |
 | draw_pglow_ff | at most 250 nA |  |  | 263.8 (unmet) | schematic | unmet, pending |
 | connect_edges | 1 to 1 | 1 | 1 | 1 | schematic | met |
 | connect_vload | at least 0.9 V | 0.9978 | 0.9959 | 0.9985 | schematic | met |
-| model_pump | -2 to 2 % | 0.3155 | 0.1934 | -0.07141 | model | met |
+| model_pump | -2 to 2 % | 0.3155 | 0.1934 | -0.07143 | model | met |
+| connect_strong | at most 0 | 0 | 0 | 0 | extracted bank and rect | met |
 | connect_pg_early | at most 0 us | 0 | 0 | 0 | schematic | met |
-
-Configuration `signoff/lentune_rect.toml`:
-
-| Row | Limit | tt | ss | ff | Source | Status |
-|---|---|---|---|---|---|---|
-| rect_alpha | at least 95 % | 99.2 | 99.29 | 99.03 | extracted rect | met |
 
 Configuration `signoff/lentune_bank.toml`:
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
 | bank_dnl | at most 0.25 LSB | 0.00549 | 0.00485 | 0.00633 | extracted bank | met |
+
+Configuration `signoff/lentune_rect.toml`:
+
+| Row | Limit | tt | ss | ff | Source | Status |
+|---|---|---|---|---|---|---|
+| rect_alpha | at least 95 % | 99.2 | 99.29 | 99.03 | extracted rect | met |
 
 <!-- end of results -->
 
