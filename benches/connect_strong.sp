@@ -70,7 +70,7 @@ bload_hc vload_hc 0 i = 1u * tanh(max(v(vload_hc), 0) / 0.05)
 
 .control
 set num_threads=1
-save v(vout_ar) v(vout_ac) v(vout_br) v(vout_bc) v(rail_l) v(rail_m) v(rail_h)
+save v(vout_ar) v(vout_ac) v(vout_br) v(vout_bc) v(vout_lr) v(vout_lc) v(vout_mr) v(vout_mc) v(vout_hr) v(vout_hc)
 save v(pg_ar) v(pg_ac) v(pg_br) v(pg_bc) v(pg_lr) v(pg_lc) v(pg_mr) v(pg_mc) v(pg_hr) v(pg_hc)
 save v(xm_ar.xpg.xcmp.done_n) v(xm_ac.xpg.xcmp.done_n) v(xm_br.xpg.xcmp.done_n) v(xm_bc.xpg.xcmp.done_n)
 save v(xm_lr.xpg.xcmp.done_n) v(xm_lc.xpg.xcmp.done_n) v(xm_mr.xpg.xcmp.done_n) v(xm_mc.xpg.xcmp.done_n)
@@ -84,16 +84,8 @@ tran 500n 1m
 * loop runs over them, so no measure can come back empty.
 linearize
 let points = length(time)
-let vout_lr = v(rail_l)
-let vout_lc = v(rail_l)
-let vout_mr = v(rail_m)
-let vout_mc = v(rail_m)
-let vout_hr = v(rail_h)
-let vout_hc = v(rail_h)
-let vout_ar = v(vout_ar)
-let vout_ac = v(vout_ac)
-let vout_br = v(vout_br)
-let vout_bc = v(vout_bc)
+* ngspice reads a dot after $copy as part of the variable's name, so the
+* switch gates are named one by one
 let gate_ar = v(xm_ar.xpg.xcmp.done_n)
 let gate_ac = v(xm_ac.xpg.xcmp.done_n)
 let gate_br = v(xm_br.xpg.xcmp.done_n)
@@ -107,7 +99,7 @@ let gate_hc = v(xm_hc.xpg.xcmp.done_n)
 let missed = 0
 let latest = -1
 foreach copy ar ac br bc lr lc mr mc hr hc
-  let vout_v = vout_$copy
+  let vout_v = v(vout_$copy)
   let pg_v = v(pg_$copy)
   let gate_v = gate_$copy
   let i_pg = -1

@@ -15,10 +15,13 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 STUBS = ROOT / "tests" / "cases" / "connect_strong_stubs.spice"
+DEFAULTS = ".param vpg = 0.92 vclose = 1.02 vtop = 1.6"
+
 
 def run(tmp_path, vpg, vclose, vtop=1.6, drop_gate=False):
-    stubs = STUBS.read_text().replace(".param vpg = 0.92 vclose = 1.02 vtop = 1.6",
-                                      ".param vpg = %g vclose = %g vtop = %g" % (vpg, vclose, vtop))
+    stubs = STUBS.read_text()
+    assert DEFAULTS in stubs
+    stubs = stubs.replace(DEFAULTS, ".param vpg = %g vclose = %g vtop = %g" % (vpg, vclose, vtop))
     if drop_gate:
         stubs = stubs.replace("bdone done_n", "bdone other_n")
     (tmp_path / "stubs.spice").write_text(stubs)
