@@ -98,8 +98,9 @@ limiter's clamp or the rail held at up to 2.0 V, the switch closes and PG rises 
 of the start (connect_strong bench). While PG is low the rail can still
 carry the precharge current into VLOAD. On the rising trip PG can show a short pulse of a few
 tenths of VOUT while the switch is still open, and at the falling trip at tt and ff the
-comparator's output bounces once within a microsecond (PG trip curve below), so a tag's logic
-should filter PG by about a microsecond.
+comparator's output bounces once within a microsecond, and PG with it: to 0.54 V at tt, and at
+ff back to VOUT for about 0.2 us (PG trip curve below), so a tag's logic should filter PG by
+about a microsecond.
 
 Electrical characteristics
 --------------------------

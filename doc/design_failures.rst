@@ -909,3 +909,8 @@ sizes of that tail were run:
    509 us before (``signoff sim signoff/lentune.toml connect --corner ff``).
 2. Four segments, half the current: connect_strong holds at every corner, and with 1 uA on
    VLOAD PG rises 539, 582 and 571 us after the trip at tt, ss and ff (connect bench). Kept.
+
+With the detector on its own bias, the comparator's bounce at the falling trip reaches the PG
+pin at ff: cmp returns high for 0.4 us, the latch sets again within it, and the pin goes back
+to 0.91 V for about 0.2 us (``make pgcurve``), where it reached 0.38 V before. The bounce
+itself is open (pg-fall-bounce).

@@ -455,11 +455,12 @@ the way up, with a switch drop of 2.7 to 3.2 mV at 0.95 V.
 
 On a slow ramp through both trips (``make pgcurve``, 1 mV/us through 50 kohm, VLOAD with
 1 Mohm and 50 pF, recorded in doc/records/pgcurve.txt) the comparator's output rises at 0.948,
-0.949 and 0.947 V at tt, ss and ff and falls at 0.902, 0.892 and 0.896 V, a hysteresis of 46,
-57 and 51 mV. The PG pin follows 132, 322 and 87 us after the rising trip, once MSW has closed.
-At the falling trip cmp falls, returns to VOUT for 0.4 us at tt and 0.3 us at ff, and then
-falls for good. The pin, whose latch resets with the first fall, comes back to 0.48 V at tt and
-0.38 V at ff before it settles low, and ss falls once. This bounce is open.
+0.948 and 0.947 V at tt, ss and ff and falls at 0.902, 0.891 and 0.896 V, a hysteresis of 46,
+57 and 51 mV. The PG pin follows 122, 294 and 84 us after the rising trip, once MSW has closed.
+At the falling trip cmp falls, returns to VOUT for 0.4 us at tt and ff, and then falls for
+good. The pin, whose latch resets with the first fall, comes back to 0.54 V at tt; at ff the
+latch sets again during the bounce and the pin returns to 0.91 V for about 0.2 us before it
+settles low. ss falls once. This bounce is open.
 
 Nothing in the cell draws DC current from VREF. The ramp term that used to pull the
 reference input down by a few millivolts during a ramp took up to 50 nA from VREF and is gone.
