@@ -97,6 +97,11 @@ def macro_deck(code, state, nodes, cycles, out, vout=VOUT, vref=0.475, kept=None
     """A held run from the node voltages in state; it reports every node of nodes over its last cycle."""
     period = 1 / FREQ
     ic = "\n".join(".ic v(%s)=%.10g" % (node, value) for node, value in state.items())
+    if not pg_low and "vload" not in state:
+        # the load connected, as it is once settled above the trip; an operating point that
+        # ngspice reaches only through its transient fallback can otherwise leave VLOAD
+        # precharging, which a held run of a few microseconds reads as load current
+        ic += "\n.ic v(vload)=%.10g" % vout
     saves = " ".join("v(%s)" % node for node in nodes)
     state_meas = "\n".join("meas tran s%d avg v(%s) from=%.10g to=%.10g\necho \"state %d = $&s%d\""
                            % (k, node, (cycles - 1) * period, cycles * period, k, k)

@@ -54,8 +54,9 @@ save v(pg) v(t0) v(t1) v(t2) v(t3) v(vload) v(vout) v(vref) v(xdut.g0) v(xdut.g1
 + v(xdut.xpg.xcmp.pg_mid) v(xdut.xpg.xcmp.pg_n) v(xdut.xpg.xcmp.sink) v(xdut.xpg.xcmp.sink_a)
 + v(xdut.xpg.xcmp.sink_fast) v(xdut.xpg.xcmp.stage1) v(xdut.xpg.xcmp.stage2) v(xdut.xpg.xcmp.tail)
 + v(xdut.xpg.xcmp.tail_a) v(xdut.xpg.xcmp.tail_fast) v(xdut.xpg.xcmp.tap) v(xdut.xpg.xcmp.tap_extra)
-+ v(xdut.xpg.xcmp.vref_b) v(xdut.xpg.xlock.hold_mid) v(xdut.xpg.xlock.lk_det) v(xdut.xpg.xlock.lk_h)
-+ v(xdut.xpg.xlock.lk_p) v(xdut.xpg.xlock.lk_r) v(xdut.xpg.xlock.lk_s) v(xdut.xpg.xlock.lk_x)
++ v(xdut.xpg.xcmp.vref_b) v(xdut.xpg.xlock.deep) v(xdut.xpg.xlock.hold_mid) v(xdut.xpg.xlock.lk_det)
++ v(xdut.xpg.xlock.lk_h) v(xdut.xpg.xlock.lk_p) v(xdut.xpg.xlock.lk_q) v(xdut.xpg.xlock.lk_r)
++ v(xdut.xpg.xlock.lk_s) v(xdut.xpg.xlock.lk_x) v(xdut.xpg.xlock.n_w) v(xdut.xpg.xlock.n_ws)
 run
 write stress.raw v(pg) v(t0) v(t1) v(t2) v(t3) v(vload) v(vout) v(vref) v(xdut.g0) v(xdut.g1)
 + v(xdut.g2) v(xdut.g3) v(xdut.ready) v(xdut.vplate) v(xdut.xbank.p0_0) v(xdut.xbank.p1_0)
@@ -75,9 +76,10 @@ write stress.raw v(pg) v(t0) v(t1) v(t2) v(t3) v(vload) v(vout) v(vref) v(xdut.g
 + v(xdut.xpg.xcmp.pc_y) v(xdut.xpg.xcmp.pg_mid) v(xdut.xpg.xcmp.pg_n) v(xdut.xpg.xcmp.sink)
 + v(xdut.xpg.xcmp.sink_a) v(xdut.xpg.xcmp.sink_fast) v(xdut.xpg.xcmp.stage1) v(xdut.xpg.xcmp.stage2)
 + v(xdut.xpg.xcmp.tail) v(xdut.xpg.xcmp.tail_a) v(xdut.xpg.xcmp.tail_fast) v(xdut.xpg.xcmp.tap)
-+ v(xdut.xpg.xcmp.tap_extra) v(xdut.xpg.xcmp.vref_b) v(xdut.xpg.xlock.hold_mid)
-+ v(xdut.xpg.xlock.lk_det) v(xdut.xpg.xlock.lk_h) v(xdut.xpg.xlock.lk_p) v(xdut.xpg.xlock.lk_r)
-+ v(xdut.xpg.xlock.lk_s) v(xdut.xpg.xlock.lk_x)
++ v(xdut.xpg.xcmp.tap_extra) v(xdut.xpg.xcmp.vref_b) v(xdut.xpg.xlock.deep)
++ v(xdut.xpg.xlock.hold_mid) v(xdut.xpg.xlock.lk_det) v(xdut.xpg.xlock.lk_h) v(xdut.xpg.xlock.lk_p)
++ v(xdut.xpg.xlock.lk_q) v(xdut.xpg.xlock.lk_r) v(xdut.xpg.xlock.lk_s) v(xdut.xpg.xlock.lk_x)
++ v(xdut.xpg.xlock.n_w) v(xdut.xpg.xlock.n_ws)
 
 * settled window 2 to 3 us
 meas tran vout_top max v(vout) from=2u to=3u

@@ -21,8 +21,8 @@ rt0 t0 vout 1k
 
 xdut rf vout vload pg vref t3 t2 t1 t0 0 lentune
 
-* ideal ladder start
-.ic v(vout)=1.0 v(xdut.xrect.n1)=0.0625 v(xdut.xrect.n2)=0.125 v(xdut.xrect.n3)=0.1875
+* ideal ladder start, and VLOAD at VOUT: the load connected, as it is once settled at 1.0 V
+.ic v(vout)=1.0 v(vload)=1.0 v(xdut.xrect.n1)=0.0625 v(xdut.xrect.n2)=0.125 v(xdut.xrect.n3)=0.1875
 + v(xdut.xrect.n4)=0.25 v(xdut.xrect.n5)=0.3125 v(xdut.xrect.n6)=0.375 v(xdut.xrect.n7)=0.4375
 + v(xdut.xrect.n8)=0.5 v(xdut.xrect.n9)=0.5625 v(xdut.vplate)=0.625 v(xdut.xrect.n11)=0.6875
 + v(xdut.xrect.n12)=0.75 v(xdut.xrect.n13)=0.8125 v(xdut.xrect.n14)=0.875 v(xdut.xrect.n15)=0.9375

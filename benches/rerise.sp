@@ -53,7 +53,8 @@ tran 50n 1040u 0 50n
 * or 0.5 V where READY is already above, or -1 where it does not rise within
 * 35 us of 0.5 V. A rise without a trip ends the run. Figures ending 1 are the first
 * rise's, ending 2 the second's. trip_error_mv is the second-rise error of
-* largest size over the copies, printed with its sign.
+* largest size over the copies, printed with its sign, and release_second_max_v
+* the highest second-rise release (-1 where no copy released within 35 us).
 meas tran vref_set find v(vref_in) at=1u
 let target_v = 2 * vref_set
 * ngspice reads a dot after $copy as part of the variable's name, so the
@@ -69,6 +70,7 @@ let start_a = 985e-6
 let start_b = 686.87e-6
 let start_c = 680e-6
 let worst = 0
+let latest = -1
 let found = 0
 foreach copy a b c
   let vout_v = v(vout_$copy)
@@ -121,6 +123,9 @@ foreach copy a b c
       if abs(error_mv) > abs(worst)
         let worst = error_mv
       end
+      if release_v > latest
+        let latest = release_v
+      end
     end
   end
 end
@@ -129,5 +134,6 @@ if found < 3
   quit 1
 end
 echo "trip_error_mv = $&worst"
+echo "release_second_max_v = $&latest"
 .endc
 .end

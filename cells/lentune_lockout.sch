@@ -216,3 +216,70 @@ C {devices/capa.sym} 220 1560 0 0 {name=CW10 m=1 value=6f}
 C {devices/lab_pin.sym} 220 1530 2 0 {name=lcw10a sig_type=std_logic lab=HOLD}
 C {devices/lab_pin.sym} 220 1590 2 0 {name=lcw10b sig_type=std_logic lab=VSS}
 T {est. 60 um met2} 240 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1790 0 0 {name=MLW W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1760 2 0 {name=l601 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} -20 1790 0 0 {name=l602 sig_type=std_logic lab=lk_p}
+C {devices/lab_pin.sym} 20 1820 2 0 {name=l603 sig_type=std_logic lab=n_w}
+C {devices/lab_pin.sym} 20 1790 2 0 {name=l604 sig_type=std_logic lab=VOUT}
+T {MLP1 at a third of its length, about ten times its current} -60 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 1790 0 0 {name=MLWR W=1.68 L=1 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 240 1760 2 0 {name=l605 sig_type=std_logic lab=n_ws}
+C {devices/lab_pin.sym} 200 1790 0 0 {name=l606 sig_type=std_logic lab=lk_r}
+C {devices/lab_pin.sym} 240 1820 2 0 {name=l607 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 240 1790 2 0 {name=l608 sig_type=std_logic lab=VSS}
+T {MLE2 at 1.68 um, about four fifths of the reference} 160 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 1790 0 0 {name=MLWS W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1340 1760 2 0 {name=l625 sig_type=std_logic lab=n_w}
+C {devices/lab_pin.sym} 1300 1790 0 0 {name=l626 sig_type=std_logic lab=READY}
+C {devices/lab_pin.sym} 1340 1820 2 0 {name=l627 sig_type=std_logic lab=n_ws}
+C {devices/lab_pin.sym} 1340 1790 2 0 {name=l628 sig_type=std_logic lab=VSS}
+T {MLWR's switch, off while locked} 1260 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 1790 0 0 {name=MLDP W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 460 1760 2 0 {name=l609 sig_type=std_logic lab=READY}
+C {devices/lab_pin.sym} 420 1790 0 0 {name=l610 sig_type=std_logic lab=n_w}
+C {devices/lab_pin.sym} 460 1820 2 0 {name=l611 sig_type=std_logic lab=deep}
+C {devices/lab_pin.sym} 460 1790 2 0 {name=l612 sig_type=std_logic lab=VOUT}
+T {fed from ready, idle while locked; L 1 um, as at 0.5 um it leaked 10 nA at ff 70 C} 380 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 1790 0 0 {name=MLDN W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 680 1760 2 0 {name=l613 sig_type=std_logic lab=deep}
+C {devices/lab_pin.sym} 640 1790 0 0 {name=l614 sig_type=std_logic lab=n_w}
+C {devices/lab_pin.sym} 680 1820 2 0 {name=l615 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 680 1790 2 0 {name=l616 sig_type=std_logic lab=VSS}
+T {pulls deep low while the chain's current is high} 600 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 1790 0 0 {name=MLRA W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 900 1760 2 0 {name=l617 sig_type=std_logic lab=lk_s}
+C {devices/lab_pin.sym} 860 1790 0 0 {name=l618 sig_type=std_logic lab=deep}
+C {devices/lab_pin.sym} 900 1820 2 0 {name=l619 sig_type=std_logic lab=lk_q}
+C {devices/lab_pin.sym} 900 1790 2 0 {name=l620 sig_type=std_logic lab=VSS}
+T {drains CBL, small, on the lk_s side so that ready's fall does not kick lk_s} 820 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 1790 0 0 {name=MLRB W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1120 1760 2 0 {name=l621 sig_type=std_logic lab=lk_q}
+C {devices/lab_pin.sym} 1080 1790 0 0 {name=l622 sig_type=std_logic lab=READY}
+C {devices/lab_pin.sym} 1120 1820 2 0 {name=l623 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 1790 2 0 {name=l624 sig_type=std_logic lab=VSS}
+T {off while locked, where deep may float high} 1040 1840 0 0 0.2 0.2 {}
+T {The drain for CBL. READY high with the chain's current far below the fifth of the reference at which} 1600 1760 0 0 0.2 0.2 {}
+T {the cell relocks means that VOUT has fallen while lk_s kept its charge. MLW and MLWR then leave n_w} 1600 1780 0 0 0.2 0.2 {}
+T {low, deep follows READY high, and MLRA with MLRB drain lk_s until the chain's current returns to the} 1600 1800 0 0 0.2 0.2 {}
+T {level at which n_w rises, a 10th to a 12th of the reference (ff to ss), or to 0 V at the bottom of a} 1600 1820 0 0 0.2 0.2 {}
+T {fall, where the chain is off. The cell then relocks with CBL about as empty as on a first rise. With} 1600 1840 0 0 0.2 0.2 {}
+T {READY high and VOUT up the chain carries most of the reference and n_w sits at VOUT, above the} 1600 1860 0 0 0.2 0.2 {}
+T {inverter's supply READY, so the drain stays off and a sagging READY cannot pull n_w down. While locked} 1600 1880 0 0 0.2 0.2 {}
+T {READY turns off MLWS, the inverter and MLRB, so the drain adds no current below the release.} 1600 1900 0 0 0.2 0.2 {}
+T {wire loads of the drain} -60 1950 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 2040 0 0 {name=CW11 m=1 value=1f}
+C {devices/lab_pin.sym} 0 2010 2 0 {name=lcw11a sig_type=std_logic lab=n_w}
+C {devices/lab_pin.sym} 0 2070 2 0 {name=lcw11b sig_type=std_logic lab=VSS}
+T {est. 10 um met1} 20 2030 0 0 0.2 0.2 {}
+C {devices/capa.sym} 220 2040 0 0 {name=CW12 m=1 value=1f}
+C {devices/lab_pin.sym} 220 2010 2 0 {name=lcw12a sig_type=std_logic lab=deep}
+C {devices/lab_pin.sym} 220 2070 2 0 {name=lcw12b sig_type=std_logic lab=VSS}
+T {est. 10 um met1} 240 2030 0 0 0.2 0.2 {}
+C {devices/capa.sym} 440 2040 0 0 {name=CW13 m=1 value=1f}
+C {devices/lab_pin.sym} 440 2010 2 0 {name=lcw13a sig_type=std_logic lab=lk_q}
+C {devices/lab_pin.sym} 440 2070 2 0 {name=lcw13b sig_type=std_logic lab=VSS}
+T {est. 10 um met1} 460 2030 0 0 0.2 0.2 {}
+C {devices/capa.sym} 660 2040 0 0 {name=CW14 m=1 value=1f}
+C {devices/lab_pin.sym} 660 2010 2 0 {name=lcw14a sig_type=std_logic lab=n_ws}
+C {devices/lab_pin.sym} 660 2070 2 0 {name=lcw14b sig_type=std_logic lab=VSS}
+T {est. 10 um met1} 680 2030 0 0 0.2 0.2 {}

@@ -15,7 +15,7 @@ CROSSINGS = ["ss_cold_low", "ff_hot_high", "ss_hot", "ff_cold"]
 CORNERS = ["tt", "ss", "ff"]
 
 # bench, corner, extra sim arguments; the pgood bench's own ramp reaches both ends of the rail
-RUNS = [(bench, corner, []) for bench in ("main", "diode", "rect_divider", "bank_steps", "limit", "loop", "pgood", "draw", "lockout", "connect", "connect_strong")
+RUNS = [(bench, corner, []) for bench in ("main", "diode", "rect_divider", "bank_steps", "limit", "loop", "pgood", "draw", "lockout", "connect", "connect_strong", "rerise")
         for corner in CROSSINGS]
 RUNS += [("draw", corner, ["--at", "vdd=%s" % vdd]) for vdd in ("0.9", "2.0") for corner in CORNERS]
 WORKERS = 4

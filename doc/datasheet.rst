@@ -81,7 +81,7 @@ Operation
 
 From an empty rail the pump charges Cout with the bank at code 0, because the trim driver holds
 every switch off until the lock-out's READY rises, between 0.73 and 0.83 V on a slow rise (up
-to 0.89 V on a fast one, Electrical characteristics). The trimmed code then takes over. The
+to 0.90 V on a fast one, Electrical characteristics). The trimmed code then takes over. The
 comparator compares a tap of VOUT with VREF, so its rising trip lies at 0.95 V for VREF at
 0.475 V. At the trip the comparator's decision starts the precharge of VLOAD, which hands
 the load whatever current the pump can spare while VOUT stays above about 0.93 V. The main switch
@@ -95,7 +95,10 @@ holds PG low and both switches off below its release. PG rises only once the mai
 closed, which with 1 uA and 50 pF on VLOAD is 113 to 582 us after the trip (connect bench), and
 it falls with the comparator's output at the falling trip. In a strong field, with VOUT at the
 limiter's clamp or the rail held at up to 2.0 V, the switch closes and PG rises within 211 us
-of the start (connect_strong bench). While PG is low the rail can still
+of the start (connect_strong bench). When the field goes and comes back, the lock-out drains the
+charge that its inner nodes kept through the fall, so the trip on the next rise holds as on the
+first (rerise bench); after a fall to 0 V at ss 0 C the lock-out does not lock on that rise, and
+PG then follows the comparator alone. While PG is low the rail can still
 carry the precharge current into VLOAD. On the rising trip PG can show a short pulse of a few
 tenths of VOUT while the switch is still open, and at the falling trip at tt and ff the
 comparator's output bounces once within a microsecond, and PG with it: to 0.54 V at tt, and at
@@ -108,7 +111,7 @@ Electrical characteristics
 .. characteristics: written by doc/characteristics.py, do not edit by hand
 
 Every figure is the minimum, typical (tt, 27 C) and maximum over the runs named below: the
-three corners, every mismatch sample and both ramp rates from ``signoff run signoff/lentune.toml, 2026-12-24``, and the
+three corners, every mismatch sample and both ramp rates from ``signoff run signoff/lentune.toml``, and the
 crossings from ``make crossings``. Source is the netlist that made it.
 
 .. list-table::
@@ -123,7 +126,7 @@ crossings from ``make crossings``. Source is the netlist that made it.
      - Source
    * - Delivered current into VOUT at 1.0 V, after trim
      - -14 dBm, 900 MHz
-     - 0.5208
+     - 0.5127
      - 1.984
      - 2.139
      - uA
@@ -165,22 +168,22 @@ crossings from ``make crossings``. Source is the netlist that made it.
      - extracted
    * - Delivered current, centre code, ladder start
      - -14 dBm, VOUT 1.0 V
-     - 0.6807
-     - 1.775
-     - 1.785
+     - 0.6727
+     - 1.774
+     - 1.784
      - uA
      - extracted
    * - Conversion efficiency, centre code
      - -14 dBm, VOUT 1.0 V
-     - 1.71
-     - 4.458
-     - 4.483
+     - 1.69
+     - 4.457
+     - 4.481
      - %
      - extracted
    * - Net current just below the trip, PG low
      - VOUT 0.98 V, trim code
-     - 0.3244
-     - 1.87
+     - 0.3165
+     - 1.869
      - 2.102
      - uA
      - extracted
@@ -207,30 +210,37 @@ crossings from ``make crossings``. Source is the netlist that made it.
      - schematic
    * - Rising trip error against 2 VREF
      - 30 mV/us
-     - -3.997
-     - 11.2
-     - 25.89
+     - -5.33
+     - 11.26
+     - 24.46
      - mV
      - schematic
    * - Rising trip error against 2 VREF
      - 1 mV/us
-     - -16.64
-     - -2
-     - 11.32
+     - -19.61
+     - -1.999
+     - 9.754
+     - mV
+     - schematic
+   * - Rising trip error against 2 VREF
+     - 20 mV/us, second rise after a fall to 0.35 or 0 V
+     - 4.84
+     - 9.34
+     - 11.14
      - mV
      - schematic
    * - Ramp lag of the rising trip
      - 30 mV/us less 1 mV/us
-     - -1.879
-     - 13.19
-     - 14.91
+     - -1.374
+     - 13.26
+     - 15.13
      - mV
      - schematic
    * - Falling trip
      - 1 mV/us
-     - 0.887
+     - 0.8809
      - 0.9006
-     - 0.9156
+     - 0.9099
      - V
      - schematic
    * - Load switch drop
@@ -242,51 +252,58 @@ crossings from ``make crossings``. Source is the netlist that made it.
      - schematic
    * - VREF input current
      - 1 Mohm source, ramps included
-     - 0.3571
+     - 0.357
      - 0.6184
      - 0.8331
      - nA
      - schematic
    * - Lock-out release
      - 1 mV/us
-     - 0.7273
-     - 0.7918
-     - 0.8323
+     - 0.7305
+     - 0.7917
+     - 0.832
      - V
      - schematic
    * - Lock-out release
      - 30 mV/us from 0 V
-     - 0.7772
-     - 0.8251
-     - 0.8924
+     - 0.7804
+     - 0.8292
+     - 0.8996
+     - V
+     - schematic
+   * - Lock-out release
+     - 20 mV/us, second rise, latest of three falls
+     - 0.7737
+     - 0.8253
+     - 0.8704
      - V
      - schematic
    * - Lock-out hysteresis
      - no relock by 0.3 V at ss 0 C, so not measured there
-     - 37.73
-     - 74.92
-     - 86.33
+     - 37.86
+     - 75.16
+     - 231.6
      - mV
      - schematic
    * - Current while locked
      - VOUT 0.6 V
-     - 0.2833
-     - 1.746
-     - 18.88
+     - 0.2954
+     - 1.741
+     - 18.9
      - nA
      - schematic
    * - Limiter and power-good draw, PG high
      - VOUT 1.0 V
-     - 6.646
-     - 20.05
-     - 81.91
+     - 6.704
+     - 20.64
+     - 89.97
      - nA
      - schematic
    * - Limiter and power-good draw
      - VOUT 0.9 V, after 1.0 V
-     - 55.76
-     - 95.32
-     - 194.8
+     - 55.82
+     - 95.86
+     - 202.3
      - nA
      - schematic
    * - Limiter current, clamping
@@ -298,9 +315,9 @@ crossings from ``make crossings``. Source is the netlist that made it.
      - schematic
    * - Limiter and power-good draw, PG low
      - VOUT 0.98 V
-     - 75.49
-     - 127.5
-     - 263.8
+     - 75.55
+     - 128.1
+     - 271.7
      - nA
      - schematic
    * - VLOAD at the end of the connection
@@ -319,23 +336,23 @@ crossings from ``make crossings``. Source is the netlist that made it.
      - schematic
    * - Switch closed and PG high, from the field's start
      - VOUT at the clamp or held at 1.4 to 2.0 V
-     - 23
-     - 39
-     - 210.5
+     - 22.5
+     - 40.5
+     - 218
      - us
      - schematic
    * - Start-up from empty to 0.9 V
      - -14 dBm, load off
      - 34.88
      - 34.91
-     - 74.14
+     - 74.3
      - us
      - model
    * - Model VOUT against the transistors
      - -14 dBm, 1 uA
-     - -0.1504
-     - -0.1504
-     - 0.3735
+     - -0.1501
+     - -0.1501
+     - 0.3721
      - %
      - model
 
@@ -433,20 +450,29 @@ These figures miss the specification or the plan's own budgets. Each stays on th
      - Figure
      - Aim
    * - Delivered current at 1.0 V after trim, ff 70 C
-     - 0.521 uA (the native diodes' reverse leakage; recorded as out of reach)
+     - 0.513 uA (the native diodes' reverse leakage; recorded as out of reach)
      - at least 1.0 uA
    * - Ramp lag of the rising trip, 30 mV/us less 1 mV/us
-     - 13.2 mV at tt (9.99 mV at ff)
+     - 13.3 mV at tt (9.96 mV at ff)
      - at most 10 mV
    * - Rising trip, mean plus three sigma over 20 mismatch samples at tt
-     - 35.6 mV
+     - 36.5 mV over the trips the samples print; no figure while sample 17 stops the bench
      - at most 30 mV
+   * - Load switch closing in every mismatch sample at tt
+     - sample 17 does not close it before the falling ramp
+     - every sample
    * - Lock-out hysteresis at ss 0 C
      - no relock by 0.3 V, so not measured
      - at least 10 mV
    * - Draw with PG low at 0.98 V, ff 70 C
-     - 263.8 nA
+     - 271.7 nA
      - at most 250 nA
+   * - Draw with VOUT at 0.9 V after 1.0 V, ff 70 C
+     - 202.3 nA
+     - at most 200 nA (the crossings' row)
+   * - Lock-out on the rise after a fall to 0 V, ss 0 C
+     - does not lock; PG follows the comparator alone (trip 11.1 mV late)
+     - locked below its release
    * - Bounce of the comparator's output at the falling trip
      - one return to VOUT within 1 us at tt and ff
      - one clean edge

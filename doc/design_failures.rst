@@ -914,3 +914,74 @@ With the detector on its own bias, the comparator's bounce at the falling trip r
 pin at ff: cmp returns high for 0.4 us, the latch sets again within it, and the pin goes back
 to 0.91 V for about 0.2 us (``make pgcurve``), where it reached 0.38 V before. The bounce
 itself is open (pg-fall-bounce).
+
+Second rise late after the field has gone
+-----------------------------------------
+
+On a rail that rose at 20 mV/us to 1.2 V, stayed 300 us, fell to 0.35 V and rose again 200 us
+later, the trip on the second rise was 130.9 mV late at ss 0 C after a 6.7 mV/us fall and
+59.8 mV late after a 2 mV/us fall, with the lock-out releasing at 1.060 and 0.985 V; tt and ff
+read 9.3 and 4.8 mV (``signoff sim signoff/lentune.toml rerise --corner C``). The lock-out's
+inner nodes kept their charge. In the released state lk_s sits at the native's pinch-off, near
+0.21 V, and when VOUT falls only MLE1 drains CBL, at picoamperes at ss 0 C, so after 200 us at
+0.35 V lk_s was still at 0.13 V where a first rise passes with 0.05 V. The next rise lifted lk_p
+from there, MLP1 and its copies carried less, and the cell held the comparator past 2 VREF.
+Every earlier bench started from an empty macro, and the lockout bench's fall is not followed
+by a rise.
+
+CBL is now drained once VOUT has fallen: while READY is high and the chain carries far less
+than the fifth of the reference at which the cell relocks, MLRA and MLRB pull lk_s down (Pump
+and match sizing, Lock-out). The attempts, run as scratch decks with the bench's rails on the
+power-good block, trim driver and bank in plain ngspice with signoff's corner headers, then
+with ``signoff sim``:
+
+1. A drain switched by LOCK and READY together, the relock's overlap, sunk by one to eight
+   copies of MLE2: the second trip came within 10 mV at ss, but at ff 70 C the drain lowered
+   lk_s during the relock on the lockout bench's fall, the cell released again, and LOCK
+   crossed VOUT / 2 5 times with one copy and 33 times with eight. With the sink beside lk_s
+   and the switches below it, one copy kept a single crossing at ff but left the trip 84.5 mV
+   late at ss. A device of L 4 um on READY beside lk_s also kicked lk_s down when READY fell.
+   Not kept.
+2. The drain gated instead by the chain's own current, a short copy of MLP1 (MLW) against a
+   narrow copy of MLE2 (MLWR) and an inverter, all from VOUT: the trip held, but held locked at
+   0.6 V they took 2.9 nA more at ff, 21.8 nA against the 20 nA of lockout_draw.
+3. MLW and the inverter fed from READY instead, which take nothing while locked. The inverter's
+   PMOS at L 0.5 um leaked 11 nA with READY high at ff 70 C (the cell alone, released at 1.0 V,
+   drew 37 nA against 23 nA); at L 2 um its gate slowed n_w so much that the trip at ss was
+   76 mV late again; L 1 um leaks 0.9 nA and is kept. But the sign-off run then read the trim
+   bench's pre-trip current at ff as 0.139 uA against 0.324 uA before: the cell had a second
+   operating point at VOUT 0.98 V, with READY sagging to 0.86 V, n_w between the rails and the
+   inverter, fed from READY, drawing 218 nA, and the bench's held run started from it. MLW now
+   runs from VOUT and its sink is switched by READY (MLWS), so released n_w sits at VOUT, above
+   the inverter's supply, and that point is gone (operating points from READY 0.87 V and n_w
+   0.51 V at tt, ss and ff all settle with READY at VOUT).
+4. The sink's width sets how soon n_w falls at the bottom of a fall at ss. With MLWR at
+   W 0.84 um the 200 us wait gave 11.5 mV, but waits of 50 and 100 us left the trip 81 and
+   125 mV late; at W 1.68 um waits of 20, 50, 100 and 200 us give 9.4 to 11.3 mV, for 8 nA more
+   with the cell released at ff (31 against 23 nA, operating point). Kept. Narrower sinks, tried
+   with MLW on READY, did worse: W 0.42 um drained only as the 200 us wait ended, and L 2 um not
+   at all.
+
+A clear of deep by HOLD, tried on the way, loaded READY through the inverter and held it at
+0.64 V at tt, so MLRB on READY keeps the drain off while locked instead.
+
+The added devices changed the fixed-seed mismatch draws of the other cells too. In the new draw
+tt sample 17 of the pgood bench never closes the load switch before the falling ramp, so that
+bench stops there and pg_trip_mismatch and pg_trip_3sigma have no figure (open, not yet looked
+into), and main_mismatch read 0.5675 uA for sample 5 at tt: the main bench's operating
+point, which ngspice reached only through its transient fallback, left VLOAD at 0.86 V with the
+precharge running, and the bench's 0.33 us run measured the precharge current as well. The same
+sample held at 1.0 V without RF for 300 us connected, VLOAD 1.0 V and PG high (scratch copy of
+the run's deck). The main bench now starts with VLOAD at VOUT, the settled state it measures,
+and sample 5 reads as the others (signoff run: 1.620 to 1.784 uA over the ten samples). The
+trim bench's held runs at ss then read PG at 0.03 V at every code, VLOAD at 0.76 V with the
+switch open, for the same reason; its held runs above the trip now also start with VLOAD at
+VOUT, and held_pg reads 1.0 V at every corner (signoff run).
+
+After a fall to 0 V at ss 0 C, READY and lk_det keep their charge at VOUT 0 V, where no device
+can drain them, and on the next rise READY is above VOUT / 2 from 0.5 V on: the cell does not
+lock on that rise and PG rests on the comparator, whose trip is 11.1 mV late. That case is
+open (lockout-unlocked-after-zero).
+
+MLWR's sink also raised the draw with VOUT at 0.9 V after 1.0 V at ff from 194.8 to 202.3 nA,
+over the crossings' 200 nA row (make crossings); that row is open (crossing-draw-ff-0v9).

@@ -26,7 +26,7 @@ but the finding is not closed, and the reason is given under the table.
        the ff result.
      - ``diode`` bench at every corner (DC sweep, V_SB 0 and 1 V); ``model/sizing.py``;
        vout_14dbm at ff
-     - Confirmed. The diode leaks 4.3 uA at -0.2 V at tt and 8.2 uA at ff (diode bench). After trim the macro delivers 1.98 uA at tt and 2.14 uA at ss, but 0.521 uA at ff (trim bench, pump and bank extracted, clean-clone sign-off run; 0.453 uA before the power-good block's ff draw was cut). At ff the diodes' reverse current is 6.5 to 12.8 times the net current (``budget``).
+     - Confirmed. The diode leaks 4.3 uA at -0.2 V at tt and 8.2 uA at ff (diode bench). After trim the macro delivers 1.98 uA at tt and 2.14 uA at ss, but 0.513 uA at ff (trim bench, pump and bank extracted, signoff run; 0.453 uA before the power-good block's ff draw was cut). At ff the diodes' reverse current is 6.5 to 12.8 times the net current (``budget``).
      - open
    * - R2
      - The worst corner is ff 70 C, not ss 0 C, and the plan counted alpha_P twice.
@@ -214,10 +214,10 @@ now; figures are tt, ss and ff unless a corner is named.
      - Of -14 dBm at ff, code 9: 11.5 % reflected, 33.5 % in the inductor, 3.0 % in the bank,
        50.6 % in the diodes, 1.2 % delivered. The diodes' reverse current is 6.5 to 12.8 times
        the net current, and the pump's gross output is 0.58 uA with no draw at all. The draw at
-       ff was cut from 181 to 103 nA, rose to 133 nA with the first lock-out, and is 81.9 nA
-       with the switched divider and the present lock-out (``signoff sim signoff/lentune.toml
-       draw --corner ff``), so draw_ff is now held at 100 nA. vout_14dbm at ff reads
-       0.521 uA after three recorded attempts (Pump and match sizing, Power budget at ff 70 C).
+       ff was cut from 181 to 103 nA, rose to 133 nA with the first lock-out, and is 89.9 nA
+       with the switched divider and the present lock-out, its drain for CBL included (signoff
+       run, draw bench), so draw_ff is now held at 100 nA. vout_14dbm at ff reads
+       0.513 uA after three recorded attempts (Pump and match sizing, Power budget at ff 70 C).
      - draw fixed; vout_14dbm at ff open
    * - R17
      - Two windows 50 cycles apart see only 5 % of a 1,000-cycle mode, so a 1 % drift allowed a
@@ -289,8 +289,9 @@ Status "open" means the row stays in ``signoff/pending`` with its figure and att
      - major
      - Find the devices that set the spread and cut it and the lag.
      - pg_trip_3sigma (20 samples, statistic 3sigma)
-     - 35.6 mV (mean 11.2, sigma 8.1 mV). Input pair 5.8 mV, mirror 5.4 mV, divider 1.7 mV of
-       the sigma in an earlier draw. Three larger pair and mirror sizes gave 35.9 to 38.5 mV (Design failure notes,
+     - No figure: sample 17 stops the pgood bench (pg_trip_mismatch). Over the trips the 20
+       samples print, 36.5 mV (mean 10.5, sigma 8.6 mV). Input pair 5.8 mV, mirror 5.4 mV,
+       divider 1.7 mV of the sigma in an earlier draw. Three larger pair and mirror sizes gave 35.9 to 38.5 mV (Design failure notes,
        Trip spread at tt).
      - open
    * - R22
@@ -380,6 +381,13 @@ Status "open" means the row stays in ``signoff/pending`` with its figure and att
      - Detector on its own tail; MNH's source on floor.
      - connect_strong, every corner and crossing
      - Every copy connects within 211 us.
+     - closed
+   * - R32
+     - Second rise after a fall: trip 131 mV late at ss; CBL kept its charge.
+     - major
+     - CBL drained while READY is high and the chain's current is low.
+     - pg_trip_rerise, every corner and crossing
+     - Second trip within 11.1 mV.
      - closed
    * - L1
      - The locked out_of_reach entries of vout_14dbm were sentences, which signoff reads as

@@ -372,17 +372,18 @@ scratch transient of the block at ff, VOUT held through 1 kohm) and the draw ben
      - 8.8 nA
    * - lock-out
      - 30.1 nA
-     - 23.0 nA
+     - 31.1 nA
    * - limiter
      - 13.3 nA
      - 13.1 nA
    * - draw bench, idd_na
      - 133.0 nA
-     - 81.9 nA
+     - 89.9 nA
 
 The branches of the comparator come from a scratch transient of the block at ff, the lock-out's
-from an operating point of the cell alone at VOUT 1.0 V (its detector takes 21 nA of the 23 nA
-there, and the hold inverter MLI3P 0.45 nA), and the limiter's from the draw bench.
+from an operating point of the cell alone at VOUT 1.0 V (its detector takes 21 nA of the 31 nA
+there, the drain for CBL 8 nA and the hold inverter MLI3P 0.45 nA), and the limiter's from the
+draw bench.
 
 .. list-table:: Draw bench (``signoff sim signoff/lentune.toml draw --corner C``, schematic)
    :header-rows: 1
@@ -392,17 +393,17 @@ there, and the hold inverter MLI3P 0.45 nA), and the limiter's from the draw ben
      - ss 0 C
      - ff 70 C
    * - PG high at 1.0 V (draw at most 150 nA, draw_ff at most 100 nA)
-     - 20.0 nA
+     - 20.6 nA
      - 6.7 nA
-     - 81.9 nA
+     - 89.9 nA
    * - comparator's share (at most 80 nA at tt)
-     - 18.1 nA
-     - 6.3 nA
-     - 68.7 nA
+     - 18.7 nA
+     - 6.4 nA
+     - 76.8 nA
    * - PG low at 0.98 V (draw_pglow_ff aims at 250 nA)
-     - 127.5 nA
-     - 75.5 nA
-     - 263.8 nA
+     - 128.1 nA
+     - 75.6 nA
+     - 271.7 nA
 
 .. list-table:: Trip figures on the comparator's output cmp (``signoff run signoff/lentune.toml``, pgood bench at tt, ss and ff, schematic, with the lock-out's wire loads)
    :header-rows: 1
@@ -412,17 +413,17 @@ there, and the hold inverter MLI3P 0.45 nA), and the limiter's from the draw ben
      - ss 0 C
      - ff 70 C
    * - trip error at 30 mV/us (pg_trip, -30 to 30 mV)
-     - 11.2 mV
-     - 3.4 mV
-     - 6.9 mV
+     - 11.3 mV
+     - -0.4 mV
+     - 6.8 mV
    * - trip error at 1 mV/us (pg_trip_slow)
      - -2.0 mV
      - -1.5 mV
      - -3.1 mV
    * - ramp lag (pg_lag, -10 to 10 mV)
-     - 13.2 mV
-     - 4.9 mV
-     - 10.0 mV
+     - 13.3 mV
+     - 1.1 mV
+     - 9.96 mV
    * - largest VREF current (pg_vref_current, at most 1 nA)
      - 0.62 nA
      - 0.36 nA
@@ -444,14 +445,17 @@ The lock-out's release at ff moved from 0.848 to 0.814 V when the present lock-o
 the ramp lag at ff from 8.1 to 10.2 mV. Halving the lock-out's hold delay (CHD 0.5 pF in a
 scratch copy, plain ngspice at the three corners' models) left the lag at tt and ff as it was,
 so the lag is the comparator's own. The lock-out's wire loads and the PG pin's driver took it
-to 13.3, 5.1 and 10.0 mV, and the cell as it is now gives 13.2, 4.9 and 10.0 mV.
+to 13.3, 5.1 and 10.0 mV, and the cell as it is now, with the drain for CBL, gives 13.3, 1.1
+and 9.96 mV.
 
-With 20 mismatch samples at tt the trip error at 30 mV/us lies between -4.0 and 25.9 mV in the
-same run, with a mean of 11.2 mV and a sigma of 8.1 mV (pg_trip_3sigma, 35.6 mV against 30 mV).
+With 20 mismatch samples at tt the trip error at 30 mV/us lies between -5.3 and 24.5 mV in the
+same run, with a mean of 10.5 mV and a sigma of 8.6 mV (36.5 mV against the 30 mV of
+pg_trip_3sigma), but sample 17 never closes MSW before the falling ramp, so the bench stops
+there and the two mismatch rows have no figure (open).
 A fit over the samples of the cell before the detector's own bias was added (mean 11.5 mV, sigma
 8.3 mV) put 5.8 mV of the sigma on the input pair, 5.4 mV on the mirror and 1.7 mV on the
-divider (Design failure notes, Trip spread at tt). Every sample closes MSW on
-the way up, with a switch drop of 2.7 to 3.2 mV at 0.95 V.
+divider (Design failure notes, Trip spread at tt). The other 19 samples close MSW on the way
+up, with a switch drop of 2.8 to 3.1 mV at 0.95 V.
 
 On a slow ramp through both trips (``make pgcurve``, 1 mV/us through 50 kohm, VLOAD with
 1 Mohm and 50 pF, recorded in doc/records/pgcurve.txt) the comparator's output rises at 0.948,
@@ -516,6 +520,32 @@ with eleven copies), and more made it early at ss on the slow one. MLI2N is lvt 
 falls again near 0.5 V at ss. A standard device of L 2 um there left READY high down to 0.3 V at
 ss, with LOCK already high.
 
+CBL keeps its charge when VOUT falls: released, lk_s sits at the native's pinch-off, near
+0.21 V, and only MLE1 drains it, at picoamperes at ss 0 C. A drain therefore empties it once VOUT
+has fallen. MLW, a copy of MLP1 at a third of its length fed from READY, carries about ten times
+the chain's current (8.8 to 9.9 times at a source-gate voltage of 0.55 V, ff to ss, operating
+point) against MLWR, MLE2 at W 1.68 um, which sinks about four fifths of the reference through
+MLWS while READY is high. n_w falls, and the inverter MLDP and MLDN, fed from READY, lifts deep,
+only while READY is high and the chain carries under a 10th (ff) to a 12th (ss) of the
+reference, about half the fifth at which the cell relocks. That happens once VOUT has fallen
+with lk_s still charged. MLRA and MLRB then drain lk_s until the chain's current is back at
+that level, or to 0 V at the bottom of a fall, where the chain is off, so the cell relocks with
+CBL about as empty as on a first rise. MLRB, on READY, holds the drain off while locked, when
+deep may be left high. While locked READY also turns off MLWS and takes the inverter's supply,
+so the drain adds nothing to the current below the release. Released, n_w sits at VOUT, above
+the inverter's supply READY, so the inverter cannot load READY; with MLW fed from READY there
+was a second operating point at ff, VOUT 0.98 V, with READY at 0.86 V and the cell drawing
+218 nA.
+
+The rerise bench runs the macro less its pump on a rail that rises at 20 mV/us to 1.2 V, stays
+300 us, falls at 2 or 6.7 mV/us to 0.35 V or at 10 mV/us to 0 V, waits 200 us and rises again
+at 20 mV/us. Before the drain the second trip was 130.9 mV late at ss 0 C, the lock-out
+releasing at 1.060 V. With it the second trip is 9.3, 11.1 and 4.8 mV late at tt, ss and ff
+(signoff run) and 6.0 to 9.3 mV at the crossings (make crossings), and the second release is
+at most 0.870 V. After the fall to 0 V at ss 0 C, with and without res and cap low, READY is
+already above VOUT / 2 at 0.5 V on the second rise, so the cell does not lock on that rise and
+the trip is the comparator's alone (open, lockout-unlocked-after-zero).
+
 While locked (lock high, ready low), the cell holds:
 
 .. list-table::
@@ -540,7 +570,7 @@ delay the step of the tail current pulled stage1 down before the mirror had foll
 rose for a few hundred nanoseconds and latched through the hysteresis. The main tail is not
 held, for the same reason.
 
-.. list-table:: Lock-out figures (schematic; corners from ``signoff sim signoff/lentune.toml lockout --corner C --samples 0``, crossings from ``signoff sim crossings/lentune.toml lockout --corner C --samples 0``)
+.. list-table:: Lock-out figures (schematic; corners from ``signoff run signoff/lentune.toml``, lockout bench, crossings from ``make crossings``)
    :header-rows: 1
 
    * - Corner
@@ -551,46 +581,46 @@ held, for the same reason.
      - cell's current at 0.6 V (at most 20 nA)
    * - tt 27 C
      - 0.792 V
-     - 0.825 V
+     - 0.829 V
      - 0.717 V
      - 75 mV
-     - 1.75 nA
+     - 1.74 nA
    * - ss 0 C
-     - 0.727 V
-     - 0.859 V
+     - 0.731 V
+     - 0.863 V
      - none by 0.3 V
      - not measured
-     - 0.27 nA
+     - 0.32 nA
    * - ff 70 C
      - 0.814 V
-     - 0.842 V
+     - 0.843 V
      - 0.776 V
      - 38 mV
      - 18.9 nA
    * - ss 0 C, res and cap low
-     - 0.754 V
-     - 0.892 V
+     - 0.757 V
+     - 0.900 V
      - none by 0.3 V
      - not measured
-     - 0.26 nA
+     - 0.30 nA
    * - ff 70 C, res and cap high
      - 0.814 V
-     - 0.827 V
+     - 0.828 V
      - 0.776 V
      - 38 mV
      - 18.9 nA
    * - ss 70 C
      - 0.754 V
-     - 0.777 V
+     - 0.780 V
      - 0.695 V
      - 59 mV
-     - 4.99 nA
+     - 5.09 nA
    * - ff 0 C
      - 0.830 V
-     - 0.872 V
-     - 0.747 V
-     - 83 mV
-     - 1.04 nA
+     - 0.877 V
+     - 0.746 V
+     - 84 mV
+     - 1.05 nA
 
 The lock-out and the trim driver carry estimated wire loads on every net but the rails, at
 about 0.1 fF per um of route: 1 to 4 fF on the lock-out's inner nets, 6 fF on LOCK and HOLD,
@@ -606,15 +636,16 @@ at ss with wire loads).
 PG stays at or below 0.133 V and VLOAD below 12 mV up to the release at every corner and
 crossing. With 20
 mismatch samples at tt (``signoff sim signoff/lentune.toml lockout --corner tt``, which runs
-the samples of lockout_release_mismatch as well) the release lies between 0.770 and 0.808 V, the
-release at 30 mV/us between 0.820 and 0.839 V, the relock between 0.689 and 0.744 V, the
-hysteresis between 45 and 103 mV and the current at 0.6 V between 1.56 and 2.10 nA. The release at 30 mV/us comes from a third copy
-of the cell in the lockout bench (lockout_release_fast). Its highest figure, 0.892 V at ss 0 C with res and cap low, most likely comes from the balance
+the samples of lockout_release_mismatch as well; here from the signoff run) the release lies
+between 0.757 and 0.832 V, the release at 30 mV/us between 0.813 and 0.836 V, the relock
+between 0.539 and 0.748 V, the hysteresis between 61 and 232 mV and the current at 0.6 V
+between 1.60 and 2.06 nA. The release at 30 mV/us comes from a third copy
+of the cell in the lockout bench (lockout_release_fast). Its highest figure, 0.900 V at ss 0 C with res and cap low, most likely comes from the balance
 above, because CBL follows the MIM corner and the gates do not.
 
 The hold inverter's PMOS MLI3P is lvt so that HOLD follows VOUT from a low level, and 2 um long,
-because at W 1 um, L 0.5 um it leaked 25 nA with HOLD low at ff 70 C. Released at 1.0 V the cell draws 1.8 nA at tt and 23 nA at ff 70 C (operating point), most of it
-the chain, the reference and the one sink. The draw and pgood benches with this cell:
+because at W 1 um, L 0.5 um it leaked 25 nA with HOLD low at ff 70 C. Released at 1.0 V the cell draws 2.4 nA at tt and 31 nA at ff 70 C (operating point of the cell alone), most of it
+the chain, the reference and the one sink; 0.6 and 8 nA of that are MLWR's sink through MLW. The draw and pgood benches with this cell:
 
 .. list-table:: Draw and power-good figures with the lock-out (``signoff sim signoff/lentune.toml pgood draw --corner tt,ss,ff --samples 0``, schematic)
    :header-rows: 1

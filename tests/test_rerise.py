@@ -2,7 +2,7 @@
 
 The stand-in's comparator output cmp jumps to VOUT where VOUT passes twice its copy's VREF, so a
 copy whose VREF sits OFFSET above the set 0.475 V trips OFFSET * 2 late on both rises. Its READY
-jumps to VOUT at VREL. The samples are at most 50 ns apart on a 20 mV/us ramp, 1 mV of VOUT.
+jumps to VOUT at VREL + 2 OFFSET. The samples are at most 50 ns apart on a 20 mV/us ramp, 1 mV of VOUT.
 """
 
 import re
@@ -43,8 +43,9 @@ def test_known_errors_and_the_largest_in_either_order(tmp_path, offsets, worst):
     for copy, offset in zip("abc", offsets):
         for rise in "12":
             assert figures["trip_error_mv_%s%s" % (copy, rise)] == pytest.approx(2000 * offset, abs=1.5)
-            assert figures["release_v_%s%s" % (copy, rise)] == pytest.approx(0.8, abs=0.0015)
+            assert figures["release_v_%s%s" % (copy, rise)] == pytest.approx(0.8 + 2 * offset, abs=0.0015)
     assert figures["trip_error_mv"] == pytest.approx(worst, abs=1.5)
+    assert figures["release_second_max_v"] == pytest.approx(0.8 + 2 * max(offsets), abs=0.0015)
 
 
 def test_a_copy_already_tripped_at_half_a_volt(tmp_path):
@@ -55,6 +56,7 @@ def test_a_copy_already_tripped_at_half_a_volt(tmp_path):
     assert figures["trip_error_mv_a2"] == pytest.approx(-450, abs=0.5)
     assert figures["release_v_b2"] == 0.5
     assert figures["trip_error_mv"] == pytest.approx(-450, abs=0.5)
+    assert figures["release_second_max_v"] == 0.5
 
 
 def test_a_copy_that_never_trips_ends_the_run(tmp_path):
@@ -68,3 +70,10 @@ def test_a_missing_comparator_output_cannot_pass(tmp_path):
     figures, text, code = run(tmp_path, cmp_net="other")
     assert "xcmp.cmp" in text
     assert "trip_error_mv" not in figures
+
+
+@pytest.mark.parametrize("vrel, latest", [(0.7, 0.7), (0.9, 0.9), (1.3, -1)])
+def test_the_latest_release_and_none(tmp_path, vrel, latest):
+    figures, _, code = run(tmp_path, vrel=vrel)
+    assert code == 0
+    assert figures["release_second_max_v"] == pytest.approx(latest, abs=0.0015)

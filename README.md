@@ -58,30 +58,30 @@ Configuration `signoff/lentune.toml`:
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| main_typical | at least 1.2 uA | 1.775 |  |  | extracted bank and rect | met |
+| main_typical | at least 1.2 uA | 1.774 |  |  | extracted bank and rect | met |
 | main_mismatch (10 samples) | at least 1.2 uA | 1.62 |  |  | extracted bank and rect | met |
-| vout_14dbm | at least 1 uA | 1.984 | 2.139 | 0.5208 (unmet) | extracted bank and rect | unmet, pending |
+| vout_14dbm | at least 1 uA | 1.984 | 2.139 | 0.5127 (unmet) | extracted bank and rect | unmet, pending |
 | s11_14dbm | at most -8 dB | -10.73 | -16.27 | -9.465 | extracted bank and rect | met |
 | trim_cover_low | at least 0 % | 14.19 | 5.228 | 21.63 | extracted bank and rect | met |
 | trim_cover_high | at least 0 % | 19.76 | 34.56 | 7.284 | extracted bank and rect | met |
 | trim_step | at most 3 % | 2.276 | 2.665 | 1.94 | extracted bank and rect | met |
 | limiter_clamp | at most 2 V |  |  | 1.465 | extracted bank and rect | met |
-| pg_trip | -30 to 30 mV | 11.2 | 3.392 | 6.859 | schematic | met |
-| pg_trip_mismatch (20 samples) | -30 to 30 mV | 25.89 |  |  | schematic | met |
-| draw | at most 150 nA | 20.05 |  |  | schematic | met |
+| pg_trip | -30 to 30 mV | 11.26 | -0.4391 | 6.832 | schematic | met |
+| pg_trip_mismatch (20 samples) | -30 to 30 mV |  |  |  | schematic | not measured, pending |
+| draw | at most 150 nA | 20.64 |  |  | schematic | met |
 | startup | at most 300 us | 34.91 |  |  | model | met |
-| model_vout | -5 to 5 % | -0.1504 | 0.3735 | 0.1432 | model | met |
-| vout_17dbm | at least 1 uA | 0.6441 (unmet) |  |  | extracted bank and rect | stretch, unmet |
-| pce_10dbm | at least 10 % | 4.437 (unmet) |  |  | extracted bank and rect | stretch, unmet |
+| model_vout | -5 to 5 % | -0.1501 | 0.3721 | 0.1445 | model | met |
+| vout_17dbm | at least 1 uA | 0.6435 (unmet) |  |  | extracted bank and rect | stretch, unmet |
+| pce_10dbm | at least 10 % | 4.436 (unmet) |  |  | extracted bank and rect | stretch, unmet |
 | vout_14dbm_met | at least 1 uA | 1.984 | 2.139 |  | extracted bank and rect | met |
 | main_pg | at least 0.9 V | 1 | 1 | 1 | extracted bank and rect | met |
-| main_corners | at least 1.2 uA | 1.775 | 1.179 (unmet) | 0.7054 (unmet) | extracted bank and rect | stretch, unmet |
-| draw_corners | at most 150 nA | 20.05 | 6.675 | 81.87 | schematic | met |
-| held_error | -1 to 1 % | 0.3683 | 0.2154 | 0.171 | extracted bank and rect | met |
-| pretrip | at least 0 uA | 1.87 | 2.102 | 0.3244 | extracted bank and rect | met |
-| pretrip_pg | -0.1 to 0.2 V | 4.734e-06 | 5.174e-06 | 5.976e-05 | extracted bank and rect | met |
-| rise | at least 0 uA | 1.041 | 0.5055 | 0.2226 | extracted bank and rect | met |
-| rise_pg | -0.1 to 0.2 V | 3.061e-06 | 6.992e-07 | 1.05e-05 | extracted bank and rect | met |
+| main_corners | at least 1.2 uA | 1.774 | 1.179 (unmet) | 0.6973 (unmet) | extracted bank and rect | stretch, unmet |
+| draw_corners | at most 150 nA | 20.64 | 6.734 | 89.93 | schematic | met |
+| held_error | -1 to 1 % | 0.3684 | 0.2154 | 0.1736 | extracted bank and rect | met |
+| pretrip | at least 0 uA | 1.869 | 2.102 | 0.3165 | extracted bank and rect | met |
+| pretrip_pg | -0.1 to 0.2 V | 4.742e-06 | 5.173e-06 | 5.976e-05 | extracted bank and rect | met |
+| rise | at least 0 uA | 1.04 | 0.5055 | 0.2151 | extracted bank and rect | met |
+| rise_pg | -0.1 to 0.2 V | 3.062e-06 | 6.991e-07 | 1.049e-05 | extracted bank and rect | met |
 | held_pg | at least 0.9 V | 1 | 1 | 1 | extracted bank and rect | met |
 | bank_loss | at least 10 | 38.35 | 1623 | 24.21 | extracted bank and rect | met |
 | trim_cover_low_true | at least 2 % | 17.09 | 8.1 | 24.57 | extracted bank and rect | met |
@@ -89,35 +89,36 @@ Configuration `signoff/lentune.toml`:
 | trim_step_true | at most 3 % | 2.148 | 2.539 | 1.811 | extracted bank and rect | met |
 | limiter_budget | at most 1.9 V | 1.597 | 1.688 | 1.465 | extracted bank and rect | met |
 | device_stress | at most 1.95 V | 1.724 | 1.814 | 1.587 | extracted bank and rect | met |
-| off_plate | at least 0 V | 0.2577 | 0.4211 | 0.1594 | extracted bank and rect | met |
-| draw_ff | at most 100 nA |  |  | 81.87 | schematic | met |
-| draw_agree | -5 to 5 % | -0.01147 | -0.1269 | -0.001283 | schematic | met |
+| off_plate | at least 0 V | 0.2578 | 0.4211 | 0.1594 | extracted bank and rect | met |
+| draw_ff | at most 100 nA |  |  | 89.93 | schematic | met |
+| draw_agree | -5 to 5 % | -0.0108 | -0.124 | -0.001156 | schematic | met |
 | draw_pg | at least 0.9 V | 1 | 1 | 0.9999 | schematic | met |
-| pg_trip_slow | -30 to 30 mV | -2 | -1.505 | -3.13 | schematic | met |
-| pg_lag | -10 to 10 mV | 13.19 (unmet) | 4.897 | 9.989 | schematic | unmet, pending |
+| pg_trip_slow | -30 to 30 mV | -1.999 | -1.505 | -3.129 | schematic | met |
+| pg_lag | -10 to 10 mV | 13.26 (unmet) | 1.066 | 9.961 | schematic | unmet, pending |
 | diode_forward | at least 0 uA | 11.26 | 8.073 | 14.64 | schematic | met |
 | diode_reverse | at least 0 uA | 4.348 | 1.871 | 8.241 | schematic | met |
-| pg_trip_3sigma (20 samples) | -30 to 30 mV | 35.56 (unmet) |  |  | schematic | unmet, pending |
-| pg_vref_current | at most 1 nA | 0.6184 | 0.3571 | 0.8331 | schematic | met |
+| pg_trip_3sigma (20 samples) | -30 to 30 mV |  |  |  | schematic | not measured, pending |
+| pg_vref_current | at most 1 nA | 0.6184 | 0.357 | 0.8331 | schematic | met |
 | limiter_share | at most 40 nA | 1.908 |  |  | schematic | met |
 | limiter_share_ff | at most 80 nA |  | 0.3612 | 13.14 | schematic | met |
-| comparator_corners | at most 80 nA | 18.14 | 6.314 | 68.73 | schematic | stretch, met |
-| comparator_share | at most 80 nA | 18.14 |  |  | schematic | met |
-| draw_pglow | at most 600 nA | 127.5 | 75.49 | 263.8 | schematic | met |
+| comparator_corners | at most 80 nA | 18.73 | 6.373 | 76.79 | schematic | stretch, met |
+| comparator_share | at most 80 nA | 18.73 |  |  | schematic | met |
+| draw_pglow | at most 600 nA | 128.1 | 75.55 | 271.7 | schematic | met |
 | limiter_margin | at least 45 deg | 58.96 | 55.21 | 64.85 | schematic | met |
-| lockout_release | 0.7 to 0.92 V | 0.7918 | 0.7273 | 0.8143 | schematic | met |
-| lockout_release_mismatch (20 samples) | 0.7 to 0.92 V | 0.7538 |  |  | schematic | met |
-| lockout_pg | -0.1 to 0.2 V | 0.06402 | 0.1278 | 0.03465 | schematic | met |
-| lockout_vload | -0.1 to 0.1 V | 0.0004262 | 0.0001741 | 0.009021 | schematic | met |
-| lockout_release_fast | 0.7 to 0.92 V | 0.8251 | 0.8592 | 0.8423 | schematic | met |
+| lockout_release | 0.7 to 0.92 V | 0.7917 | 0.7305 | 0.8142 | schematic | met |
+| lockout_release_mismatch (20 samples) | 0.7 to 0.92 V | 0.7569 |  |  | schematic | met |
+| lockout_pg | -0.1 to 0.2 V | 0.06413 | 0.129 | 0.03465 | schematic | met |
+| lockout_vload | -0.1 to 0.1 V | 0.0004264 | 0.0001759 | 0.009019 | schematic | met |
+| lockout_release_fast | 0.7 to 0.92 V | 0.8292 | 0.863 | 0.8428 | schematic | met |
 | lockout_hysteresis | at least 10 mV |  |  |  | schematic | not measured, pending |
-| lockout_draw | at most 20 nA | 1.746 | 0.2978 | 18.86 | schematic | met |
-| draw_pglow_ff | at most 250 nA |  |  | 263.8 (unmet) | schematic | unmet, pending |
+| lockout_draw | at most 20 nA | 1.741 | 0.3152 | 18.88 | schematic | met |
+| draw_pglow_ff | at most 250 nA |  |  | 271.7 (unmet) | schematic | unmet, pending |
 | connect_edges | 1 to 1 | 1 | 1 | 1 | schematic | met |
 | connect_vload | at least 0.9 V | 0.9978 | 0.9959 | 0.9985 | schematic | met |
-| model_pump | -2 to 2 % | 0.3155 | 0.1934 | -0.07143 | model | met |
+| model_pump | -2 to 2 % | 0.3154 | 0.1934 | -0.07143 | model | met |
 | connect_strong | at most 0 | 0 | 0 | 0 | extracted bank and rect | met |
 | connect_pg_early | at most 0 us | 0 | 0 | 0 | schematic | met |
+| pg_trip_rerise | -30 to 30 mV | 9.34 | 11.14 | 4.84 | extracted bank and rect | met |
 
 Configuration `signoff/lentune_bank.toml`:
 
