@@ -25,7 +25,6 @@ cload vload 0 50p
 rload vload 0 1meg
 .ends rerise_macro
 
-* second rises start at 985, 686.87 and 680 us
 vrail_a vout_a 0 pwl(0 0 60u 1.2 360u 1.2 785u 0.35 985u 0.35 1027.5u 1.2)
 vrail_b vout_b 0 pwl(0 0 60u 1.2 360u 1.2 486.87u 0.35 686.87u 0.35 729.37u 1.2)
 vrail_c vout_c 0 pwl(0 0 60u 1.2 360u 1.2 480u 0 680u 0 740u 1.2)
@@ -48,11 +47,12 @@ tran 50n 1040u 0 50n
 
 * The trip is where the comparator's output cmp crosses VOUT / 2 upwards, and
 * its error is VOUT there less twice the set reference. Each rise is searched
-* from where VOUT passes 0.5 V, and a copy whose cmp is already above VOUT / 2
-* there trips at 0.5 V. The release is where READY crosses VOUT / 2 upwards,
-* or 0.5 V where READY is already above, or -1 where it does not rise within
-* 35 us of 0.5 V. A rise without a trip ends the run. Figures ending 1 are the first
-* rise's, ending 2 the second's. trip_error_mv is the second-rise error of
+* from where VOUT passes 0.5 V upwards, the second rise from its second such
+* pass, and a copy whose cmp is already above VOUT / 2 there trips at 0.5 V. The
+* release is where READY crosses VOUT / 2 upwards, or 0.5 V where READY is
+* already above, or -1 where it does not rise within 35 us of 0.5 V. A rise
+* without a trip ends the run. Figures ending 1 are the first rise's, ending 2
+* the second's. trip_error_mv is the second-rise error of
 * largest size over the copies, printed with its sign, and release_second_max_v
 * the highest second-rise release (-1 where no copy released within 35 us).
 meas tran vref_set find v(vref_in) at=1u
@@ -65,24 +65,15 @@ let cmp_c = v(xm_c.xpg.xcmp.cmp)
 let ready_a = v(xm_a.ready)
 let ready_b = v(xm_b.ready)
 let ready_c = v(xm_c.ready)
-* second rises start here
-let start_a = 985e-6
-let start_b = 686.87e-6
-let start_c = 680e-6
 let worst = 0
 let latest = -1
-let found = 0
 foreach copy a b c
   let vout_v = v(vout_$copy)
   let cmp_rel = cmp_$copy - vout_v / 2
   let ready_rel = ready_$copy - vout_v / 2
   foreach rise 1 2
-    let rise_from = 0
-    if $rise = 2
-      let rise_from = start_$copy
-    end
     let t_05 = -1
-    meas tran t_05 when vout_v=0.5 rise=1 td=$&rise_from
+    meas tran t_05 when vout_v=0.5 rise=$rise
     if t_05 < 0
       echo "rerise: VOUT of copy $copy did not pass 0.5 V on rise $rise"
       quit 1
@@ -119,7 +110,6 @@ foreach copy a b c
     echo "trip_error_mv_$copy$rise = $&error_mv"
     echo "release_v_$copy$rise = $&release_v"
     if $rise = 2
-      let found = found + 1
       if abs(error_mv) > abs(worst)
         let worst = error_mv
       end
@@ -128,10 +118,6 @@ foreach copy a b c
       end
     end
   end
-end
-if found < 3
-  echo "rerise: a second rise was not measured"
-  quit 1
 end
 echo "trip_error_mv = $&worst"
 echo "release_second_max_v = $&latest"
