@@ -95,20 +95,34 @@ meas tran vload_low_max_v max v(vload) from=0 to=$&t_090
 echo "pg_low_max_v = $&pg_low_max_v"
 echo "vload_low_max_v = $&vload_low_max_v"
 
-* the pin after the slow rising trip: it waits for the load switch to close
+* the pin after the slow rising trip: it waits for the load switch to close.
+* A sample whose pin never rises before the falling trip prints pg_pin_rose = 0
+* and no pin figures; the trips above stand. The connect_samples bench judges
+* the connection over the mismatch samples.
 let pg_pin_rel = v(pg) - v(vout) / 2
-let t_pin = -1
-meas tran t_pin when pg_pin_rel=0 rise=1 td=$&t_slow
-if t_pin < 0 | t_pin > t_fall
-  echo pgood: the PG pin did not rise after the slow trip
-  quit 1
+let pin_top = -1
+meas tran pin_top max pg_pin_rel from=$&t_slow to=$&t_fall
+let pg_pin_rose = 0
+if pin_top > 0
+  let pg_pin_rose = 1
 end
-let pg_pin_delay_us = 1e6 * (t_pin - t_slow)
-meas tran vload_at_pin_v find v(vload) at=$&t_pin
-meas tran vout_at_pin_v find v(vout) at=$&t_pin
-echo "pg_pin_delay_us = $&pg_pin_delay_us"
-echo "vload_at_pin_v = $&vload_at_pin_v"
-echo "vout_at_pin_v = $&vout_at_pin_v"
+echo "pg_pin_rose = $&pg_pin_rose"
+if pg_pin_rose > 0
+  let t_pin = -1
+  meas tran t_pin when pg_pin_rel=0 rise=1 td=$&t_slow
+  if t_pin < 0 | t_pin > t_fall
+    echo pgood: the PG pin's rise was not found
+    quit 1
+  end
+  let pg_pin_delay_us = 1e6 * (t_pin - t_slow)
+  meas tran vload_at_pin_v find v(vload) at=$&t_pin
+  meas tran vout_at_pin_v find v(vout) at=$&t_pin
+  echo "pg_pin_delay_us = $&pg_pin_delay_us"
+  echo "vload_at_pin_v = $&vload_at_pin_v"
+  echo "vout_at_pin_v = $&vout_at_pin_v"
+else
+  echo "pgood: the PG pin did not rise between the slow trip and the falling trip"
+end
 
 * current drawn from the reference over the whole run, as a magnitude
 let iref_abs = abs(1e9 * (v(vref_in) - v(vref)) / 1e6)
