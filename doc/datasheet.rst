@@ -85,25 +85,27 @@ to 0.90 V on a fast one, Electrical characteristics). The trimmed code then take
 comparator compares a tap of VOUT with VREF, so its rising trip lies at 0.95 V for VREF at
 0.475 V. At the trip the comparator's decision starts the precharge of VLOAD, which hands
 the load whatever current the pump can spare while VOUT stays above about 0.93 V. The main switch
-closes once VLOAD is within 20 mV of VOUT.
+closes once VLOAD has caught up with VOUT: the detector's threshold is about 45 mV at tt and 24
+to 53 mV over the corners with VOUT from 1.0 to 2.0 V, above the precharge path's drop of 5 to
+17 mV at 1 uA (Pump and match sizing, Connecting the load), and the switch closes in every one
+of 20 mismatch samples at tt (connect_samples bench).
 
 Power good
 ----------
 
 The comparator's rising trip lies at 2 VREF and its falling trip near 0.90 V, and the lock-out
 holds PG low and both switches off below its release. PG rises only once the main switch has
-closed, which with 1 uA and 50 pF on VLOAD is 113 to 582 us after the trip (connect bench), and
+closed, which with 1 uA and 50 pF on VLOAD is 100.5 to 519 us after the trip (connect bench), and
 it falls with the comparator's output at the falling trip. In a strong field, with VOUT at the
-limiter's clamp or the rail held at up to 2.0 V, the switch closes and PG rises within 211 us
+limiter's clamp or the rail held at up to 2.0 V, the switch closes and PG rises within 176 us
 of the start (connect_strong bench). When the field goes and comes back, the lock-out drains the
 charge that its inner nodes kept through the fall, so the trip on the next rise holds as on the
 first (rerise bench); after a fall to 0 V at ss 0 C the lock-out does not lock on that rise, and
 PG then follows the comparator alone. While PG is low the rail can still
 carry the precharge current into VLOAD. On the rising trip PG can show a short pulse of a few
 tenths of VOUT while the switch is still open, and at the falling trip at tt and ff the
-comparator's output bounces once within a microsecond, and PG with it: to 0.54 V at tt, and at
-ff back to VOUT for about 0.2 us (PG trip curve below), so a tag's logic should filter PG by
-about a microsecond.
+comparator's output bounces once within a microsecond, and PG with it, to 0.44 V at tt and
+0.32 V at ff (PG trip curve below), so a tag's logic should filter PG by about a microsecond.
 
 Electrical characteristics
 --------------------------
@@ -126,7 +128,7 @@ crossings from ``make crossings``. Source is the netlist that made it.
      - Source
    * - Delivered current into VOUT at 1.0 V, after trim
      - -14 dBm, 900 MHz
-     - 0.5127
+     - 0.5131
      - 1.984
      - 2.139
      - uA
@@ -168,7 +170,7 @@ crossings from ``make crossings``. Source is the netlist that made it.
      - extracted
    * - Delivered current, centre code, ladder start
      - -14 dBm, VOUT 1.0 V
-     - 0.6727
+     - 0.673
      - 1.774
      - 1.784
      - uA
@@ -182,7 +184,7 @@ crossings from ``make crossings``. Source is the netlist that made it.
      - extracted
    * - Net current just below the trip, PG low
      - VOUT 0.98 V, trim code
-     - 0.3165
+     - 0.3168
      - 1.869
      - 2.102
      - uA
@@ -210,30 +212,30 @@ crossings from ``make crossings``. Source is the netlist that made it.
      - schematic
    * - Rising trip error against 2 VREF
      - 30 mV/us
-     - -5.33
-     - 11.26
-     - 24.46
+     - -5.465
+     - 11.38
+     - 24.68
      - mV
      - schematic
    * - Rising trip error against 2 VREF
      - 1 mV/us
      - -19.61
-     - -1.999
-     - 9.754
+     - -2
+     - 9.753
      - mV
      - schematic
    * - Rising trip error against 2 VREF
      - 20 mV/us, second rise after a fall to 0.35 or 0 V
      - 4.84
      - 9.34
-     - 11.14
+     - 11.38
      - mV
      - schematic
    * - Ramp lag of the rising trip
      - 30 mV/us less 1 mV/us
-     - -1.374
-     - 13.26
-     - 15.13
+     - -1.509
+     - 13.38
+     - 15.03
      - mV
      - schematic
    * - Falling trip
@@ -280,30 +282,30 @@ crossings from ``make crossings``. Source is the netlist that made it.
      - schematic
    * - Lock-out hysteresis
      - no relock by 0.3 V at ss 0 C, so not measured there
-     - 37.86
-     - 75.16
+     - 37.85
+     - 75.15
      - 231.6
      - mV
      - schematic
    * - Current while locked
      - VOUT 0.6 V
-     - 0.2954
-     - 1.741
-     - 18.9
+     - 0.3201
+     - 1.774
+     - 18.75
      - nA
      - schematic
    * - Limiter and power-good draw, PG high
      - VOUT 1.0 V
-     - 6.704
+     - 6.709
      - 20.64
-     - 89.97
+     - 89.63
      - nA
      - schematic
    * - Limiter and power-good draw
      - VOUT 0.9 V, after 1.0 V
      - 55.82
-     - 95.86
-     - 202.3
+     - 95.87
+     - 202
      - nA
      - schematic
    * - Limiter current, clamping
@@ -317,7 +319,7 @@ crossings from ``make crossings``. Source is the netlist that made it.
      - VOUT 0.98 V
      - 75.55
      - 128.1
-     - 271.7
+     - 271.4
      - nA
      - schematic
    * - VLOAD at the end of the connection
@@ -336,22 +338,22 @@ crossings from ``make crossings``. Source is the netlist that made it.
      - schematic
    * - Switch closed and PG high, from the field's start
      - VOUT at the clamp or held at 1.4 to 2.0 V
-     - 22.5
-     - 40.5
-     - 218
+     - 21
+     - 41.5
+     - 176
      - us
      - schematic
    * - Start-up from empty to 0.9 V
      - -14 dBm, load off
      - 34.88
      - 34.91
-     - 74.3
+     - 74.28
      - us
      - model
    * - Model VOUT against the transistors
      - -14 dBm, 1 uA
-     - -0.1501
-     - -0.1501
+     - -0.1502
+     - -0.1502
      - 0.3721
      - %
      - model
@@ -453,25 +455,22 @@ These figures miss the specification or the plan's own budgets. Each stays on th
      - 0.513 uA (the native diodes' reverse leakage; recorded as out of reach)
      - at least 1.0 uA
    * - Ramp lag of the rising trip, 30 mV/us less 1 mV/us
-     - 13.3 mV at tt (9.96 mV at ff)
+     - 13.4 mV at tt (9.99 mV at ff)
      - at most 10 mV
    * - Rising trip, mean plus three sigma over 20 mismatch samples at tt
-     - 36.5 mV over the trips the samples print; no figure while sample 17 stops the bench
+     - 36.6 mV (mean 10.6 mV, sigma 8.7 mV)
      - at most 30 mV
-   * - Load switch closing in every mismatch sample at tt
-     - sample 17 does not close it before the falling ramp
-     - every sample
    * - Lock-out hysteresis at ss 0 C
      - no relock by 0.3 V, so not measured
      - at least 10 mV
    * - Draw with PG low at 0.98 V, ff 70 C
-     - 271.7 nA
+     - 271.4 nA
      - at most 250 nA
    * - Draw with VOUT at 0.9 V after 1.0 V, ff 70 C
-     - 202.3 nA
+     - 202.0 nA
      - at most 200 nA (the crossings' row)
    * - Lock-out on the rise after a fall to 0 V, ss 0 C
-     - does not lock; PG follows the comparator alone (trip 11.1 mV late)
+     - does not lock; PG follows the comparator alone (trip 11.4 mV late)
      - locked below its release
    * - Bounce of the comparator's output at the falling trip
      - one return to VOUT within 1 us at tt and ff

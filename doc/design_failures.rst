@@ -778,7 +778,8 @@ decide it. Two sizes were run:
    pc_m, the gate of the precharge amplifier's mirror, and doubled its capacitance.
 2. The sink mirror MNK1, MNK2 and MNK4 alone at W 2 um, L 4 um, MLC and MSN as before: all 20
    samples closed the switch (drop 2.7 to 3.2 mV), and the connect bench at tt gave one edge in
-   each copy with VLOAD at 0.999 and 0.998 V. This is the cell now.
+   each copy with VLOAD at 0.999 and 0.998 V. This was kept until the sink went to a third (Load
+   switch open in mismatch samples).
 
 Parameter in a behavioural source
 ---------------------------------
@@ -912,8 +913,10 @@ sizes of that tail were run:
 
 With the detector on its own bias, the comparator's bounce at the falling trip reaches the PG
 pin at ff: cmp returns high for 0.4 us, the latch sets again within it, and the pin goes back
-to 0.91 V for about 0.2 us (``make pgcurve``), where it reached 0.38 V before. The bounce
-itself is open (pg-fall-bounce).
+to 0.91 V for about 0.2 us (``make pgcurve``), where it reached 0.38 V before. With MLC and MSN
+at four times their area (Load switch open in mismatch samples) the latch no longer sets within
+the bounce, and the pin comes back to 0.32 V at ff and 0.44 V at tt (``make pgcurve``). The
+bounce of cmp itself is open (pg-fall-bounce).
 
 Second rise late after the field has gone
 -----------------------------------------
@@ -967,8 +970,8 @@ A clear of deep by HOLD, tried on the way, loaded READY through the inverter and
 
 The added devices changed the fixed-seed mismatch draws of the other cells too. In the new draw
 tt sample 17 of the pgood bench never closes the load switch before the falling ramp, so that
-bench stops there and pg_trip_mismatch and pg_trip_3sigma have no figure (open, not yet looked
-into), and main_mismatch read 0.5675 uA for sample 5 at tt: the main bench's operating
+bench stopped there and pg_trip_mismatch and pg_trip_3sigma had no figure (the next note, Load
+switch open in mismatch samples), and main_mismatch read 0.5675 uA for sample 5 at tt: the main bench's operating
 point, which ngspice reached only through its transient fallback, left VLOAD at 0.86 V with the
 precharge running, and the bench's 0.33 us run measured the precharge current as well. The same
 sample held at 1.0 V without RF for 300 us connected, VLOAD 1.0 V and PG high (scratch copy of
@@ -985,3 +988,53 @@ open (lockout-unlocked-after-zero).
 
 MLWR's sink also raised the draw with VOUT at 0.9 V after 1.0 V at ff from 194.8 to 202.3 nA,
 over the crossings' 200 nA row (make crossings); that row is open (crossing-draw-ff-0v9).
+
+Load switch open in mismatch samples
+------------------------------------
+
+In the fixed-seed draw that followed the lock-out's drain, tt sample 17 of the pgood bench never
+closed MSW, so PG never rose and the bench stopped. The connect_samples bench (power-good block
+with its poly load, and the macro less its pump with 1 Mohm and 50 pF, each fed through 50 kohm
+from 1.05, 1.2 and 2.1 V) found 9 of its 20 samples at tt with a copy unconnected, all fed from
+2.1 V: VLOAD 4.8 to 6.2 mV under VOUT, PG 0.33 to 0.49 V after 1 ms (``signoff sim
+signoff/lentune.toml connect_samples --corner tt --samples 20``).
+
+Cause: MSW closes only when near, where MSN's current meets MNK4's, rises far enough to set the
+latch. With MNK4 at half of MLC's current the threshold was about nVt ln 2 of gap, and the
+offsets of MSN, MLC and the sink mirror moved it by as much. Once VLOAD has caught up, the gap
+is what the precharge path drops at the load current: 8.5 to 17.0 mV at 1.0 V and about 5 mV at
+2.0 V. The threshold also falls as VOUT rises, because near must climb further before the latch
+sets and MNK4's current rises with its drain voltage. In a scratch deck that holds VOUT and
+brings VLOAD up towards it at 0.2 mV/us, the nominal threshold was 26.3 mV at tt with VOUT at
+1.0 V and 7.9 mV at 2.0 V (19.4 and 4.8 mV at ss), and over 20 draws at tt (sigma 10.1 mV) it
+reached down to 4.7 mV at 1.0 V, while at 2.0 V ten lay under the 4.8 mV drop, one of them never
+closing.
+
+Fix: MNK2 at twice MNK1's width, so that MNK4 takes a third of MLC's current, and MLC and MSN
+at W 2 um, L 4 um, four times their area. In the same scratch deck the threshold is 34.9 to
+52.9 mV at 1.0 V and 23.8 to 39.6 mV at 2.0 V over the corners, 34.4 to 61.2 mV and 22.3 to
+48.8 mV over the 20 draws at tt (sigma 5.4 mV), and connect_samples connects every copy of every
+sample at tt, and in scratch runs with 20 samples at ss and at ff. Four sizes were run first:
+
+1. MLC, MSN and MLD at four times the area, the sink at half: sigma fell to 5.9 mV, but at
+   2.0 V the lowest of the 20 draws was 2.3 mV, under the 4.8 mV drop.
+2. MLC, MSN and MLD at four times the area with the sink at a third: the threshold held (23.2 mV
+   at least at 2.0 V over 20 draws), but MLD's larger gate on det_m moved the rising trip at
+   30 mV/us at ff by 0.05 mV, and the ramp lag there from 9.96 to 10.01 mV, over the 10 mV row
+   (nominal pgood deck). MLD's offset moves MSN's and MLC's currents alike, so it stays a unit;
+   with MLC and MSN alone enlarged the lag at ff is 9.99 mV.
+3. Unit MLC and MSN with the sink at a quarter (two more diodes): the lag stayed at 9.96 mV and
+   the lowest of 20 draws was 20.0 mV at 2.0 V, but the sigma stayed at 11.2 mV and the
+   threshold reached 84.1 mV at 1.0 V, which would close the switch further from VOUT.
+4. MLC and MSN at four times the area with a third unit diode, MNK3: the rows held (signoff run),
+   but the added device moved the fixed-seed draws of every device after it in a deck, so in
+   the lockout bench copy b took new draws and sample 18 released at 0.910 V against 0.792 V
+   (0.757 to 0.832 V over the 20 samples before), and in the main bench sample 5 started from
+   an operating point with the comparator undecided and read 1.463 uA against 1.655 uA. Placed
+   last in the cell it still moved the comparator trips of the 20 pgood samples by up to
+   0.3 mV, and placed beside MNK4 by up to 3.7 mV. MNK2 at twice the width makes the same third
+   without a new device: the lockout bench's samples read as before (0.757 to 0.832 V).
+
+With the final cell the main bench's sample 8 starts from an operating point with the comparator
+undecided (cmp 0.41 V, done_n at VOUT, the fast tail on) and reads 1.491 uA against 1.680 uA
+before; the row (at least 1.2 uA) holds, and the bench's start is open (main-sample8-undecided).

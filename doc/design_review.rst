@@ -153,7 +153,7 @@ now; figures are tt, ss and ff unless a corner is named.
        pulls VOUT through the falling trip, so PG toggles.
      - major
      - Precharge that conducts only while VOUT stays above about 0.93 V; main switch closed once
-       VLOAD is within 20 mV of VOUT.
+       VLOAD is close to VOUT.
      - ``connect``: pgood, limiter and Cout fed from a source of 1.0 uA at 1.0 V, 50 pF on VLOAD,
        resistive and constant-current loads (rows connect_edges, connect_vload)
      - Confirmed. Without a precharge PG made 48 and 116 edges at tt, 8 and 100 at ss and 224
@@ -387,7 +387,15 @@ Status "open" means the row stays in ``signoff/pending`` with its figure and att
      - major
      - CBL drained while READY is high and the chain's current is low.
      - pg_trip_rerise, every corner and crossing
-     - Second trip within 11.1 mV.
+     - Second trip within 11.4 mV.
+     - closed
+   * - R33
+     - In some mismatch samples MSW never closed: the detector's threshold lay under the
+       precharge path's drop.
+     - major
+     - Sink at a third; MLC and MSN at four times the area.
+     - connect_mismatch, 20 samples at tt
+     - Every copy connects.
      - closed
    * - L1
      - The locked out_of_reach entries of vout_14dbm were sentences, which signoff reads as

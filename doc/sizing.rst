@@ -460,11 +460,10 @@ up, with a switch drop of 2.8 to 3.1 mV at 0.95 V.
 On a slow ramp through both trips (``make pgcurve``, 1 mV/us through 50 kohm, VLOAD with
 1 Mohm and 50 pF, recorded in doc/records/pgcurve.txt) the comparator's output rises at 0.948,
 0.948 and 0.947 V at tt, ss and ff and falls at 0.902, 0.891 and 0.896 V, a hysteresis of 46,
-57 and 51 mV. The PG pin follows 122, 294 and 84 us after the rising trip, once MSW has closed.
+57 and 51 mV. The PG pin follows 116, 266 and 80 us after the rising trip, once MSW has closed.
 At the falling trip cmp falls, returns to VOUT for 0.4 us at tt and ff, and then falls for
-good. The pin, whose latch resets with the first fall, comes back to 0.54 V at tt; at ff the
-latch sets again during the bounce and the pin returns to 0.91 V for about 0.2 us before it
-settles low. ss falls once. This bounce is open.
+good. The pin, whose latch resets with the first fall, comes back to 0.44 V at tt and 0.32 V at
+ff, under VOUT / 2, and settles low. ss falls once. This bounce is open.
 
 Nothing in the cell draws DC current from VREF. The ramp term that used to pull the
 reference input down by a few millivolts during a ramp took up to 50 nA from VREF and is gone.
@@ -540,8 +539,8 @@ was a second operating point at ff, VOUT 0.98 V, with READY at 0.86 V and the ce
 The rerise bench runs the macro less its pump on a rail that rises at 20 mV/us to 1.2 V, stays
 300 us, falls at 2 or 6.7 mV/us to 0.35 V or at 10 mV/us to 0 V, waits 200 us and rises again
 at 20 mV/us. Before the drain the second trip was 130.9 mV late at ss 0 C, the lock-out
-releasing at 1.060 V. With it the second trip is 9.3, 11.1 and 4.8 mV late at tt, ss and ff
-(signoff run) and 6.0 to 9.3 mV at the crossings (make crossings), and the second release is
+releasing at 1.060 V. With it the second trip is 9.3, 11.4 and 4.8 mV late at tt, ss and ff
+(signoff run) and 5.9 to 9.1 mV at the crossings (make crossings), and the second release is
 at most 0.870 V. After the fall to 0 V at ss 0 C, with and without res and cap low, READY is
 already above VOUT / 2 at 0.5 V on the second rise, so the cell does not lock on that rise and
 the trip is the comparator's alone (open, lockout-unlocked-after-zero).
@@ -734,16 +733,36 @@ The detector compares VLOAD with VOUT by ratio, on a bias of its own. MLD, a uni
 (pfet_01v8_lvt, W 1 um, L 2 um) from VOUT, carries the current of four L 20 um segments of MT's
 device in series (MKT1 to MKT4, about 2.2 nA at tt, 0.8 nA at ss and 5.5 nA at ff, half of MT),
 switched on by MDE1 (cmp) and MDE2 (done_n) as the amplifier's tail is. MLC copies MLD into the
-sink diodes MNK1 and MNK2, and MNK4 sinks half of that from near. MSN is another unit with its
-source and n-well on VLOAD, so its current falls by e for every nVt that VLOAD lies below VOUT,
-and near rises once the gap is below about nVt ln 2. Its current does not depend on the
-amplifier's balance, which is far off whenever the tap is well above VREF: in a strong field
-the limiter holds VOUT at 1.45 to 1.70 V, and the rail may sit anywhere up to 2.0 V. The four
-segments keep the detector's share of the spare current small while VLOAD charges. The sink
-mirror is made of W 2 um, L 4 um devices, four times the area of MLC and MSN, because with unit
-devices one of the 20 mismatch samples at tt never closed MSW with VOUT held at 1.2 V. near
-sets a static latch, reset by cmp, whose output done_n drives MSW's gate and turns both tails
-off. MNH holds near low while cmp is low, since the detector carries no current below the trip;
+sink diodes MNK1 and MNK2, MNK2 twice MNK1's width, and MNK4, a copy of MNK1, sinks a third of
+that from near. MSN, a copy of MLC, has its source and n-well on VLOAD, so its current falls by
+e for every nVt that VLOAD lies below VOUT, and near rises once the gap is below about nVt ln 3.
+Its current does not depend on the amplifier's balance, which is far off whenever the tap is
+well above VREF: in a strong field the limiter holds VOUT at 1.45 to 1.70 V, and the rail may
+sit anywhere up to 2.0 V. The four segments keep the detector's share of the spare current
+small while VLOAD charges.
+
+The threshold must stay above what the precharge path (MPC and MPS) drops at the load current,
+or MSW never closes and PG never rises. With the 1 Mohm loads that drop is 8.5 to 17.0 mV at
+1.0 V (ff to ss), 6.6 to 9.0 mV at 1.14 V and 4.6 to 5.4 mV from 1.45 to 2.0 V (scratch copies
+of the connect_samples deck at each corner without MSN, so that MSW never closes). The
+threshold falls as VOUT rises, because near must climb further before the latch sets, and
+MNK4's current rises with its drain voltage. MLC and MSN are W 2 um, L 4 um, four times MLD's
+area at its W/L, and the sink mirror is of W 2 and 4 um at L 4 um: their offsets set the
+threshold, while MLD's offset moves both currents alike. The sink's third comes from widening
+MNK2 rather than from a third diode, so that no device is added and every device keeps its
+place in the fixed-seed draws. In a scratch deck that holds VOUT and brings VLOAD up towards it
+at 0.2 mV/us, the threshold is 44.8 mV at tt with VOUT at 1.0 V and 32.6 mV at 2.0 V (34.9 and
+23.8 mV at ss, 52.9 and 39.6 mV at ff). Over 20 fixed-seed mismatch draws at tt it is 34.4 to
+61.2 mV at 1.0 V and 22.3 to 48.8 mV at 2.0 V, with a sigma of 5.4 mV. Taking that sigma, the
+margin over the drop is 6.3 sigma at 1.0 V and 5.1 sigma at 2.0 V at tt, and 3.3 and 3.5 sigma
+at ss; the connect_samples deck run with 20 samples at ss, and at ff, connected every copy
+(``signoff sim signoff/lentune.toml connect_samples --corner ss --samples 20``). The cell
+before had half the sink (nVt ln 2) and unit MLC and MSN: in the same scratch deck its 20 draws
+reached down to 4.7 mV at 1.0 V, and at 2.0 V ten lay under the 4.8 mV drop, one of which never
+closed.
+
+The detector's output near sets a static latch, reset by cmp, whose output done_n drives MSW's
+gate and turns both tails off. MNH holds near low while cmp is low, since the detector carries no current below the trip;
 its source is on floor, where pg_n rests once cmp is high, so that it is off then however far
 the floor is lifted. CO4 holds done_n at VOUT while VOUT is too low for the latch to work.
 
@@ -755,7 +774,7 @@ high for about 1 us after the trip and PG fell again.
 The connect bench feeds VOUT from a source of constant power that stands for a part that just
 meets the specification: at 1.0 V it gives 1.0 uA for the load plus the block's own draw at
 1.0 V with PG high, which a first run of the same deck reads from a copy of the limiter and the
-power-good block held there (20.0, 6.7 and 81.9 nA at tt, ss and ff). Copy r carries a 1 Mohm
+power-good block held there (20.6, 6.7 and 89.6 nA at tt, ss and ff). Copy r carries a 1 Mohm
 bench resistor and copy c a 1 uA sink, each with 50 pF. The bench prints the time that PG
 spends above VOUT / 2 while VLOAD is under 0.9 V (connect_pg_early), and when PG rose against
 the comparator's trip and the switch's closing.
@@ -768,9 +787,9 @@ the comparator's trip and the switch's closing.
      - ss 0 C
      - ff 70 C
    * - source at 1.0 V
-     - 1020.0 nA
+     - 1020.6 nA
      - 1006.7 nA
-     - 1081.9 nA
+     - 1089.6 nA
    * - PG edges (limit 1)
      - 1 / 1
      - 1 / 1
@@ -780,32 +799,36 @@ the comparator's trip and the switch's closing.
      - 0 / 0 us
      - 0 / 0 us
    * - comparator's trip
-     - 59.5 / 59.5 us
+     - 60 / 60 us
      - 67.5 / 67.5 us
-     - 51.5 / 51.5 us
+     - 51 / 51 us
    * - PG rises after the trip
-     - 132 / 539 us
-     - 177 / 582 us
-     - 113 / 571 us
+     - 113 / 489 us
+     - 154.5 / 487.5 us
+     - 100.5 / 519 us
    * - PG rises after MSW closes
+     - 0 / 0.5 us
      - 0 / 0 us
-     - 0.5 / 0.5 us
      - 0 / 0 us
    * - VLOAD and VOUT when PG rises
-     - 0.960 and 0.963 / 0.943 and 0.955 V
-     - 1.008 and 1.020 / 0.963 and 0.977 V
-     - 0.942 and 0.944 / 0.928 and 0.940 V
+     - 0.942 and 0.957 / 0.937 and 0.942 V
+     - 1.009 and 1.027 / 0.941 and 0.969 V
+     - 0.923 and 0.939 / 0.915 and 0.931 V
    * - lowest VOUT after PG rises
-     - 0.963 / 0.951 V
-     - 1.002 / 0.974 V
-     - 0.944 / 0.936 V
+     - 0.953 / 0.941 V
+     - 1.002 / 0.961 V
+     - 0.933 / 0.925 V
    * - final VLOAD (limit 0.9 V)
      - 0.999 / 0.998 V
      - 0.998 / 0.996 V
      - 0.999 / 0.998 V
 
 The samples are 0.5 us apart, so "0.5 us" means the sample after. The run is recorded in
-doc/records/connectcurve.txt, thinned to one row every 20 us. At the four crossings of the
+doc/records/connectcurve.txt, thinned to one row every 20 us. With the detector's sink at a
+third, MSW closes with VLOAD 5 to 28 mV under VOUT, and the charge that 50 pF then takes from
+Cout leaves the lowest VOUT after PG rises up to 13 mV lower than with the sink at half (the
+record before: 0.963 / 0.951, 1.002 / 0.974 and 0.944 / 0.936 V); at ff it is 0.925 V, 30 mV
+above the falling trip. At the four crossings of the
 ranges the same bench gives one edge in each copy, no time with PG early and a final VLOAD of
 at least 0.996 V (Crossings).
 
@@ -815,8 +838,8 @@ are fed from empty by a source whose current falls linearly from 20 or 100 uA at
 at 4 V, so that the limiter holds VOUT at its clamp (1.45 to 1.74 V over the corners and
 crossings), and six sit on a rail that rises at 0.1 V/us to 1.4, 1.7 or 2.0 V and stays there,
 each with 50 pF and a 1 Mohm or 1 uA load. Row connect_strong asks that every copy have MSW
-closed and PG high 1 ms after the start. The latest copy connects 39, 210.5 and 23 us after
-the start at tt, ss and ff, and 23 to 190.5 us at the crossings (``signoff run
+closed and PG high 1 ms after the start. The latest copy connects 41.5, 176 and 21 us after
+the start at tt, ss and ff, and 21.5 to 169 us at the crossings (``signoff run
 signoff/lentune.toml``, make crossings).
 
 The limiter is a shunt regulator on VOUT. Its knee is a stack of two diodes from VOUT to VSS, M1

@@ -42,8 +42,8 @@ The macro `lentune` (`spice/lentune.spice`) has these ports:
 |---|---|---|---|
 | RF | inout | 0 V DC, over 1 V peak at 0 dBm | RF node at the far end of the external inductor |
 | VOUT | output | 0.9 to 2.0 V | rectified rail with Cout, limiter and comparator |
-| VLOAD | output | VOUT once connected | switched supply for the tag's load, precharged from the comparator's trip and connected once it is within 20 mV of VOUT (see PG) |
-| PG | output | VOUT or VSS | power good: rises once the load switch has closed, 113 to 582 us after the comparator's trip with 1 uA and 50 pF on VLOAD and within 0.5 us of the switch closing (connect bench), and within 211 us of the start with VOUT at the limiter's clamp in a strong field or held at up to 2.0 V (connect_strong bench); falls with the comparator at the falling trip near 0.90 V |
+| VLOAD | output | VOUT once connected | switched supply for the tag's load, precharged from the comparator's trip and connected once it has caught up with VOUT, within the detector's threshold of 24 to 53 mV over the corners from 1.0 to 2.0 V (Pump and match sizing, Connecting the load; see PG) |
+| PG | output | VOUT or VSS | power good: rises once the load switch has closed, 100.5 to 519 us after the comparator's trip with 1 uA and 50 pF on VLOAD and within 0.5 us of the switch closing (connect bench), and within 176 us of the start with VOUT at the limiter's clamp in a strong field or held at up to 2.0 V (connect_strong bench); falls with the comparator at the falling trip near 0.90 V |
 | VREF | input | 0.475 V | reference for the power-good trip (2 x VREF rising) |
 | TRIM3..TRIM0 | input | VOUT or VSS | static trim code |
 | VSS | ground | 0 V | substrate and return |
@@ -52,36 +52,36 @@ The macro `lentune` (`spice/lentune.spice`) has these ports:
 
 <!-- results: written by doc/results.py, do not edit by hand -->
 
-Figures from `signoff run on each configuration, 2026-12-24`. Each cell is the worst figure at that corner; mismatch rows give the worst of their samples. Source is the netlist that made the figure: the drawn pump and bank extracted with their capacitance (the other cells as schematics with estimated wire loads), the schematic alone, or the model.
+Figures from `signoff run on each configuration, 2026-12-26`. Each cell is the worst figure at that corner; mismatch rows give the worst of their samples. Source is the netlist that made the figure: the drawn pump and bank extracted with their capacitance (the other cells as schematics with estimated wire loads), the schematic alone, or the model.
 
 Configuration `signoff/lentune.toml`:
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
 | main_typical | at least 1.2 uA | 1.774 |  |  | extracted bank and rect | met |
-| main_mismatch (10 samples) | at least 1.2 uA | 1.62 |  |  | extracted bank and rect | met |
-| vout_14dbm | at least 1 uA | 1.984 | 2.139 | 0.5127 (unmet) | extracted bank and rect | unmet, pending |
+| main_mismatch (10 samples) | at least 1.2 uA | 1.491 |  |  | extracted bank and rect | met |
+| vout_14dbm | at least 1 uA | 1.984 | 2.139 | 0.5131 (unmet) | extracted bank and rect | unmet, pending |
 | s11_14dbm | at most -8 dB | -10.73 | -16.27 | -9.465 | extracted bank and rect | met |
 | trim_cover_low | at least 0 % | 14.19 | 5.228 | 21.63 | extracted bank and rect | met |
 | trim_cover_high | at least 0 % | 19.76 | 34.56 | 7.284 | extracted bank and rect | met |
 | trim_step | at most 3 % | 2.276 | 2.665 | 1.94 | extracted bank and rect | met |
 | limiter_clamp | at most 2 V |  |  | 1.465 | extracted bank and rect | met |
-| pg_trip | -30 to 30 mV | 11.26 | -0.4391 | 6.832 | schematic | met |
-| pg_trip_mismatch (20 samples) | -30 to 30 mV |  |  |  | schematic | not measured, pending |
+| pg_trip | -30 to 30 mV | 11.38 | -0.7034 | 6.865 | schematic | met |
+| pg_trip_mismatch (20 samples) | -30 to 30 mV | 24.68 |  |  | schematic | met |
 | draw | at most 150 nA | 20.64 |  |  | schematic | met |
 | startup | at most 300 us | 34.91 |  |  | model | met |
-| model_vout | -5 to 5 % | -0.1501 | 0.3721 | 0.1445 | model | met |
+| model_vout | -5 to 5 % | -0.1502 | 0.3721 | -0.04414 | model | met |
 | vout_17dbm | at least 1 uA | 0.6435 (unmet) |  |  | extracted bank and rect | stretch, unmet |
 | pce_10dbm | at least 10 % | 4.436 (unmet) |  |  | extracted bank and rect | stretch, unmet |
 | vout_14dbm_met | at least 1 uA | 1.984 | 2.139 |  | extracted bank and rect | met |
 | main_pg | at least 0.9 V | 1 | 1 | 1 | extracted bank and rect | met |
-| main_corners | at least 1.2 uA | 1.774 | 1.179 (unmet) | 0.6973 (unmet) | extracted bank and rect | stretch, unmet |
-| draw_corners | at most 150 nA | 20.64 | 6.734 | 89.93 | schematic | met |
-| held_error | -1 to 1 % | 0.3684 | 0.2154 | 0.1736 | extracted bank and rect | met |
-| pretrip | at least 0 uA | 1.869 | 2.102 | 0.3165 | extracted bank and rect | met |
-| pretrip_pg | -0.1 to 0.2 V | 4.742e-06 | 5.173e-06 | 5.976e-05 | extracted bank and rect | met |
-| rise | at least 0 uA | 1.04 | 0.5055 | 0.2151 | extracted bank and rect | met |
-| rise_pg | -0.1 to 0.2 V | 3.062e-06 | 6.991e-07 | 1.049e-05 | extracted bank and rect | met |
+| main_corners | at least 1.2 uA | 1.774 | 1.179 (unmet) | 0.6977 (unmet) | extracted bank and rect | stretch, unmet |
+| draw_corners | at most 150 nA | 20.64 | 6.736 | 89.59 | schematic | met |
+| held_error | -1 to 1 % | 0.3684 | 0.2154 | 0.1734 | extracted bank and rect | met |
+| pretrip | at least 0 uA | 1.869 | 2.102 | 0.3168 | extracted bank and rect | met |
+| pretrip_pg | -0.1 to 0.2 V | 4.709e-06 | 5.219e-06 | 5.693e-05 | extracted bank and rect | met |
+| rise | at least 0 uA | 1.04 | 0.5055 | 0.2154 | extracted bank and rect | met |
+| rise_pg | -0.1 to 0.2 V | 3.035e-06 | 6.993e-07 | 1.002e-05 | extracted bank and rect | met |
 | held_pg | at least 0.9 V | 1 | 1 | 1 | extracted bank and rect | met |
 | bank_loss | at least 10 | 38.35 | 1623 | 24.21 | extracted bank and rect | met |
 | trim_cover_low_true | at least 2 % | 17.09 | 8.1 | 24.57 | extracted bank and rect | met |
@@ -90,35 +90,36 @@ Configuration `signoff/lentune.toml`:
 | limiter_budget | at most 1.9 V | 1.597 | 1.688 | 1.465 | extracted bank and rect | met |
 | device_stress | at most 1.95 V | 1.724 | 1.814 | 1.587 | extracted bank and rect | met |
 | off_plate | at least 0 V | 0.2578 | 0.4211 | 0.1594 | extracted bank and rect | met |
-| draw_ff | at most 100 nA |  |  | 89.93 | schematic | met |
-| draw_agree | -5 to 5 % | -0.0108 | -0.124 | -0.001156 | schematic | met |
+| draw_ff | at most 100 nA |  |  | 89.59 | schematic | met |
+| draw_agree | -5 to 5 % | -0.01269 | -0.1466 | -0.00125 | schematic | met |
 | draw_pg | at least 0.9 V | 1 | 1 | 0.9999 | schematic | met |
-| pg_trip_slow | -30 to 30 mV | -1.999 | -1.505 | -3.129 | schematic | met |
-| pg_lag | -10 to 10 mV | 13.26 (unmet) | 1.066 | 9.961 | schematic | unmet, pending |
+| pg_trip_slow | -30 to 30 mV | -2 | -1.507 | -3.128 | schematic | met |
+| pg_lag | -10 to 10 mV | 13.38 (unmet) | 0.8033 | 9.993 | schematic | unmet, pending |
 | diode_forward | at least 0 uA | 11.26 | 8.073 | 14.64 | schematic | met |
 | diode_reverse | at least 0 uA | 4.348 | 1.871 | 8.241 | schematic | met |
-| pg_trip_3sigma (20 samples) | -30 to 30 mV |  |  |  | schematic | not measured, pending |
+| pg_trip_3sigma (20 samples) | -30 to 30 mV | 36.59 (unmet) |  |  | schematic | unmet, pending |
 | pg_vref_current | at most 1 nA | 0.6184 | 0.357 | 0.8331 | schematic | met |
 | limiter_share | at most 40 nA | 1.908 |  |  | schematic | met |
 | limiter_share_ff | at most 80 nA |  | 0.3612 | 13.14 | schematic | met |
-| comparator_corners | at most 80 nA | 18.73 | 6.373 | 76.79 | schematic | stretch, met |
+| comparator_corners | at most 80 nA | 18.73 | 6.375 | 76.46 | schematic | stretch, met |
 | comparator_share | at most 80 nA | 18.73 |  |  | schematic | met |
-| draw_pglow | at most 600 nA | 128.1 | 75.55 | 271.7 | schematic | met |
+| draw_pglow | at most 600 nA | 128.1 | 75.55 | 271.4 | schematic | met |
 | limiter_margin | at least 45 deg | 58.96 | 55.21 | 64.85 | schematic | met |
 | lockout_release | 0.7 to 0.92 V | 0.7917 | 0.7305 | 0.8142 | schematic | met |
 | lockout_release_mismatch (20 samples) | 0.7 to 0.92 V | 0.7569 |  |  | schematic | met |
 | lockout_pg | -0.1 to 0.2 V | 0.06413 | 0.129 | 0.03465 | schematic | met |
-| lockout_vload | -0.1 to 0.1 V | 0.0004264 | 0.0001759 | 0.009019 | schematic | met |
+| lockout_vload | -0.1 to 0.1 V | 0.0005279 | 0.0002661 | 0.009036 | schematic | met |
 | lockout_release_fast | 0.7 to 0.92 V | 0.8292 | 0.863 | 0.8428 | schematic | met |
 | lockout_hysteresis | at least 10 mV |  |  |  | schematic | not measured, pending |
-| lockout_draw | at most 20 nA | 1.741 | 0.3152 | 18.88 | schematic | met |
-| draw_pglow_ff | at most 250 nA |  |  | 271.7 (unmet) | schematic | unmet, pending |
+| lockout_draw | at most 20 nA | 1.774 | 0.3399 | 18.74 | schematic | met |
+| draw_pglow_ff | at most 250 nA |  |  | 271.4 (unmet) | schematic | unmet, pending |
 | connect_edges | 1 to 1 | 1 | 1 | 1 | schematic | met |
 | connect_vload | at least 0.9 V | 0.9978 | 0.9959 | 0.9985 | schematic | met |
-| model_pump | -2 to 2 % | 0.3154 | 0.1934 | -0.07143 | model | met |
+| model_pump | -2 to 2 % | 0.3154 | 0.1934 | -0.07155 | model | met |
 | connect_strong | at most 0 | 0 | 0 | 0 | extracted bank and rect | met |
 | connect_pg_early | at most 0 us | 0 | 0 | 0 | schematic | met |
-| pg_trip_rerise | -30 to 30 mV | 9.34 | 11.14 | 4.84 | extracted bank and rect | met |
+| pg_trip_rerise | -30 to 30 mV | 9.34 | 11.38 | 4.84 | extracted bank and rect | met |
+| connect_mismatch (20 samples) | at most 0 | 0 |  |  | extracted bank and rect | met |
 
 Configuration `signoff/lentune_bank.toml`:
 
