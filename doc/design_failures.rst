@@ -1031,9 +1031,10 @@ sample at tt, and in scratch runs with 20 samples at ss and at ff. Four sizes we
    the lockout bench copy b took new draws and sample 18 released at 0.910 V against 0.792 V
    (0.757 to 0.832 V over the 20 samples before), and in the main bench sample 5 started from
    an operating point with the comparator undecided and read 1.463 uA against 1.655 uA. Placed
-   last in the cell it still moved the comparator trips of the 20 pgood samples by up to
-   0.3 mV, and placed beside MNK4 by up to 3.7 mV. MNK2 at twice the width makes the same third
-   without a new device: the lockout bench's samples read as before (0.757 to 0.832 V).
+   beside MNK4 it also moved the comparator trips of the 20 pgood samples by up to 3.7 mV; placed
+   last in the cell, by up to 0.3 mV, as the final cell does. MNK2 at twice the width makes the
+   same third without a new device: the lockout bench's samples read as before (0.757 to
+   0.832 V), and the pgood samples' trips are within 0.3 mV of the cell before.
 
 With the final cell the main bench's sample 8 starts from an operating point with the comparator
 undecided (cmp 0.41 V, done_n at VOUT, the fast tail on) and reads 1.491 uA against 1.680 uA

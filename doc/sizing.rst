@@ -762,9 +762,10 @@ reached down to 4.7 mV at 1.0 V, and at 2.0 V ten lay under the 4.8 mV drop, one
 closed.
 
 The detector's output near sets a static latch, reset by cmp, whose output done_n drives MSW's
-gate and turns both tails off. MNH holds near low while cmp is low, since the detector carries no current below the trip;
-its source is on floor, where pg_n rests once cmp is high, so that it is off then however far
-the floor is lifted. CO4 holds done_n at VOUT while VOUT is too low for the latch to work.
+gate and turns both tails off. MNH holds near low while cmp is low, since the detector carries
+no current below the trip; its source is on floor, where pg_n rests once cmp is high, so that it
+is off then however far the floor is lifted. CO4 holds done_n at VOUT while VOUT is too low for
+the latch to work.
 
 When cmp rises, the fast tail stops. MI3S, a diode-connected lvt device in series with MI3N,
 lets fast fall to 0.4 V in about 10 us at tt, 30 us at ss and 3 us at ff instead of 1.5 us,
