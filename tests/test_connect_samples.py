@@ -7,11 +7,10 @@ near 1.5 V, while the block copies fed from 2.1 V end near 2.1 V, so a PG that f
 leaves only those unconnected.
 """
 
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+from stubdeck import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 STUBS = ROOT / "tests" / "cases" / "connect_samples_stubs.spice"
@@ -27,13 +26,7 @@ def run(tmp_path, drop_gate=False, **params):
     stubs = stubs.replace(DEFAULTS, ".param " + " ".join("%s = %g" % item for item in values.items()))
     if drop_gate:
         stubs = stubs.replace("bdone done_n", "bdone other_n")
-    (tmp_path / "stubs.spice").write_text(stubs)
-    deck = (ROOT / "benches" / "connect_samples.sp").read_text()
-    assert ".include spice/lentune.spice" in deck
-    (tmp_path / "deck.sp").write_text(deck.replace(".include spice/lentune.spice", ".include stubs.spice"))
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    text = done.stdout + done.stderr
-    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
+    figures, text, _ = run_deck(tmp_path, "connect_samples.sp", stubs)
     return figures, text
 
 

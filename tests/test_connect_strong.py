@@ -7,11 +7,10 @@ The source-fed copies charge 100 pF from 20 or 100 uA at 0 V (falling to zero at
 connect earlier than the held ones, so the latest connection is 10.5 us whichever edge comes last.
 """
 
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+from stubdeck import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 STUBS = ROOT / "tests" / "cases" / "connect_strong_stubs.spice"
@@ -24,13 +23,7 @@ def run(tmp_path, vpg, vclose, vtop=1.6, drop_gate=False):
     stubs = stubs.replace(DEFAULTS, ".param vpg = %g vclose = %g vtop = %g" % (vpg, vclose, vtop))
     if drop_gate:
         stubs = stubs.replace("bdone done_n", "bdone other_n")
-    (tmp_path / "stubs.spice").write_text(stubs)
-    deck = (ROOT / "benches" / "connect_strong.sp").read_text()
-    assert ".include spice/lentune.spice" in deck
-    (tmp_path / "deck.sp").write_text(deck.replace(".include spice/lentune.spice", ".include stubs.spice"))
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    text = done.stdout + done.stderr
-    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
+    figures, text, _ = run_deck(tmp_path, "connect_strong.sp", stubs)
     return figures, text
 
 

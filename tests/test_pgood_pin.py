@@ -6,11 +6,10 @@ follows that output from TPIN on. On the slow ramp VOUT, 5 mV behind its source 
 A pin never released prints pg_pin_rose = 0 and no pin figures, and the trips still stand.
 """
 
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+from stubdeck import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 STUBS = ROOT / "tests" / "cases" / "pgood_stubs.spice"
@@ -19,15 +18,7 @@ STUBS = ROOT / "tests" / "cases" / "pgood_stubs.spice"
 def run(tmp_path, tpin):
     stubs = STUBS.read_text()
     assert ".param tpin = 200u" in stubs
-    (tmp_path / "stubs.spice").write_text(stubs.replace(".param tpin = 200u", ".param tpin = %s" % tpin))
-    deck = (ROOT / "benches" / "pgood.sp").read_text()
-    assert ".include spice/lentune.spice" in deck
-    deck = deck.replace(".include spice/lentune.spice", ".include stubs.spice\n.include %s" % (ROOT / "spice" / "lentune.spice"))
-    (tmp_path / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    text = done.stdout + done.stderr
-    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
-    return figures, text, done.returncode
+    return run_deck(tmp_path, "pgood.sp", stubs.replace(".param tpin = 200u", ".param tpin = %s" % tpin), keep_macro=True)
 
 
 def test_pin_released_at_a_known_time(tmp_path):

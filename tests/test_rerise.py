@@ -5,11 +5,10 @@ copy whose VREF sits OFFSET above the set 0.475 V trips OFFSET * 2 late on both 
 jumps to VOUT at VREL + 2 OFFSET. The samples are at most 50 ns apart on a 20 mV/us ramp, 1 mV of VOUT.
 """
 
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+from stubdeck import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 STUBS = ROOT / "tests" / "cases" / "rerise_stubs.spice"
@@ -20,19 +19,15 @@ def run(tmp_path, offsets=(0, 0, 0), vrel=0.8, cmp_net="cmp"):
     assert ".param vrel = 0.8" in stubs and "bcmp cmp VSS" in stubs
     stubs = stubs.replace(".param vrel = 0.8", ".param vrel = %g" % vrel)
     stubs = stubs.replace("bcmp cmp VSS", "bcmp %s VSS" % cmp_net)
-    (tmp_path / "stubs.spice").write_text(stubs)
-    deck = (ROOT / "benches" / "rerise.sp").read_text()
-    assert ".include spice/lentune.spice" in deck
-    deck = deck.replace(".include spice/lentune.spice", ".include stubs.spice")
-    for copy, offset in zip("abc", offsets):
-        line = "rref_%s vref_in vref_%s 1k" % (copy, copy)
-        assert line in deck
-        deck = deck.replace(line, "vofs_%s vref_%s vref_in %g" % (copy, copy, offset))
-    (tmp_path / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    text = done.stdout + done.stderr
-    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
-    return figures, text, done.returncode
+
+    def offset_sources(deck):
+        for copy, offset in zip("abc", offsets):
+            line = "rref_%s vref_in vref_%s 1k" % (copy, copy)
+            assert line in deck
+            deck = deck.replace(line, "vofs_%s vref_%s vref_in %g" % (copy, copy, offset))
+        return deck
+
+    return run_deck(tmp_path, "rerise.sp", stubs, edit=offset_sources)
 
 
 @pytest.mark.parametrize("offsets, worst", [((0.005, -0.012, 0.008), -24), ((0.012, -0.005, -0.008), 24),
