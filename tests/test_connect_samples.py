@@ -14,16 +14,18 @@ from stubdeck import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 STUBS = ROOT / "tests" / "cases" / "connect_samples_stubs.spice"
-DEFAULTS = ".param vpg = 0.8 vclose = 0.915 vtop = 3 kpg = 1 kdone = 0 vgap = 0.003"
+VALUES = dict(vpg=0.8, vclose=0.915, vtop=3, kpg=1, kdone=0, vgap=0.003)
 COPIES = ("pl", "pm", "ph", "ml", "mm", "mh")
 
 
+def param_line(values):
+    return ".param " + " ".join("%s = %g" % item for item in values.items())
+
+
 def run(tmp_path, drop_gate=False, **params):
-    values = dict(vpg=0.8, vclose=0.915, vtop=3, kpg=1, kdone=0, vgap=0.003)
-    values.update(params)
     stubs = STUBS.read_text()
-    assert DEFAULTS in stubs
-    stubs = stubs.replace(DEFAULTS, ".param " + " ".join("%s = %g" % item for item in values.items()))
+    assert param_line(VALUES) in stubs
+    stubs = stubs.replace(param_line(VALUES), param_line({**VALUES, **params}))
     if drop_gate:
         stubs = stubs.replace("bdone done_n", "bdone other_n")
     figures, text, _ = run_deck(tmp_path, "connect_samples.sp", stubs)
